@@ -1,0 +1,37 @@
+# klondike-column build
+PDK_ROOT ?= /opt/pdk
+XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
+PYTHON ?= python3
+
+SCHEMATICS := $(wildcard cells/*.sch)
+NETLISTS := $(patsubst cells/%.sch,build/xschem/%.spice,$(SCHEMATICS))
+
+.PHONY: all netlist cosim test read signoff clean
+
+all: netlist cosim
+
+netlist: $(NETLISTS)
+
+# xschem needs its own folder under HOME, which CI starts empty
+build/xschem/%.spice: cells/%.sch
+	@mkdir -p $(dir $@) $(HOME)/.xschem
+	xschem -n -s -q -x --tcl 'set undo_type memory' --rcfile $(XSCHEMRC) -o $(dir $@) -N $(notdir $@) $<
+	@test -s $@
+
+cosim: build/cosim/cal_sar.vvp
+
+build/cosim/cal_sar.vvp: rtl/cal_sar.sv
+	@mkdir -p $(dir $@)
+	iverilog -g2012 -o $@ $<
+
+test:
+	$(PYTHON) -m pytest -q tests
+
+read: all
+	signoff sim signoff/column.toml read --corner tt
+
+signoff: all
+	signoff run signoff/column.toml
+
+clean:
+	rm -rf build

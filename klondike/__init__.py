@@ -1,0 +1,1 @@
+"""klondike-column: measurements and model."""
