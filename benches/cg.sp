@@ -1,0 +1,138 @@
+klondike-column conversion gain at the column line
+.include ../cells/core.spice
+.include photodiode.spice
+
+.param vrst=0.31 vcm=0.50 nlit=200 line=10u
+
+* supplies and references
+Vdd vdd 0 {vdd}
+Vss vss 0 0
+Vrst vrst 0 {vrst}
+Vcm vcm 0 {vcm}
+Iref ibias 0 2u
+Vnlit nlit 0 {nlit}
+
+* two rows, the column amplifier and the column source
+xcore pd0 tg0 rst0 rs0 fd0 pd1 tg1 rst1 rs1 fd1 vrst col vcm out az vbp vbpc vdd vss core
+xsrc ibias col vbp vbpc vdd vss colsrc
+Ccol col 0 2p
+
+* hold pair seen from out
+Chold out 0 1.2p
+
+* Line 0 settles the biases and the well, line 1 is dark, line 2 is lit and line 3 puts nlit
+* electrons straight onto fd0 for the C_FD estimate. At ff_hot the transfer gate leaks the well
+* into fd, so the fill ends just before TG and each step is taken from before the fill.
+xpd0 pd0 photodiode n={nlit} tfill={2*line + 2.2u}
+xpd1 pd1 photodiode
+Iinject fd0 0 PULSE(0 {nlit*1.602176634e-19/210n} {3*line + 1.5u} 10n 10n 200n 1)
+
+* row 0 read every line
+Vrs0 rs0_src 0 {vdd}
+Rrs0 rs0_src rs0 500
+Vrst0 rst0_src 0 PULSE(0 {vdd} 0.2u 5n 5n 0.795u {line})
+Rrst0 rst0_src rst0 500
+Vtg0 tg0_src 0 PULSE(0 {vdd} 2.5u 5n 5n 0.195u {line})
+Rtg0 tg0_src tg0 500
+
+* row 1 unselected, held in reset
+Vrs1 rs1_src 0 0
+Rrs1 rs1_src rs1 500
+Vrst1 rst1_src 0 {vdd}
+Rrst1 rst1_src rst1 500
+Vtg1 tg1_src 0 0
+Rtg1 tg1_src tg1 500
+
+* auto-zero
+Vaz az_src 0 PULSE(0 {vdd} 0.2u 5n 5n 1.195u {line})
+Raz az_src az 500
+
+* FD floats once RST and TG turn off, and its level depends on the charge that each edge leaves
+* there. The default charge tolerance (10 fC) hides charges of this size from the step control,
+* so FD then moves by tens of mV with the time step. These options make the step follow them.
+.option chgtol=1e-18 trtol=1
+
+.control
+save v(col) v(fd0) v(fd1) v(xpd0.electrons) v(vdd) v(nlit)
+tran 1n 40u 0 10n
+
+meas tran nlit find v(nlit) at=1u
+meas tran vdd find v(vdd) at=1u
+
+* COL and FD before the fill and after TG settles, dark and lit
+meas tran col_dark_before find v(col) at=12.15u
+meas tran col_dark_after find v(col) at=14.4u
+meas tran col_lit_before find v(col) at=22.15u
+meas tran col_lit_after find v(col) at=24.4u
+meas tran fd_dark_before find v(fd0) at=12.15u
+meas tran fd_dark_after find v(fd0) at=14.4u
+meas tran fd_lit_before find v(fd0) at=22.15u
+meas tran fd_lit_after find v(fd0) at=24.4u
+
+* injection straight onto fd, less the same window of the dark line
+meas tran fd_ref_before find v(fd0) at=31.45u
+meas tran fd_ref_after find v(fd0) at=32.15u
+meas tran col_ref_before find v(col) at=31.45u
+meas tran col_ref_after find v(col) at=32.15u
+meas tran fd_drift_before find v(fd0) at=11.45u
+meas tran fd_drift_after find v(fd0) at=12.15u
+meas tran col_drift_before find v(col) at=11.45u
+meas tran col_drift_after find v(col) at=12.15u
+
+* levels
+meas tran fd_reset find v(fd0) at=10.95u
+meas tran fd_tg_peak max v(fd0) from=12.5u to=12.75u
+meas tran col_reset find v(col) at=10.95u
+meas tran col_peak max v(col) from=12.5u to=12.9u
+meas tran fd_lit_min min v(fd0) from=22.8u to=24.5u
+meas tran fd_unselected find v(fd1) at=24.4u
+
+* well: full before TG, empty at the end of TG, and what TG's fall leaves lit against dark
+meas tran well_dark_after find v(xpd0.electrons) at=14.4u
+meas tran well_lit_empty find v(xpd0.electrons) at=22.15u
+meas tran well_lit_before find v(xpd0.electrons) at=22.45u
+meas tran well_lit_tg find v(xpd0.electrons) at=22.69u
+meas tran well_lit_after find v(xpd0.electrons) at=24.4u
+
+* light lowers COL, so the dark step less the lit step is positive
+let qe = 1.602176634e-19
+let col_step_dark = col_dark_after - col_dark_before
+let col_step_lit = col_lit_after - col_lit_before
+let fd_step_dark = fd_dark_after - fd_dark_before
+let fd_step_lit = fd_lit_after - fd_lit_before
+let cg = 1e6*(col_step_dark - col_step_lit)/nlit
+let col_signal = 1e3*(col_step_dark - col_step_lit)
+let follower_gain = (col_step_dark - col_step_lit)/(fd_step_dark - fd_step_lit)
+let fd_ref = (fd_ref_before - fd_ref_after) - (fd_drift_before - fd_drift_after)
+let col_ref = (col_ref_before - col_ref_after) - (col_drift_before - col_drift_after)
+let cfd = 1e15*nlit*qe/fd_ref
+let cg_ref = 1e6*col_ref/nlit
+let cfd_transfer = 1e15*nlit*qe/(fd_step_dark - fd_step_lit)
+let well_filled = well_lit_before - well_lit_empty
+let well_left = well_lit_after - well_dark_after
+* FD under the largest lit line, which moves COL by 60 mV
+let fd_floor = fd_dark_after - 0.060/follower_gain
+let headroom = vdd - col_reset
+let headroom_tg = vdd - col_peak
+echo "cg_uv_per_e = $&cg"
+echo "col_signal_mv = $&col_signal"
+echo "follower_gain = $&follower_gain"
+echo "cfd_ff = $&cfd"
+echo "cfd_transfer_ff = $&cfd_transfer"
+echo "cg_ref_uv_per_e = $&cg_ref"
+echo "well_filled_e = $&well_filled"
+echo "well_left_tg_e = $&well_lit_tg"
+echo "well_spill_e = $&well_left"
+echo "col_dc_v = $&col_dark_before"
+echo "col_reset_v = $&col_reset"
+echo "col_tg_peak_v = $&col_peak"
+echo "src_headroom_v = $&headroom"
+echo "src_headroom_tg_v = $&headroom_tg"
+echo "fd_reset_v = $&fd_reset"
+echo "fd_dark_v = $&fd_dark_before"
+echo "fd_tg_peak_v = $&fd_tg_peak"
+echo "fd_lit_v = $&fd_lit_min"
+echo "fd_floor_v = $&fd_floor"
+echo "fd_unselected_v = $&fd_unselected"
+.endc
+.end

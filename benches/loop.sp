@@ -1,0 +1,98 @@
+* column amplifier loop gain in amplification, Tian probe at the OTA output
+.param vcm=0.5 vtgt=0.56 vrst=0.3 vtrl=0.55 vtrh=1.15 rhelp=10g cunit=49.7f
+.csparam helper_hz={1 / (2 * 3.14159265 * rhelp * cunit)}
+.include $ROOT/cells/colamp.spice
+
+Vdd vdd 0 {vdd}
+Vvcm vcm 0 {vcm}
+Vvtgt vtgt 0 {vtgt}
+Vvrst vrst 0 {vrst}
+Vvtrl vtrl 0 {vtrl}
+Vvtrh vtrh 0 {vtrh}
+Iref ibias 0 2u
+
+* row 0 selected, transfer and reset off, photodiode at V_PIN
+Vrs rs_d 0 {vdd}
+Rrs rs_d rs 500
+Vtg tg_d 0 0
+Rtg tg_d tg 500
+Vrst rst_d 0 0
+Rrst rst_d rst 500
+Vpd pd 0 0
+xpix pd tg rst rs vrst col fd 0 pixel
+xsrc ibias col vbp vbpc vdd 0 colsrc
+Ccol col 0 2p
+
+* amplification phase: az low
+* colamp_open is colamp itself with the OTA output (drive) kept apart from out, so the probe sits
+* between the OTA and everything it drives: Cf, the auto-zero switch and the hold pair.
+Vaz az_d 0 0
+Raz az_d az 500
+xamp col vcm inn drive out az vbp vbpc vdd 0 colamp_open
+
+* DC helpers on the floating nodes. They are noiseless and far stronger than gmin, so the operating
+* point is right and the probe sees no extra noise source.
+Rhfd fd vrst {rhelp} noisy=0
+Rhinn inn out {rhelp} noisy=0
+
+* probe: voltage in series, current into the OTA side
+Vpr drive out dc 0 ac {vac}
+Ipr 0 drive dc 0 ac {iac}
+.param vac=1 iac=0
+
+* hold pair tracking, trim DAC at code 100000, comparator idle
+Vshr shr_d 0 0
+Rshr shr_d shr 500
+Vshs shs_d 0 {vdd}
+Rshs shs_d shs 500
+xsh out vcm vtgt shr shs outr outs refr refs vdd 0 sh
+Vd5 dac5_d 0 {vdd}
+Rd5 dac5_d dac5 500
+Vd0 dac0_d 0 0
+Rd4 dac0_d dac4 500
+Rd3 dac0_d dac3 500
+Rd2 dac0_d dac2 500
+Rd1 dac0_d dac1 500
+Rd0 dac0_d dac0 500
+Rhalf dac0_d half 500
+xdac outs outr refr refs dac5 dac4 dac3 dac2 dac1 dac0 half vtrl vtrh vdd 0 trimdac
+Vclk clk_d 0 0
+Rclk clk_d clk 500
+xcmp outs outr refs refr clk cmpp cmpn vdd 0 strongarm
+Clouts outs 0 50f
+Cloutr outr 0 50f
+
+.control
+save inn out drive vpr#branch
+
+op
+let inn_dc = v(inn)
+let out_dc = v(out)
+echo "inn_dc_v = $&inn_dc"
+echo "out_dc_v = $&out_dc"
+echo "helper_hz = $&helper_hz"
+
+* run 1 voltage injection, run 2 current injection
+ac dec 20 0.1 1g
+let v1 = v(drive)
+let i1 = i(vpr)
+alterparam vac=0
+alterparam iac=1
+reset
+ac dec 20 0.1 1g
+let v2 = v(drive)
+let i2 = i(vpr)
+let tloop = -1 / (1 - 1 / (2 * (ac1.i1 * v2 - ac1.v1 * i2) + ac1.v1 + i2))
+let tdb = db(tloop)
+let tph = cph(tloop) * 180 / pi
+
+let gain_db = tdb[0]
+meas ac ugf when tdb=0 fall=1
+meas ac phase_at find tph at=ugf
+let pm_deg = 180 + phase_at
+let ugf_mhz = ugf / 1e6
+echo "gain_db = $&gain_db"
+echo "ugf_mhz = $&ugf_mhz"
+echo "pm_deg = $&pm_deg"
+.endc
+.end

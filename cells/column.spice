@@ -1,0 +1,61 @@
+* column: pixels, column amplifier, hold pair, trim DAC, comparator and the trim search
+.include core.spice
+
+.subckt column vdd vss ibias vrst vcm vtgt vtrl vtrh
++ rs0 rs1 rst0 rst1 tg0 tg1 az shr shs inj clk rst_n cal_en
++ pd0 pd1 fd0 fd1 col outr outs cal_done trim5 trim4 trim3 trim2 trim1 trim0
+
+* row and column phase inputs
+xbrs0 rs0 vss vss vdd vdd rs0_b sky130_fd_sc_hd__buf_2
+xbrs1 rs1 vss vss vdd vdd rs1_b sky130_fd_sc_hd__buf_2
+xbrst0 rst0 vss vss vdd vdd rst0_b sky130_fd_sc_hd__buf_2
+xbrst1 rst1 vss vss vdd vdd rst1_b sky130_fd_sc_hd__buf_2
+xbtg0 tg0 vss vss vdd vdd tg0_b sky130_fd_sc_hd__buf_2
+xbtg1 tg1 vss vss vdd vdd tg1_b sky130_fd_sc_hd__buf_2
+xbaz az vss vss vdd vdd az_b sky130_fd_sc_hd__buf_2
+xbshr shr vss vss vdd vdd shr_b sky130_fd_sc_hd__buf_2
+xbshs shs vss vss vdd vdd shs_b sky130_fd_sc_hd__buf_2
+
+* analog blocks
+xcore pd0 tg0_b rst0_b rs0_b fd0 pd1 tg1_b rst1_b rs1_b fd1 vrst col vcm out az_b vbp vbpc vdd vss core
+xsrc ibias col vbp vbpc vdd vss colsrc
+xsh out vcm vtgt shr_b shs_b outr outs refr refs vdd vss sh
+xdac outs outr refr refs dac5_b dac4_b dac3_b dac2_b dac1_b dac0_b half_b vtrl vtrh vdd vss trimdac
+xcmp outs outr refs refr cmp_clk_b cmp_p cmp_n vdd vss strongarm
+
+* logic inputs
+xbclk clk vss vss vdd vdd clk_b sky130_fd_sc_hd__buf_2
+xbrstn rst_n vss vss vdd vdd rst_n_b sky130_fd_sc_hd__buf_1
+xben cal_en vss vss vdd vdd cal_en_b sky130_fd_sc_hd__buf_1
+xbinj inj vss vss vdd vdd inj_b sky130_fd_sc_hd__buf_1
+xbcmp cmp_p vss vss vdd vdd cmp_b sky130_fd_sc_hd__buf_1
+ain [clk_b rst_n_b cal_en_b inj_b cmp_b] [d_clk d_rst_n d_cal_en d_inj d_cmp] to_logic
+
+* trim search in Icarus
+asar [d_clk d_rst_n d_cal_en d_inj d_cmp]
++ [d_dac5 d_dac4 d_dac3 d_dac2 d_dac1 d_dac0 d_cmp_clk d_done d_half d_trim5 d_trim4 d_trim3 d_trim2 d_trim1 d_trim0]
++ cal_sar_logic
+aout [d_dac5 d_dac4 d_dac3 d_dac2 d_dac1 d_dac0 d_cmp_clk d_done d_half d_trim5 d_trim4 d_trim3 d_trim2 d_trim1 d_trim0]
++ [dac5_l dac4_l dac3_l dac2_l dac1_l dac0_l cmp_clk_l done_l half_l trim5_l trim4_l trim3_l trim2_l trim1_l trim0_l] to_analog
+
+* logic outputs
+xbdac5 dac5_l vss vss vdd vdd dac5_b sky130_fd_sc_hd__buf_2
+xbdac4 dac4_l vss vss vdd vdd dac4_b sky130_fd_sc_hd__buf_2
+xbdac3 dac3_l vss vss vdd vdd dac3_b sky130_fd_sc_hd__buf_2
+xbdac2 dac2_l vss vss vdd vdd dac2_b sky130_fd_sc_hd__buf_2
+xbdac1 dac1_l vss vss vdd vdd dac1_b sky130_fd_sc_hd__buf_2
+xbdac0 dac0_l vss vss vdd vdd dac0_b sky130_fd_sc_hd__buf_2
+xbhalf half_l vss vss vdd vdd half_b sky130_fd_sc_hd__buf_2
+xbcclk cmp_clk_l vss vss vdd vdd cmp_clk_b sky130_fd_sc_hd__buf_2
+xbdone done_l vss vss vdd vdd cal_done sky130_fd_sc_hd__buf_1
+xbt5 trim5_l vss vss vdd vdd trim5 sky130_fd_sc_hd__buf_1
+xbt4 trim4_l vss vss vdd vdd trim4 sky130_fd_sc_hd__buf_1
+xbt3 trim3_l vss vss vdd vdd trim3 sky130_fd_sc_hd__buf_1
+xbt2 trim2_l vss vss vdd vdd trim2 sky130_fd_sc_hd__buf_1
+xbt1 trim1_l vss vss vdd vdd trim1 sky130_fd_sc_hd__buf_1
+xbt0 trim0_l vss vss vdd vdd trim0 sky130_fd_sc_hd__buf_1
+.ends column
+
+.model to_logic adc_bridge in_low={0.4*vdd} in_high={0.6*vdd}
+.model to_analog dac_bridge out_low=0 out_high={vdd} t_rise=1n t_fall=1n
+.model cal_sar_logic d_cosim simulation="ivlng" sim_args=["$ROOT/build/cosim/cal_sar.vvp"]

@@ -1,0 +1,80 @@
+Design review of the plan
+=========================
+
+The plan was reviewed before any circuit was drawn, by working concrete cases through it at the worst
+corner with real loads. Each finding below names the test or run that now covers it. A later reading of
+the plan added the cases D1 and D2. No limit of the specification was eased for any of them.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 40 8 30 24
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - The first plan decided inside INJ with OUTR stepped by 32 units and OUTS by the trial code, so the
+       hold pair sat about 150 mV above the (VCM, VTGT) pair. The two PMOS pairs' gm ratio of 0.25 to 1.4
+       across corners moved the trip point from 60 mV to between 14 and 240 mV.
+     - high
+     - Only OUTS moves, by (code - 32) LSB. A replica hold pair samples VCM and VTGT through the same
+       switches onto equal capacitance, so all four comparator gates end a search within about 30 mV of one
+       common mode.
+     - ``comparator`` bench (row ``comparator_trip``, every corner), ``dark_trim``, ``dark_trim_seeds``
+   * - R2
+     - TG's overlap and channel lift FD by 0.1 to 0.2 V while TG is high, which clips OUT at its floor. A
+       0.5 us TG pulse with SHS connecting at 3.1 us left 1.4 us against 1.6 us of slewing and settling.
+     - high
+     - TG runs from 2.5 to 2.7 us, SHS tracks from 2.45 us, and settling is budgeted from TG's falling
+       edge with the full hold load (tau <= 220 ns).
+     - ``settle`` bench (row ``settling``), which prints when OUT leaves its floor
+   * - R3
+     - 100 abs(dCDS / (8 dCOL) - 1) compares the amplifier with the COL step it saw, so charge left in the
+       photodiode went unnoticed. The 2 N1 line also drove OUT past its ceiling at 1.62 V.
+     - high
+     - A reference line puts N_ref straight onto FD with TG idle and gives k = dCOL_ref / N_ref. The
+       figure is 100 abs(N_out / N - 1) with N_out = dCDS / (8 k), and 2 N1 moves COL by at most 60 mV.
+     - ``read_typ``, ``read_corners``, and the planted fault ``cin_four_units`` (gain 4)
+   * - R4
+     - The pfet follower's threshold is near 0.8 V at ss and 0 C, so with VRST = 0.40 V COL sits at 1.3 to
+       1.4 V and leaves 0.2 to 0.3 V for a cascoded source budgeted at 0.40 V.
+     - high
+     - VRST comes from a DC sweep at ss_cold, the cascoded source stays saturated with 0.25 V across it,
+       V_PIN is 0 V in the benches, and FD stays inside [V_PIN + 0.1 V, VRST - reset feedthrough].
+     - ``read`` bench row ``source_margin`` (at least 50 mV, every corner), ``read_corners``
+   * - R5
+     - A trim range of 1.25 times the largest offset seen in one run per corner ignores mismatch at the
+       worst corner. A 120 mV mean with 15 mV sigma puts the largest of 1,000 draws 19 mV past +-150 mV.
+     - medium
+     - The range covers the worst corner's mean plus 3.5 sigma of the 20 seeds plus the residual, checked
+       before the LSB is frozen. If that needs an LSB above 5 mV, the offset is reduced where it arises.
+     - ``trim`` bench (``dark_untrimmed_mv`` at every corner, ``dark_spread``), ``model_trim`` (not built)
+   * - R6
+     - 25 um^2 comparator inputs give 7 mV of 3 sigma offset, and one-sided truncation up to one LSB with
+       2 mV of kickback sums to 14 mV against +-12 mV.
+     - high
+     - Input devices of at least 50 um^2, a half unit that turns truncation into rounding, DAC units at
+       least 2 um square, and the 1.2 pF hold node carried into the settling load.
+     - ``dark_trim_seeds`` (20 seeds), ``comparator_trip``, ``model_trim`` (not built)
+   * - R7
+     - A noisy 1 Tohm DC helper from FD to VRST adds about 1.2 e- rms through the CDS window, and one
+       weaker than ngspice's gmin leaves FD near ground.
+     - medium
+     - DC helpers in ``.noise`` and ``.ac`` benches are noiseless (``noisy=0``) and stronger than gmin.
+       The bench prints FD's DC level and the helper's corner frequency.
+     - ``noise`` bench (row ``read_noise``), with its printed contributors and DC levels
+   * - D1
+     - The half unit stepped with INJ in the search and in every read, so the search calibrated it out and
+       the residual stayed one-sided (0 to -1 LSB). With a 5 mV LSB the budget became 13 mV.
+     - high
+     - The half unit has its own control, ``half``, which the search logic holds low through the search
+       and raises with INJ once ``done`` is set.
+     - ``trim`` bench (``dark_err_mv``), ``dark_trim_seeds``
+   * - D2
+     - The trim range was sized at the benches' 60 mV target, while the VTGT pin allows 0 to 100 mV. A
+       part whose untrimmed output is -80 mV needs +180 mV at a 100 mV target and runs out of code.
+     - high
+     - The range is sized for the untrimmed extremes at both 0 and 100 mV targets, keeping the LSB limit.
+     - ``trim`` bench at targets of 0 and 100 mV (row ``dark_trim_targets``, every corner)
