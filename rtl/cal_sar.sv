@@ -15,7 +15,8 @@ module cal_sar (
     output logic [5:0] dac,
     output logic       cmp_clk,
     output logic       done,
-    output logic       half
+    output logic       half,
+    output logic [5:0] trim
 );
 
   localparam logic [2:0] IDLE = 3'd0, SKIP = 3'd1, SKIP_END = 3'd2, ARM = 3'd3, SEARCH = 3'd4,
@@ -92,6 +93,7 @@ module cal_sar (
     else if (done && inj) dac = code;
     else dac = 6'b100000;
     half = done & inj;
+    trim = code;
   end
 
 endmodule
