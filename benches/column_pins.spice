@@ -1,5 +1,5 @@
 * column under test with its pins driven as in a sensor: supplies, references, row 1, column phases, logic
-* The including bench sets vrst vcm target_mv vtrl vtrh line clock_pulses, drives tg0 and the photodiodes.
+* The including bench sets vrst vcm target_mv vtrl vtrh line, drives tg0 and the photodiodes.
 
 * supplies and references, VDD ramps in 1 us
 Vdd vdd 0 PWL(0 0 1u {vdd})
@@ -34,7 +34,7 @@ Vinj inj_src 0 PULSE(0 {vdd} 4.6u 5n 5n 5.195u {line})
 Rinj inj_src inj 500
 
 * logic: 20 MHz clock, reset and enable released at 1 us
-Vclk clk_src 0 PULSE(0 {vdd} 0 5n 5n 20n 50n {clock_pulses})
+Vclk clk_src 0 PULSE(0 {vdd} 0 5n 5n 20n 50n)
 Rclk clk_src clk 500
 Vrstn rstn_src 0 PWL(0 0 1u 0 1.005u {vdd})
 Rrstn rstn_src rst_n 500

@@ -1,19 +1,17 @@
-klondike-column read: start-up, trim, dark, reference and two lit lines through CDS
+klondike-column read: start-up, trim, dark, reference and lit lines through CDS
 .include ../cells/column.spice
 .include photodiode.spice
 .include column_pins.spice
 
-.param vrst=0.30 vcm=0.50 target_mv=60 vtrl=0.55 vtrh=1.15
+.param vrst=0.31 vcm=0.50 target_mv=60 vtrl=0.55 vtrh=1.15
 .param line=10u qe=1.602176634e-19
-* The clock stops after the dark line to keep the run short. The search has ended by then and holds
-* its code, and power is taken over the dark line with the clock running.
-.param clock_pulses=600
 .param nref=200 nlit=200
 .csparam nref={nref} nlit={nlit}
 
-* Lines: 0 start-up, 1 calibration, 2 dark, 3 reference (nref straight onto FD, TG idle),
-* 4 lit with nlit, 5 lit with 2 nlit
-xpd0 pd0 photodiode n={nlit} tfill={4*line + 2.2u} n2={2*nlit} tfill2={5*line + 2.2u}
+* Lines: 0 start-up, 1 calibration, 2 dark, 3 reference (nref straight onto FD, TG idle), 4 lit with
+* nlit, 5 dark, 6 lit with 2 nlit. Line 5 takes up the lag of line 4, so that line 6 starts from a
+* dark history as line 4 does.
+xpd0 pd0 photodiode n={nlit} tfill={4*line + 2.2u} n2={2*nlit} tfill2={6*line + 2.2u}
 xpd1 pd1 photodiode
 Iref_fd fd0 0 PULSE(0 {nref*qe/210n} {3*line + 2.5u} 10n 10n 200n 1)
 
@@ -23,25 +21,25 @@ Vtg0 tg0_src 0 PWL(0 0
 + 12.5u 0 12.505u {vdd} 12.7u {vdd} 12.705u 0
 + 22.5u 0 22.505u {vdd} 22.7u {vdd} 22.705u 0
 + 42.5u 0 42.505u {vdd} 42.7u {vdd} 42.705u 0
-+ 52.5u 0 52.505u {vdd} 52.7u {vdd} 52.705u 0)
++ 52.5u 0 52.505u {vdd} 52.7u {vdd} 52.705u 0
++ 62.5u 0 62.505u {vdd} 62.7u {vdd} 62.705u 0)
 
 .control
-save v(col) v(outs) v(outr) v(cal_done) v(vdd) v(vrst) v(vcm) v(vtgt) v(vtrl) v(vtrh)
+save v(col) v(outs) v(outr) v(vdd) v(vrst) v(vcm) v(vtgt) v(vtrl) v(vtrh)
 + i(vdd) i(vrst) i(vcm) i(vtgt) i(vtrl) i(vtrh)
 + @m.xcol.xsrc.xmout1.msky130_fd_pr__pfet_01v8[vds] @m.xcol.xsrc.xmout1.msky130_fd_pr__pfet_01v8[vdsat]
 + @m.xcol.xsrc.xmoutc1.msky130_fd_pr__pfet_01v8[vds] @m.xcol.xsrc.xmoutc1.msky130_fd_pr__pfet_01v8[vdsat]
-tran 5n 60u
+tran 5n 70u
 
-* CDS before INJ moves OUTS, in every line
+* CDS before INJ moves OUTS
 let cds = v(outs) - v(outr)
 meas tran cds_dark find cds at=24.58u
 meas tran cds_lit1 find cds at=44.58u
-meas tran cds_lit2 find cds at=54.58u
+meas tran cds_lit2 find cds at=64.58u
 
 * pixel gain from the reference line
 meas tran col_ref_before find v(col) at=32.4u
 meas tran col_ref_after find v(col) at=34.4u
-meas tran col_dark_before find v(col) at=22.4u
 
 let k = (col_ref_before - col_ref_after)/nref
 let nout1 = (cds_lit1 - cds_dark)/(8*k)
@@ -63,12 +61,16 @@ meas tran power_w avg supply from=20u to=30u
 let power_uw = 1e6*power_w
 echo "power_uw = $&power_uw"
 
-* column source: Vds - Vdsat of its output pair over the dark and lit lines
+* Column source: Vds - Vdsat of its output pair over the dark and lit lines, and the same outside the
+* TG pulses, where the source is not needed to hold COL
 let margin_main = abs(@m.xcol.xsrc.xmout1.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xcol.xsrc.xmout1.msky130_fd_pr__pfet_01v8[vdsat])
 let margin_casc = abs(@m.xcol.xsrc.xmoutc1.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xcol.xsrc.xmoutc1.msky130_fd_pr__pfet_01v8[vdsat])
-meas tran margin_main_min min margin_main from=20u to=60u
-meas tran margin_casc_min min margin_casc from=20u to=60u
-let src_margin = 1e3*(margin_main_min lt margin_casc_min ? margin_main_min : margin_casc_min)
+let margin = margin_main lt margin_casc ? margin_main : margin_casc
+meas tran margin_line min margin from=20u to=70u
+meas tran margin_sampled min margin from=63.2u to=64.5u
+let src_margin = 1e3*margin_line
+let src_margin_sampled = 1e3*margin_sampled
 echo "src_margin_mv = $&src_margin"
+echo "src_margin_sampled_mv = $&src_margin_sampled"
 .endc
 .end

@@ -2,7 +2,7 @@ klondike-column amplifier settling after the transfer, 60 mV column step
 .include ../cells/core.spice
 .include photodiode.spice
 
-.param vrst=0.30 vcm=0.50 vtgt=0.56 vtrl=0.55 vtrh=1.15 line=10u nlit=300
+.param vrst=0.30 vcm=0.50 vtgt=0.56 vtrl=0.55 vtrh=1.15 line=10u nlit=400
 .csparam nprobe={nlit}
 
 * FD and the well are floating nodes of about 1 fF that move by a few electrons. The default gmin
@@ -104,6 +104,7 @@ meas tran fd_after find v(fd0) at=24.495u
 meas tran out_before find v(out) at=22.45u
 meas tran out_early find v(out) at=24.495u
 meas tran out_late find v(out) at=29.5u
+meas tran col_late find v(col) at=29.5u
 meas tran out_floor min v(out) from=22.5u to=22.705u
 meas tran well_lit find v(xpd0.electrons) at=24.495u
 let floor_level = out_floor + 0.05
@@ -116,6 +117,12 @@ let out_step = 1e3 * (out_early - out_before)
 let floor_exit_ns = 1e9 * (floor_exit - 22.7u)
 let step_gain = out_step / col_step
 let well_lag = well_lit - well_dark
+
+* FD leakage keeps COL moving after TG. Taking the settled gain from the late point, this splits
+* the amplifier's own error from what COL does.
+let gain_late = (out_late - out_before) / (col_before - col_late)
+let settle_amp = 1e3 * abs(out_early - out_before - gain_late * (col_before - col_after))
+let col_drift = 1e3 * (col_after - col_late)
 echo "col_step_mv = $&col_step"
 echo "col_step_dark_mv = $&col_step_dark"
 echo "out_step_mv = $&out_step"
@@ -127,6 +134,8 @@ echo "fd_lit_v = $&fd_after"
 echo "out_dc_v = $&out_before"
 echo "well_dark_e = $&well_dark"
 echo "well_lag_e = $&well_lag"
+echo "col_drift_mv = $&col_drift"
+echo "settle_amp_mv = $&settle_amp"
 echo "settle_mv = $&settle"
 .endc
 .end

@@ -3,8 +3,8 @@ klondike-column trim: start-up, calibration in line 1, trimmed dark read in line
 .include photodiode.spice
 .include column_pins.spice
 
-.param vrst=0.30 vcm=0.50 target_mv=60 vtrl=0.55 vtrh=1.15
-.param line=10u clock_pulses=600
+.param vrst=0.31 vcm=0.50 target_mv=60 vtrl=0.55 vtrh=1.15
+.param line=10u
 .csparam target_mv={target_mv}
 
 * dark pixel, transfer in every line
@@ -14,23 +14,24 @@ Vtg0 tg0_src 0 PULSE(0 {vdd} 2.5u 5n 5n 0.195u {line})
 
 .control
 save v(outs) v(outr) v(cal_done) v(trim5) v(trim4) v(trim3) v(trim2) v(trim1) v(trim0) v(vdd)
-tran 5n 30u
+tran 5n 25u
 
 * enable at 1 us to done
 meas tran done_at when v(cal_done)=0.9 rise=1
 let cal_us = 1e6*(done_at - 1e-6)
 echo "cal_us = $&cal_us"
 
-* held CDS of the calibration line before INJ, and the trimmed dark line inside its INJ window
+* Held CDS of the calibration line before its first decision, and the trimmed dark line once INJ has
+* applied the code and the half unit
 let cds = v(outs) - v(outr)
 meas tran cds_untrimmed find cds at=14.58u
-meas tran cds_trimmed find cds at=29.5u
+meas tran cds_trimmed find cds at=24.9u
 let dark_untrimmed = 1e3*cds_untrimmed - target_mv
 let dark_err = 1e3*cds_trimmed - target_mv
 echo "dark_untrimmed_mv = $&dark_untrimmed"
 echo "dark_err_mv = $&dark_err"
 
 let bits = (v(trim5) gt 0.9)*32 + (v(trim4) gt 0.9)*16 + (v(trim3) gt 0.9)*8 + (v(trim2) gt 0.9)*4 + (v(trim1) gt 0.9)*2 + (v(trim0) gt 0.9)
-meas tran code find bits at=29.5u
+meas tran code find bits at=24.9u
 .endc
 .end

@@ -24,12 +24,10 @@ xdac outs outr refr refs dac5_b dac4_b dac3_b dac2_b dac1_b dac0_b half_b vtrl v
 xcmp outs outr refs refr cmp_clk_b cmp_p cmp_n vdd vss strongarm
 
 * logic inputs
-xbclk clk vss vss vdd vdd clk_b sky130_fd_sc_hd__buf_2
-xbrstn rst_n vss vss vdd vdd rst_n_b sky130_fd_sc_hd__buf_1
-xben cal_en vss vss vdd vdd cal_en_b sky130_fd_sc_hd__buf_1
-xbinj inj vss vss vdd vdd inj_b sky130_fd_sc_hd__buf_1
+* CLK, RST_N, CAL_EN and INJ feed the search logic alone, so they reach it without an analog buffer.
+* The comparator's decision leaves the analog part through a standard cell.
 xbcmp cmp_p vss vss vdd vdd cmp_b sky130_fd_sc_hd__buf_1
-ain [clk_b rst_n_b cal_en_b inj_b cmp_b] [d_clk d_rst_n d_cal_en d_inj d_cmp] to_logic
+ain [clk rst_n cal_en inj cmp_b] [d_clk d_rst_n d_cal_en d_inj d_cmp] to_logic
 
 * trim search in Icarus
 asar [d_clk d_rst_n d_cal_en d_inj d_cmp]
