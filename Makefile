@@ -6,7 +6,7 @@ PYTHON ?= python3
 SCHEMATICS := $(wildcard cells/*.sch)
 NETLISTS := $(patsubst cells/%.sch,build/xschem/%.spice,$(SCHEMATICS))
 
-.PHONY: all netlist cosim test read signoff clean
+.PHONY: all netlist cosim deps test read signoff clean
 
 all: netlist cosim
 
@@ -24,11 +24,14 @@ build/cosim/cal_sar.vvp: rtl/cal_sar.sv
 	@mkdir -p $(dir $@)
 	iverilog -g2012 -o $@ $<
 
-test:
+deps:
+	$(PYTHON) -m pip install -q -r requirements.txt
+
+test: deps
 	$(PYTHON) -m pytest -q tests
 
 read: all
-	signoff sim signoff/column.toml read --corner tt
+	signoff sim signoff/column.toml read --corner tt --samples 0
 
 signoff: all
 	signoff run signoff/column.toml

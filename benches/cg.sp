@@ -47,11 +47,6 @@ Rtg1 tg1_src tg1 500
 Vaz az_src 0 PULSE(0 {vdd} 0.2u 5n 5n 1.195u {line})
 Raz az_src az 500
 
-* FD floats once RST and TG turn off, and its level depends on the charge that each edge leaves
-* there. The default charge tolerance (10 fC) hides charges of this size from the step control,
-* so FD then moves by tens of mV with the time step. These options make the step follow them.
-.option chgtol=1e-18 trtol=1
-
 .control
 save v(col) v(fd0) v(fd1) v(xpd0.electrons) v(vdd) v(nlit)
 tran 1n 40u 0 10n

@@ -42,10 +42,6 @@ Xsh in vcm vtgt shr shs outr outs refr refs vdd 0 sh
 Xdac outs outr refr refs dac5 dac4 dac3 dac2 dac1 dac0 half vtrl vtrh vdd 0 trimdac
 Xcmp outs outr refs refr clk outp outn vdd 0 strongarm
 
-* Gear at reltol 1e-4 keeps the latch decisions clean; trapezoidal steps at the
-* default tolerance flip decisions up to 10 mV from the trip point.
-.options method=gear reltol=1e-4
-
 .control
 save v(outs) v(outr) v(outp) v(clk) v(vdd)
 tran 0.5n 19.8u

@@ -1,6 +1,6 @@
 // Start-up trim search for the dark CDS level.
-// After cal_en we let one injection window pass while the biases settle, then run a six-bit
-// successive approximation inside the next one: each trial bit is driven onto the DAC, the comparator
+// After cal_en we let three whole injection windows pass while the biases and the pixel's dark level
+// settle, then run a six-bit successive approximation inside the next one: each trial bit is driven onto the DAC, the comparator
 // is strobed two clocks later, and its answer is read one clock after the strobe (a high cmp means the
 // dark output is above the target, so the bit is cleared). The code is held afterwards and driven onto
 // the plates in every injection window; the half unit follows inj only once the search is done.
@@ -19,8 +19,8 @@ module cal_sar (
     output logic [5:0] trim
 );
 
-  localparam logic [2:0] IDLE = 3'd0, SKIP = 3'd1, SKIP_END = 3'd2, ARM = 3'd3, SEARCH = 3'd4,
-                         DONE = 3'd5;
+  localparam logic [2:0] IDLE = 3'd0, SETTLE = 3'd1, ARM = 3'd2, SEARCH = 3'd3, DONE = 3'd4;
+  localparam logic [1:0] SETTLE_WINDOWS = 2'd3;
 
   // Two-flop synchronisers for the asynchronous pins
   logic [1:0] en_sync, inj_sync;
@@ -37,6 +37,8 @@ module cal_sar (
   wire inj_now = inj_sync[1];
 
   logic [2:0] state;
+  logic [1:0] windows;
+  logic       inj_last, in_window;
   logic [5:0] code;
   logic [2:0] bit_index;
   logic [2:0] step;
@@ -44,20 +46,36 @@ module cal_sar (
   always_ff @(posedge clk or negedge rst_n)
     if (!rst_n) begin
       state     <= IDLE;
+      windows   <= 2'd0;
+      inj_last  <= 1'b0;
+      in_window <= 1'b0;
       code      <= 6'b100000;
       bit_index <= 3'd5;
       step      <= 3'd0;
       cmp_clk   <= 1'b0;
     end else begin
-      case (state)
-        IDLE: if (enabled) state <= inj_now ? SKIP_END : SKIP;
+      inj_last <= inj_now;
 
-        // Biases settle through the first window after enable
-        SKIP:     if (inj_now) state <= SKIP_END;
-        SKIP_END: if (!inj_now) state <= ARM;
+      case (state)
+        IDLE:
+          if (enabled) begin
+            state     <= SETTLE;
+            windows   <= 2'd0;
+            in_window <= 1'b0;
+          end
+
+        // A window already open at enable does not count
+        SETTLE: begin
+          if (inj_now && !inj_last) in_window <= 1'b1;
+          if (!inj_now && inj_last && in_window) begin
+            in_window <= 1'b0;
+            windows   <= windows + 2'd1;
+            if (windows == SETTLE_WINDOWS - 2'd1) state <= ARM;
+          end
+        end
 
         ARM:
-          if (inj_now) begin
+          if (inj_now && !inj_last) begin
             state     <= SEARCH;
             code      <= 6'b100000;
             bit_index <= 3'd5;

@@ -59,10 +59,81 @@ fatal. The folding sinks use 2/4 um units with nf = 1.
 
 A 0.5 um input pair loaded the folding node and the NMOS cascodes were close to triode. The pair went to
 L = 1 um, W = 80 um, the NMOS cascodes to 8/1 um, and the folding node was lowered (Mds). Gain is about
-71 dB. The larger pair cost speed (loop crossover 0.695 MHz at ss_hot, tau 229 ns), so the tail went from
-10 to 12 units (0.815 MHz, tau 195 ns).
+71 dB. The larger pair cost speed (loop crossover 0.695 MHz at ss_hot), so the tail went from 10 to 12
+units.
+
+## Amplifier too slow in the whole column at ss_hot
+
+With 12 tail units the loop bench gave a 0.815 MHz crossover at ss_hot, but with the pixel, the hold pair,
+the trim DAC and the comparator on it the amplifier's own error 2 us after TG was about 1.05 mV (a time
+constant near 245 ns against the 220 ns budget). The tail went to 16 units and the folding sinks to 10
+a side, which adds 4 uA. The amplifier's own error at ss_hot is now 0.38 mV.
 
 ## Loop bench constants
 
 `pi` is not defined inside `.param` expressions, so the loop bench stopped at parse time. It uses a
 numeric constant.
+
+## Comparator's NOR latch had an offset
+
+Driven straight from the StrongARM's outputs, a NOR SR latch loaded the two sides differently depending
+on the bit it held, which gave 8 to 10 mV of offset. Inverters that sit in the same state during reset
+now feed a NAND latch.
+
+## Unequal kickback on the four hold nodes
+
+Only OUTS had driven DAC plates at first. During the sub-nanosecond kickback its DAC capacitors floated on
+the drivers' resistance, so OUTS kicked back more than REFS and the trip point sat at -6.5 mV. All four
+arrays now have identical plate drivers.
+
+## Hold nodes drifted after each comparison
+
+The comparator's tail floated after a decision and discharged slowly through the input devices, which
+moved OUTR and REFR by 2.5 mV between SHR and the strobe. A reset nfet now holds the tail.
+
+## Comparator decisions wandered in simulation
+
+With ngspice's default charge tolerance the comparator bench tripped at -5.8 mV instead of -0.3 mV, and
+its decisions were erratic over about +-10 mV. With `chgtol=1e-18 trtol=1` the trip point is -0.29 mV with
+the trapezoidal method, the same as with Gear and `reltol=1e-4`.
+
+## Slow decision at ss_cold
+
+Inputs of W/L 20/2.5 took 44 ns to decide at ss_cold, because channel formation pulls the internal nodes
+to -0.65 V and near-threshold inputs recharge them slowly. Inputs of 50/1 at the same area, with a larger
+tail and latch, decide in 14 ns.
+
+## Hold switches had a dead zone at ss_cold
+
+Transmission gates of 2/4 reached 87 kohm near 0.9 V at ss_cold. Switches of 4/8 (nfet/pfet) bring the
+worst case to 50 kohm.
+
+## First LSB too large
+
+A hold capacitor of 52 units gave an LSB of 4.73 mV. It is now 59 units, which gives 4.48 mV at tt.
+
+## FD leakage moves OUT after settling at ss_hot
+
+At 70 C the junctions on FD leak about 0.135 pA together, so FD droops by 0.125 mV/us and OUT drifts by
+about 1 mV/us. The settle figure, read from TG + 2 us to TG + 7 us, takes up 4.9 mV of that at ss_hot and
+misses its 1 mV limit, while the amplifier's own error there is 0.38 mV. This is still open.
+
+## Default gmin drained FD
+
+ngspice's default gmin of 1e-12 S drains FD at about 0.25 mV/us, which showed as a false 10 mV settling
+error. The settle and noise benches set gmin to 1e-15.
+
+## Search logic clock dominated run time
+
+With CLK entering the column through a standard-cell buffer, every clock edge forced about 50 time
+points, and a 3 us stretch of the whole column took 67 s. CLK, RST_N, CAL_EN and INJ feed only the search
+logic, so they now reach it directly. The same stretch takes 17 s.
+
+## Trim taken before the dark level had settled
+
+The search first calibrated in the second line after enable, as planned. The dark CDS output there was
+70 mV while the lines after it sat near 2 mV, because the pixel and the biases take two to three lines
+after power-up to reach their steady dark level (line 2 at 7 mV, line 3 at 3 mV, line 4 at 2 mV at tt).
+The search found code 29 and the trimmed dark line missed its target by 64 mV. The logic now lets three
+whole injection windows pass after enable and calibrates in the fourth, which ends the search 35 us after
+enable against the 40 us limit.
