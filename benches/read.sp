@@ -38,11 +38,13 @@ meas tran cds_dark find cds at=34.58u
 meas tran cds_lit1 find cds at=54.58u
 meas tran cds_lit2 find cds at=74.58u
 
-* pixel gain from the reference line
-meas tran col_ref_before find v(col) at=42.4u
-meas tran col_ref_after find v(col) at=44.4u
+* Pixel gain from the reference line. COL drifts by about 1 mV in 2 us with TG idle, so the step is
+* taken over 0.55 us around the injection, less the drift of the 0.55 us before it.
+meas tran col_ref_early find v(col) at=41.9u
+meas tran col_ref_before find v(col) at=42.45u
+meas tran col_ref_after find v(col) at=43.0u
 
-let k = (col_ref_before - col_ref_after)/nref
+let k = ((col_ref_before - col_ref_after) - (col_ref_early - col_ref_before))/nref
 let nout1 = (cds_lit1 - cds_dark)/(8*k)
 let nout2 = (cds_lit2 - cds_dark)/(8*k)
 let err1 = 100*abs(nout1/nlit - 1)

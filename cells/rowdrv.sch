@@ -21,7 +21,7 @@ C {devices/lab_pin.sym} 120 -290 0 1 {name=l4 lab=vdd}
 C {devices/lab_pin.sym} 120 -260 0 1 {name=l5 lab=vdd}
 C {devices/lab_pin.sym} 120 -230 0 1 {name=l6 lab=out}
 T {W/L 1/0.15: rising edge about 1 ns, the TG rise is the settling reference} 160 -280 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 100 -140 0 0 {name=Mdown L=8 W=0.42 nf=1 mult=1
+C {sky130_fd_pr/nfet_01v8.sym} 100 -140 0 0 {name=Mdown L=16 W=0.42 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
@@ -29,7 +29,7 @@ C {devices/lab_pin.sym} 80 -140 0 0 {name=l7 lab=in_b}
 C {devices/lab_pin.sym} 120 -170 0 1 {name=l8 lab=out}
 C {devices/lab_pin.sym} 120 -140 0 1 {name=l9 lab=vss}
 C {devices/lab_pin.sym} 120 -110 0 1 {name=l10 lab=vss}
-T {W/L 0.42/8: a few uA, falls in about 30 ns so the gate's channel charge drains to the low side} 160 -160 0 0 0.2 0.2 {}
+T {W/L 0.42/16: about 1 uA, falls in about 60 ns so the channel charge drains to the low side} 160 -160 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 500 -200 0 0 {name=Cslew W=7 L=7 MF=1 model=cap_mim_m3_1 spiceprefix=X}
 C {devices/lab_pin.sym} 500 -230 0 0 {name=l11 lab=out}
 C {devices/lab_pin.sym} 500 -170 0 0 {name=l12 lab=vss}

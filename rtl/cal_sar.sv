@@ -1,6 +1,6 @@
 // Start-up trim search for the dark CDS level.
-// After cal_en we let three whole injection windows pass while the biases and the pixel's dark level
-// settle, then run a six-bit successive approximation inside the next one: each trial bit is driven onto the DAC, the comparator
+// After cal_en we let three injection windows end while the biases and the pixel's dark level settle,
+// then run a six-bit successive approximation inside the next window: each trial bit is driven onto the DAC, the comparator
 // is strobed two clocks later, and its answer is read one clock after the strobe (a high cmp means the
 // dark output is above the target, so the bit is cleared). The code is held afterwards and driven onto
 // the plates in every injection window; the half unit follows inj only once the search is done.
@@ -38,7 +38,7 @@ module cal_sar (
 
   logic [2:0] state;
   logic [1:0] windows;
-  logic       inj_last, in_window;
+  logic       inj_last;
   logic [5:0] code;
   logic [2:0] bit_index;
   logic [2:0] step;
@@ -48,7 +48,6 @@ module cal_sar (
       state     <= IDLE;
       windows   <= 2'd0;
       inj_last  <= 1'b0;
-      in_window <= 1'b0;
       code      <= 6'b100000;
       bit_index <= 3'd5;
       step      <= 3'd0;
@@ -59,20 +58,16 @@ module cal_sar (
       case (state)
         IDLE:
           if (enabled) begin
-            state     <= SETTLE;
-            windows   <= 2'd0;
-            in_window <= 1'b0;
+            state   <= SETTLE;
+            windows <= 2'd0;
           end
 
-        // A window already open at enable does not count
-        SETTLE: begin
-          if (inj_now && !inj_last) in_window <= 1'b1;
-          if (!inj_now && inj_last && in_window) begin
-            in_window <= 1'b0;
-            windows   <= windows + 2'd1;
+        // A window open at enable counts once it ends, which keeps enable to done under four lines
+        SETTLE:
+          if (!inj_now && inj_last) begin
+            windows <= windows + 2'd1;
             if (windows == SETTLE_WINDOWS - 2'd1) state <= ARM;
           end
-        end
 
         ARM:
           if (inj_now && !inj_last) begin

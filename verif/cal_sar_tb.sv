@@ -1,0 +1,453 @@
+// Self-checking testbench for the trim search, with a reset test and a behavioural analog side
+`timescale 1ns / 1ps
+
+module cal_sar_tb;
+
+  localparam real CLOCK_NS = 50.0;
+  localparam real LINE_NS = 10000.0;
+  localparam real INJ_RISE_NS = 4600.0;
+  localparam real INJ_FALL_NS = 9800.0;
+  localparam real DECISION_NS = 5.0;
+  localparam logic [5:0] MIDSCALE = 6'b100000;
+  localparam int TRIALS = 6;
+
+  // Checks, one failure bit each per case
+  localparam int CHECK_DONE_WINDOW = 0;
+  localparam int CHECK_DONE_HELD = 1;
+  localparam int CHECK_CODE = 2;
+  localparam int CHECK_TRIALS = 3;
+  localparam int CHECK_DAC = 4;
+  localparam int CHECK_HALF = 5;
+  localparam int CHECK_TRIM = 6;
+  localparam int CHECK_STROBE_COUNT = 7;
+  localparam int CHECK_STROBE_WINDOW = 8;
+  localparam int CHECK_STROBE_TIMING = 9;
+  localparam int CHECK_UNKNOWN = 10;
+  localparam int CHECK_DONE_RELEASE = 11;
+  localparam int CHECKS = 12;
+
+  logic clk, rst_n, cal_en, cmp;
+  logic inj_forced, inj_line, lines_on;
+  wire inj = lines_on ? inj_line : inj_forced;
+  wire [5:0] dac, trim;
+  wire cmp_clk, done, half;
+
+  cal_sar dut (
+      .clk(clk),
+      .rst_n(rst_n),
+      .cal_en(cal_en),
+      .inj(inj),
+      .cmp(cmp),
+      .dac(dac),
+      .cmp_clk(cmp_clk),
+      .done(done),
+      .half(half),
+      .trim(trim)
+  );
+
+  // Clock
+  logic clock_on = 1'b0;
+  always #(CLOCK_NS / 2.0) if (clock_on) clk = (clk === 1'b1) ? 1'b0 : 1'b1;
+
+  // Line timing. The window is polled at x.4 ns so that its edges never meet a clock edge or a check.
+  real line_origin = 0.0;
+  real line_position;
+  initial begin
+    inj_line = 1'b0;
+    #0.4;
+    forever begin
+      line_position = $realtime - line_origin;
+      line_position = line_position - LINE_NS * $floor(line_position / LINE_NS);
+      inj_line = (line_position >= INJ_RISE_NS) && (line_position < INJ_FALL_NS);
+      #1.0;
+    end
+  end
+
+  // Analog side: dark output D + (code - 32) * LSB against the target
+  real offset_mv, lsb_mv, target_mv;
+  logic comparator_on = 1'b0;
+  logic decision;
+
+  function automatic real dark_output(input logic [5:0] code);
+    return offset_mv + (real'(code) - 32.0) * lsb_mv;
+  endfunction
+
+  // The comparator latches on the rising strobe and holds its answer until the next one
+  always @(posedge cmp_clk)
+    if (comparator_on) begin
+      decision = dark_output(dac) > target_mv;
+      #(DECISION_NS) cmp = decision;
+    end
+
+  function automatic logic [5:0] search_code(input real offset, input real lsb, input real target);
+    logic [5:0] code, trial;
+    code = 6'd0;
+    for (int position = 5; position >= 0; position--) begin
+      trial = code | (6'd1 << position);
+      if (!(offset + (real'(trial) - 32.0) * lsb > target)) code = trial;
+    end
+    return code;
+  endfunction
+
+  // Case state
+  int failures = 0;
+  int unknown_outputs = 0;
+  int case_index = 0;
+  logic [CHECKS-1:0] case_failed;
+  string case_label;
+
+  logic checking = 1'b0;
+  logic case_live = 1'b0;
+  real enable_time;
+  int windows_seen;
+  real search_rise, search_fall;
+  logic search_open;
+  logic [5:0] expected_code;
+  logic [5:0] held_code;
+  logic [5:0] expected_trials[TRIALS];
+  logic [5:0] seen_trials[$];
+  int strobes;
+  real strobe_rise;
+  real dac_changed;
+  real done_rise;
+  int done_rises;
+  real longest_to_done = 0.0;
+
+  task automatic fail(input int check, input string what);
+    if (!case_failed[check])
+      $display("FAIL case %0d (%s): %s at %0.1f ns", case_index, case_label, what, $realtime);
+    case_failed[check] = 1'b1;
+  endtask
+
+  function automatic logic known(input logic [15:0] value);
+    return ^value !== 1'bx;
+  endfunction
+
+  // Windows ended since enable, and the search window that opens after the third
+  always @(negedge inj)
+    if (case_live && $realtime > enable_time) windows_seen++;
+
+  always @(posedge inj)
+    if (case_live && windows_seen == 3 && !search_open && search_rise < enable_time) begin
+      search_rise = $realtime;
+      search_open = 1'b1;
+    end
+
+  always @(negedge inj)
+    if (case_live && search_open && $realtime > search_rise) begin
+      search_fall = $realtime;
+      search_open = 1'b0;
+    end
+
+  // Done
+  always @(posedge done)
+    if (checking) begin
+      done_rises++;
+      done_rise = $realtime;
+      if (!case_live || done_rises > 1 || windows_seen != 3 || !search_open)
+        fail(CHECK_DONE_WINDOW, $sformatf("done rose with %0d windows ended since enable", windows_seen));
+      if (strobes != TRIALS)
+        fail(CHECK_STROBE_COUNT, $sformatf("%0d strobes before done", strobes));
+      if (case_live && $realtime - enable_time > longest_to_done)
+        longest_to_done = $realtime - enable_time;
+      held_code = expected_code;
+    end
+
+  always @(negedge done)
+    if (checking && cal_en !== 1'b0) fail(CHECK_DONE_HELD, "done fell with cal_en high");
+
+  // Strobe count, placement and width
+  always @(posedge cmp_clk)
+    if (checking) begin
+      strobes++;
+      strobe_rise = $realtime;
+      if (!case_live || !search_open || done !== 1'b0 || inj !== 1'b1)
+        fail(CHECK_STROBE_WINDOW, "cmp_clk pulsed outside the search window");
+      if ($realtime - dac_changed < 2.0 * CLOCK_NS - 1.0)
+        fail(CHECK_STROBE_TIMING, "strobe less than two clocks after the trial was set");
+    end
+
+  always @(negedge cmp_clk)
+    if (checking) begin
+      if ($realtime - strobe_rise < CLOCK_NS - 0.01 || $realtime - strobe_rise > CLOCK_NS + 0.01)
+        fail(CHECK_STROBE_TIMING, $sformatf("strobe %0.1f ns wide", $realtime - strobe_rise));
+      if (dac_changed > strobe_rise) fail(CHECK_STROBE_TIMING, "trial code changed during the strobe");
+    end
+
+  // The answer is read, and the next trial set, one clock after the strobe falls
+  always @(negedge cmp_clk)
+    if (checking) begin
+      #(CLOCK_NS - 1.0);
+      if (dac_changed > strobe_rise || done !== 1'b0)
+        fail(CHECK_STROBE_TIMING, "trial left before its answer was read");
+      #2.0;
+      if (dac_changed < $realtime - 2.0 && done !== 1'b1)
+        fail(CHECK_STROBE_TIMING, "answer not read one clock after the strobe");
+    end
+
+  always @(dac) dac_changed = $realtime;
+
+  // Trial codes as seen in mid-clock before done
+  always @(negedge clk)
+    if (checking && case_live && done === 1'b0)
+      if (seen_trials.size() == 0 || seen_trials[$] !== dac) seen_trials.push_back(dac);
+
+  // Output rules, checked every 5 ns between edges
+  initial begin
+    #2.5;
+    forever begin
+      if (checking) check_outputs();
+      #5.0;
+    end
+  end
+
+  task automatic check_outputs();
+    if (!known({dac, trim, cmp_clk, done, half})) begin
+      fail(CHECK_UNKNOWN, "unknown output");
+      return;
+    end
+
+    if (half !== (done & inj)) fail(CHECK_HALF, $sformatf("half %b with done %b and inj %b", half, done, inj));
+
+    if (done) begin
+      if (dac !== (inj ? held_code : MIDSCALE))
+        fail(CHECK_DAC, $sformatf("dac %b after done with inj %b", dac, inj));
+      if (trim !== held_code) fail(CHECK_TRIM, $sformatf("trim %b, code %b", trim, held_code));
+    end else if (case_live && search_open) begin
+      if (trim !== dac && !(strobes == 0 && dac === MIDSCALE && trim === held_code))
+        fail(CHECK_TRIM, $sformatf("trim %b with trial %b", trim, dac));
+    end else begin
+      if (dac !== MIDSCALE) fail(CHECK_DAC, $sformatf("dac %b before done outside the search", dac));
+      if (trim !== held_code) fail(CHECK_TRIM, $sformatf("trim %b, code %b", trim, held_code));
+    end
+  endtask
+
+  // One calibration
+  task automatic calibrate(input real offset, input real lsb, input real target, input real enable_at,
+                           input real origin, input logic reset_first);
+    logic [5:0] code;
+    real position, wait_ns, deadline;
+
+    case_index++;
+    case_label = $sformatf("offset %0.3f mV, LSB %0.3f mV, target %0.1f mV, enable at %0.0f ns",
+                           offset, lsb, target, enable_at);
+    case_failed = '0;
+    offset_mv = offset;
+    lsb_mv = lsb;
+    target_mv = target;
+
+    if (reset_first) begin
+      @(negedge clk);
+      rst_n = 1'b0;
+      held_code = MIDSCALE;
+      repeat (3) @(negedge clk);
+      rst_n = 1'b1;
+    end
+
+    // Expected search
+    expected_code = search_code(offset, lsb, target);
+    code = 6'd0;
+    for (int position = 5; position >= 0; position--) begin
+      expected_trials[5-position] = code | (6'd1 << position);
+      if (!(dark_output(expected_trials[5-position]) > target)) code = expected_trials[5-position];
+    end
+
+    // Move the line, then enable at the chosen point of it
+    line_origin = origin;
+    repeat (4) @(negedge clk);
+    position = $realtime - line_origin;
+    position = position - LINE_NS * $floor(position / LINE_NS);
+    wait_ns = enable_at - position;
+    if (wait_ns < 100.0) wait_ns += LINE_NS;
+    #(wait_ns);
+
+    windows_seen = 0;
+    search_open = 1'b0;
+    search_rise = -1.0;
+    strobes = 0;
+    done_rises = 0;
+    seen_trials.delete();
+    enable_time = $realtime;
+    case_live = 1'b1;
+    cal_en = 1'b1;
+
+    // Done must come inside the window after the third that ends
+    deadline = $realtime + 6.0 * LINE_NS;
+    while (done !== 1'b1 && $realtime < deadline) @(negedge clk);
+    if (done !== 1'b1) fail(CHECK_DONE_WINDOW, "no done within six lines");
+    else if (done_rise <= search_rise || done_rise >= search_rise + (INJ_FALL_NS - INJ_RISE_NS))
+      fail(CHECK_DONE_WINDOW, "done outside the search window");
+
+    if (trim !== expected_code)
+      fail(CHECK_CODE, $sformatf("code %b, binary search gives %b", trim, expected_code));
+
+    if (seen_trials.size() != TRIALS) fail(CHECK_TRIALS, $sformatf("%0d trial codes", seen_trials.size()));
+    else
+      for (int step = 0; step < TRIALS; step++)
+        if (seen_trials[step] !== expected_trials[step])
+          fail(CHECK_TRIALS, $sformatf("trial %0d is %b, expected %b", step, seen_trials[step], expected_trials[step]));
+
+    // Hold through the next window, then release
+    #(LINE_NS + 200.0);
+    case_live = 1'b0;
+    cal_en = 1'b0;
+    repeat (4) @(negedge clk);
+    if (done !== 1'b0) fail(CHECK_DONE_RELEASE, "done still high four clocks after cal_en fell");
+    if (strobes != TRIALS) fail(CHECK_STROBE_COUNT, $sformatf("%0d strobes in the calibration", strobes));
+
+    failures += $countones(case_failed);
+  endtask
+
+  // Reset test
+  task automatic check_known(input string when);
+    logic [4:0] bad;
+    bad = {^dac === 1'bx, ^trim === 1'bx, cmp_clk !== 1'b0 && cmp_clk !== 1'b1, done !== 1'b0 && done !== 1'b1,
+           half !== 1'b0 && half !== 1'b1};
+    if (bad != 0) begin
+      $display("UNKNOWN %s: dac %b trim %b cmp_clk %b done %b half %b at %0.1f ns", when, dac, trim, cmp_clk, done,
+               half, $realtime);
+      unknown_outputs += $countones(bad);
+    end
+  endtask
+
+  integer seed = 20260;
+
+  function automatic int draw(input int range);
+    return $unsigned($random(seed)) % range;
+  endfunction
+
+  task automatic drive_random();
+    cal_en = draw(3) == 0 ? 1'bx : draw(2);
+    inj_forced = draw(3) == 0 ? 1'bx : draw(2);
+    cmp = draw(3) == 0 ? 1'bx : draw(2);
+  endtask
+
+  task automatic reset_test();
+    // Everything unknown, then reset asserted
+    lines_on = 1'b0;
+    clk = 1'bx;
+    rst_n = 1'bx;
+    cal_en = 1'bx;
+    inj_forced = 1'bx;
+    cmp = 1'bx;
+    #20.0;
+    rst_n = 1'b0;
+    #1.0;
+    check_known("right after reset");
+
+    // Held low under random and unknown inputs, clock running
+    clock_on = 1'b1;
+    for (int sample = 0; sample < 400; sample++) begin
+      drive_random();
+      #7.0;
+      check_known("during reset");
+    end
+
+    // Released with known inputs
+    @(negedge clk);
+    cal_en = 1'b0;
+    inj_forced = 1'b0;
+    cmp = 1'b0;
+    @(negedge clk);
+    rst_n = 1'b1;
+    for (int sample = 0; sample < 400; sample++) begin
+      #5.0;
+      check_known("after release");
+    end
+
+    // A calibration interrupted by reset in the middle of its search
+    line_origin = 0.0;
+    lines_on = 1'b1;
+    @(negedge clk);
+    cal_en = 1'b1;
+    @(posedge cmp_clk);
+    #60.0;
+    drive_random();
+    lines_on = 1'b0;
+    rst_n = 1'b0;
+    #1.0;
+    check_known("reset during the search");
+    for (int sample = 0; sample < 100; sample++) begin
+      drive_random();
+      #7.0;
+      check_known("reset held after the search");
+    end
+    @(negedge clk);
+    cal_en = 1'b0;
+    inj_forced = 1'b0;
+    cmp = 1'b0;
+    lines_on = 1'b1;
+    @(negedge clk);
+    rst_n = 1'b1;
+    for (int sample = 0; sample < 400; sample++) begin
+      #5.0;
+      check_known("after the second release");
+    end
+  endtask
+
+  // Known answers of the reference search
+  task automatic check_reference();
+    logic [5:0] answers[5];
+    answers[0] = search_code(0.0, 1.0, 0.0);
+    answers[1] = search_code(10.0, 2.5, 0.0);
+    answers[2] = search_code(-200.0, 2.5, 0.0);
+    answers[3] = search_code(200.0, 2.5, 0.0);
+    answers[4] = search_code(111.0, 2.0, 100.0);
+    if (answers[0] != 6'd32 || answers[1] != 6'd28 || answers[2] != 6'd63 || answers[3] != 6'd0 ||
+        answers[4] != 6'd26) begin
+      $display("FAIL reference search gives %0d %0d %0d %0d %0d", answers[0], answers[1], answers[2], answers[3],
+               answers[4]);
+      failures++;
+    end
+  endtask
+
+  // Cases
+  real lsbs[4] = '{1.0, 2.5, 3.75, 6.0};
+  real steps[14] = '{-40.0, -32.0, -31.0, -30.5, -16.25, -5.0, -0.5, 0.0, 0.75, 8.0, 16.5, 31.0, 31.5, 44.0};
+  real enables[6] = '{2000.0, 4400.0, 4800.0, 7000.0, 9600.0, 9990.0};
+  real drawn_lsb, drawn_offset, drawn_enable;
+
+  initial begin
+    reset_test();
+    check_reference();
+
+    checking = 1'b1;
+    cmp = 1'b0;
+    comparator_on = 1'b1;
+    held_code = MIDSCALE;
+
+    // Offsets in LSBs across and beyond the range, ties included
+    foreach (lsbs[l])
+      foreach (steps[s])
+        calibrate(steps[s] * lsbs[l] + ((l % 2) ? 100.0 : 0.0), lsbs[l], (l % 2) ? 100.0 : 0.0,
+                  enables[(l * 14 + s) % 6], 7.0 + 3.0 * ((l * 14 + s) % 8), (s % 5) == 0);
+
+    // Drawn offsets. Enable keeps 250 ns clear of a window's end, where the synchronisers may count
+    // the window either way.
+    for (int drawn = 0; drawn < 24; drawn++) begin
+      drawn_lsb = 1.0 + 0.25 * draw(24);
+      drawn_offset = drawn_lsb * (draw(8001) / 100.0 - 40.0);
+      drawn_enable = 300.0 + draw(9200);
+      if (drawn_enable > INJ_FALL_NS - 250.0) drawn_enable += 500.0;
+      calibrate(drawn_offset, drawn_lsb, 0.0, drawn_enable, 1.0 + draw(24), drawn % 3 == 0);
+    end
+
+    // Enable during a window, back to back without reset
+    calibrate(7.5, 2.5, 0.0, 5200.0, 11.0, 1'b0);
+    calibrate(-7.5, 2.5, 0.0, 9700.0, 11.0, 1'b0);
+
+    checking = 1'b0;
+    $display("cases run: %0d, longest enable to done: %0.2f us", case_index, longest_to_done / 1000.0);
+    $display("failures = %0d", failures);
+    $display("unknown_outputs = %0d", unknown_outputs);
+    $display("bench complete");
+    $finish;
+  end
+
+  initial begin
+    #(200.0 * 60.0 * LINE_NS);
+    $display("bench timed out");
+    $fatal(1);
+  end
+
+endmodule

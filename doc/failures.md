@@ -137,3 +137,13 @@ after power-up to reach their steady dark level (line 2 at 7 mV, line 3 at 3 mV,
 The search found code 29 and the trimmed dark line missed its target by 64 mV. The logic now lets three
 whole injection windows pass after enable and calibrates in the fourth, which ends the search 35 us after
 enable against the 40 us limit.
+
+## Charge lost through fast row edges
+
+In the whole column the read first gave N_out 10% below N for both lit lines. RST and TG were driven
+straight from standard-cell buffers, whose sub-nanosecond falling edges split the gates' channel charge
+onto FD. The reset feedthrough grew from 133 mV to 208 mV, FD sat at 0.10 V after reset, and the largest
+signal took FD to 0.044 V, below the 0.1 V above V_PIN that complete transfer needs. The transfer gate's
+fast fall also pushed more charge back into the well in lit lines. Each row line now has a row driver
+(`rowdrv`) whose pull-down is a 0.42/8 um nfet into about 100 fF, so RST and TG fall in about 30 ns and
+FD settles at 0.19 V after reset at tt.
