@@ -20,12 +20,12 @@ Ccol col 0 2p
 * hold pair seen from out
 Chold out 0 1.2p
 
-* Line 0 settles the biases and the well, line 1 is dark, line 2 is lit and line 3 puts nlit
+* Lines 0 to 2 settle the biases and the well, line 3 is dark, line 4 is lit and line 5 puts nlit
 * electrons straight onto fd0 for the C_FD estimate. At ff_hot the transfer gate leaks the well
 * into fd, so the fill ends just before TG and each step is taken from before the fill.
-xpd0 pd0 photodiode n={nlit} tfill={2*line + 2.2u}
+xpd0 pd0 photodiode n={nlit} tfill={4*line + 2.2u}
 xpd1 pd1 photodiode
-Iinject fd0 0 PULSE(0 {nlit*1.602176634e-19/210n} {3*line + 1.5u} 10n 10n 200n 1)
+Iinject fd0 0 PULSE(0 {nlit*1.602176634e-19/210n} {5*line + 1.5u} 10n 10n 200n 1)
 
 * row 0 read every line
 Vrs0 rs0_src 0 {vdd}
@@ -49,45 +49,45 @@ Raz az_src az 500
 
 .control
 save v(col) v(fd0) v(fd1) v(xpd0.electrons) v(vdd) v(nlit)
-tran 1n 40u 0 10n
+tran 1n 60u 0 10n
 
 meas tran nlit find v(nlit) at=1u
 meas tran vdd find v(vdd) at=1u
 
 * COL and FD before the fill and after TG settles, dark and lit
-meas tran col_dark_before find v(col) at=12.15u
-meas tran col_dark_after find v(col) at=14.4u
-meas tran col_lit_before find v(col) at=22.15u
-meas tran col_lit_after find v(col) at=24.4u
-meas tran fd_dark_before find v(fd0) at=12.15u
-meas tran fd_dark_after find v(fd0) at=14.4u
-meas tran fd_lit_before find v(fd0) at=22.15u
-meas tran fd_lit_after find v(fd0) at=24.4u
+meas tran col_dark_before find v(col) at=32.15u
+meas tran col_dark_after find v(col) at=34.4u
+meas tran col_lit_before find v(col) at=42.15u
+meas tran col_lit_after find v(col) at=44.4u
+meas tran fd_dark_before find v(fd0) at=32.15u
+meas tran fd_dark_after find v(fd0) at=34.4u
+meas tran fd_lit_before find v(fd0) at=42.15u
+meas tran fd_lit_after find v(fd0) at=44.4u
 
 * injection straight onto fd, less the same window of the dark line
-meas tran fd_ref_before find v(fd0) at=31.45u
-meas tran fd_ref_after find v(fd0) at=32.15u
-meas tran col_ref_before find v(col) at=31.45u
-meas tran col_ref_after find v(col) at=32.15u
-meas tran fd_drift_before find v(fd0) at=11.45u
-meas tran fd_drift_after find v(fd0) at=12.15u
-meas tran col_drift_before find v(col) at=11.45u
-meas tran col_drift_after find v(col) at=12.15u
+meas tran fd_ref_before find v(fd0) at=51.45u
+meas tran fd_ref_after find v(fd0) at=52.15u
+meas tran col_ref_before find v(col) at=51.45u
+meas tran col_ref_after find v(col) at=52.15u
+meas tran fd_drift_before find v(fd0) at=31.45u
+meas tran fd_drift_after find v(fd0) at=32.15u
+meas tran col_drift_before find v(col) at=31.45u
+meas tran col_drift_after find v(col) at=32.15u
 
 * levels
-meas tran fd_reset find v(fd0) at=10.95u
-meas tran fd_tg_peak max v(fd0) from=12.5u to=12.75u
-meas tran col_reset find v(col) at=10.95u
-meas tran col_peak max v(col) from=12.5u to=12.9u
-meas tran fd_lit_min min v(fd0) from=22.8u to=24.5u
-meas tran fd_unselected find v(fd1) at=24.4u
+meas tran fd_reset find v(fd0) at=30.95u
+meas tran fd_tg_peak max v(fd0) from=32.5u to=32.75u
+meas tran col_reset find v(col) at=30.95u
+meas tran col_peak max v(col) from=32.5u to=32.9u
+meas tran fd_lit_min min v(fd0) from=42.8u to=44.5u
+meas tran fd_unselected find v(fd1) at=44.4u
 
 * well: full before TG, empty at the end of TG, and what TG's fall leaves lit against dark
-meas tran well_dark_after find v(xpd0.electrons) at=14.4u
-meas tran well_lit_empty find v(xpd0.electrons) at=22.15u
-meas tran well_lit_before find v(xpd0.electrons) at=22.45u
-meas tran well_lit_tg find v(xpd0.electrons) at=22.69u
-meas tran well_lit_after find v(xpd0.electrons) at=24.4u
+meas tran well_dark_after find v(xpd0.electrons) at=34.4u
+meas tran well_lit_empty find v(xpd0.electrons) at=42.15u
+meas tran well_lit_before find v(xpd0.electrons) at=42.45u
+meas tran well_lit_tg find v(xpd0.electrons) at=42.69u
+meas tran well_lit_after find v(xpd0.electrons) at=44.4u
 
 * light lowers COL, so the dark step less the lit step is positive
 let qe = 1.602176634e-19

@@ -8,12 +8,14 @@ klondike-column read: start-up, trim, dark, reference and lit lines through CDS
 .param nref=200 nlit=200
 .csparam nref={nref} nlit={nlit}
 
-* Lines: 0 start-up, 1 and 2 settling, 3 dark with the search in its INJ window, 4 reference (nref
-* straight onto FD, TG idle), 5 lit with nlit, 6 dark, 7 lit with 2 nlit. Line 6 takes up the lag of
-* line 5, so that line 7 starts from a dark history as line 5 does.
-xpd0 pd0 photodiode n={nlit} tfill={5*line + 2.2u} n2={2*nlit} tfill2={7*line + 2.2u}
+* Lines: 0 start-up, 1 and 2 settling, 3 dark with the search in its INJ window, 4 lit with nlit, 5 dark,
+* 6 lit with 2 nlit, 7 reference (nref straight onto FD, TG idle). Line 5 takes up the lag of line 4, so
+* that line 6 starts from a dark history as line 4 does. The reference line comes last because a line
+* without TG leaves the well's charge to leak for a whole line, which would upset the next one. Its
+* charge goes in after SHS has held, where nothing else switches.
+xpd0 pd0 photodiode n={nlit} tfill={4*line + 2.2u} n2={2*nlit} tfill2={6*line + 2.2u}
 xpd1 pd1 photodiode
-Iref_fd fd0 0 PULSE(0 {nref*qe/210n} {4*line + 2.5u} 10n 10n 200n 1)
+Iref_fd fd0 0 PULSE(0 {nref*qe/210n} {7*line + 5.0u} 10n 10n 200n 1)
 
 * transfer in every line but the reference one
 Vtg0 tg0_src 0 PWL(0 0
@@ -21,9 +23,9 @@ Vtg0 tg0_src 0 PWL(0 0
 + 12.5u 0 12.505u {vdd} 12.7u {vdd} 12.705u 0
 + 22.5u 0 22.505u {vdd} 22.7u {vdd} 22.705u 0
 + 32.5u 0 32.505u {vdd} 32.7u {vdd} 32.705u 0
++ 42.5u 0 42.505u {vdd} 42.7u {vdd} 42.705u 0
 + 52.5u 0 52.505u {vdd} 52.7u {vdd} 52.705u 0
-+ 62.5u 0 62.505u {vdd} 62.7u {vdd} 62.705u 0
-+ 72.5u 0 72.505u {vdd} 72.7u {vdd} 72.705u 0)
++ 62.5u 0 62.505u {vdd} 62.7u {vdd} 62.705u 0)
 
 .control
 save v(col) v(outs) v(outr) v(vdd) v(vrst) v(vcm) v(vtgt) v(vtrl) v(vtrh)
@@ -35,14 +37,14 @@ tran 5n 80u
 * CDS before INJ moves OUTS
 let cds = v(outs) - v(outr)
 meas tran cds_dark find cds at=34.58u
-meas tran cds_lit1 find cds at=54.58u
-meas tran cds_lit2 find cds at=74.58u
+meas tran cds_lit1 find cds at=44.58u
+meas tran cds_lit2 find cds at=64.58u
 
-* Pixel gain from the reference line. COL drifts by about 1 mV in 2 us with TG idle, so the step is
-* taken over 0.55 us around the injection, less the drift of the 0.55 us before it.
-meas tran col_ref_early find v(col) at=41.9u
-meas tran col_ref_before find v(col) at=42.45u
-meas tran col_ref_after find v(col) at=43.0u
+* Pixel gain from the reference line. COL drifts by about 0.5 mV/us, so the step is taken over 0.55 us
+* around the injection, less the drift of the 0.55 us before it.
+meas tran col_ref_early find v(col) at=74.4u
+meas tran col_ref_before find v(col) at=74.95u
+meas tran col_ref_after find v(col) at=75.5u
 
 let k = ((col_ref_before - col_ref_after) - (col_ref_early - col_ref_before))/nref
 let nout1 = (cds_lit1 - cds_dark)/(8*k)
@@ -60,7 +62,7 @@ echo "charge_err_pct = $&charge_err"
 
 * power over the dark line after calibration
 let supply = -(v(vdd)*i(vdd) + v(vrst)*i(vrst) + v(vcm)*i(vcm) + v(vtgt)*i(vtgt) + v(vtrl)*i(vtrl) + v(vtrh)*i(vtrh))
-meas tran power_w avg supply from=60u to=70u
+meas tran power_w avg supply from=50u to=60u
 let power_uw = 1e6*power_w
 echo "power_uw = $&power_uw"
 
@@ -70,10 +72,10 @@ let margin_main = abs(@m.xcol.xsrc.xmout1.msky130_fd_pr__pfet_01v8[vds]) - abs(@
 let margin_casc = abs(@m.xcol.xsrc.xmoutc1.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xcol.xsrc.xmoutc1.msky130_fd_pr__pfet_01v8[vdsat])
 meas tran main_line min margin_main from=30u to=80u
 meas tran casc_line min margin_casc from=30u to=80u
-meas tran main_reset min margin_main from=71.5u to=72.4u
-meas tran casc_reset min margin_casc from=71.5u to=72.4u
-meas tran main_signal min margin_main from=72.8u to=74.5u
-meas tran casc_signal min margin_casc from=72.8u to=74.5u
+meas tran main_reset min margin_main from=61.5u to=62.4u
+meas tran casc_reset min margin_casc from=61.5u to=62.4u
+meas tran main_signal min margin_main from=62.8u to=64.5u
+meas tran casc_signal min margin_casc from=62.8u to=64.5u
 let src_margin = 1e3*(main_line lt casc_line ? main_line : casc_line)
 let reset_window = main_reset lt casc_reset ? main_reset : casc_reset
 let signal_window = main_signal lt casc_signal ? main_signal : casc_signal

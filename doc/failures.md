@@ -147,3 +147,18 @@ signal took FD to 0.044 V, below the 0.1 V above V_PIN that complete transfer ne
 fast fall also pushed more charge back into the well in lit lines. Each row line now has a row driver
 (`rowdrv`) whose pull-down is a 0.42/8 um nfet into about 100 fF, so RST and TG fall in about 30 ns and
 FD settles at 0.19 V after reset at tt.
+
+## Read figure biased by the line order
+
+With the reference line (TG idle) just before the first lit line, the read still gave N_out 8.6% under
+N at tt. Two things caused it. COL drifts by about 0.5 mV/us, and the first reference step was taken
+over 2 us, which put k 4% high. A line without TG also leaves the charge that the previous TG fall put
+back in the well to leak for a whole extra line, so the lit line after it transferred about 3% less
+than one after a normal dark line. The reference line now comes last, its charge goes in after SHS has
+held, and its step is taken over 0.55 us less the drift of the 0.55 us before.
+
+## Conversion gain taken against an unsettled dark line
+
+The cg bench's dark line was the second after power-up, while the well still held less than its
+steady charge from the previous TG falls, so the dark step was +0.8 mV instead of about -1 mV and the
+conversion gain read about 3% high. The bench now runs three settling lines first.
