@@ -45,6 +45,7 @@ xcol vdd 0 ibias vrst vcm vtgt vtrl vtrh
 + rs0 rs1 rst0 rst1 tg0 tg1 az shr shs inj clk rst_n cal_en
 + pd0 pd1 fd0 fd1 col outr outs cal_done trim5 trim4 trim3 trim2 trim1 trim0 column
 
-* next stage on the hold outputs
+* column line of the array, and the next stage on the hold outputs
+Ccol col 0 2p
 Couts outs 0 50f
 Coutr outr 0 50f

@@ -162,3 +162,8 @@ held, and its step is taken over 0.55 us less the drift of the 0.55 us before.
 The cg bench's dark line was the second after power-up, while the well still held less than its
 steady charge from the previous TG falls, so the dark step was +0.8 mV instead of about -1 mV and the
 conversion gain read about 3% high. The bench now runs three settling lines first.
+
+## Column line load missing from the whole-column benches
+
+The read and trim benches first left out the 2 pF that the array puts on COL. The cg, settle and loop
+benches had it. It is now part of the pins that every whole-column bench includes.
