@@ -1,9 +1,9 @@
 Design review of the plan
 =========================
 
-The plan was reviewed before any circuit was drawn, by working concrete cases through it at the worst
-corner with real loads. Each finding below names the test or run that now covers it. A later reading of
-the plan added the cases D1 and D2. No limit of the specification was eased for any of them.
+These are the faults found in the plan before any circuit was drawn, each worked as a concrete case at
+the worst corner with real loads. Each finding names the test or run that now covers it. The cases D1 and
+D2 came from a later reading of the plan. No limit of the specification was eased for any of them.
 
 .. list-table::
    :header-rows: 1

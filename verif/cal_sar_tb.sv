@@ -24,7 +24,8 @@ module cal_sar_tb;
   localparam int CHECK_STROBE_TIMING = 9;
   localparam int CHECK_UNKNOWN = 10;
   localparam int CHECK_DONE_RELEASE = 11;
-  localparam int CHECKS = 12;
+  localparam int CHECK_ROUNDING = 12;
+  localparam int CHECKS = 13;
 
   logic clk, rst_n, cal_en, cmp;
   logic inj_forced, inj_line, lines_on;
@@ -65,6 +66,7 @@ module cal_sar_tb;
 
   // Analog side: dark output D + (code - 32) * LSB against the target
   real offset_mv, lsb_mv, target_mv;
+  real residual;
   logic comparator_on = 1'b0;
   logic decision;
 
@@ -72,10 +74,11 @@ module cal_sar_tb;
     return offset_mv + (real'(code) - 32.0) * lsb_mv;
   endfunction
 
-  // The comparator latches on the rising strobe and holds its answer until the next one
+  // The comparator latches on the rising strobe and holds its answer until the next one. It sees the
+  // half unit whenever half is up, so a half unit raised during the search shows in the residual.
   always @(posedge cmp_clk)
     if (comparator_on) begin
-      decision = dark_output(dac) > target_mv;
+      decision = dark_output(dac) + (half ? 0.5 * lsb_mv : 0.0) > target_mv;
       #(DECISION_NS) cmp = decision;
     end
 
@@ -280,6 +283,12 @@ module cal_sar_tb;
 
     if (trim !== expected_code)
       fail(CHECK_CODE, $sformatf("code %b, binary search gives %b", trim, expected_code));
+
+    // With the half unit up, an offset inside the range lands within half an LSB of the target on
+    // either side. Truncation alone would leave it up to one LSB below.
+    residual = dark_output(trim) + 0.5 * lsb - target;
+    if (expected_code != 6'd0 && expected_code != 6'd63 && (residual < -0.5 * lsb || residual > 0.5 * lsb))
+      fail(CHECK_ROUNDING, $sformatf("rounded residual %0.3f mV with an LSB of %0.3f mV", residual, lsb));
 
     if (seen_trials.size() != TRIALS) fail(CHECK_TRIALS, $sformatf("%0d trial codes", seen_trials.size()));
     else
