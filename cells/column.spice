@@ -23,7 +23,14 @@ xcmp outs outr refs refr cmp_clk_b cmp_p cmp_n vdd vss strongarm
 * CLK, RST_N, CAL_EN and INJ feed the search logic alone, so they reach it without an analog buffer.
 * The comparator's decision leaves the analog part through a standard cell.
 xbcmp cmp_p vss vss vdd vdd cmp_b sky130_fd_sc_hd__buf_1
-ain [clk rst_n cal_en inj cmp_b] [d_clk d_rst_n d_cal_en d_inj d_cmp] to_logic
+ain [clk rst_n cal_en inj cmp_b] [d_clk d_rst_n d_cal_en d_inj d_cmp_level] to_logic
+
+* Icarus cannot step back in time when ngspice rejects a step. The comparator's sharp decision is
+* handed to Icarus on the clock's falling edge, where it has been stable for about 60 ns, and the logic's
+* outputs move 5 ns after the clock edge that caused them, so no stiff analog edge falls in the step
+* that carried an event into Icarus.
+aclkn d_clk d_clk_n clock_inverter
+acmpq d_cmp_level d_clk_n NULL NULL d_cmp NULL decision_capture
 
 * trim search in Icarus
 asar [d_clk d_rst_n d_cal_en d_inj d_cmp]
@@ -50,6 +57,8 @@ xbt1 trim1_l vss vss vdd vdd trim1 sky130_fd_sc_hd__buf_1
 xbt0 trim0_l vss vss vdd vdd trim0 sky130_fd_sc_hd__buf_1
 .ends column
 
+.model clock_inverter d_inverter rise_delay=1e-10 fall_delay=1e-10
+.model decision_capture d_dff clk_delay=1e-10 set_delay=1e-10 reset_delay=1e-10
 .model to_logic adc_bridge in_low={0.4*vdd} in_high={0.6*vdd}
 .model to_analog dac_bridge out_low=0 out_high={vdd} t_rise=1n t_fall=1n
-.model cal_sar_logic d_cosim simulation="ivlng" sim_args=["$ROOT/build/cosim/cal_sar.vvp"]
+.model cal_sar_logic d_cosim delay=5e-9 simulation="ivlng" sim_args=["$ROOT/build/cosim/cal_sar.vvp"]

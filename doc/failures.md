@@ -167,3 +167,21 @@ conversion gain read about 3% high. The bench now runs three settling lines firs
 
 The read and trim benches first left out the 2 pF that the array puts on COL. The cg, settle and loop
 benches had it. It is now part of the pins that every whole-column bench includes.
+
+## Trim search misled by the comparator's common-mode dependence
+
+The trim runs miss their target by about +17 mV at a 60 mV target and +46 mV at 100 mV, while a 0 mV
+target lands within 4 mV at every corner. A waveform of the search at tt shows wrong decisions at +2.3
+and +10.9 mV of differential: the comparator needs (OUTS - OUTR) about 15 mV above (REFS - REFR) before
+it turns. After auto-zero the amplifier output sits about 35 mV above VCM, so OUTR is 35 mV above REFR and
+the hold pair's PMOS inputs carry less of the shared tail current than the replica pair's. The trip
+point then scales with the target instead of sitting on it. The comparator bench placed OUTR at VCM and
+did not see it. This is still open: the candidates are a comparator whose pairs do not share a tail, or
+a replica that samples the amplifier's own reset level.
+
+## Co-simulation lost its place in time
+
+At ss_cold the read and trim runs stopped with "time reversal in Icarus Shim VPI": ngspice rejected a
+step just after an event had been handed to Icarus, which cannot step back. The comparator's decision now
+reaches Icarus on the clock's falling edge through an XSPICE flip-flop, and the logic's outputs move 5 ns
+after the clock edge that caused them, so no stiff analog edge falls in a step that carried an event.
