@@ -352,17 +352,7 @@ module cal_sar_tb;
       check_known("during reset");
     end
 
-    // Released with known inputs
-    @(negedge clk);
-    cal_en = 1'b0;
-    inj_forced = 1'b0;
-    cmp = 1'b0;
-    @(negedge clk);
-    rst_n = 1'b1;
-    for (int sample = 0; sample < 400; sample++) begin
-      #5.0;
-      check_known("after release");
-    end
+    release_reset("after release");
 
     // A calibration interrupted by reset in the middle of its search
     line_origin = 0.0;
@@ -381,16 +371,21 @@ module cal_sar_tb;
       #7.0;
       check_known("reset held after the search");
     end
+    lines_on = 1'b1;
+    release_reset("after the second release");
+  endtask
+
+  // Release reset with known inputs, then watch the outputs
+  task automatic release_reset(input string when);
     @(negedge clk);
     cal_en = 1'b0;
     inj_forced = 1'b0;
     cmp = 1'b0;
-    lines_on = 1'b1;
     @(negedge clk);
     rst_n = 1'b1;
     for (int sample = 0; sample < 400; sample++) begin
       #5.0;
-      check_known("after the second release");
+      check_known(when);
     end
   endtask
 
