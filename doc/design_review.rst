@@ -21,7 +21,8 @@ D2 came from a later reading of the plan. No limit of the specification was ease
      - high
      - Only OUTS moves, by (code - 32) LSB. A replica hold pair samples VCM and VTGT through the same
        switches onto equal capacitance, so all four comparator gates end a search within about 30 mV of one
-       common mode.
+       common mode. Still open in the column: OUT's auto-zero level puts OUTR about 35 mV above REFR, and
+       the trip then grows with the target.
      - ``comparator`` bench (row ``comparator_trip``, every corner), ``dark_trim``, ``dark_trim_seeds``
    * - R2
      - TG's overlap and channel lift FD by 0.1 to 0.2 V while TG is high, which clips OUT at its floor. A
@@ -76,5 +77,6 @@ D2 came from a later reading of the plan. No limit of the specification was ease
      - The trim range was sized at the benches' 60 mV target, while the VTGT pin allows 0 to 100 mV. A
        part whose untrimmed output is -80 mV needs +180 mV at a 100 mV target and runs out of code.
      - high
-     - The range is sized for the untrimmed extremes at both 0 and 100 mV targets, keeping the LSB limit.
+     - The range is to be sized for the untrimmed extremes at both 0 and 100 mV targets, keeping the LSB
+       limit. Not done yet: at ff_hot and 100 mV the untrimmed -154 mV lies past the +139 mV reach.
      - ``trim`` bench at targets of 0 and 100 mV (row ``dark_trim_targets``, every corner)
