@@ -21,9 +21,9 @@ a pin.
 
 ## Results
 
-Figures at the typical corner (tt, 1.8 V, 27 C) are schematic simulations from one
-`signoff run signoff/column.toml` of this landing (report in `build/signoff/column/`), before the
-comparator's decision was handed to the logic on the falling clock edge. Nothing has been extracted yet.
+Figures at the typical corner (tt, 1.8 V, 27 C) are schematic simulations from the `signoff run
+signoff/column.toml` that `.ci/run` made on this landing (report in `build/signoff/column/`, which ended
+in SIGNOFF OPEN). Nothing has been extracted yet.
 The limits are the specification's. Rows that are not met yet are listed in `signoff/pending` with their
 reasons, and the read noise is an estimate from `.noise`, because ngspice has no periodic noise analysis.
 
@@ -36,11 +36,11 @@ reasons, and the read noise is an estimate from `.noise`, because ngspice has no
 | OTA phase margin (`loop.pm_deg`) | 92 deg | at least 60 | loop | met at every corner (least 91 at ff_cold) |
 | loop crossover (`loop.ugf_mhz`) | 1.26 MHz | none | loop | printed |
 | settling error 2 us after TG (`settle.settle_mv`) | 0.38 mV | at most 1 mV | settle | missed at ss_hot (5.6) and ff_hot (41), open |
-| calibration time (`trim.cal_us`) | 35.2 us | at most 40 us | trim | met |
-| dark output after trim (`trim.dark_err_mv`) | +17.3 mV | within +-12 mV | trim | missed, open |
+| calibration time (`trim.cal_us`) | 35.1 us | at most 40 us | trim | met at every corner |
+| dark output after trim (`trim.dark_err_mv`) | +17.3 mV | within +-12 mV | trim | missed (up to +89 mV at ss_hot), open |
 | dark output before trim (`trim.dark_untrimmed_mv`) | -49.4 mV | none (3 sigma recorded) | trim | printed |
 | comparator trip against target (`comparator.trip_mv`) | -0.29 mV | within +-3 mV (project row) | comparator | met at every corner |
-| column source margin (`read.src_margin_mv`) | 44.6 mV | at least 50 mV (project row) | read | missed, open |
+| column source margin (`read.src_margin_mv`) | 44.6 mV | at least 50 mV (project row) | read | missed (-70 mV at ss_cold while TG is high), open |
 | logic bench failures, unknown outputs after reset | 0, 0 | 0, 0 | logic | met |
 | flow slack, routing violations | 0.11 ns, 0 | at least 0, 0 | flow | met |
 
