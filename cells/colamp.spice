@@ -12,8 +12,8 @@ xota vcm inn drive vbp vbpc vdd vss ota
 
 * auto-zero switch, W 0.84: about 5 kohm, twice the smallest dummy
 xsw inn az out vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.84 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nrd=0.345 nrs=0.345 sa=0 sb=0 sd=0 mult=1 m=1
-* dummy, half the switch: takes back the inn share of its channel charge
-xswd inn azb inn vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.69 nrs=0.69 sa=0 sb=0 sd=0 mult=1 m=1
+* full-size dummy: OUT is the low-impedance side, so nearly all of the switch's channel charge lands on inn
+xswd inn azb inn vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.84 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nrd=0.345 nrs=0.345 sa=0 sb=0 sd=0 mult=1 m=1
 * local complement of az, smallest cell: drives one minimum gate
 xinv az vss vss vdd vdd azb sky130_fd_sc_hd__inv_1
 

@@ -19,7 +19,7 @@ C {devices/lab_pin.sym} -160 -400 0 1 {name=l2 lab=clk_b}
 C {devices/capa.sym} -50 -400 0 0 {name=Cw_clk_b m=1 value=3f}
 C {devices/lab_pin.sym} -50 -430 0 0 {name=l3 lab=clk_b}
 C {devices/lab_pin.sym} -50 -370 0 0 {name=l4 lab=vss}
-C {sky130_fd_pr/pfet_01v8.sym} 400 -400 0 0 {name=Mtail L=0.15 W=20 nf=1 mult=1
+C {sky130_fd_pr/pfet_01v8.sym} 400 -400 0 0 {name=Mtail L=0.15 W=10 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
@@ -27,7 +27,18 @@ C {devices/lab_pin.sym} 380 -400 0 0 {name=l5 lab=clk_b}
 C {devices/lab_pin.sym} 420 -430 0 1 {name=l6 lab=vdd}
 C {devices/lab_pin.sym} 420 -400 0 1 {name=l7 lab=vdd}
 C {devices/lab_pin.sym} 420 -370 0 1 {name=l8 lab=tail}
-T {W/L 20/0.15: tail stays near vdd at full current} 360 -470 0 0 0.2 0.2 {}
+T {W/L 10/0.15 each: a tail for each input pair, so a common-mode step between the pairs steers no current} 360 -470 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 700 -400 0 0 {name=Mtail2 L=0.15 W=10 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 680 -400 0 0 {name=l5t2 lab=clk_b}
+C {devices/lab_pin.sym} 720 -430 0 1 {name=l6t2 lab=vdd}
+C {devices/lab_pin.sym} 720 -400 0 1 {name=l7t2 lab=vdd}
+C {devices/lab_pin.sym} 720 -370 0 1 {name=l8t2 lab=tail2}
+C {devices/capa.sym} 850 -400 0 0 {name=Cw_tail2 m=1 value=4f}
+C {devices/lab_pin.sym} 850 -430 0 0 {name=l9t2 lab=tail2}
+C {devices/lab_pin.sym} 850 -370 0 0 {name=l10t2 lab=vss}
 C {devices/capa.sym} 550 -400 0 0 {name=Cw_tail m=1 value=4f}
 C {devices/lab_pin.sym} 550 -430 0 0 {name=l9 lab=tail}
 C {devices/lab_pin.sym} 550 -370 0 0 {name=l10 lab=vss}
@@ -46,7 +57,7 @@ ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 280 -200 0 0 {name=l15 lab=inn2}
-C {devices/lab_pin.sym} 320 -230 0 1 {name=l16 lab=tail}
+C {devices/lab_pin.sym} 320 -230 0 1 {name=l16 lab=tail2}
 C {devices/lab_pin.sym} 320 -200 0 1 {name=l17 lab=vdd}
 C {devices/lab_pin.sym} 320 -170 0 1 {name=l18 lab=xa}
 C {sky130_fd_pr/pfet_01v8.sym} 500 -200 0 0 {name=Mi_n1 L=1 W=50 nf=1 mult=1
@@ -62,7 +73,7 @@ ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 680 -200 0 0 {name=l23 lab=inp2}
-C {devices/lab_pin.sym} 720 -230 0 1 {name=l24 lab=tail}
+C {devices/lab_pin.sym} 720 -230 0 1 {name=l24 lab=tail2}
 C {devices/lab_pin.sym} 720 -200 0 1 {name=l25 lab=vdd}
 C {devices/lab_pin.sym} 720 -170 0 1 {name=l26 lab=xb}
 C {sky130_fd_pr/pfet_01v8.sym} 100 0 0 0 {name=Mx_a L=0.15 W=8 nf=1 mult=1
@@ -141,6 +152,14 @@ C {devices/lab_pin.sym} 880 250 0 0 {name=l59 lab=clk_b}
 C {devices/lab_pin.sym} 920 220 0 1 {name=l60 lab=tail}
 C {devices/lab_pin.sym} 920 250 0 1 {name=l61 lab=vss}
 C {devices/lab_pin.sym} 920 280 0 1 {name=l62 lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 1100 250 0 0 {name=Mr_tail2 L=0.15 W=1 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1080 250 0 0 {name=l59t2 lab=clk_b}
+C {devices/lab_pin.sym} 1120 220 0 1 {name=l60t2 lab=tail2}
+C {devices/lab_pin.sym} 1120 250 0 1 {name=l61t2 lab=vss}
+C {devices/lab_pin.sym} 1120 280 0 1 {name=l62t2 lab=vss}
 C {devices/capa.sym} 100 450 0 0 {name=Cw_outa m=1 value=2f}
 C {devices/lab_pin.sym} 100 420 0 0 {name=l63 lab=outa}
 C {devices/lab_pin.sym} 100 480 0 0 {name=l64 lab=vss}

@@ -176,8 +176,15 @@ and +10.9 mV of differential: the comparator needs (OUTS - OUTR) about 15 mV abo
 it turns. After auto-zero the amplifier output sits about 35 mV above VCM, so OUTR is 35 mV above REFR and
 the hold pair's PMOS inputs carry less of the shared tail current than the replica pair's. The trip
 point then scales with the target instead of sitting on it. The comparator bench placed OUTR at VCM and
-did not see it. This is still open: the candidates are a comparator whose pairs do not share a tail, or
-a replica that samples the amplifier's own reset level.
+did not see it.
+
+First attempt, at tt with a 60 mV target (trim bench, schematic): the auto-zero switch's dummy went from
+half to full size, because OUT is the low-impedance side and nearly all of the channel charge lands on
+inn, which brought OUTR from 35 to 23 mV above VCM (error 17.3 to 10.6 mV). Each input pair of the
+comparator got its own tail, so a common-mode step between the pairs steers no current from one to the
+other (error 17.3 to 13.0 mV alone). Both together give +6.3 mV at tt. The rest of the auto-zero level
+is the amplifier's own offset, so the row stays open until the replica samples the amplifier's reset
+level or the comparator's gain no longer depends on its common mode.
 
 ## Co-simulation lost its place in time
 
