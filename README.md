@@ -29,21 +29,20 @@ reasons, and the read noise is an estimate from `.noise`, because ngspice has no
 
 | figure | tt | limit | bench | status |
 |---|---|---|---|---|
-| charge error of the read (`read.charge_err_pct`) | 3.9 % | at most 5 % | read | met at every corner (worst 4.6 % at ss_cold) |
+| charge error of the read (`read.charge_err_pct`) | 3.5 % | at most 5 % | read | met at every corner (worst 4.6 % at ss_cold) |
 | power per column (`read.power_uw`) | 53 uW | at most 110 uW | read | met |
-| conversion gain at COL (`cg.cg_uv_per_e`) | 147 uV/e- | at least 25 (stretch 35) | cg | met at every corner (least 134 at ss_hot) |
+| conversion gain at COL (`cg.cg_uv_per_e`) | 148 uV/e- | at least 25 (stretch 35) | cg | met at every corner (least 134 at ss_hot) |
 | read noise (`noise.noise_e`), estimate from `.noise` through CDS | 1.09 e- rms | at most 10 (stretch 5) | noise | met at every corner (worst 1.30 at ff_hot) |
 | OTA phase margin (`loop.pm_deg`) | 92 deg | at least 60 | loop | met at every corner (least 91 at ff_cold) |
 | loop crossover (`loop.ugf_mhz`) | 1.26 MHz | none | loop | printed |
-| settling error 2 us after TG (`settle.settle_mv`) | 0.38 mV | at most 1 mV | settle | missed at ss_hot (5.6) and ff_hot (41), open |
-| calibration time (`trim.cal_us`) | 35.1 us | at most 40 us | trim | met at every corner |
-| dark output after trim (`trim.dark_err_mv`) | +17.3 mV | within +-12 mV | trim | missed (up to +89 mV at ss_hot), open |
-| dark output before trim (`trim.dark_untrimmed_mv`) | -49.4 mV | none (3 sigma recorded) | trim | printed |
-| comparator trip against target (`comparator.trip_mv`) | -0.29 mV | within +-3 mV (project row) | comparator | met at every corner |
-| column source margin (`read.src_margin_mv`) | 44.6 mV | at least 50 mV (project row) | read | missed (-70 mV at ss_cold while TG is high), open |
+| settling error 2 us after TG (`settle.settle_mv`) | 0.38 mV | at most 1 mV | settle | missed at ss_hot and ff_hot (41 mV), open |
+| calibration time (`trim.cal_us`) | 35.2 us | at most 40 us | trim | met at every corner |
+| dark output after trim (`trim.dark_err_mv`) | +6.3 mV | within +-12 mV | trim | met at tt and on all 20 seeds (worst +11.9 mV), missed at the slow corners (up to +87 mV), open |
+| dark output before trim (`trim.dark_untrimmed_mv`) | -51.9 mV | none (3 sigma recorded) | trim | printed |
+| comparator trip against target (`comparator.trip_mv`) | +0.21 mV | within +-3 mV (project row) | comparator | met at every corner |
+| column source margin (`read.src_margin_mv`) | 44.8 mV | at least 50 mV (project row) | read | missed (-70 mV at ss_cold while TG is high), open |
 | logic bench failures, unknown outputs after reset | 0, 0 | 0, 0 | logic | met |
 | flow slack, routing violations | 0.11 ns, 0 | at least 0, 0 | flow | met |
-
 
 ## Set-up and use
 
