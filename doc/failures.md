@@ -182,9 +182,11 @@ First attempt, at tt with a 60 mV target (trim bench, schematic): the auto-zero 
 half to full size, because OUT is the low-impedance side and nearly all of the channel charge lands on
 inn, which brought OUTR from 35 to 23 mV above VCM (error 17.3 to 10.6 mV). Each input pair of the
 comparator got its own tail, so a common-mode step between the pairs steers no current from one to the
-other (error 17.3 to 13.0 mV alone). Both together give +6.3 mV at tt. The rest of the auto-zero level
-is the amplifier's own offset, so the row stays open until the replica samples the amplifier's reset
-level or the comparator's gain no longer depends on its common mode.
+other (error 17.3 to 13.0 mV alone). Both together give +6.3 mV at tt. In the CI run of that change the
+20 seeds land between -1.1 and +11.9 mV and ff_cold and ff_hot within 3 mV, but at 1.62 V (ss_cold and
+ss_hot) the search still runs to code 62 or 63 and misses by +85 to +87 mV. The rest of the auto-zero
+level is the amplifier's own offset, so the row stays open until the replica samples the amplifier's
+reset level or the comparator's gain no longer depends on its common mode.
 
 ## Co-simulation lost its place in time
 
