@@ -1,8 +1,8 @@
 // Start-up trim search for the dark CDS level.
 // After cal_en we let three injection windows end while the biases and the pixel's dark level settle,
-// then run a six-bit successive approximation inside the next window: each trial bit is driven onto the DAC, the comparator
-// is strobed two clocks later, and its answer is read one clock after the strobe (a high cmp means the
-// dark output is above the target, so the bit is cleared). The code is held afterwards and driven onto
+// then run a six-bit successive approximation inside the next window: each trial bit is driven onto the
+// DAC, the comparator is strobed two clocks later, and its answer is read one clock after the strobe (a
+// high cmp means the dark output is above the target, so the bit is cleared). The code is held afterwards and driven onto
 // the plates in every injection window; the half unit follows inj only once the search is done.
 `timescale 1ns / 1ps
 
