@@ -1,5 +1,6 @@
 klondike-column conversion gain at the column line
 .include ../cells/core.spice
+.include ../cells/rows.spice
 .include photodiode.spice
 
 .param vrst=0.31 vcm=0.50 nlit=200 line=10u
@@ -13,7 +14,8 @@ Iref ibias 0 2u
 Vnlit nlit 0 {nlit}
 
 * two rows, the column amplifier and the column source
-xcore pd0 tg0 rst0 rs0 fd0 pd1 tg1 rst1 rs1 fd1 vrst col vcm out az vbp vbpc vdd vss core
+xrows tg0 rst0 tg1 rst1 tg0_row rst0_row tg1_row rst1_row vdd vss rows
+xcore pd0 tg0_row rst0_row rs0 fd0 pd1 tg1_row rst1_row rs1 fd1 vrst col vcm inn out az vbp vbpc vdd vss core
 xsrc ibias col vbp vbpc vdd vss colsrc
 Ccol col 0 2p
 

@@ -24,11 +24,11 @@ xsrc ibias col vbp vbpc vdd 0 colsrc
 Ccol col 0 2p
 
 * amplification phase: az low
-* colamp_open is colamp itself with the OTA output (drive) kept apart from out, so the probe sits
-* between the OTA and everything it drives: Cf, the auto-zero switch and the hold pair.
+* The probe sits between the OTA output (drive) and everything it drives: Cf, the auto-zero switch
+* and the hold pair.
 Vaz az_d 0 0
 Raz az_d az 500
-xamp col vcm inn drive out az vbp vbpc vdd 0 colamp_open
+xamp col vcm inn drive out az vbp vbpc vdd 0 colamp
 
 * DC helpers on the floating nodes. They are noiseless and far stronger than gmin, so the operating
 * point is right and the probe sees no extra noise source.

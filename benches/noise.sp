@@ -1,5 +1,6 @@
 klondike-column read noise, amplification phase with SHS tracking
 .include ../cells/core.spice
+.include ../cells/rows.spice
 
 .param vrst=0.31 vcm=0.50 vtgt=0.56 vtrl=0.55 vtrh=1.15 vpin=0
 .param shr_hold=2.4u shs_hold=4.5u f0=10k
@@ -22,7 +23,8 @@ Vpin1 pd1 0 {vpin}
 Iref ibias 0 2u
 
 * column
-xcore pd0 tg0 rst0 rs0 fd0 pd1 tg1 rst1 rs1 fd1 vrst col vcm out az vbp vbpc vdd vss core
+xrows tg0 rst0 tg1 rst1 tg0_row rst0_row tg1_row rst1_row vdd vss rows
+xcore pd0 tg0_row rst0_row rs0 fd0 pd1 tg1_row rst1_row rs1 fd1 vrst col vcm inn out az vbp vbpc vdd vss core
 xsrc ibias col vbp vbpc vdd vss colsrc
 xsh out vcm vtgt shr shs outr outs refr refs vdd vss sh
 xdac outs outr refr refs dac5 dac4 dac3 dac2 dac1 dac0 half vtrl vtrh vdd vss trimdac
@@ -39,7 +41,7 @@ Ifd 0 fd0 dc 0 ac {ifd}
 * (about 150 Hz on FD, 30 Hz across Cf) sit far below the CDS band and below f0. At 70 C the FD
 * junctions leak about 0.1 pA against the FD helper, so FD sits near 0.16 V there instead of VRST.
 Rhelp_fd fd0 vrst {rhelp_fd} noisy=0
-Rhelp_inn xcore.xamp.inn out {rhelp_inn} noisy=0
+Rhelp_inn inn out {rhelp_inn} noisy=0
 
 * row 0 selected, transfer, reset and auto-zero off
 Vrs0 rs0_src 0 {vdd}
@@ -85,7 +87,7 @@ Rhelp_hold outs out {rhelp_hold} noisy=0
 .control
 op
 let fd_dc = v(fd0)
-let inn_dc = v(xcore.xamp.inn)
+let inn_dc = v(inn)
 let out_dc = v(out)
 let col_dc = v(col)
 echo "fd_dc_v = $&fd_dc"
@@ -98,7 +100,7 @@ noise v(out) Ifd dec 20 1 1g 1
 setplot noise1
 set pix = onoise.m.xcore.xpix0
 set src = onoise.m.xsrc
-set amp = onoise.m.xcore.xamp.xamp.xota
+set amp = onoise.m.xcore.xamp.xota
 set nch = msky130_fd_pr__nfet_01v8
 set pch = msky130_fd_pr__pfet_01v8
 let total = onoise_spectrum^2

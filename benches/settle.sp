@@ -1,5 +1,6 @@
 klondike-column amplifier settling after the transfer, 60 mV column step
 .include ../cells/core.spice
+.include ../cells/rows.spice
 .include photodiode.spice
 
 .param vrst=0.31 vcm=0.50 vtgt=0.56 vtrl=0.55 vtrh=1.15 line=10u nlit=400
@@ -20,7 +21,8 @@ Vtrh vtrh 0 {vtrh}
 Iref ibias 0 2u
 
 * column
-xcore pd0 tg0 rst0 rs0 fd0 pd1 tg1 rst1 rs1 fd1 vrst col vcm out az vbp vbpc vdd vss core
+xrows tg0 rst0 tg1 rst1 tg0_row rst0_row tg1_row rst1_row vdd vss rows
+xcore pd0 tg0_row rst0_row rs0 fd0 pd1 tg1_row rst1_row rs1 fd1 vrst col vcm inn out az vbp vbpc vdd vss core
 xsrc ibias col vbp vbpc vdd vss colsrc
 xsh out vcm vtgt shr shs outr outs refr refs vdd vss sh
 xdac outs outr refr refs dac5 dac4 dac3 dac2 dac1 dac0 half vtrl vtrh vdd vss trimdac

@@ -1,11 +1,7 @@
 * column amplifier, gain Cin/Cf = 8 with auto-zero
-.subckt colamp col vcm out az vbp vbpc vdd vss
-xamp col vcm inn out out az vbp vbpc vdd vss colamp_open
-.ends colamp
-
-* The same amplifier with the OTA output (drive) apart from the node it drives (out), so the loop
-* bench can put its probe between them. colamp ties the two and keeps inn inside.
-.subckt colamp_open col vcm inn drive out az vbp vbpc vdd vss
+* The OTA output (drive) is kept apart from the node it drives (out), so the loop bench can put its
+* probe between them. The core ties the two.
+.subckt colamp col vcm inn drive out az vbp vbpc vdd vss
 
 * folded-cascode OTA, non-inverting input on vcm
 xota vcm inn drive vbp vbpc vdd vss ota
@@ -58,4 +54,4 @@ xcd16 vss vss sky130_fd_pr__cap_mim_m3_1 W=4.8 L=4.8 MF=1 m=1
 * wire loads, estimated
 cw_inn inn vss 4f
 cw_out out vss 3f
-.ends colamp_open
+.ends colamp

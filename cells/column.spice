@@ -1,11 +1,12 @@
 * column: pixels, column amplifier, hold pair, trim DAC, comparator and the trim search
 .include core.spice
+.include rows.spice
 
 .subckt column vdd vss ibias vrst vcm vtgt vtrl vtrh
 + rs0 rs1 rst0 rst1 tg0 tg1 az shr shs inj clk rst_n cal_en
 + pd0 pd1 fd0 fd1 col outr outs cal_done trim5 trim4 trim3 trim2 trim1 trim0
 
-* row and column phase inputs (TG and RST enter through the row drivers in the core)
+* row and column phase inputs
 xbrs0 rs0 vss vss vdd vdd rs0_b sky130_fd_sc_hd__buf_2
 xbrs1 rs1 vss vss vdd vdd rs1_b sky130_fd_sc_hd__buf_2
 xbaz az vss vss vdd vdd az_b sky130_fd_sc_hd__buf_2
@@ -13,7 +14,8 @@ xbshr shr vss vss vdd vdd shr_b sky130_fd_sc_hd__buf_2
 xbshs shs vss vss vdd vdd shs_b sky130_fd_sc_hd__buf_2
 
 * analog blocks
-xcore pd0 tg0 rst0 rs0_b fd0 pd1 tg1 rst1 rs1_b fd1 vrst col vcm out az_b vbp vbpc vdd vss core
+xrows tg0 rst0 tg1 rst1 tg0_row rst0_row tg1_row rst1_row vdd vss rows
+xcore pd0 tg0_row rst0_row rs0_b fd0 pd1 tg1_row rst1_row rs1_b fd1 vrst col vcm inn out az_b vbp vbpc vdd vss core
 xsrc ibias col vbp vbpc vdd vss colsrc
 xsh out vcm vtgt shr_b shs_b outr outs refr refs vdd vss sh
 xdac outs outr refr refs dac5_b dac4_b dac3_b dac2_b dac1_b dac0_b half_b vtrl vtrh vdd vss trimdac

@@ -1,0 +1,10 @@
+* row drivers of the two rows, at the array's edge
+.subckt rows tg0 rst0 tg1 rst1 tg0_row rst0_row tg1_row rst1_row vdd vss
+
+* Transfer and reset gates fall slowly, so their channel charge drains to the low-impedance side
+* instead of splitting onto FD and back into the photodiode
+xdtg0 tg0 tg0_row vdd vss rowdrv
+xdrst0 rst0 rst0_row vdd vss rowdrv
+xdtg1 tg1 tg1_row vdd vss rowdrv
+xdrst1 rst1 rst1_row vdd vss rowdrv
+.ends rows
