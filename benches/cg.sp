@@ -2,8 +2,9 @@ klondike-column conversion gain at the column line
 .include ../cells/core.spice
 .include ../cells/rows.spice
 .include photodiode.spice
+.include levels.spice
 
-.param vrst=0.31 vcm=0.50 nlit=200 line=10u
+.param nlit=200
 
 * supplies and references
 Vdd vdd 0 {vdd}

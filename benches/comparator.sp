@@ -1,5 +1,6 @@
 * comparator trip point at the calibration common mode
-.param vcm=0.5 vtgt=0.56 vtrl=0.55 vtrh=1.15
+.include $ROOT/benches/levels.spice
+.param vtgt=0.56
 .param period=400n ncycle=49 dstart=-12m dstep=0.5m
 
 Vdd vdd 0 {vdd}

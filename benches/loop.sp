@@ -1,5 +1,6 @@
 * column amplifier loop gain in amplification, Tian probe at the OTA output
-.param vcm=0.5 vtgt=0.56 vrst=0.31 vtrl=0.55 vtrh=1.15 rhelp=10g cunit=49.7f
+.include $ROOT/benches/levels.spice
+.param vtgt=0.56 rhelp=10g cunit=49.7f
 .csparam helper_hz={1 / (2 * 3.14159265 * rhelp * cunit)}
 .include $ROOT/cells/colamp.spice
 

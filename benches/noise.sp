@@ -1,8 +1,9 @@
 klondike-column read noise, amplification phase with SHS tracking
 .include ../cells/core.spice
 .include ../cells/rows.spice
+.include levels.spice
 
-.param vrst=0.31 vcm=0.50 vtgt=0.56 vtrl=0.55 vtrh=1.15 vpin=0
+.param vtgt=0.56 vpin=0
 .param shr_hold=2.4u shs_hold=4.5u f0=10k
 .param rhelp_fd=1t rhelp_inn=100g rhelp_hold=1t shs_level={vdd} ifd=1 ihold=0
 .csparam t_cds={shs_hold - shr_hold} f0={f0}

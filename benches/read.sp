@@ -2,9 +2,10 @@ klondike-column read: start-up, trim, dark, reference and lit lines through CDS
 .include ../cells/column.spice
 .include photodiode.spice
 .include column_pins.spice
+.include levels.spice
 
-.param vrst=0.31 vcm=0.50 target_mv=60 vtrl=0.55 vtrh=1.15
-.param line=10u qe=1.602176634e-19
+.param target_mv=60
+.param qe=1.602176634e-19
 .param nref=200 nlit=200
 .csparam nref={nref} nlit={nlit}
 

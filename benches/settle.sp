@@ -2,8 +2,9 @@ klondike-column amplifier settling after the transfer, 60 mV column step
 .include ../cells/core.spice
 .include ../cells/rows.spice
 .include photodiode.spice
+.include levels.spice
 
-.param vrst=0.31 vcm=0.50 vtgt=0.56 vtrl=0.55 vtrh=1.15 line=10u nlit=400
+.param vtgt=0.56 nlit=400
 .csparam nprobe={nlit}
 
 * FD and the well are floating nodes of about 1 fF that move by a few electrons. The default gmin

@@ -2,9 +2,9 @@ klondike-column trim: start-up, calibration in line 3, trimmed dark read in line
 .include ../cells/column.spice
 .include photodiode.spice
 .include column_pins.spice
+.include levels.spice
 
-.param vrst=0.31 vcm=0.50 target_mv=60 vtrl=0.55 vtrh=1.15
-.param line=10u
+.param target_mv=60
 .csparam target_mv={target_mv}
 
 * dark pixel, transfer in every line
