@@ -31,7 +31,7 @@ test: deps
 	$(PYTHON) -m pytest -q tests
 
 read: all
-	signoff sim signoff/column.toml read --corner tt --samples 0
+	@bash scripts/read.sh
 
 signoff: all
 	signoff run signoff/column.toml

@@ -5,8 +5,8 @@ klondike-column read noise, amplification phase with SHS tracking
 
 .param vtgt=0.56 vpin=0
 .param shr_hold=2.4u shs_hold=4.5u f0=10k
-.param rhelp_fd=1t rhelp_inn=100g rhelp_hold=1t shs_level={vdd} ifd=1 ihold=0
-.csparam t_cds={shs_hold - shr_hold} f0={f0}
+.param lhelp_fd=1e9 vfd=0.2 rhelp_inn=100g rhelp_hold=1t shs_level={vdd} ifd=1 ihold=0
+.csparam t_cds={shs_hold - shr_hold} f0={f0} lhelp_noise=2.5e15
 
 * KLU breaks .noise. gmin is lowered so that the helpers below can stay weak.
 .options sparse gmin=1e-15
@@ -38,20 +38,22 @@ Coutr outr 0 50f
 Ifd 0 fd0 dc 0 ac {ifd}
 
 * DC helpers on the floating nodes
-* They are noiseless because a noisy 1 Tohm helper on FD would add about 1 e- rms. Their corners
-* (about 150 Hz on FD, 30 Hz across Cf) sit far below the CDS band and below f0. At 70 C the FD
-* junctions leak about 0.1 pA against the FD helper, so FD sits near 0.16 V there instead of VRST.
-Rhelp_fd fd0 vrst {rhelp_fd} noisy=0
+* FD hangs on a 2.5e15 H inductor from a source at its post-reset level. At DC it carries FD's whole
+* junction leakage (0.1 to 0.3 pA at 70 C), so FD sits exactly at that level, and it resonates with
+* C_FD near 0.1 Hz, far below the CDS band, without adding noise. A resistor there either loses to the
+* leakage or, if noisy, adds about 1 e- rms. The helper across Cf is noiseless for the same reason.
+Lhelp_fd fd0 fd_help {lhelp_fd}
+Vhelp_fd fd_help 0 {vfd}
 Rhelp_inn inn out {rhelp_inn} noisy=0
 
-* row 0 selected, transfer, reset and auto-zero off
+* row 0 selected, transfer off, one reset and auto-zero at line timing for FD's level, then off
 Vrs0 rs0_src 0 {vdd}
 Rrs0 rs0_src rs0 500
-Vrst0 rst0_src 0 0
+Vrst0 rst0_src 0 PULSE(0 {vdd} 0.2u 5n 5n 0.795u 1)
 Rrst0 rst0_src rst0 500
 Vtg0 tg0_src 0 0
 Rtg0 tg0_src tg0 500
-Vaz az_src 0 0
+Vaz az_src 0 PULSE(0 {vdd} 0.2u 5n 5n 1.195u 1)
 Raz az_src az 500
 
 * row 1 unselected, held in reset
@@ -86,66 +88,41 @@ Ihold 0 outs dc 0 ac {ihold}
 Rhelp_hold outs out {rhelp_hold} noisy=0
 
 .control
+* FD's post-reset level: one reset at line timing, read where SHR samples. The helper is 1e9 H here,
+* open for the 1.6 us, because the time step collapses with the full inductance.
+tran 5n 1.6u
+meas tran fd_post_reset find v(fd0) at=1.5u
+alterparam vfd = $&fd_post_reset
+alterparam lhelp_fd = $&lhelp_noise
+reset
+
 op
 let fd_dc = v(fd0)
+let fd_leak = abs(i(vhelp_fd))
 let inn_dc = v(inn)
 let out_dc = v(out)
 let col_dc = v(col)
 echo "fd_dc_v = $&fd_dc"
+echo "fd_leak_a = $&fd_leak"
+set fd_leak = $&fd_leak
 echo "inn_dc_v = $&inn_dc"
 echo "out_dc_v = $&out_dc"
 echo "col_dc_v = $&col_dc"
 
-* output noise, one summary per point so that every device keeps its own density
+* Output noise with one summary per device. Every vector goes to a raw file and the integration
+* groups the devices by name, so an extracted core, whose devices are renumbered, still gives a total.
 noise v(out) Ifd dec 20 1 1g 1
 setplot noise1
-set pix = onoise.m.xcore.xpix0
-set src = onoise.m.xsrc
-set amp = onoise.m.xcore.xamp.xota
-set nch = msky130_fd_pr__nfet_01v8
-set pch = msky130_fd_pr__pfet_01v8
-let total = onoise_spectrum^2
+write noise_devices.raw
 
-* contributors in V/rtHz, each the root sum of squares of its devices
-let follower = {$pix}.xmsf.{$pch}^2
-let pixel_switches = {$pix}.xmtg.{$nch}^2 + {$pix}.xmrst.{$nch}^2 + {$pix}.xmrs.{$nch}^2
-let source_out = 0 * total
-foreach k 1 2 3 4
-  let source_out = source_out + {$src}.xmout{$k}.{$pch}^2 + {$src}.xmoutc{$k}.{$pch}^2
-end
-let source_bias = {$src}.xmpass.{$nch}^2 + {$src}.xmcasc_diode.{$pch}^2 + {$src}.xmleg.{$pch}^2
-let source_bias = source_bias + {$src}.xmleg_diode.{$nch}^2 + {$src}.xmleg_sink.{$nch}^2
-foreach k 1 2
-  let source_bias = source_bias + {$src}.xmref{$k}.{$pch}^2 + {$src}.xmrefc{$k}.{$pch}^2
-end
-let ota_pair = {$amp}.xminp.{$pch}_lvt^2 + {$amp}.xminn.{$pch}_lvt^2
-let ota_sinks = 0 * total
-foreach k 1 2 3 4 5 6 7 8 9 10
-  let ota_sinks = ota_sinks + {$amp}.xmsa{$k}.{$nch}^2 + {$amp}.xmsb{$k}.{$nch}^2
-end
-let ota_load = 0 * total
-foreach k 1 2
-  let ota_load = ota_load + {$amp}.xmlda{$k}.{$pch}^2 + {$amp}.xmldb{$k}.{$pch}^2
-  let ota_load = ota_load + {$amp}.xmlca{$k}.{$pch}^2 + {$amp}.xmlcb{$k}.{$pch}^2
-end
-let ota_tail = 0 * total
-foreach k 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16
-  let ota_tail = ota_tail + {$amp}.xmtail{$k}.{$pch}^2 + {$amp}.xmtailc{$k}.{$pch}^2
-end
-let ota_bias = {$amp}.xmnca.{$nch}^2 + {$amp}.xmncb.{$nch}^2 + {$amp}.xmbn.{$pch}^2
-let ota_bias = ota_bias + {$amp}.xmbnc.{$pch}^2 + {$amp}.xmbc.{$pch}^2 + {$amp}.xmbcc.{$pch}^2
-let ota_bias = ota_bias + {$amp}.xmdn.{$nch}^2 + {$amp}.xmdc.{$nch}^2 + {$amp}.xmds.{$nch}^2
-
-* everything else: hold pair, trim DAC, comparator, the auto-zero switch and the bench resistors
-let rest = total - follower - pixel_switches - source_out - source_bias
-let rest = rest - ota_pair - ota_sinks - ota_load - ota_tail - ota_bias
-let rest = (rest + abs(rest)) / 2
-foreach name follower pixel_switches source_out source_bias ota_pair ota_sinks ota_load ota_tail ota_bias rest
-  let $name = sqrt($name)
-end
-set wr_singlescale
-set wr_vecnames
-wrdata noise_spectrum.txt onoise_spectrum follower pixel_switches source_out source_bias ota_pair ota_sinks ota_load ota_tail ota_bias rest
+* FD's current noise at 100 Hz against the shot noise of its leakage, 2 q I. BSIM4 gives its junctions
+* no shot noise, so the ratio stays far below 1 and the integration adds I T_CDS / q itself.
+noise v(fd0) Ifd lin 1 100 100 1
+let fd_noise = inoise_spectrum
+let shot = sqrt(2 * 1.602176634e-19 * $fd_leak)
+let fd_shot_ratio = fd_noise / shot
+echo "fd_current_noise_a = $&fd_noise"
+echo "fd_shot_ratio = $&fd_shot_ratio"
 
 * chain gain from FD to OUT, flat between the helpers' corners and the loop bandwidth
 save fd0 col out outs
@@ -164,10 +141,9 @@ meas ac chain_low find chain at=$&f_low
 meas ac chain_high find chain at=$&f_high
 meas ac gain_sf find follower_gain at=$&f0
 meas ac gain_amp find amp_gain at=$&f0
-let fd_norm = mag(v(fd0)) * w * cfd
 let amp_norm = amp_gain / gain_amp
-meas ac helper_fd when fd_norm=0.70711 cross=1
 meas ac helper_inn when amp_norm=0.70711 cross=1
+let helper_fd = 1 / (2 * pi * sqrt(lhelp_noise * cfd))
 let chain_expected = 8 * gain_sf * qe / cfd
 let chain_ratio = chain_gain / chain_expected
 let flat_low = 100 * (chain_low / chain_gain - 1)
