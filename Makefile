@@ -6,7 +6,7 @@ PYTHON ?= python3
 SCHEMATICS := $(wildcard cells/*.sch)
 NETLISTS := $(patsubst cells/%.sch,build/xschem/%.spice,$(SCHEMATICS))
 
-.PHONY: all netlist cosim deps test read signoff clean
+.PHONY: all netlist cosim deps test read signoff crossings clean
 
 all: netlist cosim
 
@@ -38,3 +38,7 @@ signoff: all
 
 clean:
 	rm -rf build
+
+# outside CI: each block's shortest bench at the crossings of the ranges
+crossings: all
+	bash scripts/crossings.sh
