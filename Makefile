@@ -6,9 +6,12 @@ PYTHON ?= python3
 SCHEMATICS := $(wildcard cells/*.sch)
 NETLISTS := $(patsubst cells/%.sch,build/xschem/%.spice,$(SCHEMATICS))
 
-.PHONY: all netlist cosim deps test read signoff clean
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+LYP := $(PDK_ROOT)/sky130A/libs.tech/klayout/tech/sky130A.lyp
 
-all: netlist cosim
+.PHONY: all netlist cosim layout plot deps test read signoff clean
+
+all: netlist cosim layout plot
 
 netlist: $(NETLISTS)
 
@@ -23,6 +26,25 @@ cosim: build/cosim/cal_sar.vvp
 build/cosim/cal_sar.vvp: rtl/cal_sar.sv
 	@mkdir -p $(dir $@)
 	iverilog -g2012 -o $@ $<
+
+# core layout, drawn by the script from the kit's device generators
+layout: build/gds/core.gds build/lvs/ota.spice
+
+build/gds/core.gds: layout/core.tcl
+	@mkdir -p $(dir $@)
+	CORE_GDS=$@ magic -dnull -noconsole -rcfile $(MAGICRC) $< < /dev/null
+	@test -s $@
+
+# The OTA schematic still carries its estimated wire loads (Cw_*), which LVS refuses as ideal
+# elements, so the core is matched against the OTA netlist without them.
+build/lvs/ota.spice: build/xschem/ota.spice
+	@mkdir -p $(dir $@)
+	grep -v '^Cw_' $< > $@
+
+plot: doc/core_layout.png
+
+doc/core_layout.png: build/gds/core.gds layout/plot.py
+	klayout -zz -r layout/plot.py -rd gds=$< -rd png=$@ -rd lyp=$(LYP)
 
 deps:
 	$(PYTHON) -m pip install -q -r requirements.txt

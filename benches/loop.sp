@@ -31,6 +31,12 @@ Vaz az_d 0 0
 Raz az_d az 500
 xamp col vcm inn drive out az vbp vbpc vdd 0 colamp
 
+* wire loads of the drawn core, estimated: the pixel and colamp schematics carry none, because the
+* extracted core brings its own
+Cw_fd fd 0 0.2f
+Cw_inn inn 0 4f
+Cw_out out 0 3f
+
 * DC helpers on the floating nodes. They are noiseless and far stronger than gmin, so the operating
 * point is right and the probe sees no extra noise source.
 Rhfd fd vrst {rhelp} noisy=0

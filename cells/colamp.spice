@@ -50,8 +50,4 @@ xcd13 vss vss sky130_fd_pr__cap_mim_m3_1 W=4.8 L=4.8 MF=1 m=1
 xcd14 vss vss sky130_fd_pr__cap_mim_m3_1 W=4.8 L=4.8 MF=1 m=1
 xcd15 vss vss sky130_fd_pr__cap_mim_m3_1 W=4.8 L=4.8 MF=1 m=1
 xcd16 vss vss sky130_fd_pr__cap_mim_m3_1 W=4.8 L=4.8 MF=1 m=1
-
-* wire loads, estimated
-cw_inn inn vss 4f
-cw_out out vss 3f
 .ends colamp

@@ -48,7 +48,3 @@ C {devices/lab_pin.sym} 720 -330 0 1 {name=l14 lab=drain}
 C {devices/lab_pin.sym} 720 -300 0 1 {name=l15 lab=vss}
 C {devices/lab_pin.sym} 720 -270 0 1 {name=l16 lab=vss}
 T {W/L 0.42/0.15: drain side, under 30 mV at 4 uA} 640 -250 0 0 0.2 0.2 {}
-C {devices/capa.sym} 900 -300 0 0 {name=Cw_fd m=1 value=0.2f}
-C {devices/lab_pin.sym} 900 -330 0 0 {name=l17 lab=fd}
-C {devices/lab_pin.sym} 900 -270 0 0 {name=l18 lab=vss}
-T {fd wire, about 8 um of met1} 840 -250 0 0 0.2 0.2 {}

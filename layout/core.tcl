@@ -112,7 +112,7 @@ proc mos_row {x0 ytop gap devices sd_channel gate_channel} {
         via1 $gx $vy
         stub $gate $gx $vy [dict get $gate_channel $gate]
 
-        lappend rail [list $body [expr {$cx - $hw}] [expr {$cx + $hw}]]
+        lappend rail [list $body [expr {$cx - $hw}] [expr {$cx + $hw}] [expr {$cy - $hh}]]
         set ybot [expr {min($ybot, $cy - $hh)}]
         set x [expr {$cx + $hw + $gap}]
     }
@@ -120,15 +120,21 @@ proc mos_row {x0 ytop gap devices sd_channel gate_channel} {
     # ring rails, one via per body segment
     set segments {}
     foreach r $rail {
-        lassign $r body left right
+        lassign $r body left right bottom
         if {[llength $segments] && [lindex $segments end 0] eq $body} {
             lset segments end 2 $right
+            lset segments end 3 [expr {min($bottom, [lindex $segments end 3])}]
         } else {
             lappend segments $r
         }
     }
+
+    # one well for each body segment of a PMOS row
     foreach s $segments {
-        lassign $s body left right
+        lassign $s body left right bottom
+        if {[string match p* [lindex $devices 0 1]]} {
+            rect nwell [expr {$left - 0.265}] [expr {$bottom - 0.265}] [expr {$right + 0.265}] [expr {$ytop + 0.265}]
+        }
         rect metal1 [expr {$left + 0.02}] [expr {$ytop - 0.115}] [expr {$right - 0.02}] [expr {$ytop + 0.115}]
         via1 [expr {$right - 0.1}] $ytop
         stub $body [expr {$right - 0.1}] $ytop [dict get $sd_channel $body]
@@ -215,7 +221,7 @@ proc pixel {x0 ytop k} {
 proc cap_array {x0 y0 channel} {
     set unit [magic::gencell_makecell sky130::sky130_fd_pr__cap_mim_m3_1 w 4.8 l 4.8]
     load core
-    set px 7.46
+    set px 7.86
     set py 6.4
     set nd 0
     set ni 0
@@ -262,7 +268,7 @@ proc cap_array {x0 y0 channel} {
     rect metal3 [expr {$cx - 1.0}] $y0 [expr {$cx + 1.0}] [dict get $channel vss]
     track_at vss [dict get $channel vss] $cx
     foreach {net c r} {col 1 1 out 2 2} {
-        set x [expr {$x0 + 3.33 + $c * $px - 2.0}]
+        set x [expr {$x0 + 3.33 + $c * $px + 2.25}]
         set y [expr {$y0 + 2.6 + $r * $py}]
         via2 $x $y
         stub $net $x $y [dict get $channel $net]
@@ -375,8 +381,8 @@ stack_row [list \
 
 # capacitor array on top
 set caps [channel [expr {$y + 0.5}] {inn out col vss}]
-cap_array [expr {$xleft + 1.6}] [expr {$y + 0.5 + 3 * 0.8 + 1.0}] $caps
-set xright [expr {max($xright, $xleft + 1.6 + 5 * 7.46)}]
+cap_array [expr {$xleft + 1.6}] [expr {$y + 0.5 + 3 * 0.8 + 1.6}] $caps
+set xright [expr {max($xright, $xleft + 1.6 + 5 * 7.86)}]
 
 # risers and tracks
 set ports {pd0 tg0 rst0 rs0 fd0 pd1 tg1 rst1 rs1 fd1 vrst col vcm inn out az vbp vbpc vdd vss}
