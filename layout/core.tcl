@@ -155,64 +155,59 @@ proc channel {y nets} {
 
 proc nwell_over {x1 y1 x2 y2} { rect nwell $x1 $y1 $x2 $y2 }
 
-# Pixel: transfer gate and reset over the follower and row select. FD is one m1 bar from the transfer
-# gate's drain to the reset's source and one short drop to the follower's gate.
-proc pixel {x0 ytop k} {
-    set n [device nfet_01v8 0.42 0.15 1 topc 0 viagt 100]
-    set p [device pfet_01v8 0.42 0.15 1 topc 1 botc 0 viagt 0 viagb 100]
+# Pixel: transfer gate and reset are the two fingers of one device, so FD is their shared drain and
+# one short m1 drop to the follower's gate below. Returns the top of the pixel's tracks.
+proc pixel {x0 ybase k} {
+    set pair [device nfet_01v8 0.42 0.15 2 topc 1 botc 0 viagt 0 viagl 100]
+    set follower [device pfet_01v8 0.42 0.15 1 topc 1 botc 0 viagt 0 viagb 100]
+    set select [device nfet_01v8 0.42 0.15 1 topc 0 viagt 100]
 
-    set tgx [expr {$x0 + 0.79}]
-    set rstx [expr {$tgx + 2.18}]
-    set fdx [expr {($tgx + $rstx) / 2.0}]
-    set ya [expr {$ytop - 0.84}]
-    set dya [expr {$ya + 0.155}]
-    place xtg$k $n $tgx $ya
-    place xrst$k $n $rstx $ya
-    rect metal1 [expr {$tgx - 0.77}] [expr {$ytop - 0.115}] [expr {$rstx + 0.77}] [expr {$ytop + 0.115}]
-
-    set yb [expr {$ytop - 3.545}]
-    set dyb [expr {$yb - 0.18}]
-    set rsx [expr {$fdx + 2.58}]
-    set yrs [expr {$dyb - 0.155}]
-    place xsf$k $p $fdx $yb
-    place xrs$k $n $rsx $yrs
+    # tracks below, then follower and row select, then the pair
+    set below [channel $ybase [list tg$k rs$k col vss]]
+    set yrs [expr {$ybase + 0.8 * 3 + 0.55 + 1.19}]
+    set dyb [expr {$yrs + 0.155}]
+    set ysf [expr {$dyb + 0.18}]
+    set ypair [expr {$ysf + 0.865 + 0.7 + 0.995}]
+    set xpair [expr {$x0 + 1.3}]
+    set xsf [expr {$xpair + 0.12}]
+    set xrs [expr {$xsf + 2.58}]
+    place xpair$k $pair $xpair $ypair
+    place xsf$k $follower $xsf $ysf
+    place xrs$k $select $xrs $yrs
+    set above [channel [expr {$ypair + 1.345 + 0.75}] [list rst$k vrst pd$k]]
 
     # floating diffusion
-    rect metal1 [expr {$tgx + 0.105}] [expr {$dya - 0.115}] [expr {$rstx - 0.105}] [expr {$dya + 0.115}]
-    rect metal1 [expr {$fdx - 0.13}] [expr {$dya + 0.115}] [expr {$fdx + 0.13}] [expr {$yb + 0.35}]
-    box values [um [expr {$fdx - 0.1}]] [um [expr {$dya - 0.1}]] [um [expr {$fdx + 0.1}]] [um [expr {$dya + 0.1}]]
+    rect metal1 [expr {$xpair + 0.05}] $ypair [expr {$xpair + 0.19}] [expr {$ysf + 0.35}]
+    box values [um [expr {$xpair + 0.1}]] [um [expr {$ypair - 0.6}]] [um [expr {$xpair + 0.14}]] [um [expr {$ypair - 0.6}]]
     label fd$k c metal1
     port make
 
-    # follower source and well on col, drain to row select
-    rect metal1 [expr {$fdx - 0.335}] $dyb [expr {$fdx - 0.105}] [expr {$yb - 0.865}]
-    rect metal1 [expr {$fdx + 0.105}] [expr {$dyb - 0.115}] [expr {$rsx - 0.105}] [expr {$dyb + 0.115}]
-    rect metal1 [expr {$rsx + 0.105}] $dyb [expr {$rsx + 0.335}] [expr {$yrs + 0.84}]
-
-    # tracks above and below
-    set above [channel [expr {$ytop + 0.9}] [list pd$k vrst]]
-    set below [channel [expr {$ytop - 8.8}] [list vss col rs$k rst$k tg$k]]
-
-    via1 [expr {$tgx - 0.22}] [expr {$dya + 0.05}]
-    stub pd$k [expr {$tgx - 0.22}] [expr {$dya + 0.05}] [dict get $above pd$k]
-    via1 [expr {$rstx + 0.22}] [expr {$dya + 0.05}]
-    stub vrst [expr {$rstx + 0.22}] [expr {$dya + 0.05}] [dict get $above vrst]
-
-    foreach {x y gate} [list $tgx $dya tg$k $rstx $dya rst$k $rsx [expr {$yrs + 0.155}] rs$k] {
-        set gy [expr {$y - 0.485}]
-        set top [expr {$y == $dya ? $ya : $yrs}]
-        set vy [expr {$top - 0.84 - 0.35}]
-        rect metal1 [expr {$x - 0.13}] $gy [expr {$x + 0.13}] $vy
-        via1 $x $vy
-        stub $gate $x $vy [dict get $below $gate]
+    # photodiode and reset level up, transfer gate down, reset gate up
+    foreach {net dx} [list pd$k -0.48 vrst 0.48] {
+        via1 [expr {$xpair + $dx}] [expr {$ypair + 0.05}]
+        stub $net [expr {$xpair + $dx}] [expr {$ypair + 0.05}] [dict get $above $net]
     }
+    via1 [expr {$xpair - 0.24}] [expr {$ypair - 0.52}]
+    stub tg$k [expr {$xpair - 0.24}] [expr {$ypair - 0.52}] [dict get $below tg$k]
+    rect metal1 [expr {$xpair - 0.13}] [expr {$ypair + 0.37}] [expr {$xpair + 0.385}] [expr {$ypair + 1.505}]
+    via1 $xpair [expr {$ypair + 1.345}]
+    stub rst$k $xpair [expr {$ypair + 1.345}] [dict get $above rst$k]
+    via1 [expr {$xpair - 1.05}] $ypair
+    stub vss [expr {$xpair - 1.05}] $ypair [dict get $below vss]
 
-    via1 $fdx [expr {$yb - 0.865}]
-    stub col $fdx [expr {$yb - 0.865}] [dict get $below col]
-    via1 [expr {$rstx + 0.69}] $ytop
-    stub vss [expr {$rstx + 0.69}] $ytop [dict get $below vss]
-    via1 [expr {$rsx + 0.69}] [expr {$yrs + 0.84}]
-    stub vss [expr {$rsx + 0.69}] [expr {$yrs + 0.84}] [dict get $below vss]
+    # follower source and well on col, drain to row select, row select source on its ring
+    rect metal1 [expr {$xsf - 0.335}] [expr {$ysf - 0.18}] [expr {$xsf - 0.105}] [expr {$ysf - 0.865}]
+    via1 [expr {$xsf + 0.5}] [expr {$ysf - 0.865}]
+    stub col [expr {$xsf + 0.5}] [expr {$ysf - 0.865}] [dict get $below col]
+    rect metal1 [expr {$xsf + 0.105}] [expr {$dyb - 0.115}] [expr {$xrs - 0.105}] [expr {$dyb + 0.115}]
+    rect metal1 [expr {$xrs + 0.105}] $dyb [expr {$xrs + 0.335}] [expr {$yrs + 0.84}]
+    via1 [expr {$xrs + 0.69}] [expr {$yrs + 0.84}]
+    stub vss [expr {$xrs + 0.69}] [expr {$yrs + 0.84}] [dict get $below vss]
+    rect metal1 [expr {$xrs - 0.13}] [expr {$dyb - 0.485}] [expr {$xrs + 0.13}] [expr {$yrs - 1.19}]
+    via1 $xrs [expr {$yrs - 1.19}]
+    stub rs$k $xrs [expr {$yrs - 1.19}] [dict get $below rs$k]
+
+    return [expr {[dict get $above pd$k] + 0.5}]
 }
 
 # Capacitor array, 5 x 5 units: Cf in the centre, Cin around it, dummies on the outer ring with
@@ -318,10 +313,9 @@ proc stack_row {devices gate_nets sd_nets {gap 0.6}} {
 }
 
 # pixels
-pixel $xleft 9.3 0
-pixel $xleft 20.8 1
-set y 23.0
-set xright 8.0
+set y [pixel $xleft [expr {$y + 0.5}] 0]
+set y [pixel $xleft [expr {$y + 0.5}] 1]
+set xright 6.0
 
 # folding sources, interleaved over two rows
 set fold_a {vss folda vss foldb vss folda vss foldb vss folda vss}
@@ -338,7 +332,7 @@ lassign [stack_row [list \
     [list xds nfet_01v8 1 2 1 vbnc vss {bs vss}] \
     [list xsw nfet_01v8 0.84 0.15 1 az vss {inn out}] \
     [list xswd nfet_01v8 0.84 0.15 1 azb vss {inn inn}]] \
-    {vbnc az azb vdd} {folda mir foldb out vbnc bs inn vss}] ytop xend sd gates
+    {vbnc az azb vdd} {inn vss bs vbnc folda mir foldb out}] ytop xend sd gates
 inverter [expr {$xend + 1.0}] $ytop $sd $gates
 set xright [expr {max($xright, $xend + 4.0)}]
 
@@ -380,32 +374,44 @@ stack_row [list \
     {vbp mir} {vdd tc lca lcb bnc bcc}
 
 # capacitor array on top
-set caps [channel [expr {$y + 0.5}] {inn out col vss}]
+set caps [channel [expr {$y + 0.5}] {inn col out vss}]
 cap_array [expr {$xleft + 1.6}] [expr {$y + 0.5 + 3 * 0.8 + 1.6}] $caps
 set xright [expr {max($xright, $xleft + 1.6 + 5 * 7.86)}]
 
-# risers and tracks
+# Risers: the pixel lines and the amplifier's input (inn) rise on the left, next to the pixels and
+# the capacitor array, so that inn stays short and runs beside no out track; every other net rises on
+# the right.
 set ports {pd0 tg0 rst0 rs0 fd0 pd1 tg1 rst1 rs1 fd1 vrst col vcm inn out az vbp vbpc vdd vss}
-set x [expr {$xright + 1.0}]
+set left_nets {inn col vrst pd0 pd1 tg0 tg1 rst0 rst1 rs0 rs1}
+set x_left [expr {$xleft - 1.2}]
+set x_right [expr {$xright + 1.0}]
 foreach net [lsort [dict keys $tracks]] {
+    if {$net in $left_nets} {
+        set x $x_left
+        set x_left [expr {$x_left - 0.9}]
+    } else {
+        set x $x_right
+        set x_right [expr {$x_right + 0.9}]
+    }
     set ys {}
     foreach t [dict get $tracks $net] {
         lassign $t ty tx
-        if {![info exists left($net,$ty)] || $tx < $left($net,$ty)} { set left($net,$ty) $tx }
+        lappend span($net,$ty) $tx
         lappend ys $ty
     }
     set ys [lsort -real -unique $ys]
     foreach ty $ys {
-        rect metal3 [expr {$left($net,$ty) - 0.2}] [expr {$ty - 0.2}] [expr {$x + 0.2}] [expr {$ty + 0.2}]
+        set xs [lsort -real [concat $span($net,$ty) $x]]
+        rect metal3 [expr {[lindex $xs 0] - 0.2}] [expr {$ty - 0.2}] [expr {[lindex $xs end] + 0.2}] [expr {$ty + 0.2}]
         via2 $x $ty
     }
     rect metal2 [expr {$x - 0.15}] [expr {[lindex $ys 0] - 0.19}] [expr {$x + 0.15}] [expr {[lindex $ys end] + 0.19}]
     if {$net in $ports} {
-        box values [um [expr {$x - 0.7}]] [um [lindex $ys 0]] [um [expr {$x - 0.5}]] [um [lindex $ys 0]]
+        set xl [expr {$net in $left_nets ? $x + 0.5 : $x - 0.7}]
+        box values [um $xl] [um [lindex $ys 0]] [um [expr {$xl + 0.2}]] [um [lindex $ys 0]]
         label $net c metal3
         port make
     }
-    set x [expr {$x + 0.9}]
 }
 
 select top cell
