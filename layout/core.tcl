@@ -174,7 +174,7 @@ proc pixel {x0 ybase k} {
     place xpair$k $pair $xpair $ypair
     place xsf$k $follower $xsf $ysf
     place xrs$k $select $xrs $yrs
-    set above [channel [expr {$ypair + 1.345 + 0.75}] [list rst$k vrst pd$k]]
+    set above [channel [expr {$ypair + 1.345 + 0.75}] [list rst$k vrst]]
 
     # floating diffusion
     rect metal1 [expr {$xpair + 0.05}] $ypair [expr {$xpair + 0.19}] [expr {$ysf + 0.35}]
@@ -182,11 +182,15 @@ proc pixel {x0 ybase k} {
     label fd$k c metal1
     port make
 
-    # photodiode and reset level up, transfer gate down, reset gate up
-    foreach {net dx} [list pd$k -0.48 vrst 0.48] {
-        via1 [expr {$xpair + $dx}] [expr {$ypair + 0.05}]
-        stub $net [expr {$xpair + $dx}] [expr {$ypair + 0.05}] [dict get $above $net]
-    }
+    # The photodiode is the bench's, at the transfer gate's source, so pd gets no wire: any
+    # capacitance there would take the charge that the pinned well gives up.
+    rect metal1 [expr {$xpair - 0.595}] [expr {$ypair - 0.1}] [expr {$xpair - 0.365}] [expr {$ypair + 0.1}]
+    label pd$k c metal1
+    port make
+
+    # reset level up, transfer gate down, reset gate up
+    via1 [expr {$xpair + 0.48}] [expr {$ypair + 0.05}]
+    stub vrst [expr {$xpair + 0.48}] [expr {$ypair + 0.05}] [dict get $above vrst]
     via1 [expr {$xpair - 0.24}] [expr {$ypair - 0.52}]
     stub tg$k [expr {$xpair - 0.24}] [expr {$ypair - 0.52}] [dict get $below tg$k]
     rect metal1 [expr {$xpair - 0.13}] [expr {$ypair + 0.37}] [expr {$xpair + 0.385}] [expr {$ypair + 1.505}]
@@ -207,7 +211,7 @@ proc pixel {x0 ybase k} {
     via1 $xrs [expr {$yrs - 1.19}]
     stub rs$k $xrs [expr {$yrs - 1.19}] [dict get $below rs$k]
 
-    return [expr {[dict get $above pd$k] + 0.5}]
+    return [expr {[dict get $above vrst] + 0.5}]
 }
 
 # Capacitor array, 5 x 5 units: Cf in the centre, Cin around it, dummies on the outer ring with
@@ -382,7 +386,7 @@ set xright [expr {max($xright, $xleft + 1.6 + 5 * 7.86)}]
 # the capacitor array, so that inn stays short and runs beside no out track; every other net rises on
 # the right.
 set ports {pd0 tg0 rst0 rs0 fd0 pd1 tg1 rst1 rs1 fd1 vrst col vcm inn out az vbp vbpc vdd vss}
-set left_nets {inn col vrst pd0 pd1 tg0 tg1 rst0 rst1 rs0 rs1}
+set left_nets {inn col vrst tg0 tg1 rst0 rst1 rs0 rs1}
 set x_left [expr {$xleft - 1.2}]
 set x_right [expr {$xright + 1.0}]
 foreach net [lsort [dict keys $tracks]] {
