@@ -194,3 +194,44 @@ At ss_cold the read and trim runs stopped with "time reversal in Icarus Shim VPI
 step just after an event had been handed to Icarus, which cannot step back. The comparator's decision now
 reaches Icarus on the clock's falling edge through an XSPICE flip-flop, and the logic's outputs move 5 ns
 after the clock edge that caused them, so no stiff analog edge falls in a step that carried an event.
+
+## Estimated wire loads refused by LVS
+
+The first LVS of the drawn core failed because the schematics held ideal capacitors: Cw_fd in the
+pixel, cw_inn and cw_out in colamp, and the nine Cw_* of the OTA. The extracted core brings its own wire
+capacitance, so the pixel and colamp estimates were removed and the loop bench, which still uses those
+two as schematic, now adds them as bench loads. The OTA's estimates are still in `ota.sch`, so the core
+is matched against the OTA netlist with its Cw_* lines dropped (`build/lvs/ota.spice`).
+
+## FD of the first pixel layout
+
+In the first cut the transfer gate and the reset switch were two devices, each in its own guard ring,
+joined by an m1 bar across both rings and a 3 um drop to the follower. The `core_cg` bench (charge put
+onto fd0, column source as schematic, tt) gave C_FD = 1.70 fF extracted against 0.82 fF on the
+schematic, and 88 uV/e- at COL against 183. With the two switches drawn as the two fingers of one device,
+so that FD is their shared drain, and the pd wire removed, the same bench gave 1.19 fF and 125 uV/e-.
+
+## Amplifier gain lost to the inn route
+
+In the same first cut, inn ran on m3 tracks to a riser at the far side of the block, next to out for
+about 50 um under the capacitor array. The `core_cg` bench at tt gave an amplifier gain of 7.04 extracted
+against 7.75 on the schematic (inn to out 7.5 fF, inn to ground 18 fF). The inn and pixel risers now
+stand at the left edge and no inn track runs beside out, which gave 7.56 (inn to out 3.7 fF).
+
+## Extracted pixel: the bench well no longer fills
+
+With the core extracted, the column's cg bench first gave -28 uV/e- at tt: the bench photodiode never
+held any electrons. The pd wire (1.3 fF to vrst, rst and tg lines) took the fill charge, which the
+pinned-well model only stores below its pinning level. pd is now labelled on the transfer gate's source
+and has no wire, and cg reads 101 uV/e- at tt and 107 at ff_hot (extracted core, other blocks
+schematic), against 128 and 130 for charge put straight onto FD. The rest of the loss is the transfer
+gate's drawn n+ source (0.13 um2), which the schematic leaves out because a pinned well has no n+. The
+fill charge still sits on that junction, and about a fifth of it stays behind at each transfer. Open.
+
+## Core row with the column source as schematic
+
+A conversion-gain row at COL on the core with the column source as schematic fails in the analog
+configuration ("colsrc has no layout yet"), whatever its figure, because that configuration takes every
+row from extracted blocks only. The core's row is now the conversion gain at FD with both rows
+unselected, which needs no bias. The conversion gain at COL is judged in the column configuration on the
+extracted core.
