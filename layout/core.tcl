@@ -330,8 +330,10 @@ stack_row [list [list xsab2 nfet_01v8 2 4 10 vbn vss $fold_b]] {vbn} {vss folda 
 
 # folding cascodes, bias diodes and the auto-zero switch with its dummy
 lassign [stack_row [list \
-    [list xnca nfet_01v8 8 1 1 vbnc vss {folda mir}] \
-    [list xncb nfet_01v8 8 1 1 vbnc vss {foldb out}] \
+    [list xnca1 nfet_01v8 4 1 1 vbnc vss {folda mir}] \
+    [list xncb1 nfet_01v8 4 1 1 vbnc vss {foldb out}] \
+    [list xncb2 nfet_01v8 4 1 1 vbnc vss {out foldb}] \
+    [list xnca2 nfet_01v8 4 1 1 vbnc vss {mir folda}] \
     [list xdc nfet_01v8 0.42 4 1 vbnc vss {vbnc bs}] \
     [list xds nfet_01v8 1 2 1 vbnc vss {bs vss}] \
     [list xsw nfet_01v8 0.84 0.15 1 az vss {inn out}] \

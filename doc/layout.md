@@ -39,7 +39,8 @@ differ only in their position and net names.
 | input pair | 8 units of 2 fingers (W 10 um), A B B A B A A B in one well tied to tail |
 | PMOS loads and their cascodes | A B B A, between the two halves of the tail and its cascode |
 | folding sinks | 20 fingers of L 4 um over two rows, drains A B A B A above B A B A B, so both share one centroid |
-| folding cascodes, bias diodes | side by side |
+| folding cascodes | 2 fingers of W 4 um each, A B B A |
+| bias diodes | side by side |
 | auto-zero switch and dummy | next to the folding cascodes, with the inverter that drives the dummy |
 
 The array's bottom plates join on m3 within each ring (col for Cin, vss for the dummies), and Cf's
