@@ -37,10 +37,8 @@ proc via3 {x y} {
 }
 
 # Every net runs on m3 tracks in the channels between rows, and each track ends on the net's own m2
-# riser at the right edge, so m2 stubs never cross another net's m2.
+# riser at the edge of the core, so m2 stubs never cross another net's m2.
 set tracks [dict create]
-set riser_x [dict create]
-set riser_next 0.0
 
 proc track_at {net y x} {
     global tracks
@@ -117,7 +115,7 @@ proc mos_row {x0 ytop gap devices sd_channel gate_channel} {
         set x [expr {$cx + $hw + $gap}]
     }
 
-    # ring rails, one via per body segment
+    # neighbours on one body share a ring rail and a well
     set segments {}
     foreach r $rail {
         lassign $r body left right bottom
@@ -129,7 +127,6 @@ proc mos_row {x0 ytop gap devices sd_channel gate_channel} {
         }
     }
 
-    # one well for each body segment of a PMOS row
     foreach s $segments {
         lassign $s body left right bottom
         if {[string match p* [lindex $devices 0 1]]} {
@@ -152,8 +149,6 @@ proc channel {y nets} {
     }
     return $c
 }
-
-proc nwell_over {x1 y1 x2 y2} { rect nwell $x1 $y1 $x2 $y2 }
 
 # Pixel: transfer gate and reset are the two fingers of one device, so FD is their shared drain and
 # one short m1 drop to the follower's gate below. Returns the top of the pixel's tracks.
@@ -319,7 +314,7 @@ proc stack_row {devices gate_nets sd_nets {gap 0.6}} {
 # pixels
 set y [pixel $xleft [expr {$y + 0.5}] 0]
 set y [pixel $xleft [expr {$y + 0.5}] 1]
-set xright 6.0
+set xright 6.0 ;# pixel width
 
 # folding sources, interleaved over two rows
 set fold_a {vss folda vss foldb vss folda vss foldb vss folda vss}
