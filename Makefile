@@ -32,7 +32,7 @@ layout: build/gds/core.gds build/lvs/ota.spice
 
 build/gds/core.gds: layout/core.tcl
 	@mkdir -p $(dir $@)
-	CORE_GDS=$@ magic -dnull -noconsole -rcfile $(MAGICRC) $< < /dev/null
+	PDK_ROOT=$(PDK_ROOT) CORE_GDS=$@ magic -dnull -noconsole -rcfile $(MAGICRC) $< < /dev/null
 	@test -s $@
 
 # The OTA schematic still carries its estimated wire loads (Cw_*), which LVS refuses as ideal
