@@ -9,9 +9,9 @@ NETLISTS := $(patsubst cells/%.sch,build/xschem/%.spice,$(SCHEMATICS))
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 LYP := $(PDK_ROOT)/sky130A/libs.tech/klayout/tech/sky130A.lyp
 
-.PHONY: all netlist cosim layout plot deps test read signoff clean
+.PHONY: all netlist cosim layout extracted plot deps test read signoff clean
 
-all: netlist cosim layout plot
+all: netlist cosim layout extracted plot
 
 netlist: $(NETLISTS)
 
@@ -40,6 +40,14 @@ build/gds/core.gds: layout/core.tcl
 build/lvs/ota.spice: build/xschem/ota.spice
 	@mkdir -p $(dir $@)
 	grep -v '^Cw_' $< > $@
+
+# The netlist that the benches simulate: Magic's extraction, with the photodiode side of each
+# transfer gate taken as the pinned well (layout/pinned_pd.py)
+extracted: build/extracted/core_pinned.spice
+
+build/extracted/core_pinned.spice: build/gds/core.gds build/lvs/ota.spice $(NETLISTS) layout/pinned_pd.py
+	signoff extract signoff/core.toml core -D pinned=
+	$(PYTHON) layout/pinned_pd.py build/extracted/core.spice $@
 
 plot: doc/core_layout.png
 

@@ -12,13 +12,13 @@ klondike-column core alone: conversion gain at FD for charge put straight onto i
 Vdd vdd 0 {vdd}
 Vss vss 0 0
 Vrst vrst 0 {vrst}
-Vcm vcm 0 {vcm}
 Vnref nref 0 {nref}
 
 * The column source is another block, so nothing biases the line here: both rows stay unselected
-* and the bench holds the 2 pF line at its usual level through 10 Mohm. The amplifier is off, its
-* bias pins at vdd.
-xcore pd0 tg0 rst0 rs0 fd0 pd1 tg1 rst1 rs1 fd1 vrst col vcm inn out az vdd vdd vdd vss core
+* and the bench holds the 2 pF line at its usual level through 10 Mohm. The amplifier is unpowered,
+* with its supply, bias and input pins at vss, because its floating nodes would otherwise leave the
+* operating point to ngspice's transient fallback at ss_cold.
+xcore pd0 tg0 rst0 rs0 fd0 pd1 tg1 rst1 rs1 fd1 vrst col vss inn out az vss vss vss vss core
 Ccol col 0 2p
 Vcol col_level 0 {vcol}
 Rcol col_level col 10meg
