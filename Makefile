@@ -45,7 +45,7 @@ build/lvs/ota.spice: build/xschem/ota.spice
 # transfer gate taken as the pinned well (layout/pinned_pd.py)
 extracted: build/extracted/core_pinned.spice
 
-build/extracted/core_pinned.spice: build/gds/core.gds build/lvs/ota.spice $(NETLISTS) layout/pinned_pd.py
+build/extracted/core_pinned.spice: build/gds/core.gds build/lvs/ota.spice $(NETLISTS) cells/core.spice cells/colamp.spice layout/pinned_pd.py
 	signoff extract signoff/core.toml core -D pinned=
 	$(PYTHON) layout/pinned_pd.py build/extracted/core.spice $@
 
