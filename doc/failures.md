@@ -235,3 +235,8 @@ configuration ("colsrc has no layout yet"), whatever its figure, because that co
 row from extracted blocks only. The core's row is now the conversion gain at FD with both rows
 unselected, which needs no bias. The conversion gain at COL is judged in the column configuration on the
 extracted core.
+
+The transfer gate's pd side is now taken as the pinned well in the extracted netlist that the benches
+simulate (`layout/pinned_pd.py`): its junction is set to zero, as in the pixel schematic, and the wire
+capacitors on pd are dropped. On the extracted core at tt the read bench's charge error went from
+21.9 % (Magic's netlist unchanged) to 2.2 %, and cg from 101 to 130 uV/e-.
