@@ -226,7 +226,11 @@ pinned-well model only stores below its pinning level. pd is now labelled on the
 and has no wire, and cg reads 101 uV/e- at tt and 107 at ff_hot (extracted core, other blocks
 schematic), against 128 and 130 for charge put straight onto FD. The rest of the loss is the transfer
 gate's drawn n+ source (0.13 um2), which the schematic leaves out because a pinned well has no n+. The
-fill charge still sits on that junction, and about a fifth of it stays behind at each transfer. Open.
+fill charge still sits on that junction, and about a fifth of it stays behind at each transfer (the
+read bench's charge error was 21.9 % at tt). The extracted netlist that the benches simulate now takes
+that side as the pinned well (`layout/pinned_pd.py`): the junction is set to zero, as in the pixel
+schematic, and the wire capacitors on pd are dropped. The charge error is then 2.2 % at tt and cg
+130 uV/e- (134 at ff_hot).
 
 ## Core row with the column source as schematic
 
@@ -235,8 +239,3 @@ configuration ("colsrc has no layout yet"), whatever its figure, because that co
 row from extracted blocks only. The core's row is now the conversion gain at FD with both rows
 unselected, which needs no bias. The conversion gain at COL is judged in the column configuration on the
 extracted core.
-
-The transfer gate's pd side is now taken as the pinned well in the extracted netlist that the benches
-simulate (`layout/pinned_pd.py`): its junction is set to zero, as in the pixel schematic, and the wire
-capacitors on pd are dropped. On the extracted core at tt the read bench's charge error went from
-21.9 % (Magic's netlist unchanged) to 2.2 %, and cg from 101 to 130 uV/e-.
