@@ -209,7 +209,7 @@ In the first cut the transfer gate and the reset switch were two devices, each i
 joined by an m1 bar across both rings and a 3 um drop to the follower. The `core_cg` bench (charge put
 onto fd0, column source as schematic, tt) gave C_FD = 1.70 fF extracted against 0.82 fF on the
 schematic, and 88 uV/e- at COL against 183. With the two switches drawn as the two fingers of one device,
-so that FD is their shared drain, and the pd wire removed, the same bench gave 1.19 fF and 125 uV/e-.
+so that FD is their shared drain, the same bench gave 1.19 fF and 125 uV/e-.
 
 ## Amplifier gain lost to the inn route
 
