@@ -139,12 +139,15 @@ proc mos_row {x0 ytop gap devices sd_channel gate_channel} {
     return [list $x $ybot]
 }
 
-# Channel: nets on tracks 0.8 um apart, from y upwards
+# Channel: nets on m3 tracks from y upwards, and m2 risers, at the least pitch with a via2 on each
+set pitch 0.7
+
 proc channel {y nets} {
+    global pitch
     set c [dict create]
     set i 0
     foreach n $nets {
-        dict set c $n [expr {$y + 0.8 * $i}]
+        dict set c $n [expr {$y + $pitch * $i}]
         incr i
     }
     return $c
@@ -153,13 +156,14 @@ proc channel {y nets} {
 # Pixel: transfer gate and reset are the two fingers of one device, so FD is their shared drain and
 # one short m1 drop to the follower's gate below. Returns the top of the pixel's tracks.
 proc pixel {x0 ybase k} {
+    global pitch
     set pair [device nfet_01v8 0.42 0.15 2 topc 1 botc 0 viagt 0 viagl 100]
     set follower [device pfet_01v8 0.42 0.15 1 topc 1 botc 0 viagt 0 viagb 100]
     set select [device nfet_01v8 0.42 0.15 1 topc 0 viagt 100]
 
     # tracks below, then follower and row select, then the pair
     set below [channel $ybase [list tg$k rs$k col vss]]
-    set yrs [expr {$ybase + 0.8 * 3 + 0.55 + 1.19}]
+    set yrs [expr {$ybase + $pitch * 3 + 0.55 + 1.19}]
     set dyb [expr {$yrs + 0.155}]
     set ysf [expr {$dyb + 0.18}]
     set ypair [expr {$ysf + 0.865 + 0.7 + 0.995}]
@@ -297,17 +301,17 @@ set xleft 0.0
 set xright 0.0
 
 proc stack_row {devices gate_nets sd_nets {gap 0.6}} {
-    global y xleft xright
+    global y xleft xright pitch
     set gates [channel [expr {$y + 0.5}] $gate_nets]
     set height 0
     foreach d $devices {
         set height [expr {max($height, 2 * [half_height [lindex $d 1] [lindex $d 2]])}]
     }
-    set ytop [expr {$y + 0.5 + 0.8 * [llength $gate_nets] + 0.1 + $height}]
+    set ytop [expr {$y + 0.5 + $pitch * [llength $gate_nets] + 0.1 + $height}]
     set sd [channel [expr {$ytop + 0.9}] $sd_nets]
     lassign [mos_row $xleft $ytop $gap $devices $sd $gates] xend
     set xright [expr {max($xright, $xend)}]
-    set y [expr {$ytop + 0.9 + 0.8 * [llength $sd_nets]}]
+    set y [expr {$ytop + 0.9 + $pitch * [llength $sd_nets]}]
     return [list $ytop $xend $sd $gates]
 }
 
@@ -376,7 +380,7 @@ stack_row [list \
 
 # capacitor array on top
 set caps [channel [expr {$y + 0.5}] {inn col out vss}]
-cap_array [expr {$xleft + 1.6}] [expr {$y + 0.5 + 3 * 0.8 + 1.6}] $caps
+cap_array [expr {$xleft + 1.6}] [expr {$y + 0.5 + 3 * $pitch + 1.6}] $caps
 set xright [expr {max($xright, $xleft + 1.6 + 5 * 7.86)}]
 
 # Risers: the pixel lines and the amplifier's input (inn) rise on the left, next to the pixels and
@@ -389,10 +393,10 @@ set x_right [expr {$xright + 1.0}]
 foreach net [lsort [dict keys $tracks]] {
     if {$net in $left_nets} {
         set x $x_left
-        set x_left [expr {$x_left - 0.9}]
+        set x_left [expr {$x_left - $pitch}]
     } else {
         set x $x_right
-        set x_right [expr {$x_right + 0.9}]
+        set x_right [expr {$x_right + $pitch}]
     }
     set ys {}
     foreach t [dict get $tracks $net] {

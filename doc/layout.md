@@ -19,7 +19,7 @@ The risers of the pixel lines, col and inn stand at the left edge, next to the p
 all others at the right edge. Wells and substrate are tied through each device's guard ring, and the
 rings of a row share one m1 rail.
 
-The core is about 78 x 140 um (signoff counts 11,300 um2), far wider than the 20 um column pitch that the plan
+The core is about 72 x 131 um (signoff counts 9,430 um2), far wider than the 20 um column pitch that the plan
 budgets. The generic channels cost most of it. A pitch-matched core needs the pixels and the amplifier
 drawn apart, which this script does not attempt.
 
