@@ -57,7 +57,7 @@ pinning level, and the pixel schematic gives the transfer gate no source junctio
 the layout that side is a contacted n+ stripe, so Magic gives it a junction of 0.13 um2 and about
 0.18 fF of wire. Both would keep charge that the well gives up, so the script sets that junction to zero
 and drops the wire capacitors on pd. With Magic's netlist unchanged the read bench loses about a fifth of
-the charge at each transfer (charge error 21.9 % at tt), and with the pinned side 2.2 %.
+the charge at each transfer (charge error 21.9 % at tt), and with the pinned side 2.1 %.
 
 ## Sign-off
 
@@ -71,14 +71,16 @@ its `layout` and `extracted` keys, with the other blocks as schematic.
 | figure | tt | ss_cold | ss_hot | ff_hot | run |
 |---|---|---|---|---|---|
 | FD conversion gain, row unselected (`core_fd.fd_gain_uv_per_e`, at least 25 uV/e-) | 90.8 | 90.8 | | 91.6 | `signoff run signoff/core.toml` |
-| conversion gain at COL (`cg.cg_uv_per_e`, uV/e-) | 129.6 | | | 134.1 | `signoff sim signoff/column.toml cg` |
+| conversion gain at COL (`cg.cg_uv_per_e`, uV/e-) | 129.5 | | | 134.5 | `signoff sim signoff/column.toml cg` |
 | same, charge put onto FD (`cg.cg_ref_uv_per_e`, uV/e-) | 134.4 | | | 136.9 | same runs |
 | C_FD (`cg.cfd_ff`, fF) | 1.12 | | | 1.08 | same runs |
-| charge error of the read (`read.charge_err_pct`, at most 5 %) | 2.2 | | | | `signoff sim signoff/column.toml read` |
-| settling error (`settle.settle_mv`, at most 1 mV) | | | 2.77 | | `signoff sim signoff/column.toml settle` |
+| charge error of the read (`read.charge_err_pct`, at most 5 %) | 2.1 | 2.9 | | 0.8 | `signoff sim signoff/column.toml read` |
+| settling error (`settle.settle_mv`, at most 1 mV) | | | 2.78 | | `signoff sim signoff/column.toml settle` |
 
-All figures are from the extracted core (`core_pinned.spice`). The settling row misses at ss_hot on the
-schematic too (6.7 mV in the same kind of run).
+All figures are from the extracted core (`core_pinned.spice`), with the other blocks as schematic. The
+read at ss_cold and ff_hot ran on the layout just before the tracks went to their least pitch, and every
+other figure on the current one. The settling row misses at ss_hot on the schematic too (6.7 mV in the
+same kind of run).
 
 The planted layout fault (`tests/faults/cin_row_open.patch`) stops the Cin bottom-plate bridges one row
 short, which leaves three Cin units off col, and LVS reports it.
