@@ -6,9 +6,12 @@ PYTHON ?= python3
 SCHEMATICS := $(wildcard cells/*.sch)
 NETLISTS := $(patsubst cells/%.sch,build/xschem/%.spice,$(SCHEMATICS))
 
-.PHONY: all netlist cosim deps test read signoff crossings clean
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+LYP := $(PDK_ROOT)/sky130A/libs.tech/klayout/tech/sky130A.lyp
 
-all: netlist cosim
+.PHONY: all netlist cosim layout extracted plot deps test read signoff crossings clean
+
+all: netlist cosim layout extracted plot
 
 netlist: $(NETLISTS)
 
@@ -23,6 +26,33 @@ cosim: build/cosim/cal_sar.vvp
 build/cosim/cal_sar.vvp: rtl/cal_sar.sv
 	@mkdir -p $(dir $@)
 	iverilog -g2012 -o $@ $<
+
+# core layout, drawn by the script from the kit's device generators
+layout: build/gds/core.gds build/lvs/ota.spice
+
+build/gds/core.gds: layout/core.tcl
+	@mkdir -p $(dir $@)
+	PDK_ROOT=$(PDK_ROOT) CORE_GDS=$@ magic -dnull -noconsole -rcfile $(MAGICRC) $< < /dev/null
+	@test -s $@
+
+# The OTA schematic still carries its estimated wire loads (Cw_*), which LVS refuses as ideal
+# elements, so the core is matched against the OTA netlist without them.
+build/lvs/ota.spice: build/xschem/ota.spice
+	@mkdir -p $(dir $@)
+	grep -v '^Cw_' $< > $@
+
+# The netlist that the benches simulate: Magic's extraction, with the photodiode side of each
+# transfer gate taken as the pinned well (layout/pinned_pd.py)
+extracted: build/extracted/core_pinned.spice
+
+build/extracted/core_pinned.spice: build/gds/core.gds build/lvs/ota.spice $(NETLISTS) cells/core.spice cells/colamp.spice layout/pinned_pd.py
+	signoff extract signoff/core.toml core -D pinned=
+	$(PYTHON) layout/pinned_pd.py build/extracted/core.spice $@
+
+plot: doc/core_layout.png
+
+doc/core_layout.png: build/gds/core.gds layout/plot.py
+	klayout -zz -r layout/plot.py -rd gds=$< -rd png=$@ -rd lyp=$(LYP)
 
 deps:
 	$(PYTHON) -m pip install -q -r requirements.txt
