@@ -15,6 +15,8 @@ klondike-column amplifier settling after the transfer, 60 mV column step
 Vdd vdd 0 {vdd}
 Vss vss 0 0
 Vrst vrst 0 {vrst}
+Vtgh vtgh 0 {vtgh}
+Vtgl vtgl 0 {vtgl}
 Vcm vcm 0 {vcm}
 Vtgt vtgt 0 {vtgt}
 Vtrl vtrl 0 {vtrl}
@@ -22,7 +24,7 @@ Vtrh vtrh 0 {vtrh}
 Iref ibias 0 2u
 
 * column
-xrows tg0 rst0 tg1 rst1 tg0_row rst0_row tg1_row rst1_row vdd vss rows
+xrows tg0 rst0 tg1 rst1 tg0_row rst0_row tg1_row rst1_row vdd vss vtgh vtgl rows
 xcore pd0 tg0_row rst0_row rs0 fd0 pd1 tg1_row rst1_row rs1 fd1 vrst col vcm inn out az vbp vbpc vdd vss core
 xsrc ibias col vbp vbpc vdd vss colsrc
 xsh out vcm vtgt shr shs outr outs refr refs vdd vss sh
@@ -97,48 +99,37 @@ reset
 
 * settling line, dark line, lit line
 tran 2n 30u
-meas tran dark_before find v(col) at=12.45u
-meas tran dark_after find v(col) at=14.495u
-meas tran well_dark find v(xpd0.electrons) at=14.495u
 meas tran col_before find v(col) at=22.45u
-meas tran col_after find v(col) at=24.495u
-meas tran fd_before find v(fd0) at=22.45u
-meas tran fd_after find v(fd0) at=24.495u
-meas tran out_before find v(out) at=22.45u
-meas tran out_early find v(out) at=24.495u
-meas tran out_late find v(out) at=29.5u
-meas tran col_late find v(col) at=29.5u
-meas tran out_floor min v(out) from=22.5u to=22.705u
-meas tran well_lit find v(xpd0.electrons) at=24.495u
+meas tran col_after find v(col) at=24.5u
+meas tran dark_before find v(col) at=12.45u
+meas tran dark_after find v(col) at=14.5u
+meas tran out_dark_early find v(out) at=14.5u
+meas tran out_dark_late find v(out) at=19.5u
+meas tran out_lit_early find v(out) at=24.5u
+meas tran out_lit_late find v(out) at=29.5u
+meas tran out_floor min v(out) from=22.5u to=22.8u
+meas tran well_dark find v(xpd0.electrons) at=14.5u
+meas tran well_lit find v(xpd0.electrons) at=24.5u
 let floor_level = out_floor + 0.05
 meas tran floor_exit when v(out)=$&floor_level rise=1 from=22.7u
 
-let settle = 1e3 * abs(out_early - out_late)
-let col_step = 1e3 * (col_before - col_after)
-let col_step_dark = 1e3 * (dark_before - dark_after)
-let out_step = 1e3 * (out_early - out_before)
+* FD's junction leakage moves both lines alike, so the lit line is read against the dark line at
+* the same time in the line. Extrapolating a line along its own drift would also cancel slow tails.
+let step_early = out_lit_early - out_dark_early
+let step_late = out_lit_late - out_dark_late
+let settle = 1e3 * abs(step_early - step_late)
+let step = 1e3 * step_late
+let drift_dark = 1e3 * (out_dark_late - out_dark_early)
+let drift_lit = 1e3 * (out_lit_late - out_lit_early)
+let col_step = 1e3 * ((col_before - col_after) - (dark_before - dark_after))
 let floor_exit_ns = 1e9 * (floor_exit - 22.7u)
-let step_gain = out_step / col_step
 let well_lag = well_lit - well_dark
-
-* FD leakage keeps COL moving after TG. Taking the settled gain from the late point, this splits
-* the amplifier's own error from what COL does.
-let gain_late = (out_late - out_before) / (col_before - col_late)
-let settle_amp = 1e3 * abs(out_early - out_before - gain_late * (col_before - col_after))
-let col_drift = 1e3 * (col_after - col_late)
 echo "col_step_mv = $&col_step"
-echo "col_step_dark_mv = $&col_step_dark"
-echo "out_step_mv = $&out_step"
-echo "step_gain = $&step_gain"
+echo "out_step_mv = $&step"
+echo "drift_dark_mv = $&drift_dark"
+echo "drift_lit_mv = $&drift_lit"
 echo "floor_exit_ns = $&floor_exit_ns"
-echo "out_floor_v = $&out_floor"
-echo "fd_dc_v = $&fd_before"
-echo "fd_lit_v = $&fd_after"
-echo "out_dc_v = $&out_before"
-echo "well_dark_e = $&well_dark"
 echo "well_lag_e = $&well_lag"
-echo "col_drift_mv = $&col_drift"
-echo "settle_amp_mv = $&settle_amp"
 echo "settle_mv = $&settle"
 .endc
 .end

@@ -109,7 +109,7 @@ C {devices/lab_pin.sym} 1280 -300 0 0 {name=l37 lab=lo}
 C {devices/lab_pin.sym} 1320 -330 0 1 {name=l38 lab=out}
 C {devices/lab_pin.sym} 1320 -300 0 1 {name=l39 lab=vtgl}
 C {devices/lab_pin.sym} 1320 -270 0 1 {name=l40 lab=vtgl}
-T {W/L 0.42/10: falls in 55 to 80 ns so TG's channel drains to the low side} 1240 -250 0 0 0.2 0.2 {}
+T {W/L 0.42/10: falls in 45 to 95 ns over the corners, so TG's channel drains to the low side} 1240 -250 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1600 -400 0 0 {name=Cslew W=7 L=7 MF=1 model=cap_mim_m3_1 spiceprefix=X}
 C {devices/lab_pin.sym} 1600 -430 0 0 {name=l41 lab=out}
 C {devices/lab_pin.sym} 1600 -370 0 0 {name=l42 lab=vtgl}
