@@ -63,7 +63,7 @@ C {devices/lab_pin.sym} 580 -400 0 0 {name=l21 lab=vbp}
 C {devices/lab_pin.sym} 620 -430 0 1 {name=l22 lab=vdd}
 C {devices/lab_pin.sym} 620 -400 0 1 {name=l23 lab=vdd}
 C {devices/lab_pin.sym} 620 -370 0 1 {name=l24 lab=out_mid}
-T {unit W/L 4/1: 1 uA of I_COL} 540 -350 0 0 0.2 0.2 {}
+T {unit W/L 4/1: 1 uA of I_COL; three units give 3 uA, which lowers the follower Vsg at ss_cold} 540 -350 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 600 -250 0 0 {name=Moutc1 L=0.5 W=4 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -109,24 +109,6 @@ C {devices/lab_pin.sym} 1020 -280 0 1 {name=l42 lab=out_mid}
 C {devices/lab_pin.sym} 1020 -250 0 1 {name=l43 lab=vdd}
 C {devices/lab_pin.sym} 1020 -220 0 1 {name=l44 lab=col}
 T {cascode unit W/L 4/0.5} 940 -200 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1200 -400 0 0 {name=Mout4 L=1 W=4 nf=1 mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 1180 -400 0 0 {name=l45 lab=vbp}
-C {devices/lab_pin.sym} 1220 -430 0 1 {name=l46 lab=vdd}
-C {devices/lab_pin.sym} 1220 -400 0 1 {name=l47 lab=vdd}
-C {devices/lab_pin.sym} 1220 -370 0 1 {name=l48 lab=out_mid}
-T {unit W/L 4/1: 1 uA of I_COL} 1140 -350 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1200 -250 0 0 {name=Moutc4 L=0.5 W=4 nf=1 mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 1180 -250 0 0 {name=l49 lab=vbpc}
-C {devices/lab_pin.sym} 1220 -280 0 1 {name=l50 lab=out_mid}
-C {devices/lab_pin.sym} 1220 -250 0 1 {name=l51 lab=vdd}
-C {devices/lab_pin.sym} 1220 -220 0 1 {name=l52 lab=col}
-T {cascode unit W/L 4/0.5} 1140 -200 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1500 -400 0 0 {name=Mleg L=1 W=4 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -171,3 +153,28 @@ C {devices/capa.sym} 2000 -250 0 0 {name=Cw_vbpc m=1 value=2f}
 C {devices/lab_pin.sym} 2000 -280 0 0 {name=l71 lab=vbpc}
 C {devices/lab_pin.sym} 2000 -220 0 0 {name=l72 lab=vss}
 T {vbpc line to the OTA} 1940 -200 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 600 -100 0 0 {name=Moutc1b L=0.5 W=4 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 580 -100 0 0 {name=l101 lab=vbpc}
+C {devices/lab_pin.sym} 620 -130 0 1 {name=l102 lab=out_mid}
+C {devices/lab_pin.sym} 620 -100 0 1 {name=l103 lab=vdd}
+C {devices/lab_pin.sym} 620 -70 0 1 {name=l104 lab=col}
+C {sky130_fd_pr/pfet_01v8.sym} 800 -100 0 0 {name=Moutc2b L=0.5 W=4 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 780 -100 0 0 {name=l105 lab=vbpc}
+C {devices/lab_pin.sym} 820 -130 0 1 {name=l106 lab=out_mid}
+C {devices/lab_pin.sym} 820 -100 0 1 {name=l107 lab=vdd}
+C {devices/lab_pin.sym} 820 -70 0 1 {name=l108 lab=col}
+C {sky130_fd_pr/pfet_01v8.sym} 1000 -100 0 0 {name=Moutc3b L=0.5 W=4 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 980 -100 0 0 {name=l109 lab=vbpc}
+C {devices/lab_pin.sym} 1020 -130 0 1 {name=l110 lab=out_mid}
+C {devices/lab_pin.sym} 1020 -100 0 1 {name=l111 lab=vdd}
+C {devices/lab_pin.sym} 1020 -70 0 1 {name=l112 lab=col}
+T {second cascode unit of each output unit: halves the cascode Vdsat and lowers vbpc less than out_mid, so the unit keeps more Vds} 540 -40 0 0 0.2 0.2 {}
