@@ -29,8 +29,9 @@ Vtg0 tg0_src 0 PWL(0 0
 + 62.5u 0 62.505u {vdd} 62.7u {vdd} 62.705u 0)
 
 .control
-save v(col) v(outs) v(outr) v(vdd) v(vrst) v(vcm) v(vtgt) v(vtrl) v(vtrh)
-+ i(vdd) i(vrst) i(vcm) i(vtgt) i(vtrl) i(vtrh)
+save v(col) v(outs) v(outr) v(fd0) v(vdd) v(vrst) v(vcm) v(vtgt) v(vtrl) v(vtrh) v(vtgh) v(vtgl)
++ i(vdd) i(vrst) i(vcm) i(vtgt) i(vtrl) i(vtrh) i(vtgh) i(vtgl)
++ v(xcol.xrows.xdtg0.in_b) v(xcol.xrows.xdtg0.in_v) v(xcol.xrows.xdtg0.hi) v(xcol.xrows.xdtg0.lo) v(xcol.tg0_row)
 + @m.xcol.xsrc.xmout1.msky130_fd_pr__pfet_01v8[vds] @m.xcol.xsrc.xmout1.msky130_fd_pr__pfet_01v8[vdsat]
 + @m.xcol.xsrc.xmoutc1.msky130_fd_pr__pfet_01v8[vds] @m.xcol.xsrc.xmoutc1.msky130_fd_pr__pfet_01v8[vdsat]
 tran 5n 80u
@@ -39,6 +40,7 @@ tran 5n 80u
 let cds = v(outs) - v(outr)
 meas tran cds_dark find cds at=34.58u
 meas tran cds_lit1 find cds at=44.58u
+meas tran cds_after_lit find cds at=54.58u
 meas tran cds_lit2 find cds at=64.58u
 
 * Pixel gain from the reference line. COL drifts by about 0.5 mV/us, so the step is taken over 0.55 us
@@ -53,35 +55,64 @@ let nout2 = (cds_lit2 - cds_dark)/(8*k)
 let err1 = 100*abs(nout1/nlit - 1)
 let err2 = 100*abs(nout2/(2*nlit) - 1)
 let charge_err = err1 gt err2 ? err1 : err2
+let lag = 100*(cds_after_lit - cds_dark)/(8*k)/nlit
 let k_uv = 1e6*k
 echo "k_uv_per_e = $&k_uv"
 echo "nout1_e = $&nout1"
 echo "nout2_e = $&nout2"
 echo "err_lit1_pct = $&err1"
 echo "err_lit2_pct = $&err2"
+echo "lag_pct = $&lag"
 echo "charge_err_pct = $&charge_err"
 
 * power over the dark line after calibration
-let supply = -(v(vdd)*i(vdd) + v(vrst)*i(vrst) + v(vcm)*i(vcm) + v(vtgt)*i(vtgt) + v(vtrl)*i(vtrl) + v(vtrh)*i(vtrh))
+let supply = -(v(vdd)*i(vdd) + v(vrst)*i(vrst) + v(vcm)*i(vcm) + v(vtgt)*i(vtgt) + v(vtrl)*i(vtrl) + v(vtrh)*i(vtrh)
++ + v(vtgh)*i(vtgh) + v(vtgl)*i(vtgl))
 meas tran power_w avg supply from=50u to=60u
 let power_uw = 1e6*power_w
 echo "power_uw = $&power_uw"
 
-* Column source: Vds - Vdsat of its output pair over the lines after start-up, and in the largest line's
-* reset sample and signal settling windows alone
+* Column source: Vds - Vdsat of its output pair over the lines after start-up
 let margin_main = abs(@m.xcol.xsrc.xmout1.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xcol.xsrc.xmout1.msky130_fd_pr__pfet_01v8[vdsat])
 let margin_casc = abs(@m.xcol.xsrc.xmoutc1.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xcol.xsrc.xmoutc1.msky130_fd_pr__pfet_01v8[vdsat])
 meas tran main_line min margin_main from=30u to=80u
 meas tran casc_line min margin_casc from=30u to=80u
-meas tran main_reset min margin_main from=61.5u to=62.4u
-meas tran casc_reset min margin_casc from=61.5u to=62.4u
-meas tran main_signal min margin_main from=62.8u to=64.5u
-meas tran casc_signal min margin_casc from=62.8u to=64.5u
 let src_margin = 1e3*(main_line lt casc_line ? main_line : casc_line)
-let reset_window = main_reset lt casc_reset ? main_reset : casc_reset
-let signal_window = main_signal lt casc_signal ? main_signal : casc_signal
-let src_margin_sampled = 1e3*(reset_window lt signal_window ? reset_window : signal_window)
 echo "src_margin_mv = $&src_margin"
-echo "src_margin_sampled_mv = $&src_margin_sampled"
+
+* FD under the largest line, against V_PIN + 0.1 V
+meas tran fd_rest find v(fd0) at=62.45u
+meas tran fd_min min v(fd0) from=62.8u to=64.5u
+echo "fd_rest_v = $&fd_rest"
+echo "fd_min_v = $&fd_min"
+
+* TG driver: every device that reaches VTGL
+let hi = v(xcol.xrows.xdtg0.hi)
+let lo = v(xcol.xrows.xdtg0.lo)
+let inb = v(xcol.xrows.xdtg0.in_b)
+let inv = v(xcol.xrows.xdtg0.in_v)
+let top = v(vtgh)
+let bottom = v(vtgl)
+let out = v(xcol.tg0_row)
+let span = 0
+let pair = vecmax(abs(top - bottom))
+let span = pair gt span ? pair : span
+let pair = vecmax(abs(hi - bottom))
+let span = pair gt span ? pair : span
+let pair = vecmax(abs(lo - bottom))
+let span = pair gt span ? pair : span
+let pair = vecmax(abs(lo - hi))
+let span = pair gt span ? pair : span
+let pair = vecmax(abs(lo - out))
+let span = pair gt span ? pair : span
+let pair = vecmax(abs(out - top))
+let span = pair gt span ? pair : span
+let pair = vecmax(abs(out - bottom))
+let span = pair gt span ? pair : span
+let pair = vecmax(abs(inb - hi))
+let span = pair gt span ? pair : span
+let pair = vecmax(abs(inv - lo))
+let span = pair gt span ? pair : span
+echo "tgdrv_vmax_v = $&span"
 .endc
 .end
