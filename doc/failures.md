@@ -194,3 +194,78 @@ At ss_cold the read and trim runs stopped with "time reversal in Icarus Shim VPI
 step just after an event had been handed to Icarus, which cannot step back. The comparator's decision now
 reaches Icarus on the clock's falling edge through an XSPICE flip-flop, and the logic's outputs move 5 ns
 after the clock edge that caused them, so no stiff analog edge falls in a step that carried an event.
+
+## Thin-oxide lvt pfet refused at minimum length
+
+The first TG driver netlist used pfet_01v8_lvt at L = 0.15 um and ngspice stopped with "could not find a
+valid modelname". The kit bins that device from L = 0.35 um, which the driver now uses.
+
+## Pulse count stopped the sweep's transient
+
+A TG source written as a PULSE with a pulse count (the eighth value) made the ss_cold sweep stop with
+"timestep too small" at the next unrelated edge. The sweep now pulses TG in every line.
+
+## Column source margin set by the cascode bias, not by COL
+
+In the ss_cold sweep the output unit's Vds - Vdsat stayed at 35 mV for every VRST and TG high level,
+because vbpc from Mcasc_diode leaves the unit only that much at 1.62 V and 0 C. Lowering COL could not
+help it. Each output unit now has two cascode units, which lowers the cascode's Vsg and gives the unit
+66 mV at ss_cold (sweep, schematic), with the cascode itself at 83 mV for VRST = 0.30 V.
+
+## Long pull-down refused by the model
+
+A 0.42/20 um pull-down for a slower TG fall stopped at BSIM4 parameter checking. The driver keeps
+0.42/10 um and sets the slope with its MIM capacitor.
+
+## Lit lines leave charge in the well
+
+With TG's low level at VTGL the well holds what TG's fall leaves in it until the next TG, so the lag no
+longer leaks away during the line. The ss_cold sweep shows where it comes from. After a dark line the
+well holds about 370 e- of TG's overlap charge, and that amount grows by 0.5 e- for every mV that FD sits
+lower while TG falls (383 e- at VRST = 0.26 V against 367 e- at 0.30 V). A lit line of 400 e- sits 56 mV
+lower, so it leaves 28 e- (7%) for the next line. While TG falls, the well side follows the gate about
+one threshold below it, and in the lit line it does so 13 mV lower than in the dark line. Attempts at
+ss_cold with the sweep deck (schematic, 400 e-):
+
+| attempt | lag (e-) |
+|---|---|
+| TG from -0.3 to 1.0 V, 60 to 90 ns fall | 28 |
+| the same fall 2 and 8 times slower (larger MIM capacitor) | 28, 29 |
+| fall in a few ns | 70 |
+| TG high level 0.9 or 1.2 V | 28 to 50, 28 |
+| TG held at 0.6 V for 0.2 us after the fall, then fast to -0.3 V (bench source) | 20 |
+| the same hold for 1 us | 13 |
+| transfer gate of L = 0.3 or 0.5 um instead of 0.15 um (pixel copy, not committed) | 28, 30 |
+
+Only a long hold near TG's threshold helps, and it moves TG's last edge about 1 us into the settling
+window, so the driver keeps the plain slow fall. The read bench now prints the lag (`lag_pct`, the
+next dark line's CDS step against N1) and the charge error fell from 3.5 to 2.2% at tt and from 4.6 to
+2.9% at ss_cold. A longer transfer gate does not help, so the lag stays open with its cause not
+fully found.
+
+## Well retention read a junction, not the barrier
+
+The retention bench holds 400 e- in the well behind TG at VTGL with gmin at 1e-15 S and finds 56 to 76
+e- per ms at every corner (schematic), against a limit of 4. TG's own channel current accounts for
+0.02 e- per ms at tt and 11 e- per ms at ff_hot. The rest is TG's source junction (`ibs`, 70 e- per ms at
+tt and 58 at ff_hot), although the pixel gives it `as=0 ps=0`, because BSIM4 keeps a gate-edge sidewall
+term that scales with W. A filled well sits 20 to 28 mV below V_PIN, which is the substrate's level in
+the benches, so that junction is forward biased. Attempts at tt and ff_hot:
+
+| attempt | loss (e-/ms) |
+|---|---|
+| VTGL = -0.3 V, FD held at VRST | 67 (tt), 66 (ff_hot) |
+| VTGL = -0.5 V (tt) | junction current unchanged at 11 fA |
+| VTGL = 0 V (tt) | 21 fA out of the well, channel and junction together |
+
+Nothing on the driver side reaches the junction term. The transfer gate's well side needs a device or
+model without a source junction there, or a bench V_PIN above the substrate, and both are changes of
+the pixel or of the plan. The channel part at ff_hot (11 e- per ms with FD at VRST) is also above the
+limit. An operating point at ff_hot gives 1.1 e- per ms for it with VTGL at -0.4 V.
+
+## Read bench time step
+
+The read bench took 262 s at tt and 279 s at ss_cold on one core with its 5 ns time step (schematic,
+50,600 points). Against a run with a 1 ns maximum step at tt (107,700 points) it gives a charge error
+of 2.20% against 1.82%, a lag of 5.99% against 6.08% and the same source margin within 0.2 mV. A 20 ns
+step ran in 166 s but moved the charge error to 2.44% and the lag to 6.54%, so it was not taken.
