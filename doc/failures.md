@@ -268,4 +268,5 @@ limit. An operating point at ff_hot gives 1.1 e- per ms for it with VTGL at -0.4
 The read bench took 262 s at tt and 279 s at ss_cold on one core with its 5 ns time step (schematic,
 50,600 points). Against a run with a 1 ns maximum step at tt (107,700 points) it gives a charge error
 of 2.20% against 1.82%, a lag of 5.99% against 6.08% and the same source margin within 0.2 mV. A 20 ns
-step ran in 166 s but moved the charge error to 2.44% and the lag to 6.54%, so it was not taken.
+step moved the charge error to 2.44% and the lag to 6.54% and saved no CPU time (319 s over two
+threads), so it was not taken.
