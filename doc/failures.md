@@ -247,20 +247,20 @@ fully found.
 
 The retention bench holds 400 e- in the well behind TG at VTGL with gmin at 1e-15 S and finds 56 to 76
 e- per ms at every corner (schematic), against a limit of 4. TG's own channel current accounts for
-0.02 e- per ms at tt and 11 e- per ms at ff_hot. The rest is TG's source junction (`ibs`, 70 e- per ms at
-tt and 58 at ff_hot), although the pixel gives it `as=0 ps=0`, because BSIM4 keeps a gate-edge sidewall
-term that scales with W. A filled well sits 20 to 28 mV below V_PIN, which is the substrate's level in
-the benches, so that junction is forward biased. Attempts at tt and ff_hot:
+0.02 e- per ms at tt and 11 e- per ms at ff_hot. The rest is TG's source-bulk junction current (`ibs`,
+70 e- per ms at tt and 58 at ff_hot), although the pixel gives that junction `as=0 ps=0`. It is about
+11 fA at tt with the well 25 mV below the substrate, and it does not change when gmin goes from 1e-15
+to 1e-18 S, so it is the kit model's own junction term and not gmin. Attempts at tt and ff_hot:
 
 | attempt | loss (e-/ms) |
 |---|---|
 | VTGL = -0.3 V, FD held at VRST | 67 (tt), 66 (ff_hot) |
 | VTGL = -0.5 V (tt) | junction current unchanged at 11 fA |
 | VTGL = 0 V (tt) | 21 fA out of the well, channel and junction together |
+| bench V_PIN raised by 50 mV, so the filled well sits above the substrate (not committed) | 32 (tt), 29 (ff_hot) |
 
-Nothing on the driver side reaches the junction term. The transfer gate's well side needs a device or
-model without a source junction there, or a bench V_PIN above the substrate, and both are changes of
-the pixel or of the plan. The channel part at ff_hot (11 e- per ms with FD at VRST) is also above the
+Nothing on the driver side reaches the junction term, and a higher V_PIN only halves it. The transfer
+gate's well side needs a device or model without that junction, which is a change of the pixel. The channel part at ff_hot (11 e- per ms with FD at VRST) is also above the
 limit. An operating point at ff_hot gives 1.1 e- per ms for it with VTGL at -0.4 V.
 
 ## Read bench time step

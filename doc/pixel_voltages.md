@@ -102,6 +102,5 @@ least room at ff_cold, where the reset feedthrough is largest. The conversion ga
 
 The retention bench (`benches/retention.sp`) holds 400 e- behind TG at VTGL and finds 56 to 76 e- per ms
 at every corner, far above the 4 e- per ms of the project's row. Almost all of it flows through TG's
-source junction on the well side, which BSIM4 keeps as a gate-edge term even with `as=0 ps=0`, and which
-the filled well biases forward by 20 to 28 mV against the substrate. TG's channel carries 0.02 e- per ms
-at tt and 11 e- per ms at ff_hot. `doc/failures.md` has the attempts.
+source-bulk junction on the well side, which the kit's model keeps even with `as=0 ps=0`. TG's channel
+carries 0.02 e- per ms at tt and 11 e- per ms at ff_hot. `doc/failures.md` has the attempts.
