@@ -260,8 +260,9 @@ to 1e-18 S, so it is the kit model's own junction term and not gmin. Attempts at
 | bench V_PIN raised by 50 mV, so the filled well sits above the substrate (not committed) | 32 (tt), 29 (ff_hot) |
 
 Nothing on the driver side reaches the junction term, and a higher V_PIN only halves it. The transfer
-gate's well side needs a device or model without that junction, which is a change of the pixel. The channel part at ff_hot (11 e- per ms with FD at VRST) is also above the
-limit. An operating point at ff_hot gives 1.1 e- per ms for it with VTGL at -0.4 V.
+gate's well side needs a device or model without that junction, which is a change of the pixel. The
+channel part at ff_hot (11 e- per ms with FD at VRST) is also above the limit. An operating point at
+ff_hot gives 1.1 e- per ms for it with VTGL at -0.4 V.
 
 ## Read bench time step
 
