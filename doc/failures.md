@@ -264,10 +264,23 @@ gate's well side needs a device or model without that junction, which is a chang
 channel part at ff_hot (11 e- per ms with FD at VRST) is also above the limit. An operating point at
 ff_hot gives 1.1 e- per ms for it with VTGL at -0.4 V.
 
-## Read bench time step
+## Read bench time
 
-The read bench took 262 s at tt and 279 s at ss_cold on one core with its 5 ns time step (schematic,
-50,600 points). Against a run with a 1 ns maximum step at tt (107,700 points) it gives a charge error
-of 2.20% against 1.82%, a lag of 5.99% against 6.08% and the same source margin within 0.2 mV. A 20 ns
-step moved the charge error to 2.44% and the lag to 6.54% and saved no CPU time (319 s over two
-threads), so it was not taken.
+The read bench spends its time on the 20 MHz clock of the search logic. A run at tt holds 50,600 time
+points, and 440 of them fall in every microsecond of the 80 us, start-up or not, grouped at the clock's
+edges. Its CPU time at tt is 177 to 262 s on one core depending on the machine's load (the landed read
+took 234 s in the same hour). These were tried at tt against a run with a 1 ns maximum step (107,700
+points), all on the schematic:
+
+| run | CPU time (s) | charge error (%) | lag (%) | source margin (mV) |
+|---|---|---|---|---|
+| 1 ns maximum step (reference) | 566 over two threads | 1.82 | 6.08 | 82.0 |
+| 5 ns step (kept) | 177 | 2.12 | 5.96 | 82.2 |
+| 5 ns step, trtol = 7 | 183 | 2.12 | 5.96 | 82.2 |
+| 10 ns step | 158 | 2.30 | 6.52 | 82.1 |
+| 20 ns step | 158 | 2.44 | 6.54 | 82.1 |
+
+trtol changes nothing, and a longer step saves 11% while it moves the charge error 0.2 to 0.3 points
+further from the reference, so the bench keeps its 5 ns step. The clock's edges are what remains to
+cut, and they sit in the column's logic input, which a bench cannot reach without dropping the
+injection windows after calibration.
