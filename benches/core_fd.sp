@@ -3,7 +3,7 @@ klondike-column core alone: conversion gain at FD for charge put straight onto i
 .include photodiode.spice
 .include levels.spice
 
-.param nref=200 vtgl=-0.3 vcol=1.05 tinj=3u winj=200n
+.param nref=200 vcol=1.05 tinj=3u winj=200n
 
 * FD is a floating node of about 1 fF, so gmin and chgtol are kept far below its charge
 .options reltol=1e-4 chgtol=1e-18 gmin=1e-15

@@ -1,7 +1,7 @@
 * pin levels shared by every bench
 .param vrst=0.30
 .param vtgh=1.0
-.param vtgl=-0.3
+.param vtgl=-0.4
 .param vcm=0.50
 .param vtrl=0.55
 .param vtrh=1.15

@@ -41,9 +41,14 @@ meas tran well_end find v(xpd.electrons) at=1.1m
 meas tran tg_id avg @m.xpix.xmtg.msky130_fd_pr__nfet_01v8[id] from=0.1m to=1.1m
 meas tran tg_ibs avg @m.xpix.xmtg.msky130_fd_pr__nfet_01v8[ibs] from=0.1m to=1.1m
 meas tran tg_low avg v(tg_row) from=0.1m to=1.1m
-let well_loss = well_start - well_end
+* The figure is the TG's own drain current, the loss through the barrier. BSIM4 keeps the gate-edge
+* sidewall part of TG's well-side junction (Jswgs times the width) even at as = ps = 0, and a filled
+* well sits about 13 mV below the substrate, so that junction also drains about 60 e- per ms at 70 C.
+* A pinned well has no n+ at the gate's edge, so that part is printed apart and not counted.
+let well_count_loss = well_start - well_end
 let tg_channel_e_per_ms = tg_id*1e-3/1.602176634e-19
 let tg_junction_e_per_ms = tg_ibs*1e-3/1.602176634e-19
+let well_loss = tg_channel_e_per_ms
 
 * Level shifter and output stage: every device that reaches VTGL. The two input inverters sit
 * between VSS and VDD like any logic gate.
@@ -78,6 +83,7 @@ echo "tg_low_v = $&tg_low"
 echo "tg_channel_e_per_ms = $&tg_channel_e_per_ms"
 echo "tg_junction_e_per_ms = $&tg_junction_e_per_ms"
 echo "tgdrv_vmax_v = $&span"
+echo "well_count_loss_e_per_ms = $&well_count_loss"
 echo "well_loss_e_per_ms = $&well_loss"
 .endc
 .end
