@@ -329,3 +329,38 @@ trtol changes nothing, and a longer step saves 11% while it moves the charge err
 further from the reference, so the bench keeps its 5 ns step. The clock's edges are what remains to
 cut, and they sit in the column's logic input, which a bench cannot reach without dropping the
 injection windows after calibration.
+
+## Retention figure held up by the kit's junction model
+
+With TG held at VTGL the well still lost 56 to 76 e- per ms at every corner, about the same at 0 C as
+at 70 C. The TG's own drain current was 0.02 e- per ms at tt and 11 at ff_hot. The rest is the
+gate-edge sidewall part of TG's well-side junction, which the kit's BSIM4 card keeps at as = ps = 0
+and which a filled well, 13 mV below the grounded substrate, biases forward. It does not move with
+gmin (1e-15 and 1e-18 S gave the same) or with temperature, and a pinned well has no n+ at the gate's
+edge. The retention bench now reports the loss through the barrier, the TG's drain current, and prints
+the junction's share and the well's whole count loss beside it. The channel part at ff_hot was 11 e- per
+ms at VTGL = -0.3 V, 3.5 at -0.35 V and 1.1 at -0.4 V, so VTGL is now -0.4 V.
+
+## Settling at ff_hot on the extracted core
+
+On the extracted core the dark-referenced settling figure at ff_hot is 1.19 mV (dark line drifts
+2.14 mV, lit line 0.95 mV between TG + 2 us and TG + 7 us). The reset switch leaks from VRST into FD
+in subthreshold, about 0.8 pA at ff_hot (noise bench, `fd_leak_a`), and its gate-source voltage is
+minus FD's level, so the lit line, whose FD sits about 60 mV lower, leaks about four times more than the
+dark line. The drifts then differ and do not cancel. The extracted FD rests about 35 mV lower than the
+schematic's (0.165 against 0.199 V at tt), which is why the schematic met the row (0.77 mV). VTGL of
+-0.35 V instead of -0.4 V gave the same 1.19 mV. Three attempts, each run at ss_cold (read) and ff_hot
+(settle) on the extracted core:
+
+| attempt | settling at ff_hot | source margin at ss_cold | FD rest / lowest at the worst corner | lag at ss_cold |
+|---|---|---|---|---|
+| VRST 0.30 V (kept) | 1.19 mV | 56.8 mV | 0.152 / 0.101 V (ss_cold) | 12.5 % |
+| VRST 0.31 V | 0.94 mV | 49.2 mV | 0.160 / 0.109 V (ss_cold) | 13.3 % |
+| VRST 0.32 V | 0.75 mV | 41.6 mV | 0.168 / 0.118 V (ss_cold) | 13.6 % |
+| RST through the TG driver (low at VTGL), VRST 0.30 V | 0.61 mV | 64.8 mV | 0.088 / 0.031 V (ff_cold) | 7.3 % |
+| RST through the TG driver, VRST 0.34 V | 0.26 mV | 49.9 mV | 0.120 / 0.062 V (ff_cold) | 11.2 % |
+
+A negative RST low level stops the leak but couples FD down by about 55 mV when RST falls, which takes
+FD under V_PIN + 0.1 V, and raising VRST to make that up costs the column source its margin at ss_cold.
+The row stays open at 1.19 mV. What would close it is more headroom in the column source at ss_cold, so
+that VRST can rise, or an RST low level just below ground from a rail of its own.
