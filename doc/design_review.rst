@@ -80,3 +80,105 @@ D2 came from a later reading of the plan. No limit of the specification was ease
      - The range is to be sized for the untrimmed extremes at both 0 and 100 mV targets, keeping the LSB
        limit. Not done yet: at ff_hot and 100 mV the untrimmed -154 mV lies past the +139 mV reach.
      - ``trim`` bench at targets of 0 and 100 mV (row ``dark_trim_targets``, every corner)
+
+Review of the first landing
+===========================
+
+The whole column of the first landing was read as at a design review, with its own sign-off run and
+short runs of its benches. The plan was revised where it was wrong, and a later reading of the revised
+plan added F9 to F13. No limit of the specification was eased for any of them.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 40 8 30 24
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - F1
+     - At ss_cold and ss_hot the search ran to code 63 and 62 and the dark output landed 87 and 85 mV
+       above its target. The hold pair sits at OUT's auto-zero level, 23 to 35 mV above the replica
+       pair, and each StrongARM pair's tail was the clocked switch, so near threshold the hold pair had
+       2.4 times less gm than the replica pair.
+     - high
+     - Each hold pair now drives the StrongARM through lvt source followers with tails mirrored from
+       I_REF, so the decision no longer depends on the pairs' common-mode gap. The comparator bench
+       bisects a held differential at OUTR = VCM + 0, 35 and 80 mV and targets of 0, 60 and 100 mV.
+     - ``comparator_trip`` (45 cases), ``dark_trim``, ``dark_trim_seeds``, ``dark_trim_targets``
+   * - F2
+     - TG's low level equalled the well's pinning level, so the off TG leaked 0.6 pA at ff_hot and the
+       well lost about 40 e- a line. The settling row missed by 40 times there.
+     - high
+     - TG swings from VTGL (-0.4 V) to VTGH (1.0 V) through its own level-shifting driver. The loss
+       through the barrier at ff_hot is 1.1 e- per ms.
+     - ``retention`` bench (project row ``well_retention``, every corner), ``settling``
+   * - F3
+     - TG lifted FD by up to 0.58 V and the column source left saturation at ss_cold (-70 mV).
+     - high
+     - TG's high level is VTGH = 1.0 V, the column current is 3 uA in three units with two cascode
+       units each, and VRST is 0.30 V, from one sweep at ss_cold (``doc/pixel_voltages.md``).
+     - ``source_margin`` at every corner
+   * - F4
+     - Settling was read against a drifting final value, so FD's leakage at ss_hot read as 5.6 mV.
+     - medium
+     - The figure is abs(D(TG + 2 us) - D(TG + 7 us)) with D = OUT_lit - OUT_dark at the same timing,
+       and each line's drift is printed.
+     - ``settling``. Still open at ff_hot on the extracted core (1.19 mV), because the reset switch's
+       subthreshold leak depends on FD's level (``doc/failures.md``)
+   * - F5
+     - The noise bench's 1 Tohm helper lost to FD's leakage at ff_hot (FD at 0.048 V), and the shot
+       noise of that leakage was not in the estimate.
+     - medium
+     - FD hangs on a 2.5e15 H inductor from a source at its post-reset level, found by a reset in the
+       same deck. The leakage's shot noise, I T_CDS / q, is added and printed, and the bench shows that
+       .noise carries only a small part of it (``fd_shot_ratio``).
+     - ``read_noise``, with ``fd_dc_v``, ``fd_leak_a`` and ``noise_leak_e`` printed
+   * - F6
+     - Lit lines lost 2 to 4.6 % of their charge, and 17 to 29 e- stayed for the next line.
+     - medium
+     - TG's low and high levels and the column source changed with F2 and F3. The read bench prints the
+       lag into the next dark line (``lag_pct``). The lag itself is not reduced (4 to 12 %), and its
+       cause is not fully found (``doc/failures.md``).
+     - ``read_corners``, with ``lag_pct`` printed
+   * - F7
+     - The sign-off run took 40 minutes on 8 cores before the layout and the model.
+     - medium
+     - The search calibrates after two settling windows, so the trim bench simulates a shorter start-up.
+       The read bench's time step was tried and kept.
+     - the wall and CPU time printed at the end of ``.ci/run``
+   * - F8
+     - Releasing CAL_EN cleared the trim, and the README did not say so.
+     - low
+     - The README's pin table says what releasing CAL_EN does.
+     - the logic bench's release case
+   * - F9
+     - A TG swing from -0.3 V to VDD put 2.28 V across thin-oxide driver devices at ff.
+     - high
+     - The TG driver swings between VTGL and VTGH only, so its largest device voltage is 1.4 V (retention
+       bench) to 1.69 V (read bench, ff_cold, while its latch flips).
+     - ``tgdrv_vmax_v``, printed by the read and retention benches
+   * - F10
+     - One remedy at a time could not meet the whole-line source row at ss_cold.
+     - high
+     - TG's high level, the follower current, the source's cascodes and VRST were swept together at
+       ss_cold (``doc/pixel_voltages.md``).
+     - ``source_margin`` and ``read_corners`` at every corner
+   * - F11
+     - A retention bench could measure a junction instead of the barrier.
+     - medium
+     - TG's well side has no junction area and the bench runs at gmin = 1e-15 S. The kit's BSIM4 card
+       still keeps the gate-edge part of that junction, so the figure is TG's own drain current and the
+       junction's share is printed beside it.
+     - ``retention`` bench (``tg_junction_e_per_ms``, ``well_count_loss_e_per_ms``)
+   * - F12
+     - Extrapolating a line along its own drift cancels slow tails of the step.
+     - medium
+     - The dark-referenced difference of F4, with no extrapolation.
+     - ``settling``
+   * - F13
+     - With FD's leakage shot noise added, a model of five parameters would read 25 to 48 % low at 70 C.
+     - medium
+     - FD's leakage is printed by the noise bench, for the model to take as its sixth parameter.
+     - ``model_noise`` (the model is not built yet)
