@@ -1,29 +1,36 @@
-* comparator trip point at the calibration common mode
+* comparator trip point at the column's common modes
 .include $ROOT/benches/levels.spice
-.param vtgt=0.56
-.param period=400n ncycle=49 dstart=-12m dstep=0.5m
+.param target_mv=60 outr_mv=35
+.csparam target_mv={target_mv}
+.csparam outr_mv={outr_mv}
 
 Vdd vdd 0 {vdd}
-Vvcm vcm 0 {vcm}
-Vvtgt vtgt 0 {vtgt}
+Vcm vcm 0 {vcm}
+Vvtgt vtgt 0 {vcm + target_mv/1000}
 Vvtrl vtrl 0 {vtrl}
 Vvtrh vtrh 0 {vtrh}
 
-* amplifier output: VCM while SHR samples, target plus a slow ramp while SHS samples
-Vsel sel 0 PULSE(0 1 110n 5n 5n 280n {period})
-Vramp ramp 0 PWL(0 {dstart} {ncycle*period} {dstart + ncycle*dstep})
-Bamp amp 0 V = {vcm} + v(sel) * ({vtgt - vcm} + v(ramp))
+* comparator tails mirror the column source's reference
+Iref ibias 0 2u
+Vcol col 0 1.1
+xsrc ibias col vbp vbpc vdd 0 colsrc
+
+* amplifier output: its auto-zero level while SHR samples, then that level plus the target and the trial
+* differential while SHS samples
+Vsel sel 0 PULSE(0 1 110n 5n 5n 280n 1)
+Vtrial trial 0 0
+Bamp amp 0 V = {vcm + outr_mv/1000} + v(sel) * ({target_mv/1000} + v(trial))
 Ramp amp in 500
 
-* sample, hold, then one comparator clock per cycle
-Vshr shr_d 0 PULSE(0 {vdd} 10n 5n 5n 85n {period})
+* sample, hold, one strobe
+Vshr shr_d 0 PULSE(0 {vdd} 10n 5n 5n 85n 1)
 Rshr shr_d shr 500
-Vshs shs_d 0 PULSE(0 {vdd} 130n 5n 5n 95n {period})
+Vshs shs_d 0 PULSE(0 {vdd} 130n 5n 5n 95n 1)
 Rshs shs_d shs 500
-Vclk clk_d 0 PULSE(0 {vdd} 300n 5n 5n 45n {period})
+Vclk clk_d 0 PULSE(0 {vdd} 300n 5n 5n 45n 1)
 Rclk clk_d clk 500
 
-* search code 100000 and half low, with dac0 stepped once in cycle 0 for the LSB
+* mid-scale code with the half unit low; dac0 steps only in the LSB run
 Vdac5 dac5_d 0 {vdd}
 Rdac5 dac5_d dac5 500
 Vdac4 dac4_d 0 0
@@ -34,46 +41,69 @@ Vdac2 dac2_d 0 0
 Rdac2 dac2_d dac2 500
 Vdac1 dac1_d 0 0
 Rdac1 dac1_d dac1 500
-Vdac0 dac0_d 0 PWL(0 0 240n 0 245n {vdd} 360n {vdd} 365n 0)
+Vdac0 dac0_d 0 PULSE(0 0 240n 5n 5n 1 1)
 Rdac0 dac0_d dac0 500
 Vhalf half_d 0 0
 Rhalf half_d half 500
 
 Xsh in vcm vtgt shr shs outr outs refr refs vdd 0 sh
 Xdac outs outr refr refs dac5 dac4 dac3 dac2 dac1 dac0 half vtrl vtrh vdd 0 trimdac
-Xcmp outs outr refs refr clk outp outn vdd 0 strongarm
+Xcmp outs outr refs refr clk outp outn vbp vdd 0 strongarm
 
 .control
-save v(outs) v(outr) v(outp) v(clk) v(vdd)
-tran 0.5n 19.8u
-let diff = v(outs) - v(outr) - (0.56 - 0.5)
+save v(outs) v(outr) v(outp) v(clk) v(xcmp.outa) v(xcmp.outb) v(vdd)
 
-* LSB from the dac0 step of cycle 0
-meas tran before find v(outs) at=238n
-meas tran after find v(outs) at=295n
-let lsb = (after - before) * 1000
-echo "lsb_mv = $&lsb"
-
-* first cycle whose decision differs from that of cycle 1
-let mid = v(vdd)[0] / 2
-meas tran first find v(outp) at=790n
-let k = 2
-let trip = 1e3
-while k < 49
-  let tread = k * 400n + 390n
-  meas tran level find v(outp) at=$&tread
-  if abs(level - first) > mid
-    let thold = k * 400n + 295n
-    meas tran held find v(diff) at=$&thold
-    let trip = held * 1000
-    let tclk = k * 400n + 290n
-    meas tran tdecide trig v(clk) val=$&mid rise=1 td=$&tclk targ v(outp) val=$&mid cross=1 td=$&tclk
-    let tdecide_ns = tdecide * 1e9
-    echo "t_decide_ns = $&tdecide_ns"
-    break
+* Bisection on the trial differential. Each run samples afresh and strobes once, and outp high means
+* the held differential lies above the target. Every tran opens a new plot, so the search state is
+* kept in shell variables.
+set low = -24e-3
+set high = 24e-3
+set held_low = 1
+set held_high = 1
+let step = 0
+while step < 10
+  let trial = ($low + $high) / 2
+  alter vtrial dc = $&trial
+  tran 0.5n 400n
+  let held = v(outs) - v(outr)
+  meas tran held_now find v(held) at=295n
+  meas tran decision find v(outp) at=390n
+  if decision > v(vdd)[0] / 2
+    set high = "$&trial"
+    set held_high = "$&held_now"
+  else
+    set low = "$&trial"
+    set held_low = "$&held_now"
   end
-  let k = k + 1
+  let step = step + 1
+end
+
+* a trip outside the bisection range prints as twice the range
+let target = target_mv / 1000
+let trip = 1e3 * (($held_low + $held_high) / 2 - target)
+if $held_low = 1
+  let trip = -48
+end
+if $held_high = 1
+  let trip = 48
 end
 echo "trip_mv = $&trip"
+
+* decision time of the last strobe
+let mid = v(vdd)[0] / 2
+let split = abs(v(xcmp.outa) - v(xcmp.outb))
+meas tran t_decide when v(split)=$&mid rise=1 td=300n
+let t_decide_ns = (t_decide - 300n) * 1e9
+echo "t_decide_ns = $&t_decide_ns"
+
+* LSB: dac0 steps up after the hold, as a search trial would
+let vdd_now = v(vdd)[0]
+alter @vdac0[pulse] = [ 0 $&vdd_now 240n 5n 5n 1 1 ]
+tran 0.5n 300n
+let held = v(outs) - v(outr)
+meas tran before find v(held) at=238n
+meas tran after find v(held) at=295n
+let lsb = (after - before) * 1000
+echo "lsb_mv = $&lsb"
 .endc
 .end

@@ -19,7 +19,7 @@ xcore pd0 tg0_row rst0_row rs0_b fd0 pd1 tg1_row rst1_row rs1_b fd1 vrst col vcm
 xsrc ibias col vbp vbpc vdd vss colsrc
 xsh out vcm vtgt shr_b shs_b outr outs refr refs vdd vss sh
 xdac outs outr refr refs dac5_b dac4_b dac3_b dac2_b dac1_b dac0_b half_b vtrl vtrh vdd vss trimdac
-xcmp outs outr refs refr cmp_clk_b cmp_p cmp_n vdd vss strongarm
+xcmp outs outr refs refr cmp_clk_b cmp_p cmp_n vbp vdd vss strongarm
 
 * logic inputs
 * CLK, RST_N, CAL_EN and INJ feed the search logic alone, so they reach it without an analog buffer.

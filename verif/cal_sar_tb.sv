@@ -304,6 +304,13 @@ module cal_sar_tb;
     if (done !== 1'b0) fail(CHECK_DONE_RELEASE, "done still high four clocks after cal_en fell");
     if (strobes != TRIALS) fail(CHECK_STROBE_COUNT, $sformatf("%0d strobes in the calibration", strobes));
 
+    // Released trim: the next window drives mid-scale without the half unit, and TRIM keeps the code
+    @(posedge inj);
+    #(1000.0);
+    if (dac !== MIDSCALE || half !== 1'b0 || done !== 1'b0)
+      fail(CHECK_DONE_RELEASE, $sformatf("dac %b half %b done %b in the window after release", dac, half, done));
+    if (trim !== held_code) fail(CHECK_DONE_RELEASE, $sformatf("trim %b after release, code %b", trim, held_code));
+
     failures += $countones(case_failed);
   endtask
 
