@@ -15,25 +15,27 @@ Iref ibias 0 2u
 Vcol col 0 1.1
 xsrc ibias col vbp vbpc vdd 0 colsrc
 
-* amplifier output: its auto-zero level while SHR samples, then that level plus the target and the trial
-* differential while SHS samples
-Vsel sel 0 PULSE(0 1 110n 5n 5n 280n 1)
+* Amplifier output: its auto-zero level, then that level plus the target and the trial differential.
+* Both hold switches start closed, so the operating point holds OUTR at the auto-zero level and REFR and
+* REFS at VCM and VTGT exactly. OUTS then tracks the step for 500 ns, about eight time constants of the
+* switch's 50 kohm worst case at ss_cold into 1.2 pF.
+Vsel sel 0 PWL(0 0 40n 0 45n 1)
 Vtrial trial 0 0
 Bamp amp 0 V = {vcm + outr_mv/1000} + v(sel) * ({target_mv/1000} + v(trial))
 Ramp amp in 500
 
-* sample, hold, one strobe
-Vshr shr_d 0 PULSE(0 {vdd} 10n 5n 5n 85n 1)
+* hold, one strobe
+Vshr shr_d 0 PWL(0 {vdd} 20n {vdd} 25n 0)
 Rshr shr_d shr 500
-Vshs shs_d 0 PULSE(0 {vdd} 130n 5n 5n 95n 1)
+Vshs shs_d 0 PWL(0 {vdd} 540n {vdd} 545n 0)
 Rshs shs_d shs 500
-Vclk clk_d 0 PULSE(0 {vdd} 300n 5n 5n 45n 1)
+Vclk clk_d 0 PULSE(0 {vdd} 600n 5n 5n 45n 1)
 Rclk clk_d clk 500
 
-* mid-scale code with the half unit low; dac0 steps only in the LSB run
-Vdac5 dac5_d 0 {vdd}
+* code 16, the plates' rest, with the half unit low; dac0 steps only in the LSB run
+Vdac5 dac5_d 0 0
 Rdac5 dac5_d dac5 500
-Vdac4 dac4_d 0 0
+Vdac4 dac4_d 0 {vdd}
 Rdac4 dac4_d dac4 500
 Vdac3 dac3_d 0 0
 Rdac3 dac3_d dac3 500
@@ -41,7 +43,7 @@ Vdac2 dac2_d 0 0
 Rdac2 dac2_d dac2 500
 Vdac1 dac1_d 0 0
 Rdac1 dac1_d dac1 500
-Vdac0 dac0_d 0 PULSE(0 0 240n 5n 5n 1 1)
+Vdac0 dac0_d 0 PULSE(0 0 560n 5n 5n 1 1)
 Rdac0 dac0_d dac0 500
 Vhalf half_d 0 0
 Rhalf half_d half 500
@@ -64,10 +66,10 @@ let step = 0
 while step < 10
   let trial = ($low + $high) / 2
   alter vtrial dc = $&trial
-  tran 0.5n 400n
+  tran 0.5n 700n
   let held = v(outs) - v(outr)
-  meas tran held_now find v(held) at=295n
-  meas tran decision find v(outp) at=390n
+  meas tran held_now find v(held) at=595n
+  meas tran decision find v(outp) at=690n
   if decision > v(vdd)[0] / 2
     set high = "$&trial"
     set held_high = "$&held_now"
@@ -92,17 +94,17 @@ echo "trip_mv = $&trip"
 * decision time of the last strobe
 let mid = v(vdd)[0] / 2
 let split = abs(v(xcmp.outa) - v(xcmp.outb))
-meas tran t_decide when v(split)=$&mid rise=1 td=300n
-let t_decide_ns = (t_decide - 300n) * 1e9
+meas tran t_decide when v(split)=$&mid rise=1 td=600n
+let t_decide_ns = (t_decide - 600n) * 1e9
 echo "t_decide_ns = $&t_decide_ns"
 
 * LSB: dac0 steps up after the hold, as a search trial would
 let vdd_now = v(vdd)[0]
-alter @vdac0[pulse] = [ 0 $&vdd_now 240n 5n 5n 1 1 ]
-tran 0.5n 300n
+alter @vdac0[pulse] = [ 0 $&vdd_now 560n 5n 5n 1 1 ]
+tran 0.5n 600n
 let held = v(outs) - v(outr)
-meas tran before find v(held) at=238n
-meas tran after find v(held) at=295n
+meas tran before find v(held) at=555n
+meas tran after find v(held) at=598n
 let lsb = (after - before) * 1000
 echo "lsb_mv = $&lsb"
 .endc

@@ -1,9 +1,11 @@
 // Start-up trim search for the dark CDS level.
-// After cal_en we let three injection windows end while the biases and the pixel's dark level settle,
-// then run a six-bit successive approximation inside the next window: each trial bit is driven onto the
-// DAC, the comparator is strobed two clocks later, and its answer is read one clock after the strobe (a
-// high cmp means the dark output is above the target, so the bit is cleared). The code is held afterwards and driven onto
-// the plates in every injection window; the half unit follows inj only once the search is done.
+// After cal_en we let two injection windows end while the biases and the pixel's dark level settle, then
+// run a six-bit successive approximation inside the next window: each trial code is driven onto the DAC,
+// the comparator is strobed two clocks later, and its answer is read one clock after the strobe (a high
+// cmp means the dark output is above the target, so the bit is cleared). The code is held afterwards and
+// driven onto the plates in every injection window, with the half unit. Outside those windows the plates
+// rest at code 16, so the DAC reaches 47 LSB up and 16 LSB down: the dark output sits below its target
+// far more often than above it.
 `timescale 1ns / 1ps
 
 module cal_sar (
@@ -20,7 +22,8 @@ module cal_sar (
 );
 
   localparam logic [2:0] IDLE = 3'd0, SETTLE = 3'd1, ARM = 3'd2, SEARCH = 3'd3, DONE = 3'd4;
-  localparam logic [1:0] SETTLE_WINDOWS = 2'd3;
+  localparam logic [1:0] SETTLE_WINDOWS = 2'd2;
+  localparam logic [5:0] REST = 6'b010000;
 
   // Two-flop synchronisers for the asynchronous pins
   logic [1:0] en_sync, inj_sync;
@@ -48,7 +51,7 @@ module cal_sar (
       state     <= IDLE;
       windows   <= 2'd0;
       inj_last  <= 1'b0;
-      code      <= 6'b100000;
+      code      <= REST;
       bit_index <= 3'd5;
       step      <= 3'd0;
       cmp_clk   <= 1'b0;
@@ -104,7 +107,7 @@ module cal_sar (
     done = (state == DONE);
     if (state == SEARCH) dac = code;
     else if (done && inj) dac = code;
-    else dac = 6'b100000;
+    else dac = REST;
     half = done & inj;
     trim = code;
   end

@@ -8,8 +8,10 @@ module cal_sar_tb;
   localparam real INJ_RISE_NS = 4600.0;
   localparam real INJ_FALL_NS = 9800.0;
   localparam real DECISION_NS = 5.0;
-  localparam logic [5:0] MIDSCALE = 6'b100000;
+  localparam logic [5:0] REST = 6'b010000;
+  localparam real REST_CODE = 16.0;
   localparam int TRIALS = 6;
+  localparam int SETTLE_WINDOWS = 2;
 
   // Checks, one failure bit each per case
   localparam int CHECK_DONE_WINDOW = 0;
@@ -71,7 +73,7 @@ module cal_sar_tb;
   logic decision;
 
   function automatic real dark_output(input logic [5:0] code);
-    return offset_mv + (real'(code) - 32.0) * lsb_mv;
+    return offset_mv + (real'(code) - REST_CODE) * lsb_mv;
   endfunction
 
   // The comparator latches on the rising strobe and holds its answer until the next one. It sees the
@@ -87,7 +89,7 @@ module cal_sar_tb;
     code = 6'd0;
     for (int position = 5; position >= 0; position--) begin
       trial = code | (6'd1 << position);
-      if (!(offset + (real'(trial) - 32.0) * lsb > target)) code = trial;
+      if (!(offset + (real'(trial) - REST_CODE) * lsb > target)) code = trial;
     end
     return code;
   endfunction
@@ -126,12 +128,12 @@ module cal_sar_tb;
     return ^value !== 1'bx;
   endfunction
 
-  // Windows ended since enable, and the search window that opens after the third
+  // Windows ended since enable, and the search window that opens after the second
   always @(negedge inj)
     if (case_live && $realtime > enable_time) windows_seen++;
 
   always @(posedge inj)
-    if (case_live && windows_seen == 3 && !search_open && search_rise < enable_time) begin
+    if (case_live && windows_seen == SETTLE_WINDOWS && !search_open && search_rise < enable_time) begin
       search_rise = $realtime;
       search_open = 1'b1;
     end
@@ -147,7 +149,7 @@ module cal_sar_tb;
     if (checking) begin
       done_rises++;
       done_rise = $realtime;
-      if (!case_live || done_rises > 1 || windows_seen != 3 || !search_open)
+      if (!case_live || done_rises > 1 || windows_seen != SETTLE_WINDOWS || !search_open)
         fail(CHECK_DONE_WINDOW, $sformatf("done rose with %0d windows ended since enable", windows_seen));
       if (strobes != TRIALS)
         fail(CHECK_STROBE_COUNT, $sformatf("%0d strobes before done", strobes));
@@ -190,9 +192,9 @@ module cal_sar_tb;
 
   always @(dac) dac_changed = $realtime;
 
-  // Trial codes as seen in mid-clock before done
+  // Trial codes as seen in mid-clock before done. The resting code before the first trial is no trial.
   always @(negedge clk)
-    if (checking && case_live && done === 1'b0)
+    if (checking && case_live && done === 1'b0 && (strobes > 0 || dac !== REST))
       if (seen_trials.size() == 0 || seen_trials[$] !== dac) seen_trials.push_back(dac);
 
   // Output rules, checked every 5 ns between edges
@@ -213,14 +215,14 @@ module cal_sar_tb;
     if (half !== (done & inj)) fail(CHECK_HALF, $sformatf("half %b with done %b and inj %b", half, done, inj));
 
     if (done) begin
-      if (dac !== (inj ? held_code : MIDSCALE))
+      if (dac !== (inj ? held_code : REST))
         fail(CHECK_DAC, $sformatf("dac %b after done with inj %b", dac, inj));
       if (trim !== held_code) fail(CHECK_TRIM, $sformatf("trim %b, code %b", trim, held_code));
     end else if (case_live && search_open) begin
-      if (trim !== dac && !(strobes == 0 && dac === MIDSCALE && trim === held_code))
+      if (trim !== dac && !(strobes == 0 && dac === REST && trim === held_code))
         fail(CHECK_TRIM, $sformatf("trim %b with trial %b", trim, dac));
     end else begin
-      if (dac !== MIDSCALE) fail(CHECK_DAC, $sformatf("dac %b before done outside the search", dac));
+      if (dac !== REST) fail(CHECK_DAC, $sformatf("dac %b before done outside the search", dac));
       if (trim !== held_code) fail(CHECK_TRIM, $sformatf("trim %b, code %b", trim, held_code));
     end
   endtask
@@ -242,7 +244,7 @@ module cal_sar_tb;
     if (reset_first) begin
       @(negedge clk);
       rst_n = 1'b0;
-      held_code = MIDSCALE;
+      held_code = REST;
       repeat (3) @(negedge clk);
       rst_n = 1'b1;
     end
@@ -274,7 +276,7 @@ module cal_sar_tb;
     case_live = 1'b1;
     cal_en = 1'b1;
 
-    // Done must come inside the window after the third that ends
+    // Done must come inside the window after the second that ends
     deadline = $realtime + 6.0 * LINE_NS;
     while (done !== 1'b1 && $realtime < deadline) @(negedge clk);
     if (done !== 1'b1) fail(CHECK_DONE_WINDOW, "no done within six lines");
@@ -307,7 +309,7 @@ module cal_sar_tb;
     // Released trim: the next window drives mid-scale without the half unit, and TRIM keeps the code
     @(posedge inj);
     #(1000.0);
-    if (dac !== MIDSCALE || half !== 1'b0 || done !== 1'b0)
+    if (dac !== REST || half !== 1'b0 || done !== 1'b0)
       fail(CHECK_DONE_RELEASE, $sformatf("dac %b half %b done %b in the window after release", dac, half, done));
     if (trim !== held_code) fail(CHECK_DONE_RELEASE, $sformatf("trim %b after release, code %b", trim, held_code));
 
@@ -404,8 +406,8 @@ module cal_sar_tb;
     answers[2] = search_code(-200.0, 2.5, 0.0);
     answers[3] = search_code(200.0, 2.5, 0.0);
     answers[4] = search_code(111.0, 2.0, 100.0);
-    if (answers[0] != 6'd32 || answers[1] != 6'd28 || answers[2] != 6'd63 || answers[3] != 6'd0 ||
-        answers[4] != 6'd26) begin
+    if (answers[0] != 6'd16 || answers[1] != 6'd12 || answers[2] != 6'd63 || answers[3] != 6'd0 ||
+        answers[4] != 6'd10) begin
       $display("FAIL reference search gives %0d %0d %0d %0d %0d", answers[0], answers[1], answers[2], answers[3],
                answers[4]);
       failures++;
@@ -414,7 +416,7 @@ module cal_sar_tb;
 
   // Cases
   real lsbs[4] = '{1.0, 2.5, 3.75, 6.0};
-  real steps[14] = '{-40.0, -32.0, -31.0, -30.5, -16.25, -5.0, -0.5, 0.0, 0.75, 8.0, 16.5, 31.0, 31.5, 44.0};
+  real steps[14] = '{-56.0, -48.0, -47.0, -46.5, -32.25, -21.0, -16.5, -16.0, -15.25, -8.0, 0.5, 15.0, 15.5, 28.0};
   real enables[6] = '{2000.0, 4400.0, 4800.0, 7000.0, 9600.0, 9990.0};
   real drawn_lsb, drawn_offset, drawn_enable;
 
@@ -425,7 +427,7 @@ module cal_sar_tb;
     checking = 1'b1;
     cmp = 1'b0;
     comparator_on = 1'b1;
-    held_code = MIDSCALE;
+    held_code = REST;
 
     // Offsets in LSBs across and beyond the range, ties included
     foreach (lsbs[l])
@@ -437,7 +439,7 @@ module cal_sar_tb;
     // the window either way.
     for (int drawn = 0; drawn < 24; drawn++) begin
       drawn_lsb = 1.0 + 0.25 * draw(24);
-      drawn_offset = drawn_lsb * (draw(8001) / 100.0 - 40.0);
+      drawn_offset = drawn_lsb * (draw(8001) / 100.0 - 56.0);
       drawn_enable = 300.0 + draw(9200);
       if (drawn_enable > INJ_FALL_NS - 250.0) drawn_enable += 500.0;
       calibrate(drawn_offset, drawn_lsb, 0.0, drawn_enable, 1.0 + draw(24), drawn % 3 == 0);
