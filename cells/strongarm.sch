@@ -20,9 +20,9 @@ C {devices/lab_pin.sym} -160 -1300 0 1 {name=l2 lab=clk_buf}
 C {devices/capa.sym} -50 -1300 0 0 {name=Cw_clk_buf m=1 value=3f}
 C {devices/lab_pin.sym} -50 -1330 0 0 {name=l3 lab=clk_buf}
 C {devices/lab_pin.sym} -50 -1270 0 0 {name=l4 lab=vss}
-T {lvt followers 14/4 (56 um2) with their body on the source: the hold nodes see no pair's common source, so one hold node never pulls another} 100 -1480 0 0 0.2 0.2 {}
-T {1 mirror unit(s) of I_REF on vbp each} 100 -1450 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 100 -1200 0 0 {name=Mf_fp1 L=4 W=14 nf=2 mult=1
+T {lvt followers 28/2, nf=4 (56 um2), body on the source: each hold node drives a gate of its own, so no hold node is pulled through a shared source, and weak inversion leaves the mirror unit above 0.3 V at 1.62 V} 100 -1480 0 0 0.2 0.2 {}
+T {one unit of I_REF each} 100 -1450 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 100 -1200 0 0 {name=Mf_fp1 L=2 W=28 nf=4 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
@@ -41,7 +41,7 @@ C {devices/lab_pin.sym} 120 -1320 0 1 {name=l12 lab=fp1}
 C {devices/capa.sym} 200 -1200 0 0 {name=Cw_fp1 m=1 value=3f}
 C {devices/lab_pin.sym} 200 -1230 0 0 {name=l13 lab=fp1}
 C {devices/lab_pin.sym} 200 -1170 0 0 {name=l14 lab=vss}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 350 -1200 0 0 {name=Mf_fn1 L=4 W=14 nf=2 mult=1
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 350 -1200 0 0 {name=Mf_fn1 L=2 W=28 nf=4 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
@@ -60,7 +60,7 @@ C {devices/lab_pin.sym} 370 -1320 0 1 {name=l22 lab=fn1}
 C {devices/capa.sym} 450 -1200 0 0 {name=Cw_fn1 m=1 value=3f}
 C {devices/lab_pin.sym} 450 -1230 0 0 {name=l23 lab=fn1}
 C {devices/lab_pin.sym} 450 -1170 0 0 {name=l24 lab=vss}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 600 -1200 0 0 {name=Mf_fp2 L=4 W=14 nf=2 mult=1
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 600 -1200 0 0 {name=Mf_fp2 L=2 W=28 nf=4 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
@@ -79,7 +79,7 @@ C {devices/lab_pin.sym} 620 -1320 0 1 {name=l32 lab=fp2}
 C {devices/capa.sym} 700 -1200 0 0 {name=Cw_fp2 m=1 value=3f}
 C {devices/lab_pin.sym} 700 -1230 0 0 {name=l33 lab=fp2}
 C {devices/lab_pin.sym} 700 -1170 0 0 {name=l34 lab=vss}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 850 -1200 0 0 {name=Mf_fn2 L=4 W=14 nf=2 mult=1
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 850 -1200 0 0 {name=Mf_fn2 L=2 W=28 nf=4 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
