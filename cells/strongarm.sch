@@ -223,35 +223,35 @@ C {devices/lab_pin.sym} 680 -200 0 0 {name=l103 lab=fn2}
 C {devices/lab_pin.sym} 720 -230 0 1 {name=l104 lab=xa}
 C {devices/lab_pin.sym} 720 -200 0 1 {name=l105 lab=vss}
 C {devices/lab_pin.sym} 720 -170 0 1 {name=l106 lab=tail_b}
-T {W/L 4/0.15: regeneration at ss_cold} 60 -70 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 100 0 0 0 {name=Mx_a L=0.15 W=4 nf=1 mult=1
+T {lvt latch, 4/0.15 and 4/0.35: regenerates while xa and xb are still high, before the pair leaves saturation at ss_cold} 60 -70 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 100 0 0 0 {name=Mx_a L=0.15 W=4 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 80 0 0 0 {name=l107 lab=outb}
 C {devices/lab_pin.sym} 120 -30 0 1 {name=l108 lab=outa}
 C {devices/lab_pin.sym} 120 0 0 1 {name=l109 lab=vss}
 C {devices/lab_pin.sym} 120 30 0 1 {name=l110 lab=xa}
-C {sky130_fd_pr/nfet_01v8.sym} 300 0 0 0 {name=Mx_b L=0.15 W=4 nf=1 mult=1
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 300 0 0 0 {name=Mx_b L=0.15 W=4 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 280 0 0 0 {name=l111 lab=outa}
 C {devices/lab_pin.sym} 320 -30 0 1 {name=l112 lab=outb}
 C {devices/lab_pin.sym} 320 0 0 1 {name=l113 lab=vss}
 C {devices/lab_pin.sym} 320 30 0 1 {name=l114 lab=xb}
-C {sky130_fd_pr/pfet_01v8.sym} 500 0 0 0 {name=Mp_a L=0.15 W=4 nf=1 mult=1
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 500 0 0 0 {name=Mp_a L=0.35 W=4 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 480 0 0 0 {name=l115 lab=outb}
 C {devices/lab_pin.sym} 520 -30 0 1 {name=l116 lab=vdd}
 C {devices/lab_pin.sym} 520 0 0 1 {name=l117 lab=vdd}
 C {devices/lab_pin.sym} 520 30 0 1 {name=l118 lab=outa}
-C {sky130_fd_pr/pfet_01v8.sym} 700 0 0 0 {name=Mp_b L=0.15 W=4 nf=1 mult=1
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 700 0 0 0 {name=Mp_b L=0.35 W=4 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 680 0 0 0 {name=l119 lab=outa}
 C {devices/lab_pin.sym} 720 -30 0 1 {name=l120 lab=vdd}
 C {devices/lab_pin.sym} 720 0 0 1 {name=l121 lab=vdd}
