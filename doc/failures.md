@@ -194,3 +194,63 @@ At ss_cold the read and trim runs stopped with "time reversal in Icarus Shim VPI
 step just after an event had been handed to Icarus, which cannot step back. The comparator's decision now
 reaches Icarus on the clock's falling edge through an XSPICE flip-flop, and the logic's outputs move 5 ns
 after the clock edge that caused them, so no stiff analog edge falls in a step that carried an event.
+
+## Always-on comparator pairs pulled the hold nodes
+
+The second attempt at the common-mode trip error gave each comparator pair an always-on tail of four
+I_REF mirror units and lvt inputs of 7/8 um, with the gates still on the hold nodes. The comparator bench
+(schematic, tt, 60 mV target, OUTR at VCM + 35 mV) put the trip at +16.7 mV, and the held differential at
+a zero trial read 78.9 mV instead of 60 mV. A pair's common source follows the mean of its gates, so when
+SHS moved OUTS, about a tenth of the step reached OUTR through the 0.3 pF gate-source capacitance of its
+partner. In the column every line's signal step would land on OUTR in the same way. Each hold node now
+drives the gate of its own lvt source follower, and an always-on nfet pair with its own mirrored tail
+takes the follower outputs, so no two hold nodes share a node.
+
+## Comparator pairs left saturation before the latch decided
+
+With the followers in place, the trim runs met their rows at tt (+0.6, +1.3 and +1.7 mV at targets of 60,
+0 and 100 mV) and at ss_cold and ss_hot (+2.7 and -0.2 mV at 60 mV), but the comparator bench at ss_cold
+with a 100 mV target and OUTR at VCM + 80 mV tripped at +8.0 mV. Neither the follower gains (0.988 on both
+pairs) nor the pairs' DC currents differed by more than 0.4%. A waveform showed xa and xb falling from
+1.6 V to 0.4 V during the 30 ns decision, because the latch pulls down only through the 4 uA pair
+currents. The pairs then ran in triode, where their currents depend on their common modes, and the
+followers' outputs dipped by 120 mV. The same case with other changes, all at ss_cold:
+
+| change | trip |
+|---|---|
+| followers 14/4 um, one mirror unit | +8.0 mV |
+| followers 28/2 um (weak inversion, 60 mV more headroom for their mirror units) | +4.6 mV |
+| and cascodes between the pairs and xa, xb | +4.75 mV |
+| and 8 tail units a pair instead of 4 | +5.6 mV |
+| and 2 tail units a pair | +4.5 mV |
+| and an lvt latch (4/0.15 nfets, 4/0.35 pfets) | +2.7 mV |
+| and an lvt latch of twice the width | +3.8 mV |
+
+The lvt latch starts to regenerate while xa and xb are still high and decides in 12 ns. The followers
+are 28/2 um and the latch is lvt.
+
+## DAC reach at ff_hot
+
+With the plates resting at mid-scale, the trim at ff_hot and a 100 mV target ran to code 63 and missed by
+-12.6 mV, because the untrimmed output there sits 154 mV below the target and the DAC reached only 31 LSB
+up. The dark output is far more often below its target than above it, so the plates now rest at code 16
+while SHS samples. The DAC then reaches 47 LSB up and 16 LSB down, and the same run lands on code 49 at
+-3.5 mV.
+
+## Trim bench run time
+
+A trim run at tt took 34,443 time points and 173 s of one loaded core for 45 us. Three changes were
+tried.
+
+- A 20 ns print step instead of 5 ns was no faster (186 s) and moved the trimmed error at tt from +0.64
+  to +1.86 mV, so the 5 ns step stays.
+- A step capped at 1 ns or 2 ns (`tran 1n 35u 0 1n`, `tran 5n 35u 0 2n`) was meant as the fixed-step
+  reference, but in both runs the co-simulated search never started (no `cal_done`, code 16) and ngspice
+  reported no error. The cause was not found, and no fixed-step reference exists for the trim bench.
+- The search now calibrates after two settling windows instead of three. The dark level had settled by
+  then: at tt the held CDS read 5.7, 7.9 and 8.1 mV in lines 1, 2 and 3, and the trimmed error was
+  +0.63 mV against +0.64 mV. The bench ends at 35 us, with 28,854 time points and 150 s. Calibration ends
+  25 us after enable.
+
+The cost of a run lies in device evaluation (107 of 150 s), and the time points follow the 20 MHz
+clock's edges, so a shorter run is what pays.
