@@ -42,10 +42,11 @@ clean:
 # The two seeds of the 20 with the highest and lowest untrimmed dark output, at targets of 0 and 100 mV.
 # signoff runs seeds 1 to N, so N is the higher of the two seed numbers. CI does not run this target.
 TRIM_SEEDS_UP_TO ?= 20
+TRIM_SEEDS_JOBS ?= 3
 .PHONY: trim-seeds
 trim-seeds: all
 	@mkdir -p build
-	signoff sim signoff/column.toml trim --corner tt --samples $(TRIM_SEEDS_UP_TO) --at target_mv=0,100 \
+	signoff sim signoff/column.toml trim -j $(TRIM_SEEDS_JOBS) --corner tt --samples $(TRIM_SEEDS_UP_TO) --at target_mv=0,100 \
 		--out build/trim-seeds > build/trim-seeds.log 2>&1 || true
 	@grep -E "^(trim|row) " build/trim-seeds.log || { echo "trim-seeds: no run finished, see build/trim-seeds.log" >&2; exit 1; }
 	@! grep -q "^row .*, missed" build/trim-seeds.log || echo "trim-seeds: rows missed, listed above"

@@ -254,3 +254,16 @@ tried.
 
 The cost of a run lies in device evaluation (107 of 150 s), and the time points follow the 20 MHz
 clock's edges, so a shorter run is what pays.
+
+## Comparator offset over the 20 seeds
+
+The third attempt at the common-mode trip error (lvt followers, always-on nfet pairs with mirrored tails,
+lvt latch) meets dark_trim at every corner (-0.4 to +4.5 mV) and dark_trim_targets at every corner (-3.6
+to +4.1 mV) in the schematic runs of this change. Over the 20 seeds at tt, however, the trimmed error
+spreads from -12.18 mV (seed 5) to +7.9 mV (seed 10), with a mean of 0.0 mV and a standard deviation of
+5.6 mV, so dark_trim_seeds misses by 0.18 mV at seed 5. The first attempt gave -1.1 to +11.9 mV, mostly
+systematic. The untrimmed output of seed 5 lies within 1 mV of the nominal, while its code is 24 against
+27, so the spread is the comparator's own offset and not the column's. The latch's lvt devices are small
+(0.6 and 1.4 um2), and a latch that resolves from 4 uA pair currents divides its own offset only by the
+few millivolts that the pairs develop on xa and xb. That is the likely cause, but it was not confirmed
+with a run that removes the latch's mismatch. This is the best figure after three attempts.
