@@ -226,8 +226,10 @@ followers' outputs dipped by 120 mV. The same case with other changes, all at ss
 | and an lvt latch (4/0.15 nfets, 4/0.35 pfets) | +2.7 mV |
 | and an lvt latch of twice the width | +3.8 mV |
 
-The lvt latch starts to regenerate while xa and xb are still high and decides in 12 ns. The followers
-are 28/2 um and the latch is lvt.
+The lvt latch starts to regenerate while xa and xb are still high and decides in 11 to 14 ns. The
+followers are 28/2 um and the latch is lvt. The comparator bench then holds all 45 cases of
+comparator_trip, from -2.11 mV (ff_hot) to +2.68 mV (ss_cold), both with OUTR at VCM + 80 mV and a 100 mV
+target.
 
 ## DAC reach at ff_hot
 
@@ -262,7 +264,7 @@ lvt latch) meets dark_trim at every corner (-0.4 to +4.5 mV) and dark_trim_targe
 to +4.1 mV) in the schematic runs of this change. Over the 20 seeds at tt, however, the trimmed error
 spreads from -12.18 mV (seed 5) to +7.9 mV (seed 10), with a mean of 0.0 mV and a standard deviation of
 5.6 mV, so dark_trim_seeds misses by 0.18 mV at seed 5. The first attempt gave -1.1 to +11.9 mV, mostly
-systematic. The untrimmed output of seed 5 lies within 1 mV of the nominal, while its code is 24 against
+systematic. The untrimmed output of seed 5 lies within 1.3 mV of the nominal, while its code is 24 against
 27, so the spread is the comparator's own offset and not the column's. The latch's lvt devices are small
 (0.6 and 1.4 um2), and a latch that resolves from 4 uA pair currents divides its own offset only by the
 few millivolts that the pairs develop on xa and xb. That is the likely cause, but it was not confirmed
