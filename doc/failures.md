@@ -241,21 +241,22 @@ while SHS samples. The DAC then reaches 47 LSB up and 16 LSB down, and the same 
 
 ## Trim bench run time
 
-A trim run at tt took 34,443 time points and 173 s of one loaded core for 45 us. Three changes were
-tried.
+Three changes to the trim bench's run time were tried at tt.
 
-- A 20 ns print step instead of 5 ns was no faster (186 s) and moved the trimmed error at tt from +0.64
-  to +1.86 mV, so the 5 ns step stays.
+- A 20 ns print step instead of 5 ns was no faster and moved the trimmed error from +0.64 to +1.86 mV,
+  so the 5 ns step stays.
 - A step capped at 1 ns or 2 ns (`tran 1n 35u 0 1n`, `tran 5n 35u 0 2n`) was meant as the fixed-step
   reference, but in both runs the co-simulated search never started (no `cal_done`, code 16) and ngspice
   reported no error. The cause was not found, and no fixed-step reference exists for the trim bench.
 - The search now calibrates after two settling windows instead of three. The dark level had settled by
   then: at tt the held CDS read 5.7, 7.9 and 8.1 mV in lines 1, 2 and 3, and the trimmed error was
-  +0.63 mV against +0.64 mV. The bench ends at 35 us, with 28,854 time points and 150 s. Calibration ends
-  25 us after enable.
+  +0.63 mV against +0.64 mV with three windows. The bench ends at 35 us instead of 45 us, and calibration
+  ends 25 us after enable.
 
-The cost of a run lies in device evaluation (107 of 150 s), and the time points follow the 20 MHz
-clock's edges, so a shorter run is what pays.
+Run back to back at tt on a lightly loaded machine, with ngspice's `rusage`, the bench of the first
+landing took 34,374 time points and 138 s of one core, and the bench of this change 28,859 time points
+and 108 s. Device evaluation takes about 70% of a run, and the time points follow the 20 MHz clock's
+edges, so a shorter run is what pays.
 
 ## Comparator offset over the 20 seeds
 
