@@ -266,7 +266,9 @@ to +4.1 mV) in the schematic runs of this change. Over the 20 seeds at tt, howev
 spreads from -12.18 mV (seed 5) to +7.9 mV (seed 10), with a mean of 0.0 mV and a standard deviation of
 5.6 mV, so dark_trim_seeds misses by 0.18 mV at seed 5. The first attempt gave -1.1 to +11.9 mV, mostly
 systematic. The untrimmed output of seed 5 lies within 1.3 mV of the nominal, while its code is 24 against
-27, so the spread is the comparator's own offset and not the column's. The latch's lvt devices are small
-(0.6 and 1.4 um2), and a latch that resolves from 4 uA pair currents divides its own offset only by the
-few millivolts that the pairs develop on xa and xb. That is the likely cause, but it was not confirmed
-with a run that removes the latch's mismatch. This is the best figure after three attempts.
+27, so the spread is the comparator's own offset and not the column's. The comparator bench with 10
+mismatch seeds at tt (OUTR at VCM + 35 mV) confirms it: the trip spreads with a standard deviation of
+3.5 mV at a 60 mV target and 3.6 mV at 0 mV, seed by seed nearly the same, so it is an input offset and
+not a gain error. A latch of three times the area (lvt 4/0.5 nfets and pfets) gave 3.8 mV, so the latch
+is not the cause. That leaves the four followers and the four pair devices, which hold 3 sigma of about
+11 mV where the plan's budget allows 5 mV. This is the best figure after three attempts.
