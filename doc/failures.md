@@ -269,6 +269,15 @@ systematic. The untrimmed output of seed 5 lies within 1.3 mV of the nominal, wh
 27, so the spread is the comparator's own offset and not the column's. The comparator bench with 10
 mismatch seeds at tt (OUTR at VCM + 35 mV) confirms it: the trip spreads with a standard deviation of
 3.5 mV at a 60 mV target and 3.6 mV at 0 mV, seed by seed nearly the same, so it is an input offset and
-not a gain error. A latch of three times the area (lvt 4/0.5 nfets and pfets) gave 3.8 mV, so the latch
-is not the cause. That leaves the four followers and the four pair devices, which hold 3 sigma of about
-11 mV where the plan's budget allows 5 mV. This is the best figure after three attempts.
+not a gain error. Its 3 sigma of about 11 mV is twice the plan's budget of 5 mV. Doubling the area of one
+part at a time did not move it (same bench, 0 mV target, 10 seeds):
+
+| change | trip, standard deviation |
+|---|---|
+| none | 3.6 mV |
+| latch lvt 4/0.5 nfets and pfets | 3.8 mV (60 mV target) |
+| followers 28/4 um (112 um2) | 3.7 mV |
+| pair devices 14/8 um (112 um2) | 3.5 mV |
+| follower bias of four 4/4 um units instead of one 4/1 um unit | 4.3 mV |
+
+The source of the offset was not found. This is the best figure after three attempts.
