@@ -280,4 +280,6 @@ part at a time did not move it (same bench, 0 mV target, 10 seeds):
 | pair devices 14/8 um (112 um2) | 3.5 mV |
 | follower bias of four 4/4 um units instead of one 4/1 um unit | 4.3 mV |
 
-The source of the offset was not found. This is the best figure after three attempts.
+The figure also counts the sampling of the replica pair (REFS - REFR against VTGT - VCM), which was not
+separated from the comparator. The source of the offset was not found. This is the best figure after
+three attempts.
