@@ -280,6 +280,8 @@ part at a time did not move it (same bench, 0 mV target, 10 seeds):
 | pair devices 14/8 um (112 um2) | 3.5 mV |
 | follower bias of four 4/4 um units instead of one 4/1 um unit | 4.3 mV |
 
-The figure also counts the sampling of the replica pair (REFS - REFR against VTGT - VCM), which was not
-separated from the comparator. The source of the offset was not found. This is the best figure after
-three attempts.
+At a zero trial the replica pair samples within 0.03 mV of VTGT - VCM, but the follower outputs already
+carry most of the offset: at seed 5 the differential of the replica's followers reads -7.7 mV for an
+input of -0.1 mV, and at seed 8 that of the hold pair's followers reads -3.6 mV. Since larger followers
+and longer bias units did not help, the followers' offset does not follow the area of either device as
+expected, and its source was not found. This is the best figure after three attempts.
