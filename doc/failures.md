@@ -282,6 +282,9 @@ part at a time did not move it (same bench, 0 mV target, 10 seeds):
 
 At a zero trial the replica pair samples within 0.03 mV of VTGT - VCM, but the follower outputs already
 carry most of the offset: at seed 5 the differential of the replica's followers reads -7.7 mV for an
-input of -0.1 mV, and at seed 8 that of the hold pair's followers reads -3.6 mV. Since larger followers
-and longer bias units did not help, the followers' offset does not follow the area of either device as
-expected, and its source was not found. This is the best figure after three attempts.
+input of -0.1 mV, and at seed 8 that of the hold pair's followers reads -3.6 mV. At seed 5 the four
+followers' bias units carry 0.93 to 1.05 uA, and in weak inversion a 12% current step alone moves a
+follower's source-gate voltage by 4 mV, so the bias units' mismatch and the followers' own threshold
+mismatch add about equally. Doubling either alone changes the spread by less than ten seeds can resolve.
+Both would have to grow several times, or the followers run in strong inversion from larger bias units,
+and neither was tried. This is the best figure after three attempts.
