@@ -286,5 +286,5 @@ input of -0.1 mV, and at seed 8 that of the hold pair's followers reads -3.6 mV.
 followers' bias units carry 0.93 to 1.05 uA, and in weak inversion a 12% current step alone moves a
 follower's source-gate voltage by 4 mV, so the bias units' mismatch and the followers' own threshold
 mismatch add about equally. Doubling either alone changes the spread by less than ten seeds can resolve.
-Both would have to grow several times, or the followers run in strong inversion from larger bias units,
-and neither was tried. This is the best figure after three attempts.
+Both would have to grow several times, and that was not tried. This is the best figure after three
+attempts.
