@@ -279,12 +279,13 @@ part at a time did not move it (same bench, 0 mV target, 10 seeds):
 | followers 28/4 um (112 um2) | 3.7 mV |
 | pair devices 14/8 um (112 um2) | 3.5 mV |
 | follower bias of four 4/4 um units instead of one 4/1 um unit | 4.3 mV |
+| followers 56/4 um (224 um2) and four 4/4 um bias units | 2.9 mV |
 
 At a zero trial the replica pair samples within 0.03 mV of VTGT - VCM, but the follower outputs already
 carry most of the offset: at seed 5 the differential of the replica's followers reads -7.7 mV for an
 input of -0.1 mV, and at seed 8 that of the hold pair's followers reads -3.6 mV. At seed 5 the four
 followers' bias units carry 0.93 to 1.05 uA, and in weak inversion a 12% current step alone moves a
 follower's source-gate voltage by 4 mV, so the bias units' mismatch and the followers' own threshold
-mismatch add about equally. Doubling either alone changes the spread by less than ten seeds can resolve.
-Both would have to grow several times, and that was not tried. This is the best figure after three
-attempts.
+mismatch add about equally. Doubling either alone changes the spread by less than ten seeds can resolve,
+and growing both by four only brings it to 2.9 mV. That variant was not carried into the trim runs. This
+is the best figure after three attempts.
