@@ -269,7 +269,7 @@ systematic. The untrimmed output of seed 5 lies within 1.3 mV of the nominal, wh
 27, so the spread is the comparator's own offset and not the column's. The comparator bench with 10
 mismatch seeds at tt (OUTR at VCM + 35 mV) confirms it: the trip spreads with a standard deviation of
 3.5 mV at a 60 mV target and 3.6 mV at 0 mV, seed by seed nearly the same, so it is an input offset and
-not a gain error. Its 3 sigma of about 11 mV is twice the plan's budget of 5 mV. Doubling the area of one
+not a gain error. Its 3 sigma of about 11 mV is twice the plan's budget of 5 mV. Growing the area of one
 part at a time did not move it (same bench, 0 mV target, 10 seeds):
 
 | change | trip, standard deviation |
