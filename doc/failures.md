@@ -364,3 +364,98 @@ A negative RST low level stops the leak but couples FD down by about 55 mV when 
 FD under V_PIN + 0.1 V, and raising VRST to make that up costs the column source its margin at ss_cold.
 The row stays open at 1.19 mV. What would close it is more headroom in the column source at ss_cold, so
 that VRST can rise, or an RST low level just below ground from a rail of its own.
+
+## Always-on comparator pairs pulled the hold nodes
+
+The second attempt at the common-mode trip error gave each comparator pair an always-on tail of four
+I_REF mirror units and lvt inputs of 7/8 um, with the gates still on the hold nodes. The comparator bench
+(schematic, tt, 60 mV target, OUTR at VCM + 35 mV) put the trip at +16.7 mV, and the held differential at
+a zero trial read 78.9 mV instead of 60 mV. A pair's common source follows the mean of its gates, so when
+SHS moved OUTS, about a tenth of the step reached OUTR through the 0.3 pF gate-source capacitance of its
+partner. In the column every line's signal step would land on OUTR in the same way. Each hold node now
+drives the gate of its own lvt source follower, and an always-on nfet pair with its own mirrored tail
+takes the follower outputs, so no two hold nodes share a node.
+
+## Comparator pairs left saturation before the latch decided
+
+With the followers in place, the trim runs met their rows at tt (+0.6, +1.3 and +1.7 mV at targets of 60,
+0 and 100 mV) and at ss_cold and ss_hot (+2.7 and -0.2 mV at 60 mV), but the comparator bench at ss_cold
+with a 100 mV target and OUTR at VCM + 80 mV tripped at +8.0 mV. Neither the follower gains (0.988 on both
+pairs) nor the pairs' DC currents differed by more than 0.4%. A waveform showed xa and xb falling from
+1.6 V to 0.4 V during the 30 ns decision, because the latch pulls down only through the 4 uA pair
+currents. The pairs then ran in triode, where their currents depend on their common modes, and the
+followers' outputs dipped by 120 mV. The same case with other changes, all at ss_cold:
+
+| change | trip |
+|---|---|
+| followers 14/4 um, one mirror unit | +8.0 mV |
+| followers 28/2 um (weak inversion, 60 mV more headroom for their mirror units) | +4.6 mV |
+| and cascodes between the pairs and xa, xb | +4.75 mV |
+| and 8 tail units a pair instead of 4 | +5.6 mV |
+| and 2 tail units a pair | +4.5 mV |
+| and an lvt latch (4/0.15 nfets, 4/0.35 pfets) | +2.7 mV |
+| and an lvt latch of twice the width | +3.8 mV |
+
+The lvt latch starts to regenerate while xa and xb are still high and decides in 11 to 14 ns. The
+followers are 28/2 um and the latch is lvt. The comparator bench then holds all 45 cases of
+comparator_trip, from -2.11 mV (ff_hot) to +2.68 mV (ss_cold), both with OUTR at VCM + 80 mV and a 100 mV
+target.
+
+## DAC reach at ff_hot
+
+With the plates resting at mid-scale, the trim at ff_hot and a 100 mV target ran to code 63 and missed by
+-12.6 mV, because the untrimmed output there sits 154 mV below the target and the DAC reached only 31 LSB
+up. The dark output is far more often below its target than above it, so the plates now rest at code 16
+while SHS samples. The DAC then reaches 47 LSB up and 16 LSB down, and the same run lands on code 49 at
+-3.5 mV.
+
+## Trim bench run time
+
+Three changes to the trim bench's run time were tried at tt.
+
+- A 20 ns print step instead of 5 ns was no faster and moved the trimmed error from +0.64 to +1.86 mV,
+  so the 5 ns step stays.
+- A step capped at 1 ns or 2 ns (`tran 1n 35u 0 1n`, `tran 5n 35u 0 2n`) was meant as the fixed-step
+  reference, but in both runs the co-simulated search never started (no `cal_done`, code 16) and ngspice
+  reported no error. The cause was not found, and no fixed-step reference exists for the trim bench.
+- The search now calibrates after two settling windows instead of three. The dark level had settled by
+  then: at tt the held CDS read 5.7, 7.9 and 8.1 mV in lines 1, 2 and 3, and the trimmed error was
+  +0.63 mV against +0.64 mV with three windows. The bench ends at 35 us instead of 45 us, and calibration
+  ends 25 us after enable.
+
+Run back to back at tt on a lightly loaded machine, with ngspice's `rusage`, the bench of the first
+landing took 34,374 time points and 138 s of one core, and the bench of this change 28,859 time points
+and 108 s. Device evaluation takes about 70% of a run, and the time points follow the 20 MHz clock's
+edges, so a shorter run is what pays.
+
+## Comparator offset over the 20 seeds
+
+The third attempt at the common-mode trip error (lvt followers, always-on nfet pairs with mirrored tails,
+lvt latch) meets dark_trim at every corner (-0.4 to +4.5 mV) and dark_trim_targets at every corner (-3.6
+to +4.1 mV) in the schematic runs of this change. Over the 20 seeds at tt, however, the trimmed error
+spreads from -12.18 mV (seed 5) to +7.9 mV (seed 10), with a mean of 0.0 mV and a standard deviation of
+5.6 mV, so dark_trim_seeds misses by 0.18 mV at seed 5. The first attempt gave -1.1 to +11.9 mV, mostly
+systematic. The untrimmed output of seed 5 lies within 1.3 mV of the nominal, while its code is 24 against
+27, so the spread is the comparator's own offset and not the column's. The comparator bench with 10
+mismatch seeds at tt (OUTR at VCM + 35 mV) confirms it: the trip spreads with a standard deviation of
+3.5 mV at a 60 mV target and 3.6 mV at 0 mV, seed by seed nearly the same, so it is an input offset and
+not a gain error. Its 3 sigma of about 11 mV is twice the plan's budget of 5 mV. Growing the area of one
+part at a time did not move it (same bench, 0 mV target, 10 seeds):
+
+| change | trip, standard deviation |
+|---|---|
+| none | 3.6 mV |
+| latch lvt 4/0.5 nfets and pfets | 3.8 mV (60 mV target) |
+| followers 28/4 um (112 um2) | 3.7 mV |
+| pair devices 14/8 um (112 um2) | 3.5 mV |
+| follower bias of four 4/4 um units instead of one 4/1 um unit | 4.3 mV |
+| followers 56/4 um (224 um2) and four 4/4 um bias units | 2.9 mV |
+
+At a zero trial the replica pair samples within 0.03 mV of VTGT - VCM, but the follower outputs already
+carry most of the offset: at seed 5 the differential of the replica's followers reads -7.7 mV for an
+input of -0.1 mV, and at seed 8 that of the hold pair's followers reads -3.6 mV. At seed 5 the four
+followers' bias units carry 0.93 to 1.05 uA, and in weak inversion a 12% current step alone moves a
+follower's source-gate voltage by 4 mV, so the bias units' mismatch and the followers' own threshold
+mismatch add about equally. Doubling either alone changes the spread by less than ten seeds can resolve,
+and growing both by four only brings it to 2.9 mV. That variant was not carried into the trim runs. This
+is the best figure after three attempts.
