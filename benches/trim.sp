@@ -1,4 +1,4 @@
-klondike-column trim: start-up, calibration in line 2, trimmed dark read in line 3
+klondike-column trim: start-up, calibration in line 3, trimmed dark read in line 4
 .include ../cells/column.spice
 .include photodiode.spice
 .include column_pins.spice
@@ -14,7 +14,7 @@ Vtg0 tg0_src 0 PULSE(0 {vdd} 2.5u 5n 5n 0.195u {line})
 
 .control
 save v(outs) v(outr) v(cal_done) v(trim5) v(trim4) v(trim3) v(trim2) v(trim1) v(trim0) v(vdd)
-tran 5n 35u
+tran 5n 45u
 
 * enable at 1 us to done
 meas tran done_at when v(cal_done)=0.9 rise=1
@@ -24,14 +24,14 @@ echo "cal_us = $&cal_us"
 * Held CDS of the calibration line before its first decision, and the trimmed dark line once INJ has
 * applied the code and the half unit
 let cds = v(outs) - v(outr)
-meas tran cds_untrimmed find cds at=24.58u
-meas tran cds_trimmed find cds at=34.9u
+meas tran cds_untrimmed find cds at=34.58u
+meas tran cds_trimmed find cds at=44.9u
 let dark_untrimmed = 1e3*cds_untrimmed - target_mv
 let dark_err = 1e3*cds_trimmed - target_mv
 echo "dark_untrimmed_mv = $&dark_untrimmed"
 echo "dark_err_mv = $&dark_err"
 
 let bits = (v(trim5) gt 0.9)*32 + (v(trim4) gt 0.9)*16 + (v(trim3) gt 0.9)*8 + (v(trim2) gt 0.9)*4 + (v(trim1) gt 0.9)*2 + (v(trim0) gt 0.9)
-meas tran code find bits at=34.9u
+meas tran code find bits at=44.9u
 .endc
 .end

@@ -1,5 +1,5 @@
 // Start-up trim search for the dark CDS level.
-// After cal_en we let two injection windows end while the biases and the pixel's dark level settle, then
+// After cal_en we let three injection windows end while the biases and the pixel's dark level settle, then
 // run a six-bit successive approximation inside the next window: each trial code is driven onto the DAC,
 // the comparator is strobed two clocks later, and its answer is read one clock after the strobe (a high
 // cmp means the dark output is above the target, so the bit is cleared). The code is held afterwards and
@@ -22,7 +22,7 @@ module cal_sar (
 );
 
   localparam logic [2:0] IDLE = 3'd0, SETTLE = 3'd1, ARM = 3'd2, SEARCH = 3'd3, DONE = 3'd4;
-  localparam logic [1:0] SETTLE_WINDOWS = 2'd2;
+  localparam logic [1:0] SETTLE_WINDOWS = 2'd3;
   localparam logic [5:0] REST = 6'b010000;
 
   // Two-flop synchronisers for the asynchronous pins

@@ -11,7 +11,7 @@ module cal_sar_tb;
   localparam logic [5:0] REST = 6'b010000;
   localparam real REST_CODE = 16.0;
   localparam int TRIALS = 6;
-  localparam int SETTLE_WINDOWS = 2;
+  localparam int SETTLE_WINDOWS = 3;
 
   // Checks, one failure bit each per case
   localparam int CHECK_DONE_WINDOW = 0;
@@ -128,7 +128,7 @@ module cal_sar_tb;
     return ^value !== 1'bx;
   endfunction
 
-  // Windows ended since enable, and the search window that opens after the second
+  // Windows ended since enable, and the search window that opens after the third
   always @(negedge inj)
     if (case_live && $realtime > enable_time) windows_seen++;
 
@@ -276,7 +276,7 @@ module cal_sar_tb;
     case_live = 1'b1;
     cal_en = 1'b1;
 
-    // Done must come inside the window after the second that ends
+    // Done must come inside the window after the third that ends
     deadline = $realtime + 6.0 * LINE_NS;
     while (done !== 1'b1 && $realtime < deadline) @(negedge clk);
     if (done !== 1'b1) fail(CHECK_DONE_WINDOW, "no done within six lines");
