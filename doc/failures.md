@@ -459,3 +459,13 @@ follower's source-gate voltage by 4 mV, so the bias units' mismatch and the foll
 mismatch add about equally. Doubling either alone changes the spread by less than ten seeds can resolve,
 and growing both by four only brings it to 2.9 mV. That variant was not carried into the trim runs. This
 is the best figure after three attempts.
+
+## Calibration taken two lines after power-up at ss_cold
+
+With the search calibrating after two injection windows, the sign-off run missed dark_trim at ss_cold
+by +35.6 mV (and +36.7 mV at a 100 mV target), while the other corners landed within 5.4 mV. The held
+CDS output of each line before INJ at ss_cold (trim bench, extracted core) was -307 mV in line 1,
+-31 mV in line 2, +0.6 mV in line 3 and +4.3 to +5.5 mV from line 4 on. The second line after power-up
+was still 35 mV below the steady dark level, because TG barely opens from its 1.0 V high level at ss and
+0 C and the well's charge settles over several lines. The search again lets three windows end, so it
+calibrates in line 3 (+6.8 mV at ss_cold) and ends about 35 us after enable.
