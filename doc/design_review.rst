@@ -145,8 +145,9 @@ plan added F9 to F13. No limit of the specification was eased for any of them.
    * - F7
      - The sign-off run took 40 minutes on 8 cores before the layout and the model.
      - medium
-     - The search calibrates after two settling windows, so the trim bench simulates a shorter start-up.
-       The read bench's time step was tried and kept.
+     - The time steps of the read and trim benches were compared with shorter ones and kept, and an
+       earlier search was tried and dropped because the dark level at ss_cold had not settled
+       (``doc/failures.md``). The sign-off run stays under 200 CPU-minutes without dropping a run.
      - the wall and CPU time printed at the end of ``.ci/run``
    * - F8
      - Releasing CAL_EN cleared the trim, and the README did not say so.

@@ -421,7 +421,9 @@ Three changes to the trim bench's run time were tried at tt.
 - The search now calibrates after two settling windows instead of three. The dark level had settled by
   then: at tt the held CDS read 5.7, 7.9 and 8.1 mV in lines 1, 2 and 3, and the trimmed error was
   +0.63 mV against +0.64 mV with three windows. The bench ends at 35 us instead of 45 us, and calibration
-  ends 25 us after enable.
+  ends 25 us after enable. This did not hold at ss_cold once the pixel's levels changed, so the search
+  went back to three windows and the bench to 45 us (see the entry on calibration two lines after
+  power-up).
 
 Run back to back at tt on a lightly loaded machine, with ngspice's `rusage`, the bench of the first
 landing took 34,374 time points and 138 s of one core, and the bench of this change 28,859 time points
