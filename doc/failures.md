@@ -344,10 +344,11 @@ ms at VTGL = -0.3 V, 3.5 at -0.35 V and 1.1 at -0.4 V, so VTGL is now -0.4 V.
 ## Settling at ff_hot on the extracted core
 
 On the extracted core the dark-referenced settling figure at ff_hot is 1.19 mV (dark line drifts
-2.14 mV, lit line 0.95 mV between TG + 2 us and TG + 7 us). The reset switch leaks from VRST into FD
-in subthreshold, about 0.8 pA at ff_hot (noise bench, `fd_leak_a`), and its gate-source voltage is
-minus FD's level, so the lit line, whose FD sits about 60 mV lower, leaks about four times more than the
-dark line. The drifts then differ and do not cancel. The extracted FD rests about 35 mV lower than the
+2.14 mV, lit line 0.95 mV between TG + 2 us and TG + 7 us). FD's junctions pull it down while the reset
+switch leaks from VRST into FD in subthreshold (net 55 fA at ff_hot, noise bench `fd_leak_a`). The
+switch's gate-source voltage is minus FD's level, so in the lit line, whose FD sits about 60 mV lower,
+it leaks about four times more than in the dark line, and the two drifts do not cancel. Taking RST's low
+level below ground (below) cut the figure in half, which points at the reset switch. The extracted FD rests about 35 mV lower than the
 schematic's (0.165 against 0.199 V at tt), which is why the schematic met the row (0.77 mV). VTGL of
 -0.35 V instead of -0.4 V gave the same 1.19 mV. Three attempts, each run at ss_cold (read) and ff_hot
 (settle) on the extracted core:
