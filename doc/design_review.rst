@@ -106,7 +106,8 @@ plan added F9 to F13. No limit of the specification was eased for any of them.
      - Each hold pair now drives the StrongARM through lvt source followers with tails mirrored from
        I_REF, so the decision no longer depends on the pairs' common-mode gap. The comparator bench
        bisects a held differential at OUTR = VCM + 0, 35 and 80 mV and targets of 0, 60 and 100 mV.
-     - ``comparator_trip`` (45 cases), ``dark_trim``, ``dark_trim_seeds``, ``dark_trim_targets``
+     - ``comparator_trip`` (45 cases), ``dark_trim``, ``dark_trim_targets``, and ``dark_trim_seeds``,
+       which stays open at seed 9 (-13.7 mV) from the followers' own offset (``doc/failures.md``)
    * - F2
      - TG's low level equalled the well's pinning level, so the off TG leaked 0.6 pA at ff_hot and the
        well lost about 40 e- a line. The settling row missed by 40 times there.
@@ -125,7 +126,7 @@ plan added F9 to F13. No limit of the specification was eased for any of them.
      - medium
      - The figure is abs(D(TG + 2 us) - D(TG + 7 us)) with D = OUT_lit - OUT_dark at the same timing,
        and each line's drift is printed.
-     - ``settling``. Still open at ff_hot on the extracted core (1.19 mV), because the reset switch's
+     - ``settling``. Still open at ff_hot (1.20 mV on the extracted core), because the reset switch's
        subthreshold leak depends on FD's level (``doc/failures.md``)
    * - F5
      - The noise bench's 1 Tohm helper lost to FD's leakage at ff_hot (FD at 0.048 V), and the shot
@@ -158,7 +159,7 @@ plan added F9 to F13. No limit of the specification was eased for any of them.
      - A TG swing from -0.3 V to VDD put 2.28 V across thin-oxide driver devices at ff.
      - high
      - The TG driver swings between VTGL and VTGH only, so its largest device voltage is 1.4 V (retention
-       bench) to 1.69 V (read bench, ff_cold, while its latch flips).
+       bench) to 1.71 V (read bench at ss_cold, while its latch flips).
      - ``tgdrv_vmax_v``, printed by the read and retention benches
    * - F10
      - One remedy at a time could not meet the whole-line source row at ss_cold.

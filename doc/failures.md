@@ -348,9 +348,10 @@ On the extracted core the dark-referenced settling figure at ff_hot is 1.19 mV (
 switch leaks from VRST into FD in subthreshold (net 55 fA at ff_hot, noise bench `fd_leak_a`). The
 switch's gate-source voltage is minus FD's level, so in the lit line, whose FD sits about 60 mV lower,
 it leaks about four times more than in the dark line, and the two drifts do not cancel. Taking RST's low
-level below ground (below) cut the figure in half, which points at the reset switch. The extracted FD rests about 35 mV lower than the
-schematic's (0.165 against 0.199 V at tt), which is why the schematic met the row (0.77 mV). VTGL of
--0.35 V instead of -0.4 V gave the same 1.19 mV. Three attempts, each run at ss_cold (read) and ff_hot
+level below ground (below) cut the figure in half, which points at the reset switch. The schematic with VTGL at -0.3 V and FD's wire
+estimate had met the row (0.77 mV), and the schematic run of this landing, whose core carries no wire
+estimates once it is drawn, gives 2.33 mV. VTGL of -0.35 V instead of -0.4 V gave the same 1.19 mV on
+the extracted core. Three attempts, each run at ss_cold (read) and ff_hot
 (settle) on the extracted core:
 
 | attempt | settling at ff_hot | source margin at ss_cold | FD rest / lowest at the worst corner | lag at ss_cold |

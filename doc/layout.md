@@ -89,5 +89,5 @@ short, which leaves three Cin units off col, and LVS reports it.
 
 - The OTA schematic still carries its estimated wire loads (`Cw_*`), which LVS refuses as ideal
   elements. The core is matched against `build/lvs/ota.spice`, the OTA netlist without them.
-- The noise bench names its contributors by schematic device names, which the flat extracted netlist
-  does not have, so it stops on the extracted core.
+- The noise bench groups its contributors by device path, so on the extracted core every core device
+  falls into one group (`contributor_core_e`). The finer split of the core comes from a schematic run.
