@@ -44,9 +44,11 @@ specification's, and the rows that are not met are listed in `signoff/pending` w
 | figure | netlist | tt | ss_cold | ss_hot | ff_cold | ff_hot | limit |
 |---|---|---|---|---|---|---|---|
 | charge error of the read (`read.charge_err_pct`, %) | extracted core | 0.27 | 3.38 | 1.92 | 0.61 | 1.91 | at most 5 |
-| | schematic | 2.25 | 3.21 | | | | |
+| | schematic | 2.25 | 3.21 | 1.76 | 3.52 | 1.36 | |
 | lag into the next dark line (`read.lag_pct`, %) | extracted core | 5.0 | 12.2 | 6.4 | 4.2 | 4.2 | none |
+| | schematic | 7.1 | 8.4 | 7.3 | 5.4 | 4.1 | |
 | column source margin (`read.src_margin_mv`, mV) | extracted core | 81.2 | 56.9 | 92.1 | 76.1 | 104.6 | at least 50 (project row) |
+| | schematic | 80.1 | 64.3 | 92.5 | 74.3 | 102.4 | |
 | power per column (`read.power_uw`, uW) | extracted core | 75.9 | | | | | at most 110 at tt |
 | conversion gain at COL (`cg.cg_uv_per_e`, uV/e-) | extracted core | 129.0 | 119.7 | 124.3 | 134.5 | 132.9 | at least 25 (stretch 35) |
 | | schematic | 175.2 | 161.3 | 158.3 | 192.3 | 186.6 | |
