@@ -41,9 +41,9 @@ Ifd 0 fd0 dc 0 ac {ifd}
 
 * DC helpers on the floating nodes
 * FD hangs on a 2.5e15 H inductor from a source at its post-reset level. At DC it carries FD's whole
-* junction leakage (0.1 to 0.3 pA at 70 C), so FD sits exactly at that level, and it resonates with
-* C_FD near 0.1 Hz, far below the CDS band, without adding noise. A resistor there either loses to the
-* leakage or, if noisy, adds about 1 e- rms. The helper across Cf is noiseless for the same reason.
+* leakage (about 55 fA at 70 C on the extracted core), so FD sits exactly at that level, and it
+* resonates with C_FD near 0.1 Hz, far below the CDS band, without adding noise. A resistor there either
+* loses to the leakage or, if noisy, adds about 1 e- rms. The helper across Cf is noiseless too.
 Lhelp_fd fd0 fd_help {lhelp_fd}
 Vhelp_fd fd_help 0 {vfd}
 Rhelp_inn inn out {rhelp_inn} noisy=0

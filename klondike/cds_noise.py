@@ -219,10 +219,6 @@ def read_figures(path, names):
     return found
 
 
-def label(name):
-    return re.sub(r"\W+", "_", re.sub(r"^onoise_", "", name.lower())).strip("_")
-
-
 def report(folder, temp_celsius):
     folder = Path(folder)
     figures = read_figures(folder / LOG_FILE,
