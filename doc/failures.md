@@ -473,3 +473,10 @@ CDS output of each line before INJ at ss_cold (trim bench, extracted core) was -
 was still 35 mV below the steady dark level, because TG barely opens from its 1.0 V high level at ss and
 0 C and the well's charge settles over several lines. The search again lets three windows end, so it
 calibrates in line 3 (+6.8 mV at ss_cold) and ends about 35 us after enable.
+
+## Noise bench's FD inductor stopped the transient
+
+The noise bench finds FD's post-reset level with a short transient before `.noise`. With the 2.5e15 H
+helper inductor already in place, ngspice stopped at about 0.1 ps with "timestep too small". The
+transient now runs with 1e9 H, which is open over 1.6 us (FD read 0.1994 V at tt, against 0.1987 V in the
+cg bench), and `alterparam` sets the full inductance before the operating point and `.noise`.
