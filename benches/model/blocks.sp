@@ -1,0 +1,125 @@
+klondike-column model parameters: the follower, FD and the amplifier in the amplification phase
+.include ../../cells/rows.spice
+.include ../levels.spice
+
+.param vtgt=0.56 vpin=0
+.param lhelp_fd=1e9 vfd=0.2 rhelp_inn=100g shs_level={vdd} ifd=1 icol=0
+.csparam f0=10k lhelp_noise=2.5e15
+
+* KLU breaks .noise
+.options sparse gmin=1e-15
+
+* supplies and references
+Vdd vdd 0 {vdd}
+Vss vss 0 0
+Vrst vrst 0 {vrst}
+Vtgh vtgh 0 {vtgh}
+Vtgl vtgl 0 {vtgl}
+Vcm vcm 0 {vcm}
+Vtgt vtgt 0 {vtgt}
+Vtrl vtrl 0 {vtrl}
+Vtrh vtrh 0 {vtrh}
+Vpin pd0 0 {vpin}
+Vpin1 pd1 0 {vpin}
+Iref ibias 0 2u
+
+* column with its loads
+xrows tg0 rst0 tg1 rst1 tg0_row rst0_row tg1_row rst1_row vdd vss vtgh vtgl rows
+xcore pd0 tg0_row rst0_row rs0 fd0 pd1 tg1_row rst1_row rs1 fd1 vrst col vcm inn out az vbp vbpc vdd vss core
+xsrc ibias col vbp vbpc vdd vss colsrc
+xsh out vcm vtgt shr shs outr outs refr refs vdd vss sh
+xdac outs outr refr refs dac5 dac4 dac3 dac2 dac1 dac0 half vtrl vtrh vdd vss trimdac
+xcmp outs outr refs refr clk cmpp cmpn vbp vdd vss strongarm
+Ccol col 0 2p
+Couts outs 0 50f
+Coutr outr 0 50f
+
+* test currents into FD and COL
+Ifd 0 fd0 dc 0 ac {ifd}
+Icol 0 col dc 0 ac {icol}
+
+* noiseless DC helpers on FD and across Cf, as in the noise bench
+Lhelp_fd fd0 fd_help {lhelp_fd}
+Vhelp_fd fd_help 0 {vfd}
+Rhelp_inn inn out {rhelp_inn} noisy=0
+
+* row 0 selected, one reset and auto-zero for FD's level
+Vrs0 rs0_src 0 {vdd}
+Rrs0 rs0_src rs0 500
+Vrst0 rst0_src 0 PULSE(0 {vdd} 0.2u 5n 5n 0.795u 1)
+Rrst0 rst0_src rst0 500
+Vtg0 tg0_src 0 0
+Rtg0 tg0_src tg0 500
+Vaz az_src 0 PULSE(0 {vdd} 0.2u 5n 5n 1.195u 1)
+Raz az_src az 500
+
+* row 1 held in reset
+Vrs1 rs1_src 0 0
+Rrs1 rs1_src rs1 500
+Vrst1 rst1_src 0 {vdd}
+Rrst1 rst1_src rst1 500
+Vtg1 tg1_src 0 0
+Rtg1 tg1_src tg1 500
+
+* SHR holding, SHS tracking, DAC at its rest code, clock idle
+Vshr shr_src 0 0
+Rshr shr_src shr 500
+Vshs shs_src 0 {shs_level}
+Rshs shs_src shs 500
+Vdac_high dac_high 0 {vdd}
+Vdac_low dac_low 0 0
+Rdac5 dac_low dac5 500
+Rdac4 dac_high dac4 500
+Rdac3 dac_low dac3 500
+Rdac2 dac_low dac2 500
+Rdac1 dac_low dac1 500
+Rdac0 dac_low dac0 500
+Rhalf dac_low half 500
+Vclk clk_src 0 0
+Rclk clk_src clk 500
+
+.control
+* FD's post-reset level, with the helper open for the short transient
+tran 5n 1.6u
+meas tran fd_post_reset find v(fd0) at=1.5u
+alterparam vfd = $&fd_post_reset
+alterparam lhelp_fd = $&lhelp_noise
+reset
+
+op
+let fd_leak = abs(i(vhelp_fd))
+echo "fd_leak_a = $&fd_leak"
+
+* the front end's own density at COL
+noise v(col) Ifd dec 20 1 1g
+setplot noise1
+write col_noise.raw onoise_spectrum
+
+* FD capacitance, follower gain, amplifier gain and bandwidth
+setplot const
+save fd0 col out
+ac dec 20 0.1 1g
+let w = 2 * pi * frequency
+let fd_cap = 1 / (w * mag(v(fd0)))
+let follower_gain = mag(v(col) / v(fd0))
+let amp_gain = mag(v(out) / v(col))
+meas ac cfd find fd_cap at=$&f0
+meas ac gain_sf find follower_gain at=$&f0
+meas ac gain_amp find amp_gain at=$&f0
+let amp_norm = amp_gain / gain_amp
+meas ac amp_pole when amp_norm=0.70711 fall=last
+echo "c_fd_f = $&cfd"
+echo "follower_gain = $&gain_sf"
+echo "amp_gain = $&gain_amp"
+echo "amp_pole_hz = $&amp_pole"
+
+* follower transconductance from the impedance at COL, which the cascoded source barely loads
+alterparam ifd = 0
+alterparam icol = 1
+reset
+ac lin 1 $&f0 $&f0
+let z_col = mag(v(col))
+let gm_sf = 1 / z_col
+echo "follower_gm_s = $&gm_sf"
+.endc
+.end

@@ -1,0 +1,249 @@
+"""Model of the column's read noise and of its start-up trim."""
+
+import math
+from dataclasses import dataclass
+
+import numpy as np
+
+from klondike.cds_noise import cds_variance
+
+BOLTZMANN = 1.380649e-23
+ELECTRON = 1.602176634e-19
+
+# rest and search codes of rtl/cal_sar.sv
+REST_CODE = 16
+CODE_BITS = 6
+CODE_MAX = 2**CODE_BITS - 1
+
+
+class ModelInputError(ValueError):
+    """A block figure that is missing, not a number or outside its physical range."""
+
+
+def _positive(name, value):
+    if not (isinstance(value, (int, float)) and math.isfinite(value) and value > 0):
+        raise ModelInputError(f"{name} must be a positive number, not {value!r}")
+    return float(value)
+
+
+def _not_negative(name, value):
+    if not (isinstance(value, (int, float)) and math.isfinite(value) and value >= 0):
+        raise ModelInputError(f"{name} must be a number of at least zero, not {value!r}")
+    return float(value)
+
+
+def thermal_energy(temp_celsius):
+    return BOLTZMANN * (temp_celsius + 273.15)
+
+
+# ---- Read noise ----
+
+@dataclass
+class NoiseParameters:
+    follower_gm: float      # S, from the impedance at COL
+    follower_gain: float    # FD to COL
+    c_fd: float             # F
+    amp_gain: float         # COL to OUT
+    front_gamma: float      # white density at COL is 4 k T gamma / gm
+    front_flicker: float    # V^2, density at COL is front_flicker / f
+    front_pole_hz: float    # COL's own pole
+    amp_white: float        # V^2/Hz at OUT, the amplifier's own
+    amp_flicker: float      # V^2 at OUT, the amplifier's own
+    amp_pole_hz: float      # closed-loop pole, COL to OUT
+    hold_cap: float         # F, each hold capacitor
+    fd_leak: float          # A, FD's junction leakage
+    t_cds: float            # s, SHR hold to SHS hold
+    temp_celsius: float
+
+    def __post_init__(self):
+        for name in ("follower_gm", "follower_gain", "c_fd", "amp_gain", "front_pole_hz", "amp_pole_hz",
+                     "hold_cap", "t_cds"):
+            _positive(name, getattr(self, name))
+        for name in ("front_gamma", "front_flicker", "amp_white", "amp_flicker", "fd_leak"):
+            _not_negative(name, getattr(self, name))
+        if not (math.isfinite(self.temp_celsius) and self.temp_celsius > -273.15):
+            raise ModelInputError(f"temperature {self.temp_celsius!r} C is not a temperature")
+
+
+def conversion_gain(c_fd, follower_gain, amp_gain):
+    """V per electron at OUT: q / C_FD through the follower and the amplifier."""
+    return ELECTRON / _positive("c_fd", c_fd) * _positive("follower_gain", follower_gain) \
+        * _positive("amp_gain", amp_gain)
+
+
+def one_pole(freq, pole_hz):
+    """Power transfer of a single pole, 1 / (1 + (f / fp)^2)."""
+    return 1.0 / (1.0 + (np.asarray(freq, dtype=float) / pole_hz) ** 2)
+
+
+def front_end_density(freq, p):
+    """At COL: (4 k T gamma / gm + K / f) through COL's own pole."""
+    freq = np.asarray(freq, dtype=float)
+    white = 4.0 * thermal_energy(p.temp_celsius) * p.front_gamma / p.follower_gm
+    return (white + p.front_flicker / freq) * one_pole(freq, p.front_pole_hz)
+
+
+def output_density(freq, p):
+    """At OUT: the front end times A_v^2 plus the amplifier's own (w + K / f), through the loop's pole."""
+    freq = np.asarray(freq, dtype=float)
+    own = p.amp_white + p.amp_flicker / freq
+    return (p.amp_gain**2 * front_end_density(freq, p) + own) * one_pole(freq, p.amp_pole_hz)
+
+
+def white_cds_variance(density, pole_hz, t_cds):
+    """White density through one pole and CDS: S pi fp (1 - exp(-2 pi fp T))."""
+    return density * math.pi * pole_hz * (1.0 - math.exp(-2.0 * math.pi * pole_hz * t_cds))
+
+
+def flicker_cds_variance_limit(flicker, pole_hz, t_cds):
+    """K / f through one pole and CDS, for 2 pi fp T >> 1: 2 K (gamma_E + ln(2 pi fp T))."""
+    return 2.0 * flicker * (0.5772156649015329 + math.log(2.0 * math.pi * pole_hz * t_cds))
+
+
+def spectrum_grid(pole_hz):
+    """Frequencies for the CDS integral, from 1 Hz to four decades above the highest pole."""
+    top = max(1e6, 1e4 * pole_hz)
+    return np.logspace(0.0, math.log10(top), int(40 * math.log10(top)) + 1)
+
+
+def read_noise(p):
+    """Read noise in electrons rms and its parts, each as electrons rms."""
+    gain = conversion_gain(p.c_fd, p.follower_gain, p.amp_gain)
+    freq = spectrum_grid(max(p.front_pole_hz, p.amp_pole_hz))
+    amp_only = NoiseParameters(**{**p.__dict__, "front_gamma": 0.0, "front_flicker": 0.0})
+    front_only = NoiseParameters(**{**p.__dict__, "amp_white": 0.0, "amp_flicker": 0.0})
+
+    chain = cds_variance(freq, output_density(freq, p), p.t_cds)
+    hold = 2.0 * thermal_energy(p.temp_celsius) / p.hold_cap
+    leak = p.fd_leak * p.t_cds / ELECTRON
+    total = math.sqrt((chain + hold) / gain**2 + leak)
+    return {
+        "read_noise_e": total,
+        "front_end_e": math.sqrt(cds_variance(freq, output_density(freq, front_only), p.t_cds)) / gain,
+        "amplifier_e": math.sqrt(cds_variance(freq, output_density(freq, amp_only), p.t_cds)) / gain,
+        "hold_e": math.sqrt(hold) / gain,
+        "leak_e": math.sqrt(leak),
+        "gain_v_per_e": gain,
+    }
+
+
+def error_pct(model, reference):
+    return 100.0 * abs(model - _positive("reference", reference)) / reference
+
+
+# ---- Fits of the block spectra ----
+
+def _band(freq, psd, f_low, f_high):
+    freq = np.asarray(freq, dtype=float)
+    psd = np.asarray(psd, dtype=float)
+    if freq.shape != psd.shape or freq.ndim != 1:
+        raise ModelInputError("a spectrum needs one density for each frequency")
+    if not (np.all(np.isfinite(freq)) and np.all(np.isfinite(psd))):
+        raise ModelInputError("a spectrum holds a value that is not a finite number")
+    keep = (freq >= f_low) & (freq <= f_high)
+    if np.count_nonzero(keep) < 4:
+        raise ModelInputError(f"fewer than four points between {f_low:g} and {f_high:g} Hz")
+    if np.any(psd[keep] <= 0):
+        raise ModelInputError("a density in the fitted band is not positive")
+    return freq[keep], psd[keep]
+
+
+def fit_white_flicker(freq, psd, f_low, f_high, weight=None):
+    """Least squares of psd = w + K / f in relative error over [f_low, f_high]; returns (w, K)."""
+    band_freq, band_psd = _band(freq, psd, f_low, f_high)
+    scale = band_psd if weight is None else _band(freq, weight, f_low, f_high)[1]
+    rows = np.column_stack([1.0 / scale, 1.0 / (band_freq * scale)])
+    (white, flicker), *_ = np.linalg.lstsq(rows, band_psd / scale, rcond=None)
+    return float(white), float(flicker)
+
+
+def fit_pole(freq, psd, white, flicker, f_from):
+    """Frequency above f_from where the density falls to half of w + K / f."""
+    freq = np.asarray(freq, dtype=float)
+    ratio = np.asarray(psd, dtype=float) / (white + flicker / freq)
+    above = np.nonzero((freq >= f_from) & (ratio < 0.5))[0]
+    if above.size == 0:
+        raise ModelInputError("the density never falls to half of its low-frequency fit")
+    k = above[0]
+    if k == 0 or freq[k - 1] < f_from:
+        raise ModelInputError("the density is already below half of its fit where the search starts")
+    # log-log between the two points around the half level
+    x0, x1 = math.log(freq[k - 1]), math.log(freq[k])
+    y0, y1 = math.log(ratio[k - 1]), math.log(ratio[k])
+    return math.exp(x0 + (math.log(0.5) - y0) * (x1 - x0) / (y1 - y0))
+
+
+# ---- Trim ----
+
+def cal_sar(dark, lsb, target, trip):
+    """Code that the search of rtl/cal_sar.sv ends on.
+
+    dark is the held dark CDS level at the rest code. A trial code c gives dark + (c - 16) lsb, and the
+    comparator answers high (bit cleared) when that lies more than trip above the target.
+    """
+    code = 0
+    for bit in reversed(range(CODE_BITS)):
+        trial = code | (1 << bit)
+        if not dark + (trial - REST_CODE) * lsb - target > trip:
+            code = trial
+    return code
+
+
+def trimmed_level(dark, code, lsb, half):
+    """Held dark level once INJ drives the code and the half unit."""
+    return dark + (code - REST_CODE) * lsb + half
+
+
+@dataclass
+class TrimParameters:
+    dark_mean: float        # V, held dark CDS at the rest code
+    dark_sigma: float       # V, its mismatch spread
+    lsb: float              # V
+    half: float             # V
+    target: float           # V
+    trip_mean: float        # V, comparator trip less the target
+    trip_sigma: float       # V, comparator's input offset spread
+
+    def __post_init__(self):
+        for name in ("dark_mean", "target", "trip_mean"):
+            if not math.isfinite(getattr(self, name)):
+                raise ModelInputError(f"{name} is not a finite number")
+        _positive("lsb", self.lsb)
+        for name in ("dark_sigma", "trip_sigma", "half"):
+            _not_negative(name, getattr(self, name))
+
+
+def trim_draws(p, count=1000, seed=20261221):
+    """Residuals (V) and codes of count drawn columns, each searched as the logic does."""
+    if not (isinstance(count, int) and count > 0):
+        raise ModelInputError(f"the draw count must be a positive integer, not {count!r}")
+    rng = np.random.default_rng(seed)
+    darks = p.dark_mean + p.dark_sigma * rng.standard_normal(count)
+    trips = p.trip_mean + p.trip_sigma * rng.standard_normal(count)
+    codes = np.array([cal_sar(d, p.lsb, p.target, t) for d, t in zip(darks, trips)])
+    residuals = trimmed_level(darks, codes, p.lsb, p.half) - p.target
+    return residuals, codes
+
+
+def worst(values):
+    """The value of largest magnitude, with its sign."""
+    values = np.asarray(values, dtype=float)
+    if values.size == 0 or not np.all(np.isfinite(values)):
+        raise ModelInputError("no finite values to pick the worst from")
+    return float(values[np.argmax(np.abs(values))])
+
+
+def pelgrom_sigma(coefficient, width_um, length_um, count=1):
+    """Threshold mismatch of one device, A / sqrt(W L), with W and L in um."""
+    return _positive("coefficient", coefficient) / math.sqrt(
+        _positive("width", width_um) * _positive("length", length_um) * _positive("count", count))
+
+
+def combined_sigma(terms):
+    """Root sum of squares of (weight, sigma) pairs."""
+    total = 0.0
+    for weight, sigma in terms:
+        if not (math.isfinite(weight) and math.isfinite(sigma) and sigma >= 0):
+            raise ModelInputError(f"a mismatch term ({weight!r}, {sigma!r}) is not finite")
+        total += (weight * sigma) ** 2
+    return math.sqrt(total)

@@ -1,0 +1,398 @@
+"""Model bench: block simulations at the corner, then the model against the transistors.
+
+Run by signoff as a command bench with $SIGNOFF_HEADER, $SIGNOFF_NETLIST, $SIGNOFF_DIR and $SIGNOFF_TEMP set.
+"""
+
+import json
+import math
+import os
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+
+from klondike import cds_noise, model
+
+ROOT = Path(__file__).resolve().parent.parent
+BENCHES = ROOT / "benches"
+
+# the column's dark target, VTGT - VCM in benches/levels.spice and the decks
+TARGET_V = 0.060
+DRAWS = 1000
+DRAW_SEED = 20261221
+
+# fit bands: below COL's pole for the front end, and where CDS passes the amplifier's own noise
+FRONT_BAND_HZ = (100.0, 3e5)
+FRONT_POLE_FROM_HZ = 3e5
+AMP_BAND_HZ = (1e3, 2e6)
+
+
+class BenchError(RuntimeError):
+    """A block simulation that did not run to its end or printed no figure."""
+
+
+# ---- Decks ----
+
+def prepare_deck(deck, header, netlist, out_path, control=None):
+    """The deck with the corner's header and netlist first, its own includes made absolute, and the
+    hand-written core dropped (the netlist carries the core that the corner simulates)."""
+    lines = Path(deck).read_text().splitlines()
+    if not lines:
+        raise BenchError(f"{deck} is empty")
+    text = [lines[0], f".include {header}", f".include {netlist}"]
+    for line in lines[1:]:
+        include = re.match(r"\s*\.include\s+(\S+)", line, re.IGNORECASE)
+        if include:
+            target = include.group(1).replace("$ROOT", str(ROOT))
+            path = (Path(deck).parent / target).resolve()
+            if path == (ROOT / "cells" / "core.spice").resolve():
+                continue
+            line = f".include {path}"
+        if control and line.strip().lower() == ".end":
+            text.extend(control)
+        text.append(line)
+    Path(out_path).write_text("\n".join(text) + "\n")
+
+
+def run_deck(deck, folder, header, netlist, control=None):
+    """Runs one deck in its own folder and returns the folder; a failed run raises."""
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    prepare_deck(deck, header, netlist, folder / "run.sp", control)
+    with open(folder / "run.log", "w") as log:
+        result = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, stdout=log, stderr=subprocess.STDOUT)
+    text = (folder / "run.log").read_text(errors="replace")
+    if result.returncode != 0:
+        raise BenchError(f"ngspice ended with {result.returncode} on {deck} (see {folder / 'run.log'})")
+    errors = [line for line in text.splitlines() if re.match(r"\s*error\b", line, re.IGNORECASE)]
+    if errors:
+        raise BenchError(f"{deck}: {errors[0].strip()}")
+    return folder
+
+
+def figures(folder, names):
+    try:
+        return cds_noise.read_figures(Path(folder) / "run.log", names)
+    except cds_noise.NoiseInputError as error:
+        raise BenchError(str(error)) from None
+
+
+# ---- Netlist ----
+
+def subckt_lines(netlist, name):
+    """Device lines of one subcircuit, continuation lines joined."""
+    text = Path(netlist).read_text(errors="replace")
+    match = re.search(rf"(?ims)^\.subckt\s+{re.escape(name)}\s+(.*?)^\.ends", text)
+    if not match:
+        raise BenchError(f"the netlist has no subcircuit {name}")
+    joined = re.sub(r"\n\+", " ", match.group(1))
+    return joined.splitlines()[1:]
+
+
+def _size(value):
+    value = value.strip("'\"")
+    scale = 1e-6 if value.lower().endswith("u") else 1.0
+    return float(value.rstrip("uU")) * scale
+
+
+def mos_devices(lines):
+    """(name, drain, gate, source, model, W um, L um, count) of each kit MOS in the lines."""
+    devices = []
+    for line in lines:
+        words = line.split()
+        if len(words) < 6 or not words[0].lower().startswith("x"):
+            continue
+        model_name = words[5].lower()
+        if not re.match(r"sky130_fd_pr__[np]fet_", model_name):
+            continue
+        params = dict(re.findall(r"\b(w|l|mult|m)\s*=\s*(\S+)", line.lower()))
+        if "w" not in params or "l" not in params:
+            raise BenchError(f"device {words[0]} gives no W or L")
+        count = _size(params.get("mult", "1")) * _size(params.get("m", "1"))
+        devices.append((words[0].lower(), words[1].lower(), words[2].lower(), words[3].lower(), model_name,
+                        _size(params["w"]), _size(params["l"]), count))
+    return devices
+
+
+def matching_coefficients(header):
+    """The kit's threshold matching coefficients (V um) by device name, from models_global.spice."""
+    text = Path(header).read_text(errors="replace")
+    match = re.search(r"(?m)^\.include\s+(\S*models_global\.spice)", text)
+    if not match:
+        raise BenchError("the header includes no models_global.spice")
+    table = {}
+    for name, value in re.findall(r"sw_mm_vth0_(sky130_fd_pr__\w+)\s*=\s*([-+0-9.eE]+)",
+                                  Path(match.group(1)).read_text(errors="replace")):
+        table[name.lower()] = float(value)
+    if not table:
+        raise BenchError("models_global.spice gives no threshold matching coefficient")
+    return table
+
+
+def coefficient(table, model_name):
+    if model_name not in table:
+        raise BenchError(f"the kit gives no matching coefficient for {model_name}")
+    return table[model_name]
+
+
+# ---- Comparator offset ----
+
+def classify_comparator(devices, inputs=("inp1", "inn1", "inp2", "inn2")):
+    """Role of each comparator device in its input offset: follower, follower_bias, pair, tail, latch."""
+    roles = {}
+    follower_out = {}
+    for name, drain, gate, source, *_ in devices:
+        if gate in inputs:
+            roles[name] = "follower"
+            follower_out[name] = source
+    outputs = set(follower_out.values())
+    pair_sources = set()
+    for name, drain, gate, source, *_ in devices:
+        if name in roles:
+            continue
+        if gate in outputs:
+            roles[name] = "pair"
+            pair_sources.add(source)
+        elif (drain in outputs or source in outputs) and gate not in outputs:
+            roles[name] = "follower_bias"
+    drain_gate = {(drain, gate) for name, drain, gate, source, *_ in devices}
+    for name, drain, gate, source, *_ in devices:
+        if name in roles:
+            continue
+        if drain in pair_sources:
+            roles[name] = "tail"
+        elif (gate, drain) in drain_gate:
+            roles[name] = "latch"
+    if not follower_out or "pair" not in roles.values():
+        raise BenchError("the comparator shows no input followers or no input pair")
+    return roles, follower_out
+
+
+def comparator_sigma(devices, roles, follower_out, ops, table, target):
+    """Input-referred offset sigma (V) of the comparator and each role's part.
+
+    Followers count one to one. A bias unit moves its follower by gm_b / gm_f times its threshold step.
+    A pair device counts through the follower's gain. A tail unit changes its pair's gain, which matters
+    in proportion to the target. A latch device is divided by the pair's gain during evaluation, taken as
+    (gm / I) of the pair times the latch device's threshold.
+    """
+    by_node = {}
+    for name, node in follower_out.items():
+        by_node[node] = name
+    node_of = {name: (drain, gate, source) for name, drain, gate, source, *_ in devices}
+
+    def op(name, key):
+        value = ops.get((name, key))
+        if value is None or not math.isfinite(value):
+            raise BenchError(f"the comparator's operating point gives no {key} for {name}")
+        return value
+
+    def follower_gain(follower):
+        node = follower_out[follower]
+        load = op(follower, "gds") + sum(op(n, "gds") for n, r in roles.items()
+                                          if r == "follower_bias" and node in node_of[n][::2])
+        return op(follower, "gm") / (op(follower, "gm") + load)
+
+    pairs = [n for n, r in roles.items() if r == "pair"]
+    pair_gm_over_id = np.mean([op(n, "gm") / abs(op(n, "id")) for n in pairs])
+    tail_current = {}
+    for name, role in roles.items():
+        if role == "tail":
+            tail_current[node_of[name][0]] = tail_current.get(node_of[name][0], 0.0) + abs(op(name, "id"))
+
+    parts = {}
+    for name, drain, gate, source, model_name, width, length, count in devices:
+        role = roles.get(name)
+        if role is None:
+            continue
+        sigma = model.pelgrom_sigma(coefficient(table, model_name), width, length, count)
+        if role == "follower":
+            weight = 1.0
+        elif role == "follower_bias":
+            follower = by_node[drain if drain in by_node else source]
+            weight = op(name, "gm") / op(follower, "gm")
+        elif role == "pair":
+            weight = 1.0 / follower_gain(by_node[gate])
+        elif role == "tail":
+            weight = target * op(name, "gm") / tail_current[drain]
+        else:
+            weight = 1.0 / (pair_gm_over_id * abs(op(name, "vth")))
+        parts.setdefault(role, []).append((weight, sigma))
+    sigmas = {role: model.combined_sigma(terms) for role, terms in parts.items()}
+    return math.sqrt(sum(s**2 for s in sigmas.values())), sigmas
+
+
+def comparator_op_control(devices, instance="xcmp"):
+    lines = [".control", "op"]
+    for name, *_rest in devices:
+        model_name = _rest[3]
+        for key in ("gm", "gds", "id", "vth"):
+            lines.append(f"print @m.{instance}.{name}.m{model_name}[{key}]")
+    lines.append(".endc")
+    return lines
+
+
+def read_ops(folder, devices, instance="xcmp"):
+    text = (Path(folder) / "run.log").read_text(errors="replace")
+    ops = {}
+    for name, *_rest in devices:
+        model_name = _rest[3]
+        for key in ("gm", "gds", "id", "vth"):
+            vector = f"@m.{instance}.{name}.m{model_name}[{key}]"
+            match = re.search(rf"(?m)^{re.escape(vector)}\s*=\s*(\S+)", text)
+            if not match:
+                raise BenchError(f"the operating point prints no {vector}")
+            ops[(name, key)] = float(match.group(1))
+    return ops
+
+
+# ---- The bench ----
+
+def column_tg(netlist):
+    """W and L (um) and model of row 0's transfer gate, the core's MOS whose gate is tg0."""
+    for name, drain, gate, source, model_name, width, length, count in mos_devices(subckt_lines(netlist, "core")):
+        if gate == "tg0":
+            return model_name, width, length, count
+    for name, drain, gate, source, model_name, width, length, count in mos_devices(subckt_lines(netlist, "pixel")):
+        if gate == "tg":
+            return model_name, width, length, count
+    raise BenchError("no transfer gate found on tg0 in the core")
+
+
+def noise_parameters(noise_dir, blocks_dir, temp):
+    noise_figures = figures(noise_dir, ["t_cds_s", "hold_cap_f"])
+    block = figures(blocks_dir, ["fd_leak_a", "c_fd_f", "follower_gain", "amp_gain", "amp_pole_hz",
+                                 "follower_gm_s"])
+
+    vectors = cds_noise.read_raw(Path(blocks_dir) / "col_noise.raw")
+    if "frequency" not in vectors or "onoise_spectrum" not in vectors:
+        raise BenchError("col_noise.raw lacks the frequency or the density")
+    freq_col, col = vectors["frequency"], vectors["onoise_spectrum"] ** 2
+    front_white, front_flicker = model.fit_white_flicker(freq_col, col, *FRONT_BAND_HZ)
+    if front_white <= 0 or front_flicker < 0:
+        raise BenchError(f"the front end's fit is not physical: w = {front_white:.3g}, K = {front_flicker:.3g}")
+    front_pole = model.fit_pole(freq_col, col, front_white, front_flicker, FRONT_POLE_FROM_HZ)
+    gamma = front_white * block["follower_gm_s"] / (4.0 * model.thermal_energy(temp))
+
+    params = model.NoiseParameters(
+        follower_gm=block["follower_gm_s"], follower_gain=block["follower_gain"], c_fd=block["c_fd_f"],
+        amp_gain=block["amp_gain"], front_gamma=gamma, front_flicker=front_flicker, front_pole_hz=front_pole,
+        amp_white=0.0, amp_flicker=0.0, amp_pole_hz=block["amp_pole_hz"], hold_cap=noise_figures["hold_cap_f"],
+        fd_leak=block["fd_leak_a"], t_cds=noise_figures["t_cds_s"], temp_celsius=temp)
+
+    # the amplifier's own: the chain's density less the front end carried through the amplifier
+    freq_out, out, _groups = cds_noise.read_noise_run(Path(noise_dir) / cds_noise.RAW_FILE)
+    lifted = out / model.one_pole(freq_out, params.amp_pole_hz)
+    own = lifted - params.amp_gain**2 * model.front_end_density(freq_out, params)
+    band = (freq_out >= AMP_BAND_HZ[0]) & (freq_out <= AMP_BAND_HZ[1])
+    rows = np.column_stack([1.0 / lifted[band], 1.0 / (freq_out[band] * lifted[band])])
+    (amp_white, amp_flicker), *_ = np.linalg.lstsq(rows, own[band] / lifted[band], rcond=None)
+    params.amp_white = max(float(amp_white), 0.0)
+    params.amp_flicker = max(float(amp_flicker), 0.0)
+    return params
+
+
+def main():
+    try:
+        header = Path(os.environ["SIGNOFF_HEADER"])
+        netlist = Path(os.environ["SIGNOFF_NETLIST"])
+        work = Path(os.environ["SIGNOFF_DIR"])
+        temp = float(os.environ["SIGNOFF_TEMP"])
+    except (KeyError, ValueError) as error:
+        print(f"model: the signoff environment is incomplete ({error})", file=sys.stderr)
+        return 2
+
+    try:
+        lines = run(header, netlist, work, temp)
+    except (BenchError, model.ModelInputError, cds_noise.NoiseInputError, OSError) as error:
+        print(f"model: {error}", file=sys.stderr)
+        return 1
+    print("\n".join(lines))
+    return 0
+
+
+def run(header, netlist, work, temp):
+    out = []
+
+    # transistors' estimate, as the noise bench makes it
+    noise_dir = run_deck(BENCHES / "noise.sp", work / "noise", header, netlist)
+    transistor = cds_noise.report(noise_dir, temp)
+    transistor_e = float(re.match(r"noise_e = (\S+)", transistor[0]).group(1))
+
+    # model noise from the block parameters
+    blocks_dir = run_deck(BENCHES / "model" / "blocks.sp", work / "blocks", header, netlist)
+    noise_params = noise_parameters(noise_dir, blocks_dir, temp)
+    noise = model.read_noise(noise_params)
+    out += [f"transistor_noise_e = {transistor_e:.4g}",
+            f"model_noise_e = {noise['read_noise_e']:.4g}",
+            f"noise_err_pct = {model.error_pct(noise['read_noise_e'], transistor_e):.3g}",
+            f"model_front_end_e = {noise['front_end_e']:.3g}",
+            f"model_amplifier_e = {noise['amplifier_e']:.3g}",
+            f"model_hold_e = {noise['hold_e']:.3g}",
+            f"model_leak_e = {noise['leak_e']:.3g}",
+            f"conversion_gain_uv_per_e = {1e6 * noise['gain_v_per_e']:.4g}",
+            f"follower_gm_us = {1e6 * noise_params.follower_gm:.4g}",
+            f"c_fd_ff = {1e15 * noise_params.c_fd:.4g}",
+            f"front_gamma = {noise_params.front_gamma:.3g}",
+            f"front_flicker_v2 = {noise_params.front_flicker:.4g}",
+            f"front_pole_mhz = {1e-6 * noise_params.front_pole_hz:.3g}",
+            f"amp_gain = {noise_params.amp_gain:.4g}",
+            f"amp_pole_mhz = {1e-6 * noise_params.amp_pole_hz:.3g}",
+            f"amp_white_v2_per_hz = {noise_params.amp_white:.4g}",
+            f"amp_flicker_v2 = {noise_params.amp_flicker:.4g}",
+            f"fd_leak_fa = {1e15 * noise_params.fd_leak:.4g}"]
+
+    # trim: the DAC, the held dark level and the comparator
+    dac = figures(run_deck(BENCHES / "model" / "dac.sp", work / "dac", header, netlist),
+                  ["dac_lsb_v", "dac_half_v"])
+    dark = figures(run_deck(BENCHES / "model" / "dark.sp", work / "dark", header, netlist),
+                   ["dark_held_v", "tg_gate_weight"])
+    trip = figures(run_deck(BENCHES / "comparator.sp", work / "comparator", header, netlist), ["trip_mv"])
+
+    table = matching_coefficients(header)
+    devices = mos_devices(subckt_lines(netlist, "strongarm"))
+    roles, follower_out = classify_comparator(devices)
+    ops_dir = run_deck(BENCHES / "model" / "comparator_op.sp", work / "comparator_op", header, netlist,
+                       control=comparator_op_control(devices))
+    ops = read_ops(ops_dir, devices)
+    trip_sigma, role_sigmas = comparator_sigma(devices, roles, follower_out, ops, table, TARGET_V)
+
+    tg_model, tg_width, tg_length, tg_count = column_tg(netlist)
+    tg_sigma = model.pelgrom_sigma(coefficient(table, tg_model), tg_width, tg_length, tg_count)
+    dark_sigma = abs(dark["tg_gate_weight"]) * tg_sigma
+
+    trim_params = model.TrimParameters(
+        dark_mean=dark["dark_held_v"], dark_sigma=dark_sigma, lsb=dac["dac_lsb_v"], half=dac["dac_half_v"],
+        target=TARGET_V, trip_mean=1e-3 * trip["trip_mv"], trip_sigma=trip_sigma)
+    residuals, codes = model.trim_draws(trim_params, DRAWS, DRAW_SEED)
+    railed = np.count_nonzero((codes == 0) | (codes == model.CODE_MAX))
+
+    worst = model.worst(residuals)
+    out += [f"trim_worst_mv = {1e3 * abs(worst):.4g}",
+            f"trim_worst_signed_mv = {1e3 * worst:.4g}",
+            f"trim_mean_mv = {1e3 * float(np.mean(residuals)):.3g}",
+            f"trim_3sigma_mv = {3e3 * float(np.std(residuals)):.3g}",
+            f"trim_railed_pct = {100.0 * railed / DRAWS:.3g}",
+            f"trim_code_min = {int(codes.min())}",
+            f"trim_code_max = {int(codes.max())}",
+            f"dac_lsb_mv = {1e3 * trim_params.lsb:.4g}",
+            f"dac_half_mv = {1e3 * trim_params.half:.4g}",
+            f"dark_untrimmed_mv = {1e3 * (trim_params.dark_mean - TARGET_V):.4g}",
+            f"dark_sigma_mv = {1e3 * dark_sigma:.3g}",
+            f"comparator_trip_mv = {trip['trip_mv']:.3g}",
+            f"comparator_sigma_mv = {1e3 * trip_sigma:.3g}"]
+    out += [f"comparator_sigma_{role}_mv = {1e3 * sigma:.3g}" for role, sigma in sorted(role_sigmas.items())]
+
+    # what the plots and the logic's case generator read
+    (work / "model.json").write_text(json.dumps({
+        "noise": {key: value for key, value in noise_params.__dict__.items()},
+        "trim": {key: value for key, value in trim_params.__dict__.items()},
+        "draws": {"count": DRAWS, "seed": DRAW_SEED},
+        "residuals_v": residuals.tolist(), "codes": codes.tolist()}, indent=1))
+    return out
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,292 @@
+import math
+
+import numpy as np
+import pytest
+
+from klondike import model, model_bench
+
+KT = model.thermal_energy(27.0)
+
+
+def params(**changes):
+    base = dict(follower_gm=20e-6, follower_gain=0.9, c_fd=1e-15, amp_gain=8.0, front_gamma=0.0,
+                front_flicker=0.0, front_pole_hz=1e12, amp_white=0.0, amp_flicker=0.0, amp_pole_hz=1e6,
+                hold_cap=1e-12, fd_leak=0.0, t_cds=2e-6, temp_celsius=27.0)
+    base.update(changes)
+    return model.NoiseParameters(**base)
+
+
+# ---- noise equations ----
+
+def test_conversion_gain():
+    assert model.conversion_gain(1e-15, 0.9, 8.0) == pytest.approx(1.602176634e-4 * 0.9 * 8.0, rel=1e-12)
+
+
+def test_white_through_pole_and_cds_closed_form():
+    density, pole, t_cds = 1e-14, 1e6, 2e-6
+    expected = density * math.pi * pole * (1 - math.exp(-2 * math.pi * pole * t_cds))
+    assert model.white_cds_variance(density, pole, t_cds) == pytest.approx(expected, rel=1e-12)
+    p = params(amp_white=density, amp_pole_hz=pole, t_cds=t_cds, hold_cap=1.0)
+    result = model.read_noise(p)
+    assert result["amplifier_e"] * result["gain_v_per_e"] == pytest.approx(math.sqrt(expected), rel=0.005)
+
+
+def test_flicker_through_pole_and_cds_large_bandwidth():
+    # 2 pi fp T = 126, where the limit 2 K (gamma_E + ln(2 pi fp T)) holds to 1e-4
+    flicker, pole, t_cds = 1e-9, 1e7, 2e-6
+    p = params(amp_flicker=flicker, amp_pole_hz=pole, t_cds=t_cds, hold_cap=1.0)
+    result = model.read_noise(p)
+    variance = (result["amplifier_e"] * result["gain_v_per_e"]) ** 2
+    assert variance == pytest.approx(model.flicker_cds_variance_limit(flicker, pole, t_cds), rel=0.003)
+
+
+def test_front_end_white_is_4kt_gamma_over_gm_times_gain():
+    gm, gamma, pole, t_cds = 20e-6, 2.0, 1e6, 2e-6
+    p = params(follower_gm=gm, front_gamma=gamma, amp_pole_hz=pole, t_cds=t_cds, hold_cap=1.0)
+    result = model.read_noise(p)
+    density = 8.0**2 * 4 * KT * gamma / gm
+    expected = model.white_cds_variance(density, pole, t_cds)
+    assert (result["front_end_e"] * result["gain_v_per_e"]) ** 2 == pytest.approx(expected, rel=0.005)
+
+
+def test_hold_and_leak_terms():
+    p = params(hold_cap=1e-12, fd_leak=1e-13, t_cds=2e-6)
+    result = model.read_noise(p)
+    assert result["hold_e"] == pytest.approx(math.sqrt(2 * KT / 1e-12) / result["gain_v_per_e"], rel=1e-9)
+    assert result["leak_e"] == pytest.approx(math.sqrt(1e-13 * 2e-6 / 1.602176634e-19), rel=1e-9)
+    assert result["read_noise_e"] == pytest.approx(math.hypot(result["hold_e"], result["leak_e"]), rel=1e-6)
+
+
+def test_error_pct_both_sides():
+    assert model.error_pct(1.1, 1.0) == pytest.approx(10.0)
+    assert model.error_pct(0.9, 1.0) == pytest.approx(10.0)
+    with pytest.raises(model.ModelInputError):
+        model.error_pct(1.0, 0.0)
+
+
+@pytest.mark.parametrize("name, value", [("c_fd", float("nan")), ("c_fd", -1e-15), ("follower_gm", 0.0),
+                                         ("front_gamma", -1.0), ("amp_pole_hz", float("inf")),
+                                         ("hold_cap", "1p")])
+def test_garbled_noise_parameter_fails(name, value):
+    with pytest.raises(model.ModelInputError):
+        params(**{name: value})
+
+
+# ---- fits ----
+
+def test_fit_white_flicker_recovers_both():
+    freq = np.logspace(1, 6, 101)
+    white, flicker = 3e-14, 2e-9
+    fit = model.fit_white_flicker(freq, white + flicker / freq, 100, 3e5)
+    assert fit[0] == pytest.approx(white, rel=1e-6)
+    assert fit[1] == pytest.approx(flicker, rel=1e-6)
+
+
+def test_fit_pole_recovers_the_pole():
+    freq = np.logspace(1, 8, 141)
+    white, flicker, pole = 3e-14, 2e-9, 1.2e6
+    psd = (white + flicker / freq) / (1 + (freq / pole) ** 2)
+    assert model.fit_pole(freq, psd, white, flicker, 3e5) == pytest.approx(pole, rel=0.01)
+
+
+def test_fit_fails_on_bad_spectra():
+    freq = np.logspace(1, 6, 51)
+    psd = 1e-14 + 1e-9 / freq
+    broken = psd.copy()
+    broken[20] = np.nan
+    with pytest.raises(model.ModelInputError):
+        model.fit_white_flicker(freq, broken, 100, 3e5)
+    with pytest.raises(model.ModelInputError):
+        model.fit_white_flicker(freq, psd, 1e7, 1e8)
+    with pytest.raises(model.ModelInputError):
+        model.fit_pole(freq, psd, 1e-14, 1e-9, 1e3)
+
+
+# ---- the search ----
+
+def test_search_of_a_known_offset():
+    # levels of 1 mV + (c - 16) 4 mV against 60 mV: code 30 is the last at or below the target
+    assert model.cal_sar(0.001, 0.004, 0.060, 0.0) == 30
+    assert model.trimmed_level(0.001, 30, 0.004, 0.002) - 0.060 == pytest.approx(-0.001)
+
+
+def test_search_follows_the_comparator_trip():
+    # the comparator trips 5 mV above the target, so the search goes two codes higher
+    assert model.cal_sar(0.001, 0.004, 0.060, 0.005) == 31
+    assert model.cal_sar(0.001, 0.004, 0.060, -0.005) == 29
+
+
+def test_search_rails():
+    assert model.cal_sar(-0.5, 0.004, 0.060, 0.0) == 63
+    assert model.cal_sar(0.5, 0.004, 0.060, 0.0) == 0
+
+
+def test_draws_without_spread_give_one_residual():
+    p = model.TrimParameters(dark_mean=0.001, dark_sigma=0.0, lsb=0.004, half=0.002, target=0.060,
+                             trip_mean=0.0, trip_sigma=0.0)
+    residuals, codes = model.trim_draws(p, 50)
+    assert np.all(codes == 30)
+    assert np.allclose(residuals, -0.001)
+
+
+def test_draws_repeat_with_the_seed_and_spread_with_sigma():
+    p = model.TrimParameters(dark_mean=0.0, dark_sigma=0.001, lsb=0.004, half=0.002, target=0.060,
+                             trip_mean=0.0, trip_sigma=0.002)
+    first, _ = model.trim_draws(p, 1000, seed=7)
+    second, _ = model.trim_draws(p, 1000, seed=7)
+    assert np.array_equal(first, second)
+    # rounding (uniform over one LSB) and the comparator's spread add in power
+    expected = math.sqrt(0.004**2 / 12 + 0.002**2)
+    assert float(np.std(first)) == pytest.approx(expected, rel=0.1)
+
+
+def test_bad_trim_inputs_fail():
+    with pytest.raises(model.ModelInputError):
+        model.TrimParameters(dark_mean=float("nan"), dark_sigma=0.0, lsb=0.004, half=0.002, target=0.06,
+                             trip_mean=0.0, trip_sigma=0.0)
+    with pytest.raises(model.ModelInputError):
+        model.TrimParameters(dark_mean=0.0, dark_sigma=0.0, lsb=0.0, half=0.002, target=0.06,
+                             trip_mean=0.0, trip_sigma=0.0)
+    p = model.TrimParameters(dark_mean=0.0, dark_sigma=0.0, lsb=0.004, half=0.002, target=0.06,
+                             trip_mean=0.0, trip_sigma=0.0)
+    with pytest.raises(model.ModelInputError):
+        model.trim_draws(p, 0)
+
+
+def test_worst_keeps_the_sign_in_both_orders():
+    assert model.worst([1.0, -3.0, 2.0]) == -3.0
+    assert model.worst([2.0, -3.0, 1.0]) == -3.0
+    assert model.worst([-1.0, 3.0, -2.0]) == 3.0
+    assert model.worst([-2.0, 3.0, -1.0]) == 3.0
+    with pytest.raises(model.ModelInputError):
+        model.worst([])
+    with pytest.raises(model.ModelInputError):
+        model.worst([1.0, float("nan")])
+
+
+def test_pelgrom():
+    assert model.pelgrom_sigma(5e-3, 4.0, 1.0) == pytest.approx(2.5e-3)
+    assert model.pelgrom_sigma(5e-3, 4.0, 1.0, count=4) == pytest.approx(1.25e-3)
+    assert model.combined_sigma([(1.0, 3e-3), (0.5, 8e-3)]) == pytest.approx(5e-3)
+    with pytest.raises(model.ModelInputError):
+        model.pelgrom_sigma(5e-3, 0.0, 1.0)
+
+
+# ---- comparator offset from the netlist and the operating point ----
+
+COMPARATOR = [
+    # name, drain, gate, source, model, W, L, count
+    ("xf_p", "vss", "inp1", "fp", "sky130_fd_pr__pfet_01v8_lvt", 16.0, 1.0, 1.0),
+    ("xf_n", "vss", "inn1", "fn", "sky130_fd_pr__pfet_01v8_lvt", 16.0, 1.0, 1.0),
+    ("xb_p", "fp", "vbp", "vdd", "sky130_fd_pr__pfet_01v8", 4.0, 1.0, 1.0),
+    ("xb_n", "fn", "vbp", "vdd", "sky130_fd_pr__pfet_01v8", 4.0, 1.0, 1.0),
+    ("xi_p", "xa", "fp", "tail", "sky130_fd_pr__nfet_01v8", 4.0, 1.0, 1.0),
+    ("xi_n", "xb", "fn", "tail", "sky130_fd_pr__nfet_01v8", 4.0, 1.0, 1.0),
+    ("xt", "tail", "nbias", "vss", "sky130_fd_pr__nfet_01v8", 4.0, 1.0, 1.0),
+    ("xl_a", "outa", "outb", "xa", "sky130_fd_pr__nfet_01v8", 1.0, 1.0, 1.0),
+    ("xl_b", "outb", "outa", "xb", "sky130_fd_pr__nfet_01v8", 1.0, 1.0, 1.0),
+    ("xr", "outa", "clk", "vdd", "sky130_fd_pr__pfet_01v8", 1.0, 0.15, 1.0),
+]
+TABLE = {"sky130_fd_pr__pfet_01v8_lvt": 8e-3, "sky130_fd_pr__pfet_01v8": 4e-3, "sky130_fd_pr__nfet_01v8": 2e-3}
+
+
+def comparator_ops(bias_gm):
+    ops = {}
+    for name, *_ in COMPARATOR:
+        ops[(name, "gm")], ops[(name, "gds")], ops[(name, "id")], ops[(name, "vth")] = 10e-6, 0.0, 1e-6, 0.4
+    for name in ("xb_p", "xb_n"):
+        ops[(name, "gm")] = bias_gm
+    return ops
+
+
+def test_classify_comparator():
+    roles, outputs = model_bench.classify_comparator(COMPARATOR, inputs=("inp1", "inn1"))
+    assert roles == {"xf_p": "follower", "xf_n": "follower", "xb_p": "follower_bias", "xb_n": "follower_bias",
+                     "xi_p": "pair", "xi_n": "pair", "xt": "tail", "xl_a": "latch", "xl_b": "latch"}
+    assert outputs == {"xf_p": "fp", "xf_n": "fn"}
+
+
+def test_comparator_sigma_known_answer():
+    roles, outputs = model_bench.classify_comparator(COMPARATOR, inputs=("inp1", "inn1"))
+    total, parts = model_bench.comparator_sigma(COMPARATOR, roles, outputs, comparator_ops(5e-6), TABLE, 0.06)
+    assert parts["follower"] == pytest.approx(math.sqrt(2) * 2e-3)
+    # bias units at half the follower's gm, 2 mV each
+    assert parts["follower_bias"] == pytest.approx(math.sqrt(2) * 0.5 * 2e-3)
+    # pair devices through a follower gain of one (no gds)
+    assert parts["pair"] == pytest.approx(math.sqrt(2) * 1e-3)
+    # tail: target times gm / I of the tail, 0.06 * 10, on 1 mV
+    assert parts["tail"] == pytest.approx(0.6e-3)
+    # latch: divided by (gm / I) 10 times 0.4 V
+    assert parts["latch"] == pytest.approx(math.sqrt(2) * 2e-3 / 4.0)
+    assert total == pytest.approx(math.sqrt(sum(v**2 for v in parts.values())))
+
+
+def test_comparator_sigma_grows_with_the_bias_gm():
+    roles, outputs = model_bench.classify_comparator(COMPARATOR, inputs=("inp1", "inn1"))
+    low, _ = model_bench.comparator_sigma(COMPARATOR, roles, outputs, comparator_ops(2e-6), TABLE, 0.06)
+    high, _ = model_bench.comparator_sigma(COMPARATOR, roles, outputs, comparator_ops(8e-6), TABLE, 0.06)
+    assert high > low
+
+
+def test_comparator_missing_operating_point_fails():
+    roles, outputs = model_bench.classify_comparator(COMPARATOR, inputs=("inp1", "inn1"))
+    ops = comparator_ops(5e-6)
+    del ops[("xb_n", "gm")]
+    with pytest.raises(model_bench.BenchError):
+        model_bench.comparator_sigma(COMPARATOR, roles, outputs, ops, TABLE, 0.06)
+    with pytest.raises(model_bench.BenchError):
+        model_bench.comparator_sigma(COMPARATOR, roles, outputs, comparator_ops(5e-6), {}, 0.06)
+
+
+def test_comparator_without_followers_fails():
+    with pytest.raises(model_bench.BenchError):
+        model_bench.classify_comparator(COMPARATOR[2:], inputs=("inp1", "inn1"))
+
+
+# ---- netlist and deck handling ----
+
+def test_mos_devices_reads_continuations_and_units(tmp_path):
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text(".subckt strongarm inp1 inn1 vdd vss\n"
+                       "XMf_a vss inp1 fa fa sky130_fd_pr__pfet_01v8_lvt L=2 W=28 nf=4\n"
+                       "+ ad=1 as=1 mult=1 m=1\n"
+                       "X0 vss inn1 fb fb sky130_fd_pr__pfet_01v8_lvt w=28e+06u l=2e+06u\n"
+                       "Cw fa vss 3f m=1\n"
+                       ".ends\n")
+    devices = model_bench.mos_devices(model_bench.subckt_lines(netlist, "strongarm"))
+    assert devices == [("xmf_a", "vss", "inp1", "fa", "sky130_fd_pr__pfet_01v8_lvt", 28.0, 2.0, 1.0),
+                       ("x0", "vss", "inn1", "fb", "sky130_fd_pr__pfet_01v8_lvt", 28.0, 2.0, 1.0)]
+    with pytest.raises(model_bench.BenchError):
+        model_bench.subckt_lines(netlist, "nosuch")
+
+
+def test_prepare_deck_drops_the_core_and_anchors_includes(tmp_path):
+    deck = model_bench.BENCHES / "noise.sp"
+    out = tmp_path / "run.sp"
+    model_bench.prepare_deck(deck, "/h/header.spice", "/h/cells.spice", out)
+    lines = out.read_text().splitlines()
+    assert lines[0] == deck.read_text().splitlines()[0]
+    assert lines[1:3] == [".include /h/header.spice", ".include /h/cells.spice"]
+    includes = [line for line in lines if line.startswith(".include")]
+    assert not any(line.endswith("cells/core.spice") for line in includes)
+    assert f".include {(model_bench.ROOT / 'cells' / 'rows.spice').resolve()}" in includes
+
+
+def test_missing_figure_fails(tmp_path):
+    (tmp_path / "run.log").write_text("dac_lsb_v = 4.7e-3\ndac_half_v = garbled\n")
+    assert model_bench.figures(tmp_path, ["dac_lsb_v"]) == {"dac_lsb_v": 4.7e-3}
+    with pytest.raises(model_bench.BenchError):
+        model_bench.figures(tmp_path, ["dac_half_v"])
+    with pytest.raises(model_bench.BenchError):
+        model_bench.figures(tmp_path, ["dark_held_v"])
+
+
+def test_matching_coefficients_from_the_kit_file(tmp_path):
+    kit = tmp_path / "models_global.spice"
+    kit.write_text("+ sw_mm_vth0_sky130_fd_pr__nfet_01v8 = 3.356e-03 ;  Nmos VT\n")
+    header = tmp_path / "header.spice"
+    header.write_text(f".include {kit}\n")
+    assert model_bench.matching_coefficients(header) == {"sky130_fd_pr__nfet_01v8": 3.356e-3}
+    header.write_text("* no models\n")
+    with pytest.raises(model_bench.BenchError):
+        model_bench.matching_coefficients(header)
