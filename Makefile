@@ -9,7 +9,7 @@ NETLISTS := $(patsubst cells/%.sch,build/xschem/%.spice,$(SCHEMATICS))
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 LYP := $(PDK_ROOT)/sky130A/libs.tech/klayout/tech/sky130A.lyp
 
-.PHONY: all netlist cosim layout extracted plot deps test read signoff crossings clean
+.PHONY: all netlist cosim layout extracted plot plots model-cases deps test read signoff crossings clean
 
 all: netlist cosim layout extracted plot
 
@@ -53,6 +53,18 @@ plot: doc/core_layout.png
 
 doc/core_layout.png: build/gds/core.gds layout/plot.py
 	klayout -zz -r layout/plot.py -rd gds=$< -rd png=$@ -rd lyp=$(LYP)
+
+# Datasheet plots from the last sign-off run of signoff/column.toml, and the layout plot
+PLOT_RUN ?= build/signoff/column
+plots: plot
+	$(PYTHON) -m pip install -q -r requirements-plots.txt
+	$(PYTHON) scripts/plots.py $(PLOT_RUN) doc/plots
+
+# The logic bench's model cases, drawn by the model bench at tt
+model-cases: all
+	@mkdir -p build
+	signoff sim signoff/column.toml model --corner tt --out build/model-cases > build/model-cases.log 2>&1
+	$(PYTHON) scripts/model_cases.py build/model-cases/spec/model/tt/model.json > tests/cases/cal_sar_model_draws.txt
 
 deps:
 	$(PYTHON) -m pip install -q -r requirements.txt

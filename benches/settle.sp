@@ -99,6 +99,7 @@ reset
 
 * settling line, dark line, lit line
 tran 2n 30u
+wrdata settle_out.txt v(out)
 meas tran col_before find v(col) at=22.45u
 meas tran col_after find v(col) at=24.5u
 meas tran dark_before find v(col) at=12.45u

@@ -213,13 +213,19 @@ class TrimParameters:
             _not_negative(name, getattr(self, name))
 
 
-def trim_draws(p, count=1000, seed=20261221):
-    """Residuals (V) and codes of count drawn columns, each searched as the logic does."""
+def draw_columns(p, count=1000, seed=20261221):
+    """Held dark levels and comparator trips (V) of count columns drawn with a fixed seed."""
     if not (isinstance(count, int) and count > 0):
         raise ModelInputError(f"the draw count must be a positive integer, not {count!r}")
     rng = np.random.default_rng(seed)
     darks = p.dark_mean + p.dark_sigma * rng.standard_normal(count)
     trips = p.trip_mean + p.trip_sigma * rng.standard_normal(count)
+    return darks, trips
+
+
+def trim_draws(p, count=1000, seed=20261221):
+    """Residuals (V) and codes of count drawn columns, each searched as the logic does."""
+    darks, trips = draw_columns(p, count, seed)
     codes = np.array([cal_sar(d, p.lsb, p.target, t) for d, t in zip(darks, trips)])
     residuals = trimmed_level(darks, codes, p.lsb, p.half) - p.target
     return residuals, codes

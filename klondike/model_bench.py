@@ -367,6 +367,7 @@ def run(header, netlist, work, temp):
         dark_mean=dark["dark_held_v"], dark_sigma=dark_sigma, lsb=dac["dac_lsb_v"], half=dac["dac_half_v"],
         target=TARGET_V, trip_mean=1e-3 * trip["trip_mv"], trip_sigma=trip_sigma)
     residuals, codes = model.trim_draws(trim_params, DRAWS, DRAW_SEED)
+    darks, trips = model.draw_columns(trim_params, DRAWS, DRAW_SEED)
     railed = np.count_nonzero((codes == 0) | (codes == model.CODE_MAX))
 
     worst = model.worst(residuals)
@@ -381,6 +382,7 @@ def run(header, netlist, work, temp):
             f"dac_half_mv = {1e3 * trim_params.half:.4g}",
             f"dark_untrimmed_mv = {1e3 * (trim_params.dark_mean - TARGET_V):.4g}",
             f"dark_sigma_mv = {1e3 * dark_sigma:.3g}",
+            f"dark_untrimmed_3sigma_mv = {3e3 * dark_sigma:.3g}",
             f"comparator_trip_mv = {trip['trip_mv']:.3g}",
             f"comparator_sigma_mv = {1e3 * trip_sigma:.3g}"]
     out += [f"comparator_sigma_{role}_mv = {1e3 * sigma:.3g}" for role, sigma in sorted(role_sigmas.items())]
@@ -390,6 +392,7 @@ def run(header, netlist, work, temp):
         "noise": {key: value for key, value in noise_params.__dict__.items()},
         "trim": {key: value for key, value in trim_params.__dict__.items()},
         "draws": {"count": DRAWS, "seed": DRAW_SEED},
+        "darks_v": darks.tolist(), "trips_v": trips.tolist(),
         "residuals_v": residuals.tolist(), "codes": codes.tolist()}, indent=1))
     return out
 

@@ -290,3 +290,16 @@ def test_matching_coefficients_from_the_kit_file(tmp_path):
     header.write_text("* no models\n")
     with pytest.raises(model_bench.BenchError):
         model_bench.matching_coefficients(header)
+
+
+def test_model_cases_check_the_run(tmp_path):
+    import importlib.util
+    spec = importlib.util.spec_from_file_location("model_cases", model_bench.ROOT / "scripts" / "model_cases.py")
+    cases = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(cases)
+    run = {"trim": {"lsb": 0.004, "target": 0.060}, "darks_v": [0.001, 0.5], "trips_v": [0.0, 0.0],
+           "codes": [30, 0]}
+    assert [case[-1] for case in cases.cases(run)] == [30, 0]
+    run["codes"] = [31, 0]
+    with pytest.raises(SystemExit):
+        list(cases.cases(run))

@@ -414,6 +414,49 @@ module cal_sar_tb;
     end
   endtask
 
+  // Columns drawn by the model (tests/cases/cal_sar_model_draws.txt): the comparator trips at the
+  // target plus its own offset, and the code must be the one that the model's search gives
+  int model_cases_run = 0;
+
+  task automatic model_cases();
+    int file, code, fields;
+    real dark, lsb, target, trip;
+    string path, line;
+
+    if (!$value$plusargs("model_cases=%s", path)) begin
+      $display("FAIL no model case file given (+model_cases=FILE)");
+      failures++;
+      return;
+    end
+    file = $fopen(path, "r");
+    if (file == 0) begin
+      $display("FAIL cannot open the model case file %s", path);
+      failures++;
+      return;
+    end
+
+    while ($fgets(line, file) != 0) begin
+      if (line.len() < 2 || line[0] == "#") continue;
+      fields = $sscanf(line, "%f %f %f %f %d", dark, lsb, target, trip, code);
+      if (fields != 5 || lsb <= 0.0 || code < 0 || code > 63) begin
+        $display("FAIL garbled model case: %s", line);
+        failures++;
+        continue;
+      end
+      calibrate(dark, lsb, target + trip, 300.0 + 37.0 * (model_cases_run % 200), 3.0, model_cases_run % 4 == 0);
+      if (trim !== code) begin
+        $display("FAIL model case %0d: code %0d, the model's search gives %0d", model_cases_run, trim, code);
+        failures++;
+      end
+      model_cases_run++;
+    end
+    $fclose(file);
+    if (model_cases_run == 0) begin
+      $display("FAIL the model case file %s holds no case", path);
+      failures++;
+    end
+  endtask
+
   // Cases
   real lsbs[4] = '{1.0, 2.5, 3.75, 6.0};
   real steps[14] = '{-56.0, -48.0, -47.0, -46.5, -32.25, -21.0, -16.5, -16.0, -15.25, -8.0, 0.5, 15.0, 15.5, 28.0};
@@ -445,12 +488,15 @@ module cal_sar_tb;
       calibrate(drawn_offset, drawn_lsb, 0.0, drawn_enable, 1.0 + draw(24), drawn % 3 == 0);
     end
 
+    model_cases();
+
     // Enable during a window, back to back without reset
     calibrate(7.5, 2.5, 0.0, 5200.0, 11.0, 1'b0);
     calibrate(-7.5, 2.5, 0.0, 9700.0, 11.0, 1'b0);
 
     checking = 1'b0;
-    $display("cases run: %0d, longest enable to done: %0.2f us", case_index, longest_to_done / 1000.0);
+    $display("cases run: %0d (%0d drawn by the model), longest enable to done: %0.2f us", case_index,
+             model_cases_run, longest_to_done / 1000.0);
     $display("failures = %0d", failures);
     $display("unknown_outputs = %0d", unknown_outputs);
     $display("bench complete");

@@ -10,7 +10,7 @@ for tool in iverilog vvp; do
 done
 
 iverilog -g2012 -Wall -o "$work/cal_sar_tb.vvp" verif/cal_sar_tb.sv rtl/cal_sar.sv
-if ! vvp -n "$work/cal_sar_tb.vvp" >"$work/cal_sar_tb.log" 2>&1; then
+if ! vvp -n "$work/cal_sar_tb.vvp" +model_cases=tests/cases/cal_sar_model_draws.txt >"$work/cal_sar_tb.log" 2>&1; then
   tail -n 20 "$work/cal_sar_tb.log" >&2
   echo "logic_bench: the simulation failed" >&2
   exit 1
