@@ -9,7 +9,7 @@ NETLISTS := $(patsubst cells/%.sch,build/xschem/%.spice,$(SCHEMATICS))
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 LYP := $(PDK_ROOT)/sky130A/libs.tech/klayout/tech/sky130A.lyp
 
-.PHONY: all netlist cosim layout extracted plot plots model-cases deps test read signoff crossings clean
+.PHONY: all netlist cosim layout extracted plot plots model-cases schematic-run results-table deps test read signoff crossings clean
 
 all: netlist cosim layout extracted plot
 
@@ -59,6 +59,19 @@ PLOT_RUN ?= build/signoff/column
 plots: plot
 	$(PYTHON) -m pip install -q -r requirements-plots.txt
 	$(PYTHON) scripts/plots.py $(PLOT_RUN) doc/plots
+
+# The column benches with the core's schematic in place of its extraction, for the schematic column of
+# the results table. CI does not run this target.
+SCHEMATIC_JOBS ?= 6
+schematic-run: all
+	@mkdir -p build
+	signoff sim signoff/column.toml read cg noise settle trim --schematic --samples 0 -j $(SCHEMATIC_JOBS) \
+		--out build/schematic-run > build/schematic-run.log 2>&1 || true
+	@grep -E "^row " build/schematic-run.log || { echo "schematic-run: no row finished, see build/schematic-run.log" >&2; exit 1; }
+
+# The results table of README.md and doc/datasheet.md, from the sign-off runs and build/schematic-run
+results-table:
+	$(PYTHON) scripts/results_table.py --update README.md doc/datasheet.md
 
 # The logic bench's model cases, drawn by the model bench at tt
 model-cases: all

@@ -333,6 +333,7 @@ def run(header, netlist, work, temp):
             f"model_hold_e = {noise['hold_e']:.3g}",
             f"model_leak_e = {noise['leak_e']:.3g}",
             f"conversion_gain_uv_per_e = {1e6 * noise['gain_v_per_e']:.4g}",
+            f"model_cg_col_uv_per_e = {1e6 * noise['gain_v_per_e'] / noise_params.amp_gain:.4g}",
             f"follower_gm_us = {1e6 * noise_params.follower_gm:.4g}",
             f"c_fd_ff = {1e15 * noise_params.c_fd:.4g}",
             f"front_gamma = {noise_params.front_gamma:.3g}",

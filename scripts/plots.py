@@ -72,7 +72,8 @@ def noise_plot(run, out):
     density.set_ylabel("density at OUT (nV/sqrt(Hz))")
     density.grid(True, which="major", alpha=0.3)
     weight = density.twinx()
-    weight.semilogx(freq, cds_noise.cds_weight(freq, t_cds), color="tab:gray", alpha=0.5, linewidth=0.8)
+    fine = np.logspace(1, 8, 20000)
+    weight.semilogx(fine, cds_noise.cds_weight(fine, t_cds), color="tab:gray", alpha=0.4, linewidth=0.6)
     weight.set_ylabel("CDS weight 4 sin^2(pi f T)")
     weight.set_ylim(0, 8)
     density.legend(fontsize=7, loc="lower left")
@@ -83,7 +84,7 @@ def noise_plot(run, out):
 
 def trim_plot(run, out, table):
     fig, axis = plt.subplots(figsize=(7, 3.8))
-    bins = np.arange(-30, 30.5, 1.0)
+    bins = np.arange(-30, 31, 2.0)
     for corner in CORNERS:
         path = run / "spec" / "model" / corner / "model.json"
         if path.is_file():
@@ -115,7 +116,7 @@ def settle_plot(run, out, table):
     difference = 1e3 * (lines["lit"] - lines["dark"])
     step.plot(grid * 1e6, difference - difference[-1], color="black", linewidth=0.9,
               label="lit - dark, less its value at +7 us")
-    step.set_ylim(-5, 5)
+    step.set_ylim(-3, 3)
     step.set_ylabel("difference from final (mV)")
     for marker in (2.0, 7.0):
         axis.axvline(marker, color="gray", linestyle=":")

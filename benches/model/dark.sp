@@ -3,7 +3,9 @@ klondike-column model parameters: the held dark level before trim and its sensit
 .include ../photodiode.spice
 .include ../levels.spice
 
-.param vtgt=0.56 tg_shift=0.01
+* The lines are cut to 5 us, which ends them just after SHS holds, to halve the run. At tt the held level
+* then reads 0.4 mV higher than with 10 us lines, a tenth of an LSB.
+.param vtgt=0.56 tg_shift=0.01 dark_line=5u
 .csparam tg_step={tg_shift}
 .options reltol=1e-4 chgtol=1e-18 gmin=1e-15
 
@@ -32,7 +34,7 @@ Coutr outr 0 50f
 
 * A gate offset on TG moves its channel charge as a threshold shift of the opposite sign would. It steps
 * by tg_shift while TG is off, before the reset of line 4, and is 0 V until then.
-Vtg_shift tg0_gate tg0_row PWL(0 0 39.9u 0 39.95u {tg_shift})
+Vtg_shift tg0_gate tg0_row PWL(0 0 19.9u 0 19.95u {tg_shift})
 
 * dark pixels
 xpd0 pd0 photodiode
@@ -41,9 +43,9 @@ xpd1 pd1 photodiode
 * row 0 read every line, row 1 held in reset
 Vrs0 rs0_src 0 {vdd}
 Rrs0 rs0_src rs0 500
-Vrst0 rst0_src 0 PULSE(0 {vdd} 0.2u 5n 5n 0.795u {line})
+Vrst0 rst0_src 0 PULSE(0 {vdd} 0.2u 5n 5n 0.795u {dark_line})
 Rrst0 rst0_src rst0 500
-Vtg0 tg0_src 0 PULSE(0 {vdd} 2.5u 5n 5n 0.195u {line})
+Vtg0 tg0_src 0 PULSE(0 {vdd} 2.5u 5n 5n 0.195u {dark_line})
 Rtg0 tg0_src tg0 500
 Vrs1 rs1_src 0 0
 Rrs1 rs1_src rs1 500
@@ -52,12 +54,12 @@ Rrst1 rst1_src rst1 500
 Vtg1 tg1_src 0 0
 Rtg1 tg1_src tg1 500
 
-* auto-zero and hold pair at line timing
-Vaz az_src 0 PULSE(0 {vdd} 0.2u 5n 5n 1.195u {line})
+* auto-zero and hold pair, timed as in a line
+Vaz az_src 0 PULSE(0 {vdd} 0.2u 5n 5n 1.195u {dark_line})
 Raz az_src az 500
-Vshr shr_src 0 PULSE(0 {vdd} 1.5u 5n 5n 0.895u {line})
+Vshr shr_src 0 PULSE(0 {vdd} 1.5u 5n 5n 0.895u {dark_line})
 Rshr shr_src shr 500
-Vshs shs_src 0 PULSE(0 {vdd} 2.45u 5n 5n 2.045u {line})
+Vshs shs_src 0 PULSE(0 {vdd} 2.45u 5n 5n 2.045u {dark_line})
 Rshs shs_src shs 500
 
 * code 010000 with the half unit low, clock idle
@@ -77,11 +79,11 @@ Rclk clk_src clk 500
 save v(outs) v(outr)
 
 * The well settles to its dark level over three lines, so line 3 is read, and line 4 with TG shifted
-tran 2n 44.6u
+tran 2n 24.6u
 let held = v(outs) - v(outr)
-meas tran dark_line2 find v(held) at=24.58u
-meas tran dark_line3 find v(held) at=34.58u
-meas tran dark_shifted find v(held) at=44.58u
+meas tran dark_line2 find v(held) at=14.58u
+meas tran dark_line3 find v(held) at=19.58u
+meas tran dark_shifted find v(held) at=24.58u
 let settling = dark_line3 - dark_line2
 let tg_weight = (dark_shifted - dark_line3) / tg_step
 echo "dark_held_v = $&dark_line3"
