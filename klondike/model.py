@@ -175,30 +175,45 @@ def fit_pole(freq, psd, white, flicker, f_from):
 
 # ---- Trim ----
 
-def cal_sar(dark, lsb, target, trip):
+def binary_weights(lsb):
+    """Bit weights (V) of an ideal binary DAC, bit 0 first."""
+    return tuple(_positive("lsb", lsb) * 2**bit for bit in range(CODE_BITS))
+
+
+def dac_level(code, weights):
+    """Sum of the weights of the bits set in code."""
+    return sum(weight for bit, weight in enumerate(weights) if (code >> bit) & 1)
+
+
+def held_level(dark, code, weights):
+    """Held dark level with the plates at code, dark being the level at the rest code."""
+    return dark + dac_level(code, weights) - dac_level(REST_CODE, weights)
+
+
+def cal_sar(dark, weights, target, trip):
     """Code that the search of rtl/cal_sar.sv ends on.
 
-    dark is the held dark CDS level at the rest code. A trial code c gives dark + (c - 16) lsb, and the
-    comparator answers high (bit cleared) when that lies more than trip above the target.
+    dark is the held dark CDS level at the rest code and weights the DAC's bit steps at the hold node.
+    The comparator answers high (bit cleared) when a trial leaves the level more than trip above the target.
     """
     code = 0
     for bit in reversed(range(CODE_BITS)):
         trial = code | (1 << bit)
-        if not dark + (trial - REST_CODE) * lsb - target > trip:
+        if not held_level(dark, trial, weights) - target > trip:
             code = trial
     return code
 
 
-def trimmed_level(dark, code, lsb, half):
+def trimmed_level(dark, code, weights, half):
     """Held dark level once INJ drives the code and the half unit."""
-    return dark + (code - REST_CODE) * lsb + half
+    return held_level(dark, code, weights) + half
 
 
 @dataclass
 class TrimParameters:
     dark_mean: float        # V, held dark CDS at the rest code
     dark_sigma: float       # V, its mismatch spread
-    lsb: float              # V
+    weights: tuple          # V, the DAC's bit steps at the hold node, bit 0 first
     half: float             # V
     target: float           # V
     trip_mean: float        # V, comparator trip less the target
@@ -208,9 +223,15 @@ class TrimParameters:
         for name in ("dark_mean", "target", "trip_mean"):
             if not math.isfinite(getattr(self, name)):
                 raise ModelInputError(f"{name} is not a finite number")
-        _positive("lsb", self.lsb)
+        if len(self.weights) != CODE_BITS:
+            raise ModelInputError(f"the DAC needs {CODE_BITS} bit weights, not {len(self.weights)}")
+        self.weights = tuple(_positive(f"bit {bit} weight", w) for bit, w in enumerate(self.weights))
         for name in ("dark_sigma", "trip_sigma", "half"):
             _not_negative(name, getattr(self, name))
+
+    @property
+    def lsb(self):
+        return dac_level(CODE_MAX, self.weights) / CODE_MAX
 
 
 def draw_columns(p, count=1000, seed=20261221):
@@ -226,8 +247,8 @@ def draw_columns(p, count=1000, seed=20261221):
 def trim_draws(p, count=1000, seed=20261221):
     """Residuals (V) and codes of count drawn columns, each searched as the logic does."""
     darks, trips = draw_columns(p, count, seed)
-    codes = np.array([cal_sar(d, p.lsb, p.target, t) for d, t in zip(darks, trips)])
-    residuals = trimmed_level(darks, codes, p.lsb, p.half) - p.target
+    codes = np.array([cal_sar(d, p.weights, p.target, t) for d, t in zip(darks, trips)])
+    residuals = np.array([trimmed_level(d, c, p.weights, p.half) for d, c in zip(darks, codes)]) - p.target
     return residuals, codes
 
 

@@ -346,8 +346,9 @@ def run(header, netlist, work, temp):
             f"fd_leak_fa = {1e15 * noise_params.fd_leak:.4g}"]
 
     # trim: the DAC, the held dark level and the comparator
+    bit_names = [f"dac_bit{bit}_v" for bit in range(model.CODE_BITS)]
     dac = figures(run_deck(BENCHES / "model" / "dac.sp", work / "dac", header, netlist),
-                  ["dac_lsb_v", "dac_half_v"])
+                  bit_names + ["dac_half_v"])
     dark = figures(run_deck(BENCHES / "model" / "dark.sp", work / "dark", header, netlist),
                    ["dark_held_v", "tg_gate_weight"])
     trip = figures(run_deck(BENCHES / "comparator.sp", work / "comparator", header, netlist), ["trip_mv"])
@@ -365,7 +366,8 @@ def run(header, netlist, work, temp):
     dark_sigma = abs(dark["tg_gate_weight"]) * tg_sigma
 
     trim_params = model.TrimParameters(
-        dark_mean=dark["dark_held_v"], dark_sigma=dark_sigma, lsb=dac["dac_lsb_v"], half=dac["dac_half_v"],
+        dark_mean=dark["dark_held_v"], dark_sigma=dark_sigma, weights=tuple(dac[name] for name in bit_names),
+        half=dac["dac_half_v"],
         target=TARGET_V, trip_mean=1e-3 * trip["trip_mv"], trip_sigma=trip_sigma)
     residuals, codes = model.trim_draws(trim_params, DRAWS, DRAW_SEED)
     darks, trips = model.draw_columns(trim_params, DRAWS, DRAW_SEED)
@@ -381,6 +383,8 @@ def run(header, netlist, work, temp):
             f"trim_code_max = {int(codes.max())}",
             f"dac_lsb_mv = {1e3 * trim_params.lsb:.4g}",
             f"dac_half_mv = {1e3 * trim_params.half:.4g}",
+            f"dac_bit5_lsb = {trim_params.weights[5] / trim_params.lsb:.4g}",
+            f"dac_bit4_lsb = {trim_params.weights[4] / trim_params.lsb:.4g}",
             f"dark_untrimmed_mv = {1e3 * (trim_params.dark_mean - TARGET_V):.4g}",
             f"dark_sigma_mv = {1e3 * dark_sigma:.3g}",
             f"dark_untrimmed_3sigma_mv = {3e3 * dark_sigma:.3g}",
@@ -391,7 +395,7 @@ def run(header, netlist, work, temp):
     # what the plots and the logic's case generator read
     (work / "model.json").write_text(json.dumps({
         "noise": {key: value for key, value in noise_params.__dict__.items()},
-        "trim": {key: value for key, value in trim_params.__dict__.items()},
+        "trim": {**trim_params.__dict__, "lsb": trim_params.lsb},
         "draws": {"count": DRAWS, "seed": DRAW_SEED},
         "darks_v": darks.tolist(), "trips_v": trips.tolist(),
         "residuals_v": residuals.tolist(), "codes": codes.tolist()}, indent=1))

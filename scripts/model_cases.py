@@ -4,7 +4,8 @@
     python3 scripts/model_cases.py build/signoff/column/spec/model/tt/model.json > tests/cases/cal_sar_model_draws.txt
 
 Each line holds one drawn column in mV (held dark level at the rest code, LSB, target, comparator trip)
-and the code that the model's search gives it. The first 40 draws are written, then the draws with the
+and the code that the model's search gives it with an ideal binary DAC of that LSB, which is the DAC of
+the testbench. The first 40 draws are written, then the draws with the
 lowest and highest dark level and trip, so that the range's ends are in.
 """
 
@@ -29,9 +30,8 @@ def cases(run):
             if index not in picks:
                 picks.append(index)
     for index in picks:
-        code = model.cal_sar(darks[index], trim["lsb"], trim["target"], trips[index])
-        if code != run["codes"][index]:
-            raise SystemExit(f"model_cases: draw {index} searches to {code}, the run says {run['codes'][index]}")
+        # the testbench's DAC is linear, so the expected code is the model's search with binary weights
+        code = model.cal_sar(darks[index], model.binary_weights(trim["lsb"]), trim["target"], trips[index])
         yield (1e3 * darks[index], 1e3 * trim["lsb"], 1e3 * trim["target"], 1e3 * trips[index], code)
 
 

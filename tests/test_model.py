@@ -104,25 +104,49 @@ def test_fit_fails_on_bad_spectra():
 
 # ---- the search ----
 
+LSB4 = model.binary_weights(0.004)
+
+
 def test_search_of_a_known_offset():
     # levels of 1 mV + (c - 16) 4 mV against 60 mV: code 30 is the last at or below the target
-    assert model.cal_sar(0.001, 0.004, 0.060, 0.0) == 30
-    assert model.trimmed_level(0.001, 30, 0.004, 0.002) - 0.060 == pytest.approx(-0.001)
+    assert model.cal_sar(0.001, LSB4, 0.060, 0.0) == 30
+    assert model.trimmed_level(0.001, 30, LSB4, 0.002) - 0.060 == pytest.approx(-0.001)
 
 
 def test_search_follows_the_comparator_trip():
     # the comparator trips 5 mV above the target, so the search goes two codes higher
-    assert model.cal_sar(0.001, 0.004, 0.060, 0.005) == 31
-    assert model.cal_sar(0.001, 0.004, 0.060, -0.005) == 29
+    assert model.cal_sar(0.001, LSB4, 0.060, 0.005) == 31
+    assert model.cal_sar(0.001, LSB4, 0.060, -0.005) == 29
+
+
+def test_dac_weights():
+    assert LSB4 == pytest.approx((0.004, 0.008, 0.016, 0.032, 0.064, 0.128))
+    assert model.dac_level(0b100001, LSB4) == pytest.approx(0.132)
+    assert model.held_level(0.001, 16, LSB4) == pytest.approx(0.001)
+    p = model.TrimParameters(dark_mean=0.0, dark_sigma=0.0, weights=LSB4, half=0.002, target=0.06,
+                             trip_mean=0.0, trip_sigma=0.0)
+    assert p.lsb == pytest.approx(0.004)
+    with pytest.raises(model.ModelInputError):
+        model.TrimParameters(dark_mean=0.0, dark_sigma=0.0, weights=LSB4[:5], half=0.002, target=0.06,
+                             trip_mean=0.0, trip_sigma=0.0)
+
+
+def test_search_with_the_top_bits_swapped_misses():
+    # bit 5 drives 16 units and bit 4 drives 32: trials of bit 5 move the level by only 16 LSB
+    swapped = LSB4[:4] + (LSB4[5], LSB4[4])
+    code = model.cal_sar(0.001, swapped, 0.060, 0.0)
+    residual = model.trimmed_level(0.001, code, swapped, 0.002) - 0.060
+    assert code != 30
+    assert abs(residual) > 0.012
 
 
 def test_search_rails():
-    assert model.cal_sar(-0.5, 0.004, 0.060, 0.0) == 63
-    assert model.cal_sar(0.5, 0.004, 0.060, 0.0) == 0
+    assert model.cal_sar(-0.5, LSB4, 0.060, 0.0) == 63
+    assert model.cal_sar(0.5, LSB4, 0.060, 0.0) == 0
 
 
 def test_draws_without_spread_give_one_residual():
-    p = model.TrimParameters(dark_mean=0.001, dark_sigma=0.0, lsb=0.004, half=0.002, target=0.060,
+    p = model.TrimParameters(dark_mean=0.001, dark_sigma=0.0, weights=LSB4, half=0.002, target=0.060,
                              trip_mean=0.0, trip_sigma=0.0)
     residuals, codes = model.trim_draws(p, 50)
     assert np.all(codes == 30)
@@ -130,7 +154,7 @@ def test_draws_without_spread_give_one_residual():
 
 
 def test_draws_repeat_with_the_seed_and_spread_with_sigma():
-    p = model.TrimParameters(dark_mean=0.0, dark_sigma=0.001, lsb=0.004, half=0.002, target=0.060,
+    p = model.TrimParameters(dark_mean=0.0, dark_sigma=0.001, weights=LSB4, half=0.002, target=0.060,
                              trip_mean=0.0, trip_sigma=0.002)
     first, _ = model.trim_draws(p, 1000, seed=7)
     second, _ = model.trim_draws(p, 1000, seed=7)
@@ -142,12 +166,12 @@ def test_draws_repeat_with_the_seed_and_spread_with_sigma():
 
 def test_bad_trim_inputs_fail():
     with pytest.raises(model.ModelInputError):
-        model.TrimParameters(dark_mean=float("nan"), dark_sigma=0.0, lsb=0.004, half=0.002, target=0.06,
+        model.TrimParameters(dark_mean=float("nan"), dark_sigma=0.0, weights=LSB4, half=0.002, target=0.06,
                              trip_mean=0.0, trip_sigma=0.0)
     with pytest.raises(model.ModelInputError):
-        model.TrimParameters(dark_mean=0.0, dark_sigma=0.0, lsb=0.0, half=0.002, target=0.06,
+        model.TrimParameters(dark_mean=0.0, dark_sigma=0.0, weights=(0.0,) * 6, half=0.002, target=0.06,
                              trip_mean=0.0, trip_sigma=0.0)
-    p = model.TrimParameters(dark_mean=0.0, dark_sigma=0.0, lsb=0.004, half=0.002, target=0.06,
+    p = model.TrimParameters(dark_mean=0.0, dark_sigma=0.0, weights=LSB4, half=0.002, target=0.06,
                              trip_mean=0.0, trip_sigma=0.0)
     with pytest.raises(model.ModelInputError):
         model.trim_draws(p, 0)
@@ -292,14 +316,14 @@ def test_matching_coefficients_from_the_kit_file(tmp_path):
         model_bench.matching_coefficients(header)
 
 
-def test_model_cases_check_the_run(tmp_path):
+def test_model_cases_check_the_run():
     import importlib.util
     spec = importlib.util.spec_from_file_location("model_cases", model_bench.ROOT / "scripts" / "model_cases.py")
     cases = importlib.util.module_from_spec(spec)
     spec.loader.exec_module(cases)
-    run = {"trim": {"lsb": 0.004, "target": 0.060}, "darks_v": [0.001, 0.5], "trips_v": [0.0, 0.0],
+    run = {"trim": {"lsb": 0.004, "target": 0.060}, "darks_v": [0.001, 0.5], "trips_v": [0.0, 0.005],
            "codes": [30, 0]}
     assert [case[-1] for case in cases.cases(run)] == [30, 0]
-    run["codes"] = [31, 0]
+    run["trips_v"] = [0.005]
     with pytest.raises(SystemExit):
         list(cases.cases(run))
