@@ -480,3 +480,36 @@ The noise bench finds FD's post-reset level with a short transient before `.nois
 helper inductor already in place, ngspice stopped at about 0.1 ps with "timestep too small". The
 transient now runs with 1e9 H, which is open over 1.6 us (FD read 0.1994 V at tt, against 0.1987 V in the
 cg bench), and `alterparam` sets the full inductance before the operating point and `.noise`.
+
+## Model's dark level read one line after power-up
+
+The first version of the model's dark deck (benches/model/dark.sp) read the held dark level in line 1,
+as the settle bench reads its dark line. At tt it gave -24.9 mV, against -0.45 mV in later lines and
++4.2 mV from the trim bench's calibration line. A five-line run of the same deck showed why: the dark
+well holds about 380 e- of TG's channel charge once it has settled, and the held level moves by -395,
+-24.9, -1.8, -0.45 and -0.40 mV over lines 0 to 4. The deck now reads line 3 and prints the change from
+line 2 (`dark_last_change_v`, 1.3 mV at tt). To keep the run short its lines are cut to 5 us, which
+moves the held level at tt by 0.4 mV.
+
+The same deck first measured the shifted run after `reset`, and `meas` results of the first run were
+gone by then (ngspice "RHS invalid"). Both lines are now read from one transient, with TG's gate offset
+stepped before the reset of line 4.
+
+## Latch devices missed by the comparator's role finder
+
+The model finds each comparator device's role from the netlist. Its first latch test mapped every drain
+to one gate, so a drain shared by a latch device and a reset switch kept only the switch, and one of the
+two latch nfets was left out. The unit test with a small comparator caught it (latch 0.5 mV against the
+expected 0.71 mV). The test now looks for a device whose drain and gate are this device's gate and drain.
+
+## Model trim residual with the comparator as landed
+
+At the first run of the model bench (every corner, extracted core) the read noise agreed with the
+transistors' estimate within 1.1 %, but the worst of the 1,000 trimmed draws was 23.4 to 38.4 mV against
+the 12 mV limit. The model's comparator offset, a sum over the kit's threshold matching and each
+device's weight at the operating point, was 6.9 mV sigma at tt: the followers' bias units 5.3 mV (their
+gm is 0.9 of the followers', so a bias unit's threshold step moves its follower almost one to one), the
+latch 3.2 mV and the followers 2.9 mV. At ff_hot the latch part grows to 8.9 mV because the lvt latch
+devices' threshold falls. The 20 seeds of the last sign-off run (`doc/trim_seeds.md`) spread with a
+standard deviation of 6.4 mV, close to the 7.0 mV that 6.9 mV of comparator offset and the LSB's
+rounding (1.4 mV) give together. The comparator bench's own 10 seeds had given 3.5 mV.
