@@ -51,14 +51,16 @@ D2 came from a later reading of the plan. No limit of the specification was ease
      - medium
      - The range covers the worst corner's mean plus 3.5 sigma of the 20 seeds plus the residual, checked
        before the LSB is frozen. If that needs an LSB above 5 mV, the offset is reduced where it arises.
-     - ``trim`` bench (``dark_untrimmed_mv`` at every corner, ``dark_spread``), ``model_trim`` (not built)
+     - ``trim`` bench (``dark_untrimmed_mv`` at every corner, ``dark_spread``), ``model_trim`` (every
+       corner, with the share of the 1,000 drawn codes at 0 or 63 printed as ``trim_railed_pct``)
    * - R6
      - 25 um^2 comparator inputs give 7 mV of 3 sigma offset, and one-sided truncation up to one LSB with
        2 mV of kickback sums to 14 mV against +-12 mV.
      - high
      - Input devices of at least 50 um^2, a half unit that turns truncation into rounding, DAC units at
        least 2 um square, and the 1.2 pF hold node carried into the settling load.
-     - ``dark_trim_seeds`` (20 seeds), ``comparator_trip``, ``model_trim`` (not built)
+     - ``dark_trim_seeds`` (20 seeds), ``comparator_trip``, ``model_trim`` (every corner), and the
+       comparator's offset printed by the model bench (``comparator_sigma_mv`` with its parts)
    * - R7
      - A noisy 1 Tohm DC helper from FD to VRST adds about 1.2 e- rms through the CDS window, and one
        weaker than ngspice's gmin leaves FD near ground.
@@ -77,8 +79,8 @@ D2 came from a later reading of the plan. No limit of the specification was ease
      - The trim range was sized at the benches' 60 mV target, while the VTGT pin allows 0 to 100 mV. A
        part whose untrimmed output is -80 mV needs +180 mV at a 100 mV target and runs out of code.
      - high
-     - The range is to be sized for the untrimmed extremes at both 0 and 100 mV targets, keeping the LSB
-       limit. Not done yet: at ff_hot and 100 mV the untrimmed -154 mV lies past the +139 mV reach.
+     - The plates rest at code 16 outside INJ, so the DAC reaches 47 LSB (about 220 mV) above the
+       untrimmed level and 16 LSB below it, with the LSB kept at 4.7 mV.
      - ``trim`` bench at targets of 0 and 100 mV (row ``dark_trim_targets``, every corner)
 
 Review of the first landing
@@ -182,5 +184,6 @@ plan added F9 to F13. No limit of the specification was eased for any of them.
    * - F13
      - With FD's leakage shot noise added, a model of five parameters would read 25 to 48 % low at 70 C.
      - medium
-     - FD's leakage is printed by the noise bench, for the model to take as its sixth parameter.
-     - ``model_noise`` (the model is not built yet)
+     - FD's leakage, from the operating point of the model bench's block deck, is the model's sixth
+       parameter, and I T_CDS / q is in both the estimate and the model.
+     - ``model_noise`` at every corner (``model.model_leak_e`` printed)
