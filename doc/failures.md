@@ -480,3 +480,81 @@ The noise bench finds FD's post-reset level with a short transient before `.nois
 helper inductor already in place, ngspice stopped at about 0.1 ps with "timestep too small". The
 transient now runs with 1e9 H, which is open over 1.6 us (FD read 0.1994 V at tt, against 0.1987 V in the
 cg bench), and `alterparam` sets the full inductance before the operating point and `.noise`.
+
+## Comparator offset found device by device
+
+Over the 20 seeds at tt (0 mV target, OUTR at VCM + 35 mV, schematic) the comparator bench put the trip's
+standard deviation at 5.64 mV, not the 3.5 mV that ten seeds had suggested, so the earlier one-part-at-a-time
+comparison could not have resolved anything. The kit varies only the threshold between devices (`delvto`,
+A/sqrt(WL) with the coefficients in `models_global.spice`), so the offset is a weighted sum over the devices.
+We found each weight with a deck outside the project: the comparator and the column source driven from
+ideal sources, a 5 mV source in series with one gate at a time, and the trip found by bisection. The sum
+gave 6.3 mV for the sizes of the previous entries, and a plain Monte Carlo of the same deck gave 6.9 mV
+over 30 seeds. Its parts at a 0 mV target:
+
+| part | share of the trip's sigma |
+|---|---|
+| follower bias units, one 4/1 pfet on vbp each | 5.26 mV |
+| lvt followers, 28/2 | 2.91 mV |
+| latch nfets, lvt 4/0.15 | 1.49 mV |
+| latch pfets, lvt 4/0.35 | 0.95 mV |
+| pair devices, 7/8 | 0.90 mV |
+| tails, resets | below 0.15 mV |
+
+The bias units were the largest part. A 4/1 unit at 1 uA sits near weak inversion like the follower
+above it, so 0.9 of its threshold error reached the follower's output. The followers' own share is set by
+their area alone, and the lvt pfet's coefficient of 10.89 mV um needs about 800 um2 for 0.38 mV a device.
+The regular pfet_01v8 would need a third of that area but sits 0.5 V higher in source-gate voltage, which
+leaves its bias no headroom at ss_cold. The latch's share is its threshold divided by the pairs' gain
+during evaluation, about 7 at the old sizes.
+
+The same deck then compared sizes. The sigma comes from the weights at tt, and the trip at ss_cold
+(100 mV target, OUTR at VCM + 80 mV) and the decision time from the same deck, whose ideal inputs read
+2.85 mV at that case with the old sizes against 2.68 mV from the comparator bench.
+
+| variant | sigma at 0 mV | sigma at 100 mV | trip at ss_cold | decision at ss_cold |
+|---|---|---|---|---|
+| old sizes | 6.33 mV | 6.57 mV | +2.85 mV | 12.9 ns |
+| A: lvt followers 160/4 at 2 uA, one 16/4 bias unit each on a diode of its own (vbf), pairs 14/8, tails of 4/16 units, lvt latch 8/0.3 and 8/0.7 | 1.65 mV | 1.90 mV | +3.99 mV | 30.2 ns |
+| B: A with 6/12 bias units and the old latch | 1.87 mV | 2.78 mV | +2.00 mV | 15.9 ns |
+| C: B with an nfet_01v8 latch of 4/0.3 | 1.32 mV | 1.62 mV | +5.80 mV | 23.1 ns |
+| D1: B with pairs 28/4 | 1.68 mV | 3.43 mV | +1.24 mV | 18.6 ns |
+| D2: D1 with an lvt latch of 6/0.25 and 6/0.5 | 1.34 mV | 2.18 mV | +2.19 mV | 26.4 ns |
+| E: B with six tail units a pair and the latch of A | 1.34 mV | 1.56 mV | +4.12 mV | 22.2 ns |
+| G: D2 with three 1 uA bias units a follower (3 uA instead of 2 uA), vbf drawn from nbias | 1.32 mV | 2.18 mV | +2.64 mV | 30.2 ns |
+| H1: G with lvt followers 200/4 | 1.26 mV | 2.14 mV | +2.37 mV | 27.0 ns |
+| H3: H1 with pairs 14/8 | 1.35 mV | 1.80 mV | +3.23 mV | 23.5 ns |
+
+A larger latch lowers its share but slows the decision, and the later the latch decides, the further xa
+and xb fall and the more the pairs' common modes move the trip at ss_cold. The regular nfet latch (C) has
+the best sigma but engages 0.3 V lower, so its pairs leave saturation first. Wider pairs (28/4) raise
+gm/I, which divides the latch's share at small differentials and lowers the tails' voltage, but a 100 mV
+differential compresses them, so the latch and tails count more at that target. E also put the trip at
+ff_hot at -3.55 mV. A diode of the bias units' own size (vbf) runs them at 0.2 V of Vdsat, where a unit
+passes about a sixth of its threshold error, and the three units of a follower average it further.
+
+The schematic now holds H1, which the benches confirm. The comparator bench (schematic) over the 20 seeds
+at tt, 0 mV target and OUTR at VCM + 35 mV, spreads the trip from -2.99 to +2.56 mV with a standard
+deviation of 1.46 mV (`make comparator-seeds`, `doc/comparator_seeds.md`). Its 45 cases of comparator_trip
+lie between -2.85 mV (ff_hot, 100 mV target, OUTR at VCM + 80 mV) and +2.17 mV (ss_cold, the same case),
+with decisions in 17.5 to 26.6 ns. The trim bench (extracted core, the other blocks as schematic) lands
+at +1.07, -1.32 and -1.34 mV at tt for targets of 60, 0 and 100 mV, and its 20 seeds at a 60 mV target
+lie between -6.55 mV (seed 9) and +3.52 mV (seed 17) with a standard deviation of 2.5 mV, against 5.6 mV
+before. At ss_cold and ff_hot the trim lands at +6.19 and +0.68 mV
+for 60 mV, +2.34 and +3.04 mV for 0 mV, and -6.40 and -8.66 mV for 100 mV. The last figure was -2.36 mV
+before, and both 100 mV runs end two codes below the nominal one, which fits the slower followers
+described next.
+
+The comparator now draws 22 uA instead of 13 uA, and the read bench at tt gives 93.0 uW against 75.9 uW
+(charge error 0.31%, source margin 81.4 mV). The followers' 800 um2 gates load each hold node with 14 fF
+at 100 kHz, and at 1.1 MHz their lag adds 40 fF and 0.73 uS (AC at one input of the deck above). After a
+40 mV step on a floating 1.2 pF hold node the follower output settles to 1% in 104 ns at tt and 140 ns at
+ff_hot, against 78 and 81 ns before. The comparator bench reads its `lsb_mv` 38 ns after the DAC step, so
+it now shows 3.93 mV instead of 4.68 mV at tt, while the settled step is within 1% of the old one. The
+settle bench (extracted core) gave 0.039 mV at tt and 1.14 mV at ff_hot, against 0.037 and 1.20 mV before.
+
+The case nearest its limit is at ff_hot, where the trip grows with the target (-0.33, -1.02 and -1.45 mV
+at 0, 60 and 100 mV with OUTR at VCM) although the deck with ideal inputs puts the same cases at 0 mV.
+In the bench at the 100 mV case, REFS - REFR reads 97.6 mV at the strobe and 98.7 mV 200 ns later, so
+the replica pair and its followers are still settling from the hold switch, which opens 60 ns before the
+strobe. In the column the hold pair is held for microseconds before the search starts.
