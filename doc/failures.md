@@ -542,8 +542,8 @@ at +1.07, -1.32 and -1.34 mV at tt for targets of 60, 0 and 100 mV, and its 20 s
 lie between -6.55 mV (seed 9) and +3.52 mV (seed 17) with a standard deviation of 2.5 mV, against 5.6 mV
 before. At ss_cold and ff_hot the trim lands at +6.19 and +0.68 mV
 for 60 mV, +2.34 and +3.04 mV for 0 mV, and -6.40 and -8.66 mV for 100 mV. The last figure was -2.36 mV
-before, and both 100 mV runs end two codes below the nominal one, which fits the slower followers
-described next.
+before. Both 100 mV runs end on code 35, one below the typical corner's, and the slower settling of the
+followers described next may be the cause, which was not tested.
 
 The comparator now draws 22 uA instead of 13 uA, and the read bench at tt gives 93.0 uW against 75.9 uW
 (charge error 0.31%, source margin 81.4 mV). The followers' 800 um2 gates load each hold node with 14 fF
