@@ -558,3 +558,11 @@ at 0, 60 and 100 mV with OUTR at VCM) although the deck with ideal inputs puts t
 In the bench at the 100 mV case, REFS - REFR reads 97.6 mV at the strobe and 98.7 mV 200 ns later, so
 the replica pair and its followers are still settling from the hold switch, which opens 60 ns before the
 strobe. In the column the hold pair is held for microseconds before the search starts.
+
+To test whether the followers' settling sets the 100 mV results at the slow and fast corners, we ran the
+trim bench with four 1 uA bias units a follower instead of three, which settles a 40 mV step to 1% in
+108 ns instead of 140 ns at ff_hot in the deck above. At ff_hot and a 100 mV target the trim landed at
+-8.26 mV (code 35), nearly as before. At ss_cold it ended on code 48 at +52.8 mV, although the deck with
+ideal inputs decides correctly at that corner for every differential from -150 to +200 mV around the
+target. The cause was not found, so that variant was dropped, and the margin of the three-unit followers
+at ss_cold with OUTS high during the search is still to be measured.
