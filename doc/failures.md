@@ -564,6 +564,5 @@ trim bench with four 1 uA bias units a follower instead of three, which settles 
 108 ns instead of 140 ns at ff_hot in the deck above. At ff_hot and a 100 mV target the trim landed at
 -8.26 mV (code 35), nearly as before. At ss_cold it ended on code 48 at +52.8 mV, although the deck with
 ideal inputs and OUTR at VCM + 35 mV decides correctly at that corner for differentials from -150 to
-+200 mV around the
-target. The cause was not found, so that variant was dropped, and the margin of the three-unit followers
-at ss_cold with OUTS high during the search is still to be measured.
++200 mV around the target. The cause was not found, so that variant was dropped, and the margin of the
+three-unit followers at ss_cold with OUTS high during the search is still to be measured.
