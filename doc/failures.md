@@ -555,9 +555,10 @@ settle bench (extracted core) gave 0.039 mV at tt and 1.14 mV at ff_hot, against
 
 The case nearest its limit is at ff_hot, where the trip grows with the target (-0.33, -1.02 and -1.45 mV
 at 0, 60 and 100 mV with OUTR at VCM) although the deck with ideal inputs puts the same cases at 0 mV.
-In the bench at the 100 mV case, REFS - REFR reads 97.6 mV at the strobe and 98.7 mV 200 ns later, so
-the replica pair and its followers are still settling from the hold switch, which opens 60 ns before the
-strobe. In the column the hold pair is held for microseconds before the search starts.
+In a copy of the 100 mV case without the strobe, REFS - REFR reads 97.6 mV at the strobe's time and
+98.7 mV 200 ns later, so the replica pair and its followers are still settling from the hold switch,
+which opens 60 ns before the strobe. In the column the hold pair is held for microseconds before the
+search starts.
 
 To test whether the followers' settling sets the 100 mV results at the slow and fast corners, we ran the
 trim bench with four 1 uA bias units a follower instead of three, which settles a 40 mV step to 1% in
