@@ -109,7 +109,7 @@ plan added F9 to F13. No limit of the specification was eased for any of them.
        I_REF, so the decision no longer depends on the pairs' common-mode gap. The comparator bench
        bisects a held differential at OUTR = VCM + 0, 35 and 80 mV and targets of 0, 60 and 100 mV.
      - ``comparator_trip`` (45 cases), ``dark_trim``, ``dark_trim_targets``, and ``dark_trim_seeds``,
-       which stays open at seed 9 (-13.7 mV) from the followers' own offset (``doc/failures.md``)
+       which the comparator's offset kept open until M1
    * - F2
      - TG's low level equalled the well's pinning level, so the off TG leaked 0.6 pA at ff_hot and the
        well lost about 40 e- a line. The settling row missed by 40 times there.
@@ -187,3 +187,38 @@ plan added F9 to F13. No limit of the specification was eased for any of them.
      - FD's leakage, from the operating point of the model bench's block deck, is the model's sixth
        parameter, and I T_CDS / q is in both the estimate and the model.
      - ``model_noise`` at every corner (``model.model_leak_e`` printed)
+
+Review of the model and the trim
+================================
+
+The model's first runs at every corner were read as at a design review, against the 20 mismatch seeds
+of the trim bench. No limit of the specification was eased.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 40 8 30 24
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - M1
+     - R6 sized the comparator's inputs for 3 sigma of 5 mV, but its follower bias units (one 4/1 um pfet
+       on vbp each) pass 0.9 of their threshold error to the followers, and the latch adds its own. The
+       model put the offset at 6.9 mV sigma at tt and 10.7 mV at ff_hot, and the worst of its 1,000 drawn
+       columns 23 to 38 mV from the target. The 20 seeds of the trim bench spread by 6.4 mV.
+     - high
+     - Larger lvt followers (200/4 um) on three 6/12 um bias units each from a diode of their own, which
+       pass about a sixth of their threshold error, longer tail units, wider pairs and a larger latch.
+       The offset is now 1.3 to 2.3 mV sigma in the model and 1.46 mV over 20 seeds of the comparator
+       bench at tt.
+     - ``model_trim`` (every corner), ``dark_trim_seeds``, ``comparator_trip``, and ``make
+       comparator-seeds`` (``doc/comparator_seeds.md``)
+   * - M2
+     - At ss_cold TG barely opens from its 1.0 V high level, so the held dark level moves by 0.42 V per
+       volt of TG's threshold and its mismatch spread is 5.7 mV sigma, against 0.4 to 0.5 mV at the other
+       corners. A range sized at tt would leave codes at the rails there.
+     - medium
+     - None needed: the drawn codes at ss_cold stay within 24 to 32, far from 0 and 63.
+     - ``model_trim`` with ``trim_railed_pct`` and ``trim_code_min`` and ``trim_code_max`` printed
