@@ -533,9 +533,9 @@ differential compresses them, so the latch and tails count more at that target. 
 ff_hot at -3.55 mV. A diode of the bias units' own size (vbf) runs them at 0.2 V of Vdsat, where a unit
 passes about a sixth of its threshold error, and the three units of a follower average it further.
 
-The schematic now holds H1, which the benches confirm. The comparator bench (schematic) over the 20 seeds
+H1 went into the schematic for the benches below. The comparator bench (schematic) over the 20 seeds
 at tt, 0 mV target and OUTR at VCM + 35 mV, spreads the trip from -2.99 to +2.56 mV with a standard
-deviation of 1.46 mV (`make comparator-seeds`, `doc/comparator_seeds.md`). Its 45 cases of comparator_trip
+deviation of 1.46 mV (`make comparator-seeds` on that commit). Its 45 cases of comparator_trip
 lie between -2.85 mV (ff_hot, 100 mV target, OUTR at VCM + 80 mV) and +2.17 mV (ss_cold, the same case),
 with decisions in 17.5 to 26.6 ns. The trim bench (extracted core, the other blocks as schematic) lands
 at +1.07, -1.32 and -1.34 mV at tt for targets of 60, 0 and 100 mV, and its 20 seeds at a 60 mV target
@@ -567,3 +567,15 @@ trim bench with four 1 uA bias units a follower instead of three, which settles 
 ideal inputs and OUTR at VCM + 35 mV decides correctly at that corner for differentials from -150 to
 +200 mV around the target. The cause was not found, so that variant was dropped, and the margin of the
 three-unit followers at ss_cold with OUTS high during the search is still to be measured.
+
+H1 then missed dark_trim at ss_hot: with a 60 mV target the search ended on code 15 at -55.4 mV, while
+the targets of 0 and 100 mV at ss_hot and every target at ff_cold landed between -9.75 and +1.92 mV. We
+saved the hold nodes and the follower outputs through that search. During the first decision the
+follower outputs fell by about 0.14 V (fp1 from 1.160 to 1.021 V) as xa and xb went to ground, and the
+floating hold nodes fell with them through the followers' 800 um2 gates, by 110 mV on OUTS and 35 to
+45 mV on the other three. When the latch reset they rose by about 100 mV and decayed. The four steps
+differ, so the held differential moved from +19 to -88 mV across a trial whose DAC step was -75 mV, and
+the next decisions went the wrong way. The code 48 of the four-unit variant at ss_cold looks the same.
+The comparator bench strobes once after a fresh sample, so it does not see this. The old followers have
+a fourteenth of that gate area, and their steps were not measured. The schematic is back at the sizes of
+the previous entries, so dark_trim_seeds is still open at seed 9.
