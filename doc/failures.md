@@ -571,11 +571,12 @@ three-unit followers at ss_cold with OUTS high during the search is still to be 
 H1 then missed dark_trim at ss_hot: with a 60 mV target the search ended on code 15 at -55.4 mV, while
 the targets of 0 and 100 mV at ss_hot and every target at ff_cold landed between -9.75 and +1.92 mV. We
 saved the hold nodes and the follower outputs through that search. During the first decision the
-follower outputs fell by about 0.14 V (fp1 from 1.160 to 1.021 V) as xa and xb went to ground, and the
+follower outputs fell by about 0.14 V (fp1 from 1.160 to 1.021 V) while the latch decided, and the
 floating hold nodes fell with them through the followers' 800 um2 gates, by 110 mV on OUTS and 35 to
 45 mV on the other three. When the latch reset they rose by about 100 mV and decayed. The four steps
 differ, so the held differential moved from +19 to -88 mV across a trial whose DAC step was -75 mV, and
-the next decisions went the wrong way. The code 48 of the four-unit variant at ss_cold looks the same.
+the next decisions went the wrong way. The four-unit variant's code 48 at ss_cold may have the same cause,
+which was not checked.
 The comparator bench strobes once after a fresh sample, so it does not see this. The old followers have
 a fourteenth of that gate area, and their steps were not measured. The schematic is back at the sizes of
 the previous entries, so dark_trim_seeds is still open at seed 9.
