@@ -575,8 +575,8 @@ follower outputs fell by about 0.14 V (fp1 from 1.160 to 1.021 V) while the latc
 floating hold nodes fell with them through the followers' 800 um2 gates, by 110 mV on OUTS and 35 to
 45 mV on the other three. When the latch reset they rose by about 100 mV and decayed. The four steps
 differ, so the held differential moved from +19 to -88 mV across a trial whose DAC step was -75 mV, and
-the next decisions went the wrong way. The four-unit variant's code 48 at ss_cold may have the same cause,
-which was not checked.
-The comparator bench strobes once after a fresh sample, so it does not see this. The old followers have
-a fourteenth of that gate area, and their steps were not measured. The schematic is back at the sizes of
-the previous entries, so dark_trim_seeds is still open at seed 9.
+the next decisions went the wrong way. The four-unit variant's code 48 at ss_cold may have the same
+cause, which was not checked. In the same search with the previous sizes (56 um2 followers) the four hold
+nodes fell by 7 to 13 mV during that decision, and the trial moved the held differential by -73 mV. The
+comparator bench strobes once after a fresh sample, so it does not see this. The schematic is back at
+the sizes of the previous entries, so dark_trim_seeds is still open at seed 9.
