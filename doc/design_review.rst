@@ -108,8 +108,8 @@ plan added F9 to F13. No limit of the specification was eased for any of them.
      - Each hold pair now drives the StrongARM through lvt source followers with tails mirrored from
        I_REF, so the decision no longer depends on the pairs' common-mode gap. The comparator bench
        bisects a held differential at OUTR = VCM + 0, 35 and 80 mV and targets of 0, 60 and 100 mV.
-     - ``comparator_trip`` (45 cases), ``dark_trim``, ``dark_trim_targets``, and ``dark_trim_seeds``,
-       which the comparator's offset kept open until M1
+     - ``comparator_trip`` (45 cases), ``dark_trim``, ``dark_trim_targets``, and ``dark_trim_seeds``
+       after the comparator's resizing (M1)
    * - F2
      - TG's low level equalled the well's pinning level, so the off TG leaked 0.6 pA at ff_hot and the
        well lost about 40 e- a line. The settling row missed by 40 times there.
@@ -209,10 +209,11 @@ of the trim bench. No limit of the specification was eased.
        model put the offset at 6.9 mV sigma at tt and 10.7 mV at ff_hot, and the worst of its 1,000 drawn
        columns 23 to 38 mV from the target. The 20 seeds of the trim bench spread by 6.4 mV.
      - high
-     - Larger lvt followers (200/4 um) on three 6/12 um bias units each from a diode of their own, which
-       pass about a sixth of their threshold error, longer tail units, wider pairs and a larger latch.
-       The offset is now 1.3 to 2.3 mV sigma in the model and 1.46 mV over 20 seeds of the comparator
-       bench at tt.
+     - Larger lvt followers (200/4 um) on three 6/12 um bias units each from a diode of their own,
+       longer tails, wider pairs and a larger latch, which brought the offset to 1.46 mV sigma over 20
+       seeds of the comparator bench. Their large gates first carried the latch's kickback onto the
+       floating hold nodes and failed the search at ss_hot, so each follower output now holds a 200 fF
+       MIM capacitor that keeps it steady through the decision (``doc/failures.md``).
      - ``model_trim`` (every corner), ``dark_trim_seeds``, ``comparator_trip``, and ``make
        comparator-seeds`` (``doc/comparator_seeds.md``)
    * - M2
@@ -220,5 +221,14 @@ of the trim bench. No limit of the specification was eased.
        volt of TG's threshold and its mismatch spread is 5.7 mV sigma, against 0.4 to 0.5 mV at the other
        corners. A range sized at tt would leave codes at the rails there.
      - medium
-     - None needed: the drawn codes at ss_cold stay within 24 to 32, far from 0 and 63.
+     - None needed: the drawn codes at ss_cold stay far from 0 and 63 (``trim_code_min`` and
+       ``trim_code_max`` in the model bench).
      - ``model_trim`` with ``trim_railed_pct`` and ``trim_code_min`` and ``trim_code_max`` printed
+   * - M3
+     - The comparator bench strobes once after a fresh sample, so kickback that builds up on the floating
+       hold pair over the six decisions of a search is not seen there. The larger comparator of M1 passed
+       all 45 of its cases and still failed the search at ss_hot.
+     - medium
+     - No new bench. The whole search is judged by the trim bench at every corner and target, which
+       caught that failure.
+     - ``dark_trim`` and ``dark_trim_targets`` at every corner

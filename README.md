@@ -111,6 +111,7 @@ CI, and their results are recorded:
 |---|---|
 | `make crossings` | each block's shortest bench at the crossings of the ranges, table in `doc/crossings.md` |
 | `make trim-seeds` | the extreme mismatch seeds at targets of 0 and 100 mV, `doc/trim_seeds.md` |
+| `make comparator-seeds` | the comparator bench over the 20 mismatch seeds at tt, `doc/comparator_seeds.md` |
 | `make schematic-run` | the column benches with the core's schematic, for the schematic rows of the results table |
 | `make model-cases` | the model bench at tt, then the logic bench's drawn cases in `tests/cases/cal_sar_model_draws.txt` |
 | `make plots` | the datasheet's plots in `doc/plots/` from the last sign-off run (it installs `requirements-plots.txt`) |

@@ -613,3 +613,25 @@ cause, which was not checked. In the same search with the previous sizes (56 um2
 nodes fell by 7 to 13 mV during that decision, and the trial moved the held differential by -73 mV. The
 comparator bench strobes once after a fresh sample, so it does not see this. The schematic is back at
 the sizes of the previous entries, so dark_trim_seeds is still open at seed 9.
+
+## Middle-sized followers with the old pairs
+
+To keep H1's lower offset without its kickback, we tried H1 with followers of 106/2.1 um (224 um2, a
+quarter of H1's gate area at the same W/L) and the previous 7/8 pairs, whose gate-drain overlap is a
+quarter of the 28/4 pairs'. The model bench put the offset at about 2 mV sigma from its weights, but the
+comparator bench at ff_hot missed comparator_trip at -4.36 mV (100 mV target, OUTR at VCM + 80 mV), and
+one more case there lay outside 3 mV, so the variant was dropped before the trim runs finished. With this
+the comparator's offset has had five recorded attempts (three before, H1 and this one). The best column
+figure is H1's, whose 20 seeds met dark_trim_seeds but whose search at ss_hot failed.
+
+## Kickback held off the hold nodes
+
+H1's failure at ss_hot came from the follower outputs, which moved by about 0.14 V while the latch
+decided because the pairs' gate-drain charge pulled them, and the large follower gates carried that step
+onto the floating hold nodes. We went back to H1 and put a 10 x 10 um MIM capacitor (about 200 fF) from
+each follower output to ground, several times the pairs' gate capacitance, so the same charge moves the
+output about a tenth as far. The follower's own pole stays near 70 MHz. On the schematic comparator with
+the extracted core, the trim bench at ss_hot then landed at +0.92 mV for a 60 mV target (H1: -55.4 mV)
+and at +1.24 and +1.88 mV for 0 and 100 mV, the comparator bench gave -2.75 to -0.36 mV over its nine
+cases at ff_hot and -0.12 to +2.23 mV at ss_cold, and the model bench at tt put the worst of its 1,000
+drawn columns at 7.2 mV. The remaining corners, targets and seeds are in the sign-off run.
