@@ -76,7 +76,8 @@ results-table:
 # The logic bench's model cases, drawn by the model bench at tt
 model-cases: all
 	@mkdir -p build
-	signoff sim signoff/column.toml model --corner tt --out build/model-cases > build/model-cases.log 2>&1
+	signoff sim signoff/column.toml model --corner tt --out build/model-cases > build/model-cases.log 2>&1 || true
+	@grep -E "^row model_" build/model-cases.log
 	$(PYTHON) scripts/model_cases.py build/model-cases/spec/model/tt/model.json > tests/cases/cal_sar_model_draws.txt
 
 deps:

@@ -108,8 +108,8 @@ plan added F9 to F13. No limit of the specification was eased for any of them.
      - Each hold pair now drives the StrongARM through lvt source followers with tails mirrored from
        I_REF, so the decision no longer depends on the pairs' common-mode gap. The comparator bench
        bisects a held differential at OUTR = VCM + 0, 35 and 80 mV and targets of 0, 60 and 100 mV.
-     - ``comparator_trip`` (45 cases), ``dark_trim``, ``dark_trim_targets``, and ``dark_trim_seeds``
-       after the comparator's resizing (M1)
+     - ``comparator_trip`` (45 cases), ``dark_trim``, ``dark_trim_targets``, and ``dark_trim_seeds``,
+       which the comparator's offset keeps open (M1)
    * - F2
      - TG's low level equalled the well's pinning level, so the off TG leaked 0.6 pA at ff_hot and the
        well lost about 40 e- a line. The settling row missed by 40 times there.
@@ -209,13 +209,14 @@ of the trim bench. No limit of the specification was eased.
        model put the offset at 6.9 mV sigma at tt and 10.7 mV at ff_hot, and the worst of its 1,000 drawn
        columns 23 to 38 mV from the target. The 20 seeds of the trim bench spread by 6.4 mV.
      - high
-     - Larger lvt followers (200/4 um) on three 6/12 um bias units each from a diode of their own,
-       longer tails, wider pairs and a larger latch, which brought the offset to 1.46 mV sigma over 20
-       seeds of the comparator bench. Their large gates first carried the latch's kickback onto the
-       floating hold nodes and failed the search at ss_hot, so each follower output now holds a 200 fF
-       MIM capacitor that keeps it steady through the decision (``doc/failures.md``).
+     - Not fixed. Larger lvt followers (200/4 um) on three 6/12 um bias units each from a diode of their
+       own, longer tails, wider pairs and a larger latch brought the offset to 1.46 mV sigma over 20 seeds
+       of the comparator bench, but their gates carried the latch's kickback onto the floating hold nodes
+       (the search failed at ss_hot), and with capacitors on the follower outputs the search still failed
+       at ss_cold and ff_hot while the gate load broke the settling row at ss_cold. The comparator is back
+       at its landed sizes, and an offset-cancelled comparator is the next step (``doc/failures.md``).
      - ``model_trim`` (every corner), ``dark_trim_seeds``, ``comparator_trip``, and ``make
-       comparator-seeds`` (``doc/comparator_seeds.md``)
+       comparator-seeds`` (``doc/comparator_seeds.md``); both rows are open in ``signoff/pending``
    * - M2
      - At ss_cold TG barely opens from its 1.0 V high level, so the held dark level moves by 0.42 V per
        volt of TG's threshold and its mismatch spread is 5.7 mV sigma, against 0.4 to 0.5 mV at the other

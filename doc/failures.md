@@ -634,4 +634,15 @@ output about a tenth as far. The follower's own pole stays near 70 MHz. On the s
 the extracted core, the trim bench at ss_hot then landed at +0.92 mV for a 60 mV target (H1: -55.4 mV)
 and at +1.24 and +1.88 mV for 0 and 100 mV, the comparator bench gave -2.75 to -0.36 mV over its nine
 cases at ff_hot and -0.12 to +2.23 mV at ss_cold, and the model bench at tt put the worst of its 1,000
-drawn columns at 7.2 mV. The remaining corners, targets and seeds are in the sign-off run.
+drawn columns at 7.2 mV, and the comparator bench's 20 seeds at tt spread with a standard deviation of
+1.47 mV.
+
+The sign-off run on a clean clone then showed what these spot checks had not. With a 60 mV target the
+trim ended on code 32 at ss_cold and ff_hot and landed at +19.7 and +17.8 mV (the first trial kept, every
+later one cleared), and the settling row read 1.17 mV at ss_cold and 0.92 mV at ss_hot, against 0.13 and
+0.04 mV with the old comparator, because the large follower gates load the hold pair that OUT drives
+through SHS. The OTA's phase margin fell from 90.4 to 84.5 deg at ff_hot for the same reason. The model's
+worst draw was 5.7 to 7.9 mV at every corner. The run was stopped there and the comparator went back to
+its landed sizes. This was the sixth recorded attempt on the comparator's offset. A lower offset needs
+followers that are not loaded by a large gate, which points to an offset-cancelled comparator rather
+than larger devices.
