@@ -115,6 +115,7 @@ def table():
     lines = ["| figure | netlist | " + " | ".join(CORNERS) + " | limit |",
              "|---|---|" + "---|" * len(CORNERS) + "---|"]
     for label, bench, name, digits, limit, sources, core in ROWS:
+        sources = [source for source in sources if source == "model" or where[source].is_dir()]
         for index, source in enumerate(sources):
             run = where["extracted"] if source == "model" else where[source]
             cells = corner_row(run, bench, name, digits)

@@ -646,3 +646,11 @@ worst draw was 5.7 to 7.9 mV at every corner. The run was stopped there and the 
 its landed sizes. This was the sixth recorded attempt on the comparator's offset. A lower offset needs
 followers that are not loaded by a large gate, which points to an offset-cancelled comparator rather
 than larger devices.
+
+## CI over its CPU aim
+
+The clean-clone CI run of this landing took 34 min 47 s on 8 cores and 221 CPU-minutes, against the aim
+of about 200 CPU-minutes (the last landing took 160). The model bench takes about 2.5 minutes a corner,
+most of it in its dark deck (four shortened lines of the column, twice the cost of the rest together) and
+in the comparator's bisection case, and the fault dac_msb_swap runs it again at every corner. Cutting
+the dark deck's accuracy to reltol 1e-3 halved it but turned the TG sensitivity's sign, so it was kept.

@@ -1,0 +1,237 @@
+# klondike-column datasheet
+
+klondike-column is one readout column for a low-light image sensor on SKY130, made for a wearable
+fluorescence monitor. It reads a 4T pinned-photodiode pixel through correlated double sampling at a
+10 us line, with a read noise near 1.3 e- rms (estimate), and trims its own dark level at start-up. The
+pixel's follower is a minimum-gate, thin-oxide pfet_01v8 in its own n-well tied to its source, which
+keeps the sense node (FD) near 1.1 fF and the conversion gain at the column line above 119 uV/e- at
+every corner. A cascoded mirror biases the column line, an auto-zeroed capacitive amplifier with a gain
+of 8 amplifies the reset and signal levels, and a hold pair keeps both for the next stage. At start-up a
+successive-approximation search sets a 6-bit MIM charge-injection DAC so that the held dark difference
+lands on a target set by a pin.
+
+## Block diagram
+
+```
+                VTGH, VTGL                              VDD   IBIAS
+                    |                                     |     |
+   TG, RST ------[rows]----+                         +--[colsrc]--- vbp, vbpc ---+
+                           |                         |                           |
+  +------------------------|------ core (drawn) -----|---------------------------|------+
+  |  PD            VRST    v                         |                           v      |
+  |      |          |  [pixel x2] ------------------ COL -- Cin (8 Cu) -- inn --[ota]-- OUT ----+
+  |                                                   |                  Cf, AZ switch          | |
+  +---------------------------------------------------|-----------------------------------------+ |
+                                              2 pF line load                                      |
+                                                                                                 [sh]
+   VCM, VTGT --> replica pair REFR, REFS                 hold pair OUTR, OUTS <--------------------+
+                        \                                  |      ^
+                         +------> [strongarm] <------------+      +-- [trimdac] <-- dac[5:0], half
+                                       |  cmp        ^ cmp_clk                          ^
+                                       +-------> [cal_sar] (SystemVerilog) -------------+
+```
+
+| block | what it is |
+|---|---|
+| pixel | pinned photodiode (bench model), nfet transfer gate and reset switch sharing FD, the pfet follower in its own n-well, and the row select |
+| rows | one driver per row line; the TG driver swings from VTGL to VTGH through a level shifter in an isolated p-well |
+| colsrc | three 1 uA units with two cascode units each, mirrored from IBIAS, and the bias lines vbp and vbpc |
+| colamp | folded-cascode OTA with Cin = 8 Cf in MIM units, auto-zeroed to VCM while FD is reset |
+| sh | the hold pair OUTR and OUTS (1.2 pF each) and the replica pair REFR and REFS, which sample VCM and VTGT through the same switches |
+| trimdac | binary-weighted MIM units on OUTS, with matching units on the other three hold nodes, and a half unit |
+| strongarm | lvt source followers on the four hold nodes into two nfet pairs and a StrongARM latch |
+| cal_sar | the search: three settling windows, then six trials inside one INJ window |
+
+## Operation
+
+Each 10 us line first resets FD and auto-zeroes the amplifier, then samples the reset level on OUTR.
+SHS then tracks through the transfer, and holds 2 us after TG falls. The difference OUTS - OUTR is the
+CDS output, and it is 8 times the column step with a sign that makes a lit pixel read positive. During
+INJ the DAC plates move from their rest code 16 to the trimmed code and the half unit rises, which adds
+(code - 16 + 1/2) LSB to OUTS while the next stage converts.
+
+After CAL_EN rises the search lets three INJ windows end while the biases and the well settle, then in
+the next window drives six trial codes onto the plates, strobes the comparator two clocks after each, and
+keeps each bit whose trial leaves the held dark output at or below the target. The code is held while
+CAL_EN stays high. A dark column at a 60 mV target lands near code 28 with an LSB of 4.7 mV, so the DAC
+reaches about 47 LSB (220 mV) above the untrimmed level and 16 LSB below it.
+
+## Pins and levels
+
+| pin | level | what it does |
+|---|---|---|
+| VDD, VSS | 1.62 to 1.98 V, 0 V | supplies |
+| IBIAS | 2 uA into the pin | reference current, mirrored into every bias |
+| VRST | 0.30 V | reset level of FD |
+| VTGH | 1.0 V | TG's high level, the upper rail of the TG row drivers |
+| VTGL | -0.4 V | TG's low level, the lower rail of the TG row drivers, so that the off gate holds a barrier against a filled well |
+| VCM | 0.50 V | amplifier reference and the replica pair's reset sample |
+| VTGT | VCM + target, target 0 to 100 mV | the dark CDS output that the trim aims at |
+| VTRL, VTRH | 0.55 V, 1.15 V | DAC plate levels |
+| RS[1:0], RST[1:0], TG[1:0] | 0 or VDD | row select, reset and transfer of each row; TG and RST enter through the row drivers |
+| AZ, SHR, SHS, INJ | 0 or VDD | column phases (line timing below) |
+| CLK, RST_N | 20 MHz, active low | search logic |
+| CAL_EN | 0 or VDD | a rising edge starts one calibration, which ends about 35 us later with CAL_DONE high; taking it low clears CAL_DONE and returns the plates to code 16 without the half unit, so it must stay high while the sensor reads |
+| COL | column line, 2 pF | pixel output |
+| FD[1:0] | sense nodes | brought out for probing |
+| OUTR, OUTS | hold outputs, at most 50 fF of load each | the CDS output is OUTS - OUTR |
+| CAL_DONE, TRIM[5:0] | logic outputs | search finished, and the code it found |
+
+## Line timing
+
+Every control was driven through 500 ohm with 5 ns edges in the benches. Times are from the start of the
+line.
+
+| signal | high | purpose |
+|---|---|---|
+| RS | whole line | selects the row; an unselected row keeps its FD reset |
+| RST | 0.2 to 1.0 us | resets FD to VRST |
+| AZ | 0.2 to 1.4 us | auto-zero, released after RST |
+| SHR | 1.5 to 2.4 us | samples the reset level |
+| SHS | 2.45 to 4.5 us | tracks through the transfer and holds 1.8 us after TG falls |
+| TG | 2.5 to 2.7 us | transfers the charge |
+| INJ | 4.6 to 9.8 us | trim injection, and the search window during calibration |
+
+## Operating conditions
+
+| quantity | range |
+|---|---|
+| supply | 1.62 to 1.98 V |
+| temperature | 0 to 70 C |
+| process | SKY130 tt, ss and ff with resistors and capacitors moved alike; four crossings in `doc/crossings.md` |
+| line time | 10 us |
+| signal | up to 400 e- per read (the 2 N1 line of the read bench, a 60 mV column step at the corner of highest gain) |
+
+## Results
+
+Each figure names its bench and the netlist it was simulated on. The extracted rows come from the
+`signoff run signoff/column.toml` that `.ci/run` made on a clean clone of this landing: the core is
+simulated from its extraction (`build/extracted/core_pinned.spice`) and every other block from its
+schematic, which signoff's own table labels "schematic". `make schematic-run` adds rows with the core's
+schematic in place of the extraction; it was not run for this landing, so the table has none. The model
+rows come from the
+`model` bench of the same sign-off run, whose block simulations use the extracted core. The 20 seeds are
+mismatch draws at tt with fixed seeds. Every limit is the specification's, and a row marked "project
+row" is the project's own.
+
+<!-- results table: generated by scripts/results_table.py -->
+| figure | netlist | tt | ss_cold | ss_hot | ff_cold | ff_hot | limit |
+|---|---|---|---|---|---|---|---|
+| charge error of the read (`read.charge_err_pct`, %) | extracted core | 0.27 | 3.38 | 1.92 | 0.61 | 1.91 | at most 5 |
+| lag into the next dark line (`read.lag_pct`, %) | extracted core | 5.0 | 12.2 | 6.4 | 4.2 | 4.2 | none |
+| column source margin (`read.src_margin_mv`, mV) | extracted core | 81.2 | 56.9 | 92.1 | 76.1 | 104.6 | at least 50 (project row) |
+| power per column (`read.power_uw`, uW) | extracted core | 75.9 |  |  |  |  | at most 110 at tt |
+| conversion gain at COL (`cg.cg_uv_per_e`, uV/e-) | extracted core | 129.0 | 119.7 | 124.3 | 134.5 | 132.9 | at least 25 (stretch 35) |
+| conversion gain at COL, model (`model.model_cg_col_uv_per_e`, uV/e-) | model, from the extracted core | 137.7 | 134.9 | 133.6 | 141.7 | 140.4 | none |
+| C_FD (`cg.cfd_ff`, fF) | extracted core | 1.12 | 1.16 | 1.18 | 1.07 | 1.08 | none |
+| C_FD, model's small-signal value (`model.c_fd_ff`, fF) | model, from the extracted core | 1.11 | 1.15 | 1.15 | 1.06 | 1.07 | none |
+| read noise, estimate (`noise.noise_e`, e- rms) | extracted core | 1.27 | 1.21 | 1.58 | 1.24 | 1.61 | at most 10 (stretch 5) |
+| read noise, model (`model.model_noise_e`, e- rms) | model, from the extracted core | 1.27 | 1.20 | 1.57 | 1.26 | 1.62 | none |
+| model against the estimate (`model.noise_err_pct`, %) | model, from the extracted core | 0.1 | 0.6 | 0.6 | 1.1 | 0.7 | at most 20 |
+| settling error 2 us after TG (`settle.settle_mv`, mV) | extracted core | 0.036 | 0.125 | 0.040 | 0.011 | 1.201 | at most 1 |
+| OTA phase margin (`loop.pm_deg`, deg) | schematic | 91.5 | 92.6 | 92.5 | 90.4 | 90.4 | at least 60 |
+| dark output after trim, 60 mV target (`trim.dark_err_mv`, mV) | extracted core | -1.19 | 6.84 | 1.88 | 0.39 | -2.78 | within 12 |
+| worst of 1,000 drawn columns after trim, model (`model.trim_worst_mv`, mV) | model, from the extracted core | 24.8 | 23.4 | 23.0 | 25.2 | 38.1 | at most 12 |
+| 3 sigma of the drawn residuals, model (`model.trim_3sigma_mv`, mV) | model, from the extracted core | 21.4 | 20.4 | 21.0 | 22.1 | 32.7 | none |
+| dark output before trim, 60 mV target (`trim.dark_untrimmed_mv`, mV) | extracted core | -53.8 | -59.8 | -52.4 | -55.4 | -54.2 | recorded |
+| dark output before trim, model (`model.dark_untrimmed_mv`, mV) | model, from the extracted core | -60.0 | -60.6 | -58.3 | -60.2 | -58.9 | recorded |
+| calibration time (`trim.cal_us`, us) | extracted core | 35.0 | 35.2 | 34.9 | 35.2 | 35.2 | at most 40 |
+| comparator offset sigma, model (`model.comparator_sigma_mv`, mV) | model, from the extracted core | 6.94 | 6.56 | 6.76 | 7.30 | 10.70 | none |
+| well loss through the off TG (`retention.well_loss_e_per_ms`, e-/ms) | schematic | 0.001 | 0.000 | 0.001 | 0.001 | 1.121 | at most 4 (project row) |
+| dark output after trim, 0 and 100 mV targets (mV) | extracted core | -0.72, 0.25 | 2.25, 9.48 | 1.89, 1.68 | 1.90, 0.79 | -1.23, -2.36 | within 12 (project row) |
+| dark output after trim, 20 seeds at tt (mV) | extracted core | -13.72 to +8.38 |  |  |  |  | within 12 |
+| dark output before trim, 20 seeds at tt (mV) | extracted core | -55.7 to -52.8 |  |  |  |  | recorded |
+| comparator trip against target, 9 cases (`comparator.trip_mv`, mV) | schematic | -0.64 to -0.02 | -0.13 to +2.68 | -0.09 to +0.56 | -1.09 to -0.06 | -2.11 to -0.08 | within 3 (project row) |
+| conversion gain at FD, core alone (`core_fd.fd_gain_uv_per_e`, uV/e-) | extracted core, `signoff/core.toml` | 90.5 | 90.5 |  |  | 91.5 | at least 25 (project row) |
+<!-- end of results table -->
+
+Four rows are open, each listed in `signoff/pending` with its attempts in `doc/failures.md`:
+
+| row | best figure | limit | cause |
+|---|---|---|---|
+| settling at ff_hot | 1.20 mV (extracted core) | 1 mV | the reset switch leaks into FD below threshold, by an amount that depends on FD's level, so the lit and the dark line drift apart |
+| settling at the crossing of ff, 1.62 V and 70 C | 1.07 mV (extracted core) | 1 mV | the same leak |
+| dark output after trim, 20 seeds | -13.72 to +8.38 mV (extracted core) | within 12 mV | the comparator's input offset, 5.64 mV sigma over 20 seeds, mostly from its followers' bias units |
+| model's worst trimmed column of 1,000 | 23.0 to 38.1 mV over the corners (model) | 12 mV | the same offset, which the model puts at 6.6 to 10.7 mV sigma |
+
+A larger comparator with followers on their own bias met the last two rows (1.46 mV sigma over 20 seeds,
+seeds within -6.55 to +3.52 mV, model within 5.7 to 7.9 mV), but its follower gates loaded the hold pair
+and carried the latch's kickback onto it, which broke the trim at ss_cold, ss_hot and ff_hot and the
+settling at ss_cold. The comparator is the landed one until an offset-cancelled design replaces it.
+
+## Read noise
+
+The read noise is an estimate, because ngspice has no periodic noise analysis and its devices are silent
+in a transient. The noise bench holds the column in its amplification phase with SHS tracking, runs
+`.noise` at OUT, weights the output density by 4 sin^2(pi f T_CDS) with T_CDS = 2.1 us (SHR's hold to
+SHS's hold), adds the kT/C of both hold capacitors and the shot noise of FD's leakage over T_CDS, and
+refers the sum to FD through the chain's gain from the same run. FD hangs on a noiseless 2.5e15 H
+inductor from its post-reset level, so its leakage sets no wrong operating point and the helper adds no
+noise in the CDS band.
+
+The model (`klondike/model.py`) writes the same read in six block figures and two fitted spectra. The
+front end's density at COL is (4 k T gamma / gm + K / f) through COL's own pole, with gm the follower's
+transconductance from the impedance at COL and gamma and K fitted to the `.noise` of the column line
+between 100 Hz and 300 kHz. Gamma carries the column source's noise as well as the follower's, which is
+why it lies near 6. The amplifier's own white and 1/f densities are fitted to the chain's output spectrum
+after the front end's part, carried through the amplifier's gain and pole, is taken out. The agreement
+therefore checks the compact spectrum, the gains and C_FD from their own runs, and the leakage term, and
+not an amplifier model independent of the chain's run. Over the five corners the model reads within 1.1 % of the estimate. At tt its parts are 1.01 e- from the front end, 0.76 e- from the amplifier, 0.08 e- from the hold capacitors and 0.10 e- from FD's leakage. At 70 C the leakage term grows to 0.88 e- (ss_hot) and 0.85 e- (ff_hot), which is why the hot corners read highest.
+
+![output noise density](plots/noise_density.png)
+
+## Start-up trim
+
+The trim's accuracy is set by the comparator's input offset and the DAC's rounding. Each of the model's
+1,000 drawn columns takes the corner's held dark level (from four dark lines of the column, read after
+the well has settled) plus a Gaussian draw of its mismatch, and the comparator's trip at the corner
+(from the comparator bench's deck at a 60 mV target, OUTR at VCM + 35 mV) plus a Gaussian draw of its
+offset. Both spreads are sums over devices of the kit's threshold matching coefficient over the square
+root of the device's area, each times the device's weight: the dark level's is TG's threshold times the
+held level's sensitivity to TG's gate, and the comparator's counts each follower one to one, each
+follower bias unit by gm_b / gm_f, each pair device through the follower's gain, each tail unit by the
+target times its gm / I, and each latch device divided by the pair's gm / I times its threshold. The
+draws are searched bit by bit with the six bit steps that the DAC shows at the hold pair, exactly as
+`rtl/cal_sar.sv` searches, and the half unit is added. With the comparator as landed the model puts its offset at 6.6 to 10.7 mV sigma, mostly from the followers' bias units, and the worst of the 1,000 trimmed columns 23.0 to 38.1 mV from the target (3 sigma 20.4 to 32.7 mV), against the specification's 12 mV. No drawn code reaches 0 or 63 (codes 20 to 35). The 20 seeds of the trim bench land between -13.72 and +8.38 mV, which agrees with the model's spread. Both rows are open.
+
+![trim residual](plots/trim_residuals.png)
+
+## Settling
+
+The settling figure is the lit-minus-dark difference at TG + 2 us against the same difference at TG + 7 us, so FD's leakage, which moves both lines alike, cancels. The worst corner is ff_hot at 1.20 mV on the extracted core, where the reset switch's subthreshold leak into FD differs between the lit and the dark line. Every other corner is within 0.12 mV.
+
+![settling at the worst corner](plots/settling.png)
+
+## Read transfer
+
+The read bench puts 200 and 400 e- into the well and reads them back through CDS as N_out = dCDS / (8 k), with k from a reference line that puts charge straight onto FD. N_out lies within 3.4 % of N at every corner (391 to 408 e- for 400 e-).
+
+![read transfer](plots/read_transfer.png)
+
+## Retention and integration time
+
+A well filled with 400 e- loses charge through the off TG at most 1.12 e- per ms (ff_hot, 70 C), and far less at the other corners (retention bench, schematic pixel). Taking the 400 e- of the read bench's largest line as the full well, a 1 % loss takes 3.6 ms at 70 C, which is the longest integration time for that bound.
+
+## Crossings
+
+Each block's shortest bench was run once at four crossings of the ranges (ss at 1.98 V and 0 C, ff at 1.62 V and 70 C, and the passives moved against the transistors at both ends) by `make crossings`; the table is in `doc/crossings.md`. Every row holds there except settling at ff, 1.62 V and 70 C (1.07 mV), from the same leak as at ff_hot.
+
+## Layout
+
+The core (two pixels and the column amplifier with its 5 x 5 MIM array) is drawn by `layout/core.tcl` in
+Magic, about 72 x 131 um (9,430 um2), with zero DRC errors and an LVS match in `signoff run
+signoff/core.toml`. `doc/layout.md` describes the floorplan and the matching. The other blocks are not
+drawn.
+
+![core layout](core_layout.png)
+
+## Logic
+
+The search is `rtl/cal_sar.sv`, simulated in the column runs through ngspice's d_cosim. Its self-checking
+testbench (`verif/cal_sar_tb.sv`, Icarus) runs a reset test that fails on any unknown output, offsets
+across and beyond the DAC's range with ties, random offsets and enable times, a release case, and the
+columns that the model draws (`tests/cases/cal_sar_model_draws.txt`, written by `make model-cases` with
+`scripts/model_cases.py`), each of which must end on the code that the model's own search gives. The
+stock OpenROAD flow places and routes it on sky130hd (`flow/run_flow.sh`). In the sign-off run the testbench ran 126 cases with no failure and no
+unknown output, and the flow closed with +0.106 ns of worst slack at the slow and fast corners with a 5 %
+derate and no routing violation.
