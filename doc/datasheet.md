@@ -183,7 +183,7 @@ not an amplifier model independent of the chain's run. Over the five corners the
 ## Start-up trim
 
 The trim's accuracy is set by the comparator's input offset and the DAC's rounding. Each of the model's
-1,000 drawn columns takes the corner's held dark level (from four dark lines of the column, read after
+1,000 drawn columns takes the corner's held dark level (from the fourth dark line of the column, read after
 the well has settled) plus a Gaussian draw of its mismatch, and the comparator's trip at the corner
 (from the comparator bench's deck at a 60 mV target, OUTR at VCM + 35 mV) plus a Gaussian draw of its
 offset. Both spreads are sums over devices of the kit's threshold matching coefficient over the square
@@ -198,7 +198,7 @@ draws are searched bit by bit with the six bit steps that the DAC shows at the h
 
 ## Settling
 
-The settling figure is the lit-minus-dark difference at TG + 2 us against the same difference at TG + 7 us, so FD's leakage, which moves both lines alike, cancels. The worst corner is ff_hot at 1.20 mV on the extracted core, where the reset switch's subthreshold leak into FD differs between the lit and the dark line. Every other corner is within 0.12 mV.
+The settling figure is the lit-minus-dark difference at TG + 2 us against the same difference at TG + 7 us, so FD's leakage, which moves both lines alike, cancels. The worst corner is ff_hot at 1.20 mV on the extracted core, where the reset switch's subthreshold leak into FD differs between the lit and the dark line. Every other corner is within 0.13 mV.
 
 ![settling at the worst corner](plots/settling.png)
 
