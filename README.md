@@ -32,7 +32,8 @@ script and simulated from its extraction.
 ## Results
 
 The extracted figures come from the `signoff run signoff/column.toml` that `.ci/run` made on a clean clone
-of this landing, which ended in SIGNOFF OPEN. In that run the core is simulated from its extraction
+of commit 83b6989. That run ended in SIGNOFF FAIL only because the fault dac_msb_swap was not yet listed
+in `signoff/pending`, which the next commit does; no circuit or bench changed after it. In that run the core is simulated from its extraction
 (`build/extracted/core_pinned.spice`, Magic's netlist with the transfer gates' photodiode side taken as
 the pinned well, `doc/layout.md`) and every other block from its schematic. signoff's own table labels
 these rows "schematic" because the other blocks are. `make schematic-run` adds rows with the core's
