@@ -115,24 +115,11 @@ trim-seeds: all
 # Each seed's trip goes into doc/comparator_seeds.md. CI does not run this target.
 COMPARATOR_SEEDS_JOBS ?= 3
 COMPARATOR_SEEDS_RUN := signoff sim signoff/column.toml comparator -j $(COMPARATOR_SEEDS_JOBS) --corner tt --samples 20 \
-	--at target_mv=0 --at outr_mv=35 --out build/comparator-seeds
+	--at target_mv=0 --at outr_mv=35 --at swap=0,1 --out build/comparator-seeds
 .PHONY: comparator-seeds
 comparator-seeds: netlist
 	@mkdir -p build
 	$(COMPARATOR_SEEDS_RUN) > build/comparator-seeds.log 2>&1 || true
-	@grep -q "^comparator tt .* mismatch:" build/comparator-seeds.log || { echo "comparator-seeds: no run finished, see build/comparator-seeds.log" >&2; exit 1; }
-	@{ echo "# Comparator offset over the mismatch seeds"; echo; \
-	  echo "The trim comparator decides the sign of (OUTS - OUTR) - (REFS - REFR), so its input offset lands in the"; \
-	  echo "trimmed dark level. The table gives the comparator bench's trip point at tt for each of the 20 mismatch"; \
-	  echo "seeds, with a 0 mV target and OUTR at VCM + 35 mV. The comparator, the hold pairs, the DAC and the column"; \
-	  echo "source are simulated from their schematics. \`make comparator-seeds\` ran this command:"; echo; \
-	  echo '```'; echo '$(COMPARATOR_SEEDS_RUN)' | tr -s ' \t' ' '; echo '```'; echo; \
-	  echo "| seed | trip |"; echo "|---|---|"; \
-	  for seed in $$(seq 1 20); do \
-	    trip=$$(sed -n 's/^trip_mv = //p' build/comparator-seeds/spec/comparator/tt_*_sample_$$seed/run.log 2>/dev/null); \
-	    [ -n "$$trip" ] || { echo "comparator-seeds: seed $$seed has no trip" >&2; exit 1; }; \
-	    echo "| $$seed | $$(printf '%+.2f' $$trip) mV |"; \
-	  done; echo; \
-	  echo "signoff's summary of the seeds: \`$$(grep -o '^comparator tt .* mismatch: .*' build/comparator-seeds.log | grep -o 'trip_mv=[^,]*')\`"; \
-	} > build/comparator_seeds.md && mv build/comparator_seeds.md doc/comparator_seeds.md
-	@grep -o 'trip_mv=[^,`]*' doc/comparator_seeds.md
+	$(PYTHON) scripts/comparator_seeds.py build/comparator-seeds '$(COMPARATOR_SEEDS_RUN)' > build/comparator_seeds.md
+	mv build/comparator_seeds.md doc/comparator_seeds.md
+	@tail -4 doc/comparator_seeds.md

@@ -1,8 +1,9 @@
 * comparator trip point at the column's common modes
 .include $ROOT/benches/levels.spice
-.param target_mv=60 outr_mv=35
+.param target_mv=60 outr_mv=35 swap=0
 .csparam target_mv={target_mv}
 .csparam outr_mv={outr_mv}
+.csparam swap={swap}
 
 Vdd vdd 0 {vdd}
 Vcm vcm 0 {vcm}
@@ -32,6 +33,10 @@ Rshs shs_d shs 500
 Vclk clk_d 0 PULSE(0 {vdd} 600n 5n 5n 45n 1)
 Rclk clk_d clk 500
 
+* input swap, static through the run
+Vswap swap_d 0 {swap * vdd}
+Rswap swap_d swap 500
+
 * code 16, the plates' rest, with the half unit low; dac0 steps only in the LSB run
 Vdac5 dac5_d 0 0
 Rdac5 dac5_d dac5 500
@@ -50,14 +55,14 @@ Rhalf half_d half 500
 
 Xsh in vcm vtgt shr shs outr outs refr refs vdd 0 sh
 Xdac outs outr refr refs dac5 dac4 dac3 dac2 dac1 dac0 half vtrl vtrh vdd 0 trimdac
-Xcmp outs outr refs refr clk outp outn vbp vdd 0 strongarm
+Xcmp outs outr refs refr clk swap outp outn vbp vdd 0 strongarm
 
 .control
 save v(outs) v(outr) v(outp) v(clk) v(xcmp.outa) v(xcmp.outb) v(vdd)
 
 * Bisection on the trial differential. Each run samples afresh and strobes once, and outp high means
-* the held differential lies above the target. Every tran opens a new plot, so the search state is
-* kept in shell variables.
+* the held differential lies above the target, or below it with the inputs swapped, where the search
+* reads the answer inverted. Every tran opens a new plot, so the search state is kept in shell variables.
 set low = -24e-3
 set high = 24e-3
 set held_low = 1
@@ -70,7 +75,11 @@ while step < 10
   let held = v(outs) - v(outr)
   meas tran held_now find v(held) at=595n
   meas tran decision find v(outp) at=690n
-  if decision > v(vdd)[0] / 2
+  let above = decision gt v(vdd)[0] / 2
+  if swap > 0.5
+    let above = decision lt v(vdd)[0] / 2
+  end
+  if above
     set high = "$&trial"
     set held_high = "$&held_now"
   else

@@ -65,7 +65,7 @@ Rhalf dac0_d half 500
 xdac outs outr refr refs dac5 dac4 dac3 dac2 dac1 dac0 half vtrl vtrh vdd 0 trimdac
 Vclk clk_d 0 0
 Rclk clk_d clk 500
-xcmp outs outr refs refr clk cmpp cmpn vbp vdd 0 strongarm
+xcmp outs outr refs refr clk 0 cmpp cmpn vbp vdd 0 strongarm
 Clouts outs 0 50f
 Cloutr outr 0 50f
 

@@ -19,7 +19,7 @@ xcore pd0 tg0_row rst0_row rs0_b fd0 pd1 tg1_row rst1_row rs1_b fd1 vrst col vcm
 xsrc ibias col vbp vbpc vdd vss colsrc
 xsh out vcm vtgt shr_b shs_b outr outs refr refs vdd vss sh
 xdac outs outr refr refs dac5_b dac4_b dac3_b dac2_b dac1_b dac0_b half_b vtrl vtrh vdd vss trimdac
-xcmp outs outr refs refr cmp_clk_b cmp_p cmp_n vbp vdd vss strongarm
+xcmp outs outr refs refr cmp_clk_b swap_b cmp_p cmp_n vbp vdd vss strongarm
 
 * logic inputs
 * CLK, RST_N, CAL_EN and INJ feed the search logic alone, so they reach it without an analog buffer.
@@ -36,10 +36,11 @@ acmpq d_cmp_level d_clk_n NULL NULL d_cmp NULL decision_capture
 
 * trim search in Icarus
 asar [d_clk d_rst_n d_cal_en d_inj d_cmp]
-+ [d_dac5 d_dac4 d_dac3 d_dac2 d_dac1 d_dac0 d_cmp_clk d_done d_half d_trim5 d_trim4 d_trim3 d_trim2 d_trim1 d_trim0]
++ [d_dac5 d_dac4 d_dac3 d_dac2 d_dac1 d_dac0 d_cmp_clk d_done d_half d_trim5 d_trim4 d_trim3 d_trim2 d_trim1 d_trim0 d_swap]
 + cal_sar_logic
-aout [d_dac5 d_dac4 d_dac3 d_dac2 d_dac1 d_dac0 d_cmp_clk d_done d_half d_trim5 d_trim4 d_trim3 d_trim2 d_trim1 d_trim0]
-+ [dac5_l dac4_l dac3_l dac2_l dac1_l dac0_l cmp_clk_l done_l half_l trim5_l trim4_l trim3_l trim2_l trim1_l trim0_l] to_analog
+aout [d_dac5 d_dac4 d_dac3 d_dac2 d_dac1 d_dac0 d_cmp_clk d_done d_half d_trim5 d_trim4 d_trim3 d_trim2 d_trim1 d_trim0 d_swap]
++ [dac5_l dac4_l dac3_l dac2_l dac1_l dac0_l cmp_clk_l done_l half_l trim5_l trim4_l trim3_l trim2_l trim1_l trim0_l swap_l]
++ to_analog
 
 * logic outputs
 xbdac5 dac5_l vss vss vdd vdd dac5_b sky130_fd_sc_hd__buf_2
@@ -50,6 +51,7 @@ xbdac1 dac1_l vss vss vdd vdd dac1_b sky130_fd_sc_hd__buf_2
 xbdac0 dac0_l vss vss vdd vdd dac0_b sky130_fd_sc_hd__buf_2
 xbhalf half_l vss vss vdd vdd half_b sky130_fd_sc_hd__buf_2
 xbcclk cmp_clk_l vss vss vdd vdd cmp_clk_b sky130_fd_sc_hd__buf_2
+xbswap swap_l vss vss vdd vdd swap_b sky130_fd_sc_hd__buf_1
 xbdone done_l vss vss vdd vdd cal_done sky130_fd_sc_hd__buf_1
 xbt5 trim5_l vss vss vdd vdd trim5 sky130_fd_sc_hd__buf_1
 xbt4 trim4_l vss vss vdd vdd trim4 sky130_fd_sc_hd__buf_1

@@ -9,6 +9,7 @@ C {devices/ipin.sym} -400 20 0 0 {name=p2 lab=inn1}
 C {devices/ipin.sym} -400 40 0 0 {name=p3 lab=inp2}
 C {devices/ipin.sym} -400 60 0 0 {name=p4 lab=inn2}
 C {devices/ipin.sym} -400 80 0 0 {name=p5 lab=clk}
+C {devices/ipin.sym} -400 90 0 0 {name=p11 lab=swap}
 C {devices/opin.sym} -400 100 0 0 {name=p6 lab=outp}
 C {devices/opin.sym} -400 120 0 0 {name=p7 lab=outn}
 C {devices/ipin.sym} -400 140 0 0 {name=p8 lab=vbp}
@@ -20,13 +21,13 @@ C {devices/lab_pin.sym} -160 -1300 0 1 {name=l2 lab=clk_buf}
 C {devices/capa.sym} -50 -1300 0 0 {name=Cw_clk_buf m=1 value=3f}
 C {devices/lab_pin.sym} -50 -1330 0 0 {name=l3 lab=clk_buf}
 C {devices/lab_pin.sym} -50 -1270 0 0 {name=l4 lab=vss}
-T {lvt followers 28/2, nf=4 (56 um2), body on the source: each hold node drives a gate of its own, so no hold node is pulled through a shared source, and weak inversion leaves the mirror unit above 0.3 V at 1.62 V} 100 -1480 0 0 0.2 0.2 {}
+T {lvt followers 28/2, nf=4 (56 um2), body on the source: each hold node drives a gate of its own through the swap switches, so no hold node is pulled through a shared source, and weak inversion leaves the mirror unit above 0.3 V at 1.62 V} 100 -1480 0 0 0.2 0.2 {}
 T {one unit of I_REF each} 100 -1450 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 100 -1200 0 0 {name=Mf_fp1 L=2 W=28 nf=4 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-C {devices/lab_pin.sym} 80 -1200 0 0 {name=l5 lab=inp1}
+C {devices/lab_pin.sym} 80 -1200 0 0 {name=l5 lab=gp1}
 C {devices/lab_pin.sym} 120 -1230 0 1 {name=l6 lab=fp1}
 C {devices/lab_pin.sym} 120 -1200 0 1 {name=l7 lab=fp1}
 C {devices/lab_pin.sym} 120 -1170 0 1 {name=l8 lab=vss}
@@ -45,7 +46,7 @@ C {sky130_fd_pr/pfet_01v8_lvt.sym} 350 -1200 0 0 {name=Mf_fn1 L=2 W=28 nf=4 mult
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-C {devices/lab_pin.sym} 330 -1200 0 0 {name=l15 lab=inn1}
+C {devices/lab_pin.sym} 330 -1200 0 0 {name=l15 lab=gn1}
 C {devices/lab_pin.sym} 370 -1230 0 1 {name=l16 lab=fn1}
 C {devices/lab_pin.sym} 370 -1200 0 1 {name=l17 lab=fn1}
 C {devices/lab_pin.sym} 370 -1170 0 1 {name=l18 lab=vss}
@@ -64,7 +65,7 @@ C {sky130_fd_pr/pfet_01v8_lvt.sym} 600 -1200 0 0 {name=Mf_fp2 L=2 W=28 nf=4 mult
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-C {devices/lab_pin.sym} 580 -1200 0 0 {name=l25 lab=inp2}
+C {devices/lab_pin.sym} 580 -1200 0 0 {name=l25 lab=gp2}
 C {devices/lab_pin.sym} 620 -1230 0 1 {name=l26 lab=fp2}
 C {devices/lab_pin.sym} 620 -1200 0 1 {name=l27 lab=fp2}
 C {devices/lab_pin.sym} 620 -1170 0 1 {name=l28 lab=vss}
@@ -83,7 +84,7 @@ C {sky130_fd_pr/pfet_01v8_lvt.sym} 850 -1200 0 0 {name=Mf_fn2 L=2 W=28 nf=4 mult
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-C {devices/lab_pin.sym} 830 -1200 0 0 {name=l35 lab=inn2}
+C {devices/lab_pin.sym} 830 -1200 0 0 {name=l35 lab=gn2}
 C {devices/lab_pin.sym} 870 -1230 0 1 {name=l36 lab=fn2}
 C {devices/lab_pin.sym} 870 -1200 0 1 {name=l37 lab=fn2}
 C {devices/lab_pin.sym} 870 -1170 0 1 {name=l38 lab=vss}
@@ -318,3 +319,163 @@ C {sky130_stdcells/nand2_1.sym} 300 1150 0 0 {name=xnand_n VGND=vss VNB=vss VPB=
 C {devices/lab_pin.sym} 240 1130 0 0 {name=l154 lab=setb_b}
 C {devices/lab_pin.sym} 240 1170 0 0 {name=l155 lab=outp}
 C {devices/lab_pin.sym} 360 1150 0 1 {name=l156 lab=outn}
+T {swap switches: transmission gates 0.42/0.5, carrying no DC current, so their mismatch adds no offset. With swap high each pair's two hold nodes trade followers, so the held differential arrives turned over while the comparator's own offset keeps its sign, and the search averages the two passes} 1600 -1480 0 0 0.2 0.2 {}
+T {L of 0.5 um keeps an off switch's leakage between the two nodes of a pair below a pA at ff_hot} 1600 -1450 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1600 -1350 0 0 {name=Msw_n_inp1_gp1 L=0.5 W=0.42 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1580 -1350 0 0 {name=lsw1 lab=en_nrm}
+C {devices/lab_pin.sym} 1620 -1380 0 1 {name=lsw2 lab=inp1}
+C {devices/lab_pin.sym} 1620 -1350 0 1 {name=lsw3 lab=vss}
+C {devices/lab_pin.sym} 1620 -1320 0 1 {name=lsw4 lab=gp1}
+C {sky130_fd_pr/pfet_01v8.sym} 1600 -1200 0 0 {name=Msw_p_inp1_gp1 L=0.5 W=0.42 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1580 -1200 0 0 {name=lsw5 lab=en_nrm_b}
+C {devices/lab_pin.sym} 1620 -1230 0 1 {name=lsw6 lab=inp1}
+C {devices/lab_pin.sym} 1620 -1200 0 1 {name=lsw7 lab=vdd}
+C {devices/lab_pin.sym} 1620 -1170 0 1 {name=lsw8 lab=gp1}
+C {sky130_fd_pr/nfet_01v8.sym} 1800 -1350 0 0 {name=Msw_n_inn1_gn1 L=0.5 W=0.42 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1780 -1350 0 0 {name=lsw9 lab=en_nrm}
+C {devices/lab_pin.sym} 1820 -1380 0 1 {name=lsw10 lab=inn1}
+C {devices/lab_pin.sym} 1820 -1350 0 1 {name=lsw11 lab=vss}
+C {devices/lab_pin.sym} 1820 -1320 0 1 {name=lsw12 lab=gn1}
+C {sky130_fd_pr/pfet_01v8.sym} 1800 -1200 0 0 {name=Msw_p_inn1_gn1 L=0.5 W=0.42 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1780 -1200 0 0 {name=lsw13 lab=en_nrm_b}
+C {devices/lab_pin.sym} 1820 -1230 0 1 {name=lsw14 lab=inn1}
+C {devices/lab_pin.sym} 1820 -1200 0 1 {name=lsw15 lab=vdd}
+C {devices/lab_pin.sym} 1820 -1170 0 1 {name=lsw16 lab=gn1}
+C {sky130_fd_pr/nfet_01v8.sym} 2000 -1350 0 0 {name=Msw_n_inp2_gp2 L=0.5 W=0.42 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1980 -1350 0 0 {name=lsw17 lab=en_nrm}
+C {devices/lab_pin.sym} 2020 -1380 0 1 {name=lsw18 lab=inp2}
+C {devices/lab_pin.sym} 2020 -1350 0 1 {name=lsw19 lab=vss}
+C {devices/lab_pin.sym} 2020 -1320 0 1 {name=lsw20 lab=gp2}
+C {sky130_fd_pr/pfet_01v8.sym} 2000 -1200 0 0 {name=Msw_p_inp2_gp2 L=0.5 W=0.42 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1980 -1200 0 0 {name=lsw21 lab=en_nrm_b}
+C {devices/lab_pin.sym} 2020 -1230 0 1 {name=lsw22 lab=inp2}
+C {devices/lab_pin.sym} 2020 -1200 0 1 {name=lsw23 lab=vdd}
+C {devices/lab_pin.sym} 2020 -1170 0 1 {name=lsw24 lab=gp2}
+C {sky130_fd_pr/nfet_01v8.sym} 2200 -1350 0 0 {name=Msw_n_inn2_gn2 L=0.5 W=0.42 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 2180 -1350 0 0 {name=lsw25 lab=en_nrm}
+C {devices/lab_pin.sym} 2220 -1380 0 1 {name=lsw26 lab=inn2}
+C {devices/lab_pin.sym} 2220 -1350 0 1 {name=lsw27 lab=vss}
+C {devices/lab_pin.sym} 2220 -1320 0 1 {name=lsw28 lab=gn2}
+C {sky130_fd_pr/pfet_01v8.sym} 2200 -1200 0 0 {name=Msw_p_inn2_gn2 L=0.5 W=0.42 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 2180 -1200 0 0 {name=lsw29 lab=en_nrm_b}
+C {devices/lab_pin.sym} 2220 -1230 0 1 {name=lsw30 lab=inn2}
+C {devices/lab_pin.sym} 2220 -1200 0 1 {name=lsw31 lab=vdd}
+C {devices/lab_pin.sym} 2220 -1170 0 1 {name=lsw32 lab=gn2}
+C {sky130_fd_pr/nfet_01v8.sym} 2400 -1350 0 0 {name=Msw_n_inp1_gn1 L=0.5 W=0.42 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 2380 -1350 0 0 {name=lsw33 lab=en_swp}
+C {devices/lab_pin.sym} 2420 -1380 0 1 {name=lsw34 lab=inp1}
+C {devices/lab_pin.sym} 2420 -1350 0 1 {name=lsw35 lab=vss}
+C {devices/lab_pin.sym} 2420 -1320 0 1 {name=lsw36 lab=gn1}
+C {sky130_fd_pr/pfet_01v8.sym} 2400 -1200 0 0 {name=Msw_p_inp1_gn1 L=0.5 W=0.42 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 2380 -1200 0 0 {name=lsw37 lab=en_swp_b}
+C {devices/lab_pin.sym} 2420 -1230 0 1 {name=lsw38 lab=inp1}
+C {devices/lab_pin.sym} 2420 -1200 0 1 {name=lsw39 lab=vdd}
+C {devices/lab_pin.sym} 2420 -1170 0 1 {name=lsw40 lab=gn1}
+C {sky130_fd_pr/nfet_01v8.sym} 2600 -1350 0 0 {name=Msw_n_inn1_gp1 L=0.5 W=0.42 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 2580 -1350 0 0 {name=lsw41 lab=en_swp}
+C {devices/lab_pin.sym} 2620 -1380 0 1 {name=lsw42 lab=inn1}
+C {devices/lab_pin.sym} 2620 -1350 0 1 {name=lsw43 lab=vss}
+C {devices/lab_pin.sym} 2620 -1320 0 1 {name=lsw44 lab=gp1}
+C {sky130_fd_pr/pfet_01v8.sym} 2600 -1200 0 0 {name=Msw_p_inn1_gp1 L=0.5 W=0.42 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 2580 -1200 0 0 {name=lsw45 lab=en_swp_b}
+C {devices/lab_pin.sym} 2620 -1230 0 1 {name=lsw46 lab=inn1}
+C {devices/lab_pin.sym} 2620 -1200 0 1 {name=lsw47 lab=vdd}
+C {devices/lab_pin.sym} 2620 -1170 0 1 {name=lsw48 lab=gp1}
+C {sky130_fd_pr/nfet_01v8.sym} 2800 -1350 0 0 {name=Msw_n_inp2_gn2 L=0.5 W=0.42 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 2780 -1350 0 0 {name=lsw49 lab=en_swp}
+C {devices/lab_pin.sym} 2820 -1380 0 1 {name=lsw50 lab=inp2}
+C {devices/lab_pin.sym} 2820 -1350 0 1 {name=lsw51 lab=vss}
+C {devices/lab_pin.sym} 2820 -1320 0 1 {name=lsw52 lab=gn2}
+C {sky130_fd_pr/pfet_01v8.sym} 2800 -1200 0 0 {name=Msw_p_inp2_gn2 L=0.5 W=0.42 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 2780 -1200 0 0 {name=lsw53 lab=en_swp_b}
+C {devices/lab_pin.sym} 2820 -1230 0 1 {name=lsw54 lab=inp2}
+C {devices/lab_pin.sym} 2820 -1200 0 1 {name=lsw55 lab=vdd}
+C {devices/lab_pin.sym} 2820 -1170 0 1 {name=lsw56 lab=gn2}
+C {sky130_fd_pr/nfet_01v8.sym} 3000 -1350 0 0 {name=Msw_n_inn2_gp2 L=0.5 W=0.42 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 2980 -1350 0 0 {name=lsw57 lab=en_swp}
+C {devices/lab_pin.sym} 3020 -1380 0 1 {name=lsw58 lab=inn2}
+C {devices/lab_pin.sym} 3020 -1350 0 1 {name=lsw59 lab=vss}
+C {devices/lab_pin.sym} 3020 -1320 0 1 {name=lsw60 lab=gp2}
+C {sky130_fd_pr/pfet_01v8.sym} 3000 -1200 0 0 {name=Msw_p_inn2_gp2 L=0.5 W=0.42 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 2980 -1200 0 0 {name=lsw61 lab=en_swp_b}
+C {devices/lab_pin.sym} 3020 -1230 0 1 {name=lsw62 lab=inn2}
+C {devices/lab_pin.sym} 3020 -1200 0 1 {name=lsw63 lab=vdd}
+C {devices/lab_pin.sym} 3020 -1170 0 1 {name=lsw64 lab=gp2}
+T {break before make: en_nrm falls as swap rises and en_swp rises only once the delayed copy has, and the reverse on the way down} 1600 -1050 0 0 0.2 0.2 {}
+C {sky130_stdcells/dlygate4sd3_1.sym} 1700 -950 0 0 {name=xswap_delay VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__ }
+C {devices/lab_pin.sym} 1660 -950 0 0 {name=lsw65 lab=swap}
+C {devices/lab_pin.sym} 1740 -950 0 1 {name=lsw66 lab=swap_late}
+C {sky130_stdcells/nor2_1.sym} 1900 -950 0 0 {name=xswap_nrm VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__ }
+C {devices/lab_pin.sym} 1840 -970 0 0 {name=lsw67 lab=swap}
+C {devices/lab_pin.sym} 1840 -930 0 0 {name=lsw68 lab=swap_late}
+C {devices/lab_pin.sym} 1960 -950 0 1 {name=lsw69 lab=en_nrm}
+C {sky130_stdcells/and2_1.sym} 2100 -950 0 0 {name=xswap_swp VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__ }
+C {devices/lab_pin.sym} 2040 -970 0 0 {name=lsw70 lab=swap}
+C {devices/lab_pin.sym} 2040 -930 0 0 {name=lsw71 lab=swap_late}
+C {devices/lab_pin.sym} 2160 -950 0 1 {name=lsw72 lab=en_swp}
+C {sky130_stdcells/inv_1.sym} 2300 -950 0 0 {name=xswap_nrm_b VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__ }
+C {devices/lab_pin.sym} 2260 -950 0 0 {name=lsw73 lab=en_nrm}
+C {devices/lab_pin.sym} 2340 -950 0 1 {name=lsw74 lab=en_nrm_b}
+C {sky130_stdcells/inv_1.sym} 2500 -950 0 0 {name=xswap_swp_b VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__ }
+C {devices/lab_pin.sym} 2460 -950 0 0 {name=lsw75 lab=en_swp}
+C {devices/lab_pin.sym} 2540 -950 0 1 {name=lsw76 lab=en_swp_b}
+C {devices/capa.sym} 1600 -850 0 0 {name=Cw_gp1 m=1 value=3f}
+C {devices/lab_pin.sym} 1600 -880 0 0 {name=lsw77 lab=gp1}
+C {devices/lab_pin.sym} 1600 -820 0 0 {name=lsw78 lab=vss}
+C {devices/capa.sym} 1800 -850 0 0 {name=Cw_gn1 m=1 value=3f}
+C {devices/lab_pin.sym} 1800 -880 0 0 {name=lsw79 lab=gn1}
+C {devices/lab_pin.sym} 1800 -820 0 0 {name=lsw80 lab=vss}
+C {devices/capa.sym} 2000 -850 0 0 {name=Cw_gp2 m=1 value=3f}
+C {devices/lab_pin.sym} 2000 -880 0 0 {name=lsw81 lab=gp2}
+C {devices/lab_pin.sym} 2000 -820 0 0 {name=lsw82 lab=vss}
+C {devices/capa.sym} 2200 -850 0 0 {name=Cw_gn2 m=1 value=3f}
+C {devices/lab_pin.sym} 2200 -880 0 0 {name=lsw83 lab=gn2}
+C {devices/lab_pin.sym} 2200 -820 0 0 {name=lsw84 lab=vss}

@@ -35,14 +35,21 @@ class BenchError(RuntimeError):
 
 # ---- Decks ----
 
-def prepare_deck(deck, header, netlist, out_path, control=None):
+def prepare_deck(deck, header, netlist, out_path, control=None, params=None):
     """The deck with the corner's header and netlist first, its own includes made absolute, and the
-    hand-written core dropped (the netlist carries the core that the corner simulates)."""
+    hand-written core dropped (the netlist carries the core that the corner simulates). params sets the
+    values of parameters that the deck's .param lines define."""
     lines = Path(deck).read_text().splitlines()
     if not lines:
         raise BenchError(f"{deck} is empty")
     text = [lines[0], f".include {header}", f".include {netlist}"]
+    unset = dict(params or {})
     for line in lines[1:]:
+        if re.match(r"\s*\.param\b", line, re.IGNORECASE):
+            for name in list(unset):
+                line, found = re.subn(rf"\b{re.escape(name)}\s*=\s*[^\s{{}}]+", f"{name}={unset[name]}", line)
+                if found:
+                    del unset[name]
         include = re.match(r"\s*\.include\s+(\S+)", line, re.IGNORECASE)
         if include:
             target = include.group(1).replace("$ROOT", str(ROOT))
@@ -53,14 +60,16 @@ def prepare_deck(deck, header, netlist, out_path, control=None):
         if control and line.strip().lower() == ".end":
             text.extend(control)
         text.append(line)
+    if unset:
+        raise BenchError(f"{deck} defines no parameter {', '.join(sorted(unset))}")
     Path(out_path).write_text("\n".join(text) + "\n")
 
 
-def run_deck(deck, folder, header, netlist, control=None):
+def run_deck(deck, folder, header, netlist, control=None, params=None):
     """Runs one deck in its own folder and returns the folder; a failed run raises."""
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
-    prepare_deck(deck, header, netlist, folder / "run.sp", control)
+    prepare_deck(deck, header, netlist, folder / "run.sp", control, params)
     with open(folder / "run.log", "w") as log:
         result = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, stdout=log, stderr=subprocess.STDOUT)
     text = (folder / "run.log").read_text(errors="replace")
@@ -140,11 +149,20 @@ def coefficient(table, model_name):
 # ---- Comparator offset ----
 
 def classify_comparator(devices, inputs=("inp1", "inn1", "inp2", "inn2")):
-    """Role of each comparator device in its input offset: follower, follower_bias, pair, tail, latch."""
+    """Role of each comparator device in its input offset: switch, follower, follower_bias, pair, tail, latch.
+
+    A device with its channel on an input is a swap switch, and the node on its other side is a
+    follower gate. Switches carry no DC current, so they add no offset.
+    """
     roles = {}
     follower_out = {}
+    gates = set(inputs)
     for name, drain, gate, source, *_ in devices:
-        if gate in inputs:
+        if drain in inputs or source in inputs:
+            roles[name] = "switch"
+            gates.add(source if drain in inputs else drain)
+    for name, drain, gate, source, *_ in devices:
+        if name not in roles and gate in gates:
             roles[name] = "follower"
             follower_out[name] = source
     outputs = set(follower_out.values())
@@ -205,7 +223,7 @@ def comparator_sigma(devices, roles, follower_out, ops, table, target):
     parts = {}
     for name, drain, gate, source, model_name, width, length, count in devices:
         role = roles.get(name)
-        if role is None:
+        if role in (None, "switch"):
             continue
         sigma = model.pelgrom_sigma(coefficient(table, model_name), width, length, count)
         if role == "follower":
@@ -352,6 +370,8 @@ def run(header, netlist, work, temp):
     dark = figures(run_deck(BENCHES / "model" / "dark.sp", work / "dark", header, netlist),
                    ["dark_held_v", "tg_gate_weight"])
     trip = figures(run_deck(BENCHES / "comparator.sp", work / "comparator", header, netlist), ["trip_mv"])
+    trip_swapped = figures(run_deck(BENCHES / "comparator.sp", work / "comparator_swapped", header, netlist,
+                                    params={"swap": 1}), ["trip_mv"])
 
     table = matching_coefficients(header)
     devices = mos_devices(subckt_lines(netlist, "strongarm"))
@@ -368,9 +388,10 @@ def run(header, netlist, work, temp):
     trim_params = model.TrimParameters(
         dark_mean=dark["dark_held_v"], dark_sigma=dark_sigma, weights=tuple(dac[name] for name in bit_names),
         half=dac["dac_half_v"],
-        target=TARGET_V, trip_mean=1e-3 * trip["trip_mv"], trip_sigma=trip_sigma)
+        target=TARGET_V, trip_mean=1e-3 * trip["trip_mv"], trip_swapped_mean=1e-3 * trip_swapped["trip_mv"],
+        trip_sigma=trip_sigma)
     residuals, codes = model.trim_draws(trim_params, DRAWS, DRAW_SEED)
-    darks, trips = model.draw_columns(trim_params, DRAWS, DRAW_SEED)
+    darks, trips, trips_swapped = model.draw_columns(trim_params, DRAWS, DRAW_SEED)
     railed = np.count_nonzero((codes == 0) | (codes == model.CODE_MAX))
 
     worst = model.worst(residuals)
@@ -389,6 +410,7 @@ def run(header, netlist, work, temp):
             f"dark_sigma_mv = {1e3 * dark_sigma:.3g}",
             f"dark_untrimmed_3sigma_mv = {3e3 * dark_sigma:.3g}",
             f"comparator_trip_mv = {trip['trip_mv']:.3g}",
+            f"comparator_trip_swapped_mv = {trip_swapped['trip_mv']:.3g}",
             f"comparator_sigma_mv = {1e3 * trip_sigma:.3g}"]
     out += [f"comparator_sigma_{role}_mv = {1e3 * sigma:.3g}" for role, sigma in sorted(role_sigmas.items())]
 
@@ -397,7 +419,7 @@ def run(header, netlist, work, temp):
         "noise": {key: value for key, value in noise_params.__dict__.items()},
         "trim": {**trim_params.__dict__, "lsb": trim_params.lsb},
         "draws": {"count": DRAWS, "seed": DRAW_SEED},
-        "darks_v": darks.tolist(), "trips_v": trips.tolist(),
+        "darks_v": darks.tolist(), "trips_v": trips.tolist(), "trips_swapped_v": trips_swapped.tolist(),
         "residuals_v": residuals.tolist(), "codes": codes.tolist()}, indent=1))
     return out
 

@@ -44,7 +44,7 @@ Rhalf half_d half 500
 
 Xsh in vcm vtgt shr shs outr outs refr refs vdd 0 sh
 Xdac outs outr refr refs dac5 dac4 dac3 dac2 dac1 dac0 half vtrl vtrh vdd 0 trimdac
-Xcmp outs outr refs refr clk outp outn vbp vdd 0 strongarm
+Xcmp outs outr refs refr clk 0 outp outn vbp vdd 0 strongarm
 
 .control
 save v(outs) v(outr)

@@ -27,7 +27,7 @@ xcore pd0 tg0_gate rst0_row rs0 fd0 pd1 tg1_row rst1_row rs1 fd1 vrst col vcm in
 xsrc ibias col vbp vbpc vdd vss colsrc
 xsh out vcm vtgt shr shs outr outs refr refs vdd vss sh
 xdac outs outr refr refs dac5 dac4 dac3 dac2 dac1 dac0 half vtrl vtrh vdd vss trimdac
-xcmp outs outr refs refr clk cmpp cmpn vbp vdd vss strongarm
+xcmp outs outr refs refr clk vss cmpp cmpn vbp vdd vss strongarm
 Ccol col 0 2p
 Couts outs 0 50f
 Coutr outr 0 50f
