@@ -204,25 +204,38 @@ def cal_sar(dark, weights, target, trip):
     return code
 
 
-def trimmed_level(dark, code, weights, half):
-    """Held dark level once INJ drives the code and the half unit."""
-    return held_level(dark, code, weights) + half
+def cal_sar_two_pass(dark, weights, target, trip, trip_swapped):
+    """Code and half-unit enable that the two-pass search of rtl/cal_sar.sv ends on.
+
+    The first pass searches with the comparator's trip. The second runs with the held pair turned over at
+    the comparator's inputs and its answer inverted, and trip_swapped is that pass's trip as the search
+    sees it. The two codes' sum S gives the code (S + 1) // 2, with the half unit enabled when S is even.
+    """
+    total = cal_sar(dark, weights, target, trip) + cal_sar(dark, weights, target, trip_swapped)
+    return (total + 1) // 2, total % 2 == 0
+
+
+def trimmed_level(dark, code, weights, half, half_enabled):
+    """Held dark level once INJ drives the code, and the half unit if it is enabled."""
+    return held_level(dark, code, weights) + (half if half_enabled else 0.0)
 
 
 @dataclass
 class TrimParameters:
-    dark_mean: float        # V, held dark CDS at the rest code
-    dark_sigma: float       # V, its mismatch spread
-    weights: tuple          # V, the DAC's bit steps at the hold node, bit 0 first
-    half: float             # V
-    target: float           # V
-    trip_mean: float        # V, comparator trip less the target
-    trip_sigma: float       # V, comparator's input offset spread
+    dark_mean: float            # V, held dark CDS at the rest code
+    dark_sigma: float           # V, its mismatch spread
+    weights: tuple              # V, the DAC's bit steps at the hold node, bit 0 first
+    half: float                 # V
+    target: float               # V
+    trip_mean: float            # V, comparator trip less the target
+    trip_swapped_mean: float    # V, the same with swap up, as the search sees it after inverting cmp
+    trip_sigma: float           # V, comparator's input offset spread
 
     def __post_init__(self):
-        for name in ("dark_mean", "target", "trip_mean"):
-            if not math.isfinite(getattr(self, name)):
-                raise ModelInputError(f"{name} is not a finite number")
+        for name in ("dark_mean", "target", "trip_mean", "trip_swapped_mean"):
+            value = getattr(self, name)
+            if not (isinstance(value, (int, float)) and math.isfinite(value)):
+                raise ModelInputError(f"{name} is not a finite number: {value!r}")
         if len(self.weights) != CODE_BITS:
             raise ModelInputError(f"the DAC needs {CODE_BITS} bit weights, not {len(self.weights)}")
         self.weights = tuple(_positive(f"bit {bit} weight", w) for bit, w in enumerate(self.weights))
@@ -235,20 +248,26 @@ class TrimParameters:
 
 
 def draw_columns(p, count=1000, seed=20261221):
-    """Held dark levels and comparator trips (V) of count columns drawn with a fixed seed."""
+    """Held dark levels and the trips of both passes (V) of count columns drawn with a fixed seed.
+
+    The swap turns the held signal over but not the comparator, so its offset enters the second pass
+    with the opposite sign.
+    """
     if not (isinstance(count, int) and count > 0):
         raise ModelInputError(f"the draw count must be a positive integer, not {count!r}")
     rng = np.random.default_rng(seed)
     darks = p.dark_mean + p.dark_sigma * rng.standard_normal(count)
-    trips = p.trip_mean + p.trip_sigma * rng.standard_normal(count)
-    return darks, trips
+    offsets = p.trip_sigma * rng.standard_normal(count)
+    return darks, p.trip_mean + offsets, p.trip_swapped_mean - offsets
 
 
 def trim_draws(p, count=1000, seed=20261221):
     """Residuals (V) and codes of count drawn columns, each searched as the logic does."""
-    darks, trips = draw_columns(p, count, seed)
-    codes = np.array([cal_sar(d, p.weights, p.target, t) for d, t in zip(darks, trips)])
-    residuals = np.array([trimmed_level(d, c, p.weights, p.half) for d, c in zip(darks, codes)]) - p.target
+    darks, trips, trips_swapped = draw_columns(p, count, seed)
+    searched = [cal_sar_two_pass(d, p.weights, p.target, t, s) for d, t, s in zip(darks, trips, trips_swapped)]
+    codes = np.array([code for code, _ in searched])
+    residuals = np.array([trimmed_level(d, code, p.weights, p.half, enabled)
+                          for d, (code, enabled) in zip(darks, searched)]) - p.target
     return residuals, codes
 
 

@@ -1,3 +1,4 @@
+import json
 import math
 
 import numpy as np
@@ -105,12 +106,21 @@ def test_fit_fails_on_bad_spectra():
 # ---- the search ----
 
 LSB4 = model.binary_weights(0.004)
+LSB476 = model.binary_weights(0.00476)
+
+
+def trim(**changes):
+    base = dict(dark_mean=0.001, dark_sigma=0.0, weights=LSB4, half=0.002, target=0.060, trip_mean=0.0,
+                trip_swapped_mean=0.0, trip_sigma=0.0)
+    base.update(changes)
+    return model.TrimParameters(**base)
 
 
 def test_search_of_a_known_offset():
     # levels of 1 mV + (c - 16) 4 mV against 60 mV: code 30 is the last at or below the target
     assert model.cal_sar(0.001, LSB4, 0.060, 0.0) == 30
-    assert model.trimmed_level(0.001, 30, LSB4, 0.002) - 0.060 == pytest.approx(-0.001)
+    assert model.trimmed_level(0.001, 30, LSB4, 0.002, True) - 0.060 == pytest.approx(-0.001)
+    assert model.trimmed_level(0.001, 30, LSB4, 0.002, False) - 0.060 == pytest.approx(-0.003)
 
 
 def test_search_follows_the_comparator_trip():
@@ -119,25 +129,61 @@ def test_search_follows_the_comparator_trip():
     assert model.cal_sar(0.001, LSB4, 0.060, -0.005) == 29
 
 
+def test_each_pass_of_a_known_search():
+    # 1 mV + (c - 16) 4 mV against 60 mV puts the ideal code at 30.75. A 10 mV trip moves the first
+    # pass to floor(30.75 + 2.5) and the second, which sees it turned over, to floor(30.75 - 2.5).
+    assert model.cal_sar(0.001, LSB4, 0.060, 0.010) == 33
+    assert model.cal_sar(0.001, LSB4, 0.060, -0.010) == 28
+    assert model.cal_sar_two_pass(0.001, LSB4, 0.060, 0.010, -0.010) == (31, False)
+    assert model.cal_sar_two_pass(0.001, LSB4, 0.060, -0.010, 0.010) == (31, False)
+
+
+@pytest.mark.parametrize("offset", [0.010, -0.010, 0.0037, -0.0071])
+def test_two_pass_cancels_the_comparator_offset(offset):
+    # a 4.76 mV LSB, the darks spread over two LSBs, and a comparator offset of either sign
+    for dark in np.linspace(-0.010, 0.010, 41):
+        code, enabled = model.cal_sar_two_pass(dark, LSB476, 0.060, offset, -offset)
+        residual = model.trimmed_level(dark, code, LSB476, 0.00238, enabled) - 0.060
+        assert abs(residual) <= 0.00238 + 1e-12
+        single = model.trimmed_level(dark, model.cal_sar(dark, LSB476, 0.060, offset), LSB476, 0.00238, True)
+        if abs(offset) >= 0.010:
+            # a single pass would keep most of a 10 mV offset
+            assert abs(single - 0.060) > 0.005
+
+
+def test_two_pass_rounding_at_even_and_odd_sums():
+    # ideal code 30.75: without offset both passes end on 30, an even sum of 60, so 30 with the half unit
+    assert model.cal_sar_two_pass(0.001, LSB4, 0.060, 0.0, 0.0) == (30, True)
+    # a 4 mV trip moves the first pass one code up: sum 61 rounds up to 31, no half unit
+    assert model.cal_sar_two_pass(0.001, LSB4, 0.060, 0.004, 0.0) == (31, False)
+    # one code down in the second pass: sum 59 rounds up to 30, no half unit
+    assert model.cal_sar_two_pass(0.001, LSB4, 0.060, 0.0, -0.004) == (30, False)
+    # sums of 0 and 126 at the rails
+    assert model.cal_sar_two_pass(0.5, LSB4, 0.060, 0.0, 0.0) == (0, True)
+    assert model.cal_sar_two_pass(-0.5, LSB4, 0.060, 0.0, 0.0) == (63, True)
+
+
 def test_dac_weights():
     assert LSB4 == pytest.approx((0.004, 0.008, 0.016, 0.032, 0.064, 0.128))
     assert model.dac_level(0b100001, LSB4) == pytest.approx(0.132)
     assert model.held_level(0.001, 16, LSB4) == pytest.approx(0.001)
-    p = model.TrimParameters(dark_mean=0.0, dark_sigma=0.0, weights=LSB4, half=0.002, target=0.06,
-                             trip_mean=0.0, trip_sigma=0.0)
-    assert p.lsb == pytest.approx(0.004)
+    assert trim().lsb == pytest.approx(0.004)
     with pytest.raises(model.ModelInputError):
-        model.TrimParameters(dark_mean=0.0, dark_sigma=0.0, weights=LSB4[:5], half=0.002, target=0.06,
-                             trip_mean=0.0, trip_sigma=0.0)
+        trim(weights=LSB4[:5])
 
 
 def test_search_with_the_top_bits_swapped_misses():
     # bit 5 drives 16 units and bit 4 drives 32: trials of bit 5 move the level by only 16 LSB
     swapped = LSB4[:4] + (LSB4[5], LSB4[4])
     code = model.cal_sar(0.001, swapped, 0.060, 0.0)
-    residual = model.trimmed_level(0.001, code, swapped, 0.002) - 0.060
+    residual = model.trimmed_level(0.001, code, swapped, 0.002, True) - 0.060
     assert code != 30
     assert abs(residual) > 0.012
+    code, enabled = model.cal_sar_two_pass(0.001, swapped, 0.060, 0.005, -0.005)
+    residual = model.trimmed_level(0.001, code, swapped, 0.002, enabled) - 0.060
+    assert abs(residual) > 0.012
+    residuals, _ = model.trim_draws(trim(weights=swapped, trip_mean=0.005, trip_swapped_mean=-0.005), 20)
+    assert np.all(np.abs(residuals) > 0.012)
 
 
 def test_search_rails():
@@ -146,35 +192,54 @@ def test_search_rails():
 
 
 def test_draws_without_spread_give_one_residual():
-    p = model.TrimParameters(dark_mean=0.001, dark_sigma=0.0, weights=LSB4, half=0.002, target=0.060,
-                             trip_mean=0.0, trip_sigma=0.0)
-    residuals, codes = model.trim_draws(p, 50)
+    residuals, codes = model.trim_draws(trim(), 50)
     assert np.all(codes == 30)
     assert np.allclose(residuals, -0.001)
 
 
-def test_draws_repeat_with_the_seed_and_spread_with_sigma():
-    p = model.TrimParameters(dark_mean=0.0, dark_sigma=0.001, weights=LSB4, half=0.002, target=0.060,
-                             trip_mean=0.0, trip_sigma=0.002)
+def test_draws_offset_enters_the_passes_with_opposite_signs():
+    p = trim(trip_mean=0.001, trip_swapped_mean=-0.002, trip_sigma=0.003)
+    darks, trips, trips_swapped = model.draw_columns(p, 1000, seed=7)
+    assert np.allclose(trips + trips_swapped, -0.001)
+    assert float(np.std(trips)) == pytest.approx(0.003, rel=0.1)
+    # the same seed draws the same darks and trips as a single-pass model did
+    rng = np.random.default_rng(7)
+    assert np.array_equal(darks, 0.001 + 0.0 * rng.standard_normal(1000))
+    assert np.array_equal(trips, 0.001 + 0.003 * rng.standard_normal(1000))
+
+
+def test_draws_repeat_with_the_seed_and_cancel_the_comparator():
+    p = trim(dark_mean=0.0, dark_sigma=0.010, trip_sigma=0.008)
     first, _ = model.trim_draws(p, 1000, seed=7)
     second, _ = model.trim_draws(p, 1000, seed=7)
     assert np.array_equal(first, second)
-    # rounding (uniform over one LSB) and the comparator's spread add in power
-    expected = math.sqrt(0.004**2 / 12 + 0.002**2)
-    assert float(np.std(first)) == pytest.approx(expected, rel=0.1)
+    # the two passes round independently and are averaged, which leaves LSB / sqrt(24) and no trace of
+    # the comparator's 8 mV
+    assert float(np.std(first)) == pytest.approx(0.004 / math.sqrt(24), rel=0.1)
+    assert float(np.max(np.abs(first))) <= 0.002 + 1e-12
+
+
+def test_systematic_trips_leave_the_residual_in_half_an_lsb():
+    for trip, trip_swapped in ((0.007, 0.003), (-0.006, -0.009), (0.015, -0.015)):
+        residuals, _ = model.trim_draws(trim(dark_sigma=0.004, trip_mean=trip, trip_swapped_mean=trip_swapped,
+                                             trip_sigma=0.005), 200)
+        # the two trips' mean is left over, within half an LSB
+        assert np.all(np.abs(residuals - 0.5 * (trip + trip_swapped)) <= 0.002 + 1e-12)
 
 
 def test_bad_trim_inputs_fail():
     with pytest.raises(model.ModelInputError):
-        model.TrimParameters(dark_mean=float("nan"), dark_sigma=0.0, weights=LSB4, half=0.002, target=0.06,
-                             trip_mean=0.0, trip_sigma=0.0)
+        trim(dark_mean=float("nan"))
     with pytest.raises(model.ModelInputError):
-        model.TrimParameters(dark_mean=0.0, dark_sigma=0.0, weights=(0.0,) * 6, half=0.002, target=0.06,
-                             trip_mean=0.0, trip_sigma=0.0)
-    p = model.TrimParameters(dark_mean=0.0, dark_sigma=0.0, weights=LSB4, half=0.002, target=0.06,
-                             trip_mean=0.0, trip_sigma=0.0)
+        trim(weights=(0.0,) * 6)
+    for value in (float("nan"), float("inf"), None, "0.0"):
+        with pytest.raises(model.ModelInputError):
+            trim(trip_swapped_mean=value)
+    with pytest.raises(TypeError):
+        model.TrimParameters(dark_mean=0.0, dark_sigma=0.0, weights=LSB4, half=0.002, target=0.06, trip_mean=0.0,
+                             trip_sigma=0.0)
     with pytest.raises(model.ModelInputError):
-        model.trim_draws(p, 0)
+        model.trim_draws(trim(), 0)
 
 
 def test_worst_keeps_the_sign_in_both_orders():
@@ -316,14 +381,40 @@ def test_matching_coefficients_from_the_kit_file(tmp_path):
         model_bench.matching_coefficients(header)
 
 
-def test_model_cases_check_the_run():
+def model_cases_script():
     import importlib.util
     spec = importlib.util.spec_from_file_location("model_cases", model_bench.ROOT / "scripts" / "model_cases.py")
     cases = importlib.util.module_from_spec(spec)
     spec.loader.exec_module(cases)
-    run = {"trim": {"lsb": 0.004, "target": 0.060}, "darks_v": [0.001, 0.5], "trips_v": [0.0, 0.005],
-           "codes": [30, 0]}
-    assert [case[-1] for case in cases.cases(run)] == [30, 0]
-    run["trips_v"] = [0.005]
+    return cases
+
+
+def test_model_cases_check_the_run():
+    cases = model_cases_script()
+    run = {"trim": {"lsb": 0.004, "target": 0.060}, "darks_v": [0.001, 0.5, 0.001, 0.001],
+           "trips_v": [0.0, 0.005, 0.010, 0.004], "trips_swapped_v": [0.0, -0.005, -0.010, 0.0]}
+    rows = list(cases.cases(run))
+    assert [row[-2:] for row in rows] == [(30, 1), (0, 1), (31, 0), (31, 0)]
+    assert rows[2][3:5] == pytest.approx((10.0, -10.0))
+    run["trips_swapped_v"] = [0.0, -0.005, -0.010]
     with pytest.raises(SystemExit):
         list(cases.cases(run))
+    del run["trips_swapped_v"]
+    with pytest.raises(SystemExit, match="trips_swapped_v"):
+        list(cases.cases(run))
+    run["trips_swapped_v"] = []
+    run["trips_v"] = run["darks_v"] = []
+    with pytest.raises(SystemExit):
+        list(cases.cases(run))
+
+
+def test_model_cases_write_seven_columns(tmp_path, capsys):
+    cases = model_cases_script()
+    run = {"trim": {"lsb": 0.004, "target": 0.060}, "draws": {"count": 1, "seed": 5},
+           "darks_v": [0.001], "trips_v": [0.010], "trips_swapped_v": [-0.010]}
+    path = tmp_path / "model.json"
+    path.write_text(json.dumps(run))
+    cases.main(["model_cases.py", str(path)])
+    lines = capsys.readouterr().out.splitlines()
+    assert lines[1] == "# dark_mv lsb_mv target_mv trip_mv trip_swapped_mv code half"
+    assert lines[2].split() == ["1.0000", "4.0000", "60.0000", "10.0000", "-10.0000", "31", "0"]
