@@ -1,11 +1,12 @@
 // Start-up trim search for the dark CDS level.
 // After cal_en we let three injection windows end while the biases and the pixel's dark level settle, then
-// run a six-bit successive approximation inside the next window: each trial code is driven onto the DAC,
-// the comparator is strobed two clocks later, and its answer is read one clock after the strobe (a high
-// cmp means the dark output is above the target, so the bit is cleared). The code is held afterwards and
-// driven onto the plates in every injection window, with the half unit. Outside those windows the plates
-// rest at code 16, so the DAC reaches 47 LSB up and 16 LSB down: the dark output sits below its target
-// far more often than above it.
+// run two six-bit successive approximations inside the next window, each trial driven onto the DAC, strobed
+// two clocks later and read one clock after the strobe. The first pass clears a bit on a high cmp (dark
+// output above the target). The second runs with swap up, which turns the held pair over at the
+// comparator's inputs, so it clears a bit on a low cmp and the comparator's own offset moves its code the
+// other way. The held code is (S + 1) / 2 of the two codes' sum S, with the half unit enabled when S is
+// even, and it is driven onto the plates in every injection window after done. Outside those windows the
+// plates rest at code 16, so the DAC reaches 47 LSB up and 16 LSB down.
 `timescale 1ns / 1ps
 
 module cal_sar (
@@ -18,12 +19,15 @@ module cal_sar (
     output logic       cmp_clk,
     output logic       done,
     output logic       half,
-    output logic [5:0] trim
+    output logic [5:0] trim,
+    output logic       swap
 );
 
-  localparam logic [2:0] IDLE = 3'd0, SETTLE = 3'd1, ARM = 3'd2, SEARCH = 3'd3, DONE = 3'd4;
+  localparam logic [2:0] IDLE = 3'd0, SETTLE = 3'd1, ARM = 3'd2, SEARCH = 3'd3, TURN = 3'd4, DONE = 3'd5;
   localparam logic [1:0] SETTLE_WINDOWS = 2'd3;
+  localparam logic [2:0] TURN_CLOCKS = 3'd4;
   localparam logic [5:0] REST = 6'b010000;
+  localparam logic [5:0] FIRST_TRIAL = 6'b100000;
 
   // Two-flop synchronisers for the asynchronous pins
   logic [1:0] en_sync, inj_sync;
@@ -43,18 +47,28 @@ module cal_sar (
   logic [1:0] windows;
   logic       inj_last;
   logic [5:0] code;
+  logic [5:0] first_code;
+  logic       half_enable;
   logic [2:0] bit_index;
   logic [2:0] step;
 
+  // Trial after its answer. With swap up the comparator sees the pair turned over, so a low cmp means above.
+  wire       above = swap ? !cmp : cmp;
+  wire [5:0] decided = above ? code & ~(6'd1 << bit_index) : code;
+  wire [6:0] sum = {1'b0, first_code} + {1'b0, decided};
+
   always_ff @(posedge clk or negedge rst_n)
     if (!rst_n) begin
-      state     <= IDLE;
-      windows   <= 2'd0;
-      inj_last  <= 1'b0;
-      code      <= REST;
-      bit_index <= 3'd5;
-      step      <= 3'd0;
-      cmp_clk   <= 1'b0;
+      state       <= IDLE;
+      windows     <= 2'd0;
+      inj_last    <= 1'b0;
+      code        <= REST;
+      first_code  <= REST;
+      half_enable <= 1'b0;
+      bit_index   <= 3'd5;
+      step        <= 3'd0;
+      cmp_clk     <= 1'b0;
+      swap        <= 1'b0;
     end else begin
       inj_last <= inj_now;
 
@@ -74,10 +88,12 @@ module cal_sar (
 
         ARM:
           if (inj_now && !inj_last) begin
-            state     <= SEARCH;
-            code      <= 6'b100000;
-            bit_index <= 3'd5;
-            step      <= 3'd0;
+            state       <= SEARCH;
+            code        <= FIRST_TRIAL;
+            half_enable <= 1'b0;
+            bit_index   <= 3'd5;
+            step        <= 3'd0;
+            swap        <= 1'b0;
           end
 
         // Trial bit, two settling clocks, strobe, read
@@ -87,12 +103,30 @@ module cal_sar (
           if (step == 3'd3) cmp_clk <= 1'b0;
           if (step == 3'd4) begin
             step <= 3'd0;
-            if (cmp) code[bit_index] <= 1'b0;
-            if (bit_index == 3'd0) state <= DONE;
-            else begin
-              bit_index             <= bit_index - 3'd1;
-              code[bit_index-3'd1] <= 1'b1;
+            if (bit_index != 3'd0) begin
+              bit_index <= bit_index - 3'd1;
+              code      <= decided | (6'd1 << (bit_index - 3'd1));
+            end else if (!swap) begin
+              state      <= TURN;
+              first_code <= decided;
+              code       <= FIRST_TRIAL;
+              bit_index  <= 3'd5;
+              swap       <= 1'b1;
+            end else begin
+              state       <= DONE;
+              code        <= sum[6:1] + {5'd0, sum[0]};
+              half_enable <= !sum[0];
+              swap        <= 1'b0;
             end
+          end
+        end
+
+        // The plates sit at the first trial while the comparator's inputs settle after the swap
+        TURN: begin
+          step <= step + 3'd1;
+          if (step == TURN_CLOCKS - 3'd1) begin
+            state <= SEARCH;
+            step  <= 3'd0;
           end
         end
 
@@ -105,10 +139,10 @@ module cal_sar (
   // The search drives its trials straight onto the plates; afterwards only inj does
   always_comb begin
     done = (state == DONE);
-    if (state == SEARCH) dac = code;
+    if (state == SEARCH || state == TURN) dac = code;
     else if (done && inj) dac = code;
     else dac = REST;
-    half = done & inj;
+    half = done & inj & half_enable;
     trim = code;
   end
 

@@ -11,7 +11,11 @@ module cal_sar_tb;
   localparam logic [5:0] REST = 6'b010000;
   localparam real REST_CODE = 16.0;
   localparam int TRIALS = 6;
+  localparam int PASSES = 2;
   localparam int SETTLE_WINDOWS = 3;
+  localparam int TURN_CLOCKS = 4;
+  // Float rounding only: the two passes bound the residual exactly
+  localparam real ROUNDING_TOLERANCE_MV = 0.001;
 
   // Checks, one failure bit each per case
   localparam int CHECK_DONE_WINDOW = 0;
@@ -27,13 +31,15 @@ module cal_sar_tb;
   localparam int CHECK_UNKNOWN = 10;
   localparam int CHECK_DONE_RELEASE = 11;
   localparam int CHECK_ROUNDING = 12;
-  localparam int CHECKS = 13;
+  localparam int CHECK_SWAP = 13;
+  localparam int CHECK_SWAP_SETTLE = 14;
+  localparam int CHECKS = 15;
 
   logic clk, rst_n, cal_en, cmp;
   logic inj_forced, inj_line, lines_on;
   wire inj = lines_on ? inj_line : inj_forced;
   wire [5:0] dac, trim;
-  wire cmp_clk, done, half;
+  wire cmp_clk, done, half, swap;
 
   cal_sar dut (
       .clk(clk),
@@ -45,7 +51,8 @@ module cal_sar_tb;
       .cmp_clk(cmp_clk),
       .done(done),
       .half(half),
-      .trim(trim)
+      .trim(trim),
+      .swap(swap)
   );
 
   // Clock
@@ -66,8 +73,10 @@ module cal_sar_tb;
     end
   end
 
-  // Analog side: dark output D + (code - 32) * LSB against the target
+  // Analog side: dark output D + (code - 16) * LSB against the target
   real offset_mv, lsb_mv, target_mv;
+  real trip_mv, trip_swapped_mv;
+  logic model_row;
   real residual;
   logic comparator_on = 1'b0;
   logic decision;
@@ -76,23 +85,43 @@ module cal_sar_tb;
     return offset_mv + (real'(code) - REST_CODE) * lsb_mv;
   endfunction
 
+  // Raw comparator answer. Its own threshold keeps its sign when swap turns the held pair over, so the
+  // swapped pass sees it mirrored. trip_swapped_mv is that pass's threshold as the search sees it after
+  // inverting cmp. A case of the model file ties the other way, as the model's search does.
+  function automatic logic comparator_answer(input real level, input logic swapped);
+    if (!swapped) return level - target_mv > trip_mv;
+    if (model_row) return !(level - target_mv > trip_swapped_mv);
+    return target_mv - level > -trip_swapped_mv;
+  endfunction
+
   // The comparator latches on the rising strobe and holds its answer until the next one. It sees the
   // half unit whenever half is up, so a half unit raised during the search shows in the residual.
   always @(posedge cmp_clk)
     if (comparator_on) begin
-      decision = dark_output(dac) + (half ? 0.5 * lsb_mv : 0.0) > target_mv;
+      decision = comparator_answer(dark_output(dac) + (half ? 0.5 * lsb_mv : 0.0), swap);
       #(DECISION_NS) cmp = decision;
     end
 
-  function automatic logic [5:0] search_code(input real offset, input real lsb, input real target);
+  // Reference two-pass search of klondike/model.py, with the trials in the order they are driven. A bit
+  // is kept on a low cmp in the first pass and on a high cmp in the swapped one.
+  logic [5:0] expected_trials[PASSES*TRIALS];
+
+  task automatic reference_search(output logic [5:0] final_code, output logic half_enable);
     logic [5:0] code, trial;
-    code = 6'd0;
-    for (int position = 5; position >= 0; position--) begin
-      trial = code | (6'd1 << position);
-      if (!(offset + (real'(trial) - REST_CODE) * lsb > target)) code = trial;
+    logic [6:0] sum;
+    sum = 7'd0;
+    for (int pass = 0; pass < PASSES; pass++) begin
+      code = 6'd0;
+      for (int position = 5; position >= 0; position--) begin
+        trial = code | (6'd1 << position);
+        expected_trials[pass*TRIALS+5-position] = trial;
+        if (comparator_answer(dark_output(trial), pass == 1) == (pass == 1)) code = trial;
+      end
+      sum = sum + {1'b0, code};
     end
-    return code;
-  endfunction
+    final_code = 6'((sum + 7'd1) >> 1);
+    half_enable = !sum[0];
+  endtask
 
   // Case state
   int failures = 0;
@@ -108,14 +137,17 @@ module cal_sar_tb;
   real search_rise, search_fall;
   logic search_open;
   logic [5:0] expected_code;
+  logic expected_half;
   logic [5:0] held_code;
-  logic [5:0] expected_trials[TRIALS];
+  logic held_half;
   logic [5:0] seen_trials[$];
   int strobes;
   real strobe_rise;
   real dac_changed;
   real done_rise;
   int done_rises;
+  real swap_changed = -1.0e9;
+  int swap_rises;
   real longest_to_done = 0.0;
 
   task automatic fail(input int check, input string what);
@@ -151,11 +183,12 @@ module cal_sar_tb;
       done_rise = $realtime;
       if (!case_live || done_rises > 1 || windows_seen != SETTLE_WINDOWS || !search_open)
         fail(CHECK_DONE_WINDOW, $sformatf("done rose with %0d windows ended since enable", windows_seen));
-      if (strobes != TRIALS)
+      if (strobes != PASSES * TRIALS)
         fail(CHECK_STROBE_COUNT, $sformatf("%0d strobes before done", strobes));
       if (case_live && $realtime - enable_time > longest_to_done)
         longest_to_done = $realtime - enable_time;
       held_code = expected_code;
+      held_half = expected_half;
     end
 
   always @(negedge done)
@@ -170,6 +203,12 @@ module cal_sar_tb;
         fail(CHECK_STROBE_WINDOW, "cmp_clk pulsed outside the search window");
       if ($realtime - dac_changed < 2.0 * CLOCK_NS - 1.0)
         fail(CHECK_STROBE_TIMING, "strobe less than two clocks after the trial was set");
+      if (strobes <= TRIALS && swap !== 1'b0) fail(CHECK_SWAP, $sformatf("swap %b at strobe %0d", swap, strobes));
+      if (strobes > TRIALS && swap !== 1'b1) fail(CHECK_SWAP, $sformatf("swap %b at strobe %0d", swap, strobes));
+      // The plates go back to the first trial as swap rises, so the turn's clocks and the trial's two
+      // both come before the strobe
+      if ($realtime - swap_changed < (TURN_CLOCKS + 2) * CLOCK_NS - 1.0)
+        fail(CHECK_SWAP_SETTLE, $sformatf("strobe %0.1f ns after swap moved", $realtime - swap_changed));
     end
 
   always @(negedge cmp_clk)
@@ -177,6 +216,7 @@ module cal_sar_tb;
       if ($realtime - strobe_rise < CLOCK_NS - 0.01 || $realtime - strobe_rise > CLOCK_NS + 0.01)
         fail(CHECK_STROBE_TIMING, $sformatf("strobe %0.1f ns wide", $realtime - strobe_rise));
       if (dac_changed > strobe_rise) fail(CHECK_STROBE_TIMING, "trial code changed during the strobe");
+      if (swap_changed > strobe_rise) fail(CHECK_SWAP_SETTLE, "swap moved during the strobe");
     end
 
   // The answer is read, and the next trial set, one clock after the strobe falls
@@ -191,6 +231,23 @@ module cal_sar_tb;
     end
 
   always @(dac) dac_changed = $realtime;
+
+  // Swap rises once, after the first pass's last answer, and falls with done
+  always @(swap) swap_changed = $realtime;
+
+  always @(posedge swap)
+    if (checking) begin
+      swap_rises++;
+      if (!case_live || !search_open || done !== 1'b0 || strobes != TRIALS || swap_rises > 1)
+        fail(CHECK_SWAP, $sformatf("swap rose after %0d strobes, rise %0d", strobes, swap_rises));
+    end
+
+  always @(negedge swap)
+    if (checking) begin
+      #1.0;
+      if (done !== 1'b1 || strobes != PASSES * TRIALS)
+        fail(CHECK_SWAP, $sformatf("swap fell with done %b after %0d strobes", done, strobes));
+    end
 
   // Trial codes as seen in mid-clock before done. The resting code before the first trial is no trial.
   always @(negedge clk)
@@ -207,12 +264,19 @@ module cal_sar_tb;
   end
 
   task automatic check_outputs();
-    if (!known({dac, trim, cmp_clk, done, half})) begin
+    if (!known({dac, trim, cmp_clk, done, half, swap})) begin
       fail(CHECK_UNKNOWN, "unknown output");
       return;
     end
 
-    if (half !== (done & inj)) fail(CHECK_HALF, $sformatf("half %b with done %b and inj %b", half, done, inj));
+    if (half !== (done & inj & held_half))
+      fail(CHECK_HALF, $sformatf("half %b with done %b, inj %b and the half unit %b", half, done, inj, held_half));
+
+    // Swap only in the second pass, and up through all of it
+    if (swap === 1'b1 && !(case_live && search_open && done === 1'b0 && strobes >= TRIALS))
+      fail(CHECK_SWAP, $sformatf("swap up after %0d strobes with done %b", strobes, done));
+    if (swap === 1'b0 && case_live && done === 1'b0 && strobes > TRIALS)
+      fail(CHECK_SWAP, $sformatf("swap down in the second pass after %0d strobes", strobes));
 
     if (done) begin
       if (dac !== (inj ? held_code : REST))
@@ -227,35 +291,33 @@ module cal_sar_tb;
     end
   endtask
 
-  // One calibration
-  task automatic calibrate(input real offset, input real lsb, input real target, input real enable_at,
-                           input real origin, input logic reset_first);
-    logic [5:0] code;
-    real position, wait_ns, deadline;
+  // One calibration. trip and trip_swapped are the thresholds of the two passes as the search sees them.
+  task automatic calibrate(input real offset, input real lsb, input real target, input real trip,
+                           input real trip_swapped, input logic from_model, input real enable_at, input real origin,
+                           input logic reset_first);
+    real position, wait_ns, deadline, ideal, centre;
 
     case_index++;
-    case_label = $sformatf("offset %0.3f mV, LSB %0.3f mV, target %0.1f mV, enable at %0.0f ns",
-                           offset, lsb, target, enable_at);
+    case_label = $sformatf("offset %0.3f mV, LSB %0.3f mV, target %0.1f mV, trips %0.3f and %0.3f mV, enable at %0.0f ns",
+                           offset, lsb, target, trip, trip_swapped, enable_at);
     case_failed = '0;
     offset_mv = offset;
     lsb_mv = lsb;
     target_mv = target;
+    trip_mv = trip;
+    trip_swapped_mv = trip_swapped;
+    model_row = from_model;
 
     if (reset_first) begin
       @(negedge clk);
       rst_n = 1'b0;
       held_code = REST;
+      held_half = 1'b0;
       repeat (3) @(negedge clk);
       rst_n = 1'b1;
     end
 
-    // Expected search
-    expected_code = search_code(offset, lsb, target);
-    code = 6'd0;
-    for (int position = 5; position >= 0; position--) begin
-      expected_trials[5-position] = code | (6'd1 << position);
-      if (!(dark_output(expected_trials[5-position]) > target)) code = expected_trials[5-position];
-    end
+    reference_search(expected_code, expected_half);
 
     // Move the line, then enable at the chosen point of it
     line_origin = origin;
@@ -271,6 +333,7 @@ module cal_sar_tb;
     search_rise = -1.0;
     strobes = 0;
     done_rises = 0;
+    swap_rises = 0;
     seen_trials.delete();
     enable_time = $realtime;
     case_live = 1'b1;
@@ -284,17 +347,23 @@ module cal_sar_tb;
       fail(CHECK_DONE_WINDOW, "done outside the search window");
 
     if (trim !== expected_code)
-      fail(CHECK_CODE, $sformatf("code %b, binary search gives %b", trim, expected_code));
+      fail(CHECK_CODE, $sformatf("code %b, two-pass search gives %b", trim, expected_code));
+    if (swap_rises != 1) fail(CHECK_SWAP, $sformatf("swap rose %0d times", swap_rises));
 
-    // With the half unit up, an offset inside the range lands within half an LSB of the target on
-    // either side. Truncation alone would leave it up to one LSB below.
-    residual = dark_output(trim) + 0.5 * lsb - target;
-    if (expected_code != 6'd0 && expected_code != 6'd63 && (residual < -0.5 * lsb || residual > 0.5 * lsb))
+    // The passes end on floor(y + trip / LSB) and floor(y + trip_swapped / LSB), y being the ideal code,
+    // so the trimmed level lies within half an LSB of the target moved by the trips' mean. That mean is
+    // zero when the comparator's offset is all that differs between the passes.
+    ideal = REST_CODE + (target - offset) / lsb;
+    centre = target + 0.5 * (trip + trip_swapped);
+    residual = dark_output(trim) + (expected_half ? 0.5 * lsb : 0.0) - centre;
+    if (ideal + trip / lsb >= 0.0 && ideal + trip / lsb < 64.0 && ideal + trip_swapped / lsb >= 0.0 &&
+        ideal + trip_swapped / lsb < 64.0 && (residual < -0.5 * lsb - ROUNDING_TOLERANCE_MV ||
+        residual > 0.5 * lsb + ROUNDING_TOLERANCE_MV))
       fail(CHECK_ROUNDING, $sformatf("rounded residual %0.3f mV with an LSB of %0.3f mV", residual, lsb));
 
-    if (seen_trials.size() != TRIALS) fail(CHECK_TRIALS, $sformatf("%0d trial codes", seen_trials.size()));
+    if (seen_trials.size() != PASSES * TRIALS) fail(CHECK_TRIALS, $sformatf("%0d trial codes", seen_trials.size()));
     else
-      for (int step = 0; step < TRIALS; step++)
+      for (int step = 0; step < PASSES * TRIALS; step++)
         if (seen_trials[step] !== expected_trials[step])
           fail(CHECK_TRIALS, $sformatf("trial %0d is %b, expected %b", step, seen_trials[step], expected_trials[step]));
 
@@ -304,13 +373,14 @@ module cal_sar_tb;
     cal_en = 1'b0;
     repeat (4) @(negedge clk);
     if (done !== 1'b0) fail(CHECK_DONE_RELEASE, "done still high four clocks after cal_en fell");
-    if (strobes != TRIALS) fail(CHECK_STROBE_COUNT, $sformatf("%0d strobes in the calibration", strobes));
+    if (strobes != PASSES * TRIALS) fail(CHECK_STROBE_COUNT, $sformatf("%0d strobes in the calibration", strobes));
 
-    // Released trim: the next window drives mid-scale without the half unit, and TRIM keeps the code
+    // Released trim: the next window drives the rest code without the half unit, and TRIM keeps the code
     @(posedge inj);
     #(1000.0);
-    if (dac !== REST || half !== 1'b0 || done !== 1'b0)
-      fail(CHECK_DONE_RELEASE, $sformatf("dac %b half %b done %b in the window after release", dac, half, done));
+    if (dac !== REST || half !== 1'b0 || done !== 1'b0 || swap !== 1'b0)
+      fail(CHECK_DONE_RELEASE, $sformatf("dac %b half %b done %b swap %b in the window after release", dac, half,
+                                         done, swap));
     if (trim !== held_code) fail(CHECK_DONE_RELEASE, $sformatf("trim %b after release, code %b", trim, held_code));
 
     failures += $countones(case_failed);
@@ -318,12 +388,12 @@ module cal_sar_tb;
 
   // Reset test
   task automatic check_known(input string when);
-    logic [4:0] bad;
+    logic [5:0] bad;
     bad = {^dac === 1'bx, ^trim === 1'bx, cmp_clk !== 1'b0 && cmp_clk !== 1'b1, done !== 1'b0 && done !== 1'b1,
-           half !== 1'b0 && half !== 1'b1};
+           half !== 1'b0 && half !== 1'b1, swap !== 1'b0 && swap !== 1'b1};
     if (bad != 0) begin
-      $display("UNKNOWN %s: dac %b trim %b cmp_clk %b done %b half %b at %0.1f ns", when, dac, trim, cmp_clk, done,
-               half, $realtime);
+      $display("UNKNOWN %s: dac %b trim %b cmp_clk %b done %b half %b swap %b at %0.1f ns", when, dac, trim, cmp_clk,
+               done, half, swap, $realtime);
       unknown_outputs += $countones(bad);
     end
   endtask
@@ -398,29 +468,48 @@ module cal_sar_tb;
     end
   endtask
 
-  // Known answers of the reference search
+  // Known answers of the reference search, worked by hand and by klondike/model.py: offset, LSB, target,
+  // trip and swapped trip (mV), and whether the case ties as the model file does
+  localparam int REFERENCES = 8;
+  real references[REFERENCES][6] = '{
+      '{0.0, 1.0, 0.0, 0.0, 0.0, 0.0},
+      '{10.0, 2.5, 0.0, 3.0, -3.0, 0.0},
+      '{10.0, 2.5, 0.0, -7.5, 7.5, 0.0},
+      '{111.0, 2.0, 100.0, 15.0, -15.0, 0.0},
+      '{-200.0, 2.5, 0.0, 0.0, 0.0, 0.0},
+      '{200.0, 2.5, 0.0, 0.0, 0.0, 0.0},
+      '{0.6268, 4.7613, 60.0, -2.4563, 2.4563, 1.0},
+      '{1.0, 4.0, 60.0, 4.0, 0.0, 1.0}
+  };
+  logic [5:0] reference_codes[REFERENCES] = '{6'd16, 6'd12, 6'd12, 6'd10, 6'd63, 6'd0, 6'd28, 6'd31};
+  logic reference_halves[REFERENCES] = '{1'b0, 1'b0, 1'b0, 1'b1, 1'b1, 1'b1, 1'b0, 1'b0};
+
   task automatic check_reference();
-    logic [5:0] answers[5];
-    answers[0] = search_code(0.0, 1.0, 0.0);
-    answers[1] = search_code(10.0, 2.5, 0.0);
-    answers[2] = search_code(-200.0, 2.5, 0.0);
-    answers[3] = search_code(200.0, 2.5, 0.0);
-    answers[4] = search_code(111.0, 2.0, 100.0);
-    if (answers[0] != 6'd16 || answers[1] != 6'd12 || answers[2] != 6'd63 || answers[3] != 6'd0 ||
-        answers[4] != 6'd10) begin
-      $display("FAIL reference search gives %0d %0d %0d %0d %0d", answers[0], answers[1], answers[2], answers[3],
-               answers[4]);
-      failures++;
+    logic [5:0] code;
+    logic half_enable;
+    for (int index = 0; index < REFERENCES; index++) begin
+      offset_mv = references[index][0];
+      lsb_mv = references[index][1];
+      target_mv = references[index][2];
+      trip_mv = references[index][3];
+      trip_swapped_mv = references[index][4];
+      model_row = references[index][5] > 0.5;
+      reference_search(code, half_enable);
+      if (code !== reference_codes[index] || half_enable !== reference_halves[index]) begin
+        $display("FAIL reference case %0d gives code %0d half %b, expected %0d %b", index, code, half_enable,
+                 reference_codes[index], reference_halves[index]);
+        failures++;
+      end
     end
   endtask
 
-  // Columns drawn by the model (tests/cases/cal_sar_model_draws.txt): the comparator trips at the
-  // target plus its own offset, and the code must be the one that the model's search gives
+  // Columns drawn by the model (tests/cases/cal_sar_model_draws.txt): each pass trips at the target plus
+  // its own drawn threshold, and the code and half unit must be the ones that the model's search gives
   int model_cases_run = 0;
 
   task automatic model_cases();
-    int file, code, fields;
-    real dark, lsb, target, trip;
+    int file, code, half_enabled, fields;
+    real dark, lsb, target, trip, trip_swapped;
     string path, line;
 
     if (!$value$plusargs("model_cases=%s", path)) begin
@@ -437,15 +526,23 @@ module cal_sar_tb;
 
     while ($fgets(line, file) != 0) begin
       if (line.len() < 2 || line[0] == "#") continue;
-      fields = $sscanf(line, "%f %f %f %f %d", dark, lsb, target, trip, code);
-      if (fields != 5 || lsb <= 0.0 || code < 0 || code > 63) begin
+      fields = $sscanf(line, "%f %f %f %f %f %d %d", dark, lsb, target, trip, trip_swapped, code, half_enabled);
+      if (fields == 5) begin
+        $display("FAIL %s has five columns, not dark_mv lsb_mv target_mv trip_mv trip_swapped_mv code half: %s",
+                 path, line);
+        failures++;
+        continue;
+      end
+      if (fields != 7 || lsb <= 0.0 || code < 0 || code > 63 || (half_enabled != 0 && half_enabled != 1)) begin
         $display("FAIL garbled model case: %s", line);
         failures++;
         continue;
       end
-      calibrate(dark, lsb, target + trip, 300.0 + 37.0 * (model_cases_run % 200), 3.0, model_cases_run % 4 == 0);
-      if (trim !== code) begin
-        $display("FAIL model case %0d: code %0d, the model's search gives %0d", model_cases_run, trim, code);
+      calibrate(dark, lsb, target, trip, trip_swapped, 1'b1, 300.0 + 37.0 * (model_cases_run % 200), 3.0,
+                model_cases_run % 4 == 0);
+      if (trim !== code || expected_half !== half_enabled[0]) begin
+        $display("FAIL model case %0d: code %0d half %b, the model's search gives %0d %0d", model_cases_run, trim,
+                 expected_half, code, half_enabled);
         failures++;
       end
       model_cases_run++;
@@ -460,8 +557,10 @@ module cal_sar_tb;
   // Cases
   real lsbs[4] = '{1.0, 2.5, 3.75, 6.0};
   real steps[14] = '{-56.0, -48.0, -47.0, -46.5, -32.25, -21.0, -16.5, -16.0, -15.25, -8.0, 0.5, 15.0, 15.5, 28.0};
+  real thetas[7] = '{0.0, 3.0, -3.0, 7.5, -7.5, 15.0, -15.0};
   real enables[6] = '{2000.0, 4400.0, 4800.0, 7000.0, 9600.0, 9990.0};
-  real drawn_lsb, drawn_offset, drawn_enable;
+  real drawn_lsb, drawn_offset, drawn_theta, drawn_enable;
+  int pick;
 
   initial begin
     reset_test();
@@ -471,28 +570,35 @@ module cal_sar_tb;
     cmp = 1'b0;
     comparator_on = 1'b1;
     held_code = REST;
+    held_half = 1'b0;
 
-    // Offsets in LSBs across and beyond the range, ties included
-    foreach (lsbs[l])
-      foreach (steps[s])
-        calibrate(steps[s] * lsbs[l] + ((l % 2) ? 100.0 : 0.0), lsbs[l], (l % 2) ? 100.0 : 0.0,
-                  enables[(l * 14 + s) % 6], 7.0 + 3.0 * ((l * 14 + s) % 8), (s % 5) == 0);
+    // Offsets in LSBs across and beyond the range, ties included, against comparator thresholds of
+    // either sign
+    foreach (thetas[t])
+      foreach (lsbs[l])
+        foreach (steps[s]) begin
+          pick = (t * 4 + l) * 14 + s;
+          calibrate(steps[s] * lsbs[l] + ((l % 2) ? 100.0 : 0.0), lsbs[l], (l % 2) ? 100.0 : 0.0, thetas[t],
+                    -thetas[t], 1'b0, enables[pick % 6], 7.0 + 3.0 * (pick % 8), (pick % 5) == 0);
+        end
 
-    // Drawn offsets. Enable keeps 250 ns clear of a window's end, where the synchronisers may count
-    // the window either way.
+    // Drawn offsets and thresholds. Enable keeps 250 ns clear of a window's end, where the synchronisers
+    // may count the window either way.
     for (int drawn = 0; drawn < 24; drawn++) begin
       drawn_lsb = 1.0 + 0.25 * draw(24);
       drawn_offset = drawn_lsb * (draw(8001) / 100.0 - 56.0);
+      drawn_theta = draw(4001) / 100.0 - 20.0;
       drawn_enable = 300.0 + draw(9200);
       if (drawn_enable > INJ_FALL_NS - 250.0) drawn_enable += 500.0;
-      calibrate(drawn_offset, drawn_lsb, 0.0, drawn_enable, 1.0 + draw(24), drawn % 3 == 0);
+      calibrate(drawn_offset, drawn_lsb, 0.0, drawn_theta, -drawn_theta, 1'b0, drawn_enable, 1.0 + draw(24),
+                drawn % 3 == 0);
     end
 
     model_cases();
 
     // Enable during a window, back to back without reset
-    calibrate(7.5, 2.5, 0.0, 5200.0, 11.0, 1'b0);
-    calibrate(-7.5, 2.5, 0.0, 9700.0, 11.0, 1'b0);
+    calibrate(7.5, 2.5, 0.0, 4.0, -4.0, 1'b0, 5200.0, 11.0, 1'b0);
+    calibrate(-7.5, 2.5, 0.0, -9.0, 9.0, 1'b0, 9700.0, 11.0, 1'b0);
 
     checking = 1'b0;
     $display("cases run: %0d (%0d drawn by the model), longest enable to done: %0.2f us", case_index,
