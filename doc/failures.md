@@ -654,3 +654,15 @@ of about 200 CPU-minutes (the last landing took 160). The model bench takes abou
 most of it in its dark deck (four shortened lines of the column, twice the cost of the rest together) and
 in the comparator's bisection case, and the fault dac_msb_swap runs it again at every corner. Cutting
 the dark deck's accuracy to reltol 1e-3 halved it but turned the TG sensitivity's sign, so it was kept.
+
+## Two-pass search testbench
+
+The first cut of the logic testbench for the two-pass search reported its own reference as wrong. Its
+table of known answers, an unpacked two-dimensional real array with an initializer declared inside an
+automatic task, read back as unknown codes in Icarus, and a small copy of the same declaration crashed
+vvp with a segmentation fault. The table now sits at module scope.
+
+The swap check first asked only for four clocks between a swap edge and the next strobe. A copy of the
+RTL that left the turn after two clocks, so that the first strobe of the swapped pass came five clocks
+after swap rose, passed all 462 cases. The plates go back to the first trial as swap rises, so the check
+now asks for the turn's four clocks and the trial's two, and the same copy fails in every case.
