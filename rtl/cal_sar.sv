@@ -53,8 +53,12 @@ module cal_sar (
   logic [2:0] step;
 
   // Trial after its answer. With swap up the comparator sees the pair turned over, so a low cmp means above.
-  wire       above = swap ? !cmp : cmp;
-  wire [5:0] decided = above ? code & ~(6'd1 << bit_index) : code;
+  logic [5:0] decided;
+  always_comb begin
+    decided = code;
+    if (swap ? !cmp : cmp) decided[bit_index] = 1'b0;
+  end
+
   wire [6:0] sum = {1'b0, first_code} + {1'b0, decided};
 
   always_ff @(posedge clk or negedge rst_n)
