@@ -2,11 +2,11 @@
 // After cal_en we let three injection windows end while the biases and the pixel's dark level settle, then
 // run two six-bit successive approximations inside the next window, each trial driven onto the DAC, strobed
 // two clocks later and read one clock after the strobe. The first pass clears a bit on a high cmp (dark
-// output above the target). The second runs with swap up, which turns the held pair over at the
-// comparator's inputs, so it clears a bit on a low cmp and the comparator's own offset moves its code the
-// other way. The held code is (S + 1) / 2 of the two codes' sum S, with the half unit enabled when S is
-// even, and it is driven onto the plates in every injection window after done. Outside those windows the
-// plates rest at code 16, so the DAC reaches 47 LSB up and 16 LSB down.
+// output above the target), and the second, with swap turning the held pair over at the comparator's
+// inputs, clears it on a low cmp, so the comparator's own offset moves the two codes in opposite directions.
+// The held code is (S + 1) / 2 of the codes' sum S, with the half unit enabled when S is even, and it is
+// driven onto the plates in every injection window after done, while outside those windows the plates rest
+// at code 16 (the DAC reaches 47 LSB up and 16 LSB down).
 `timescale 1ns / 1ps
 
 module cal_sar (
