@@ -295,6 +295,37 @@ def test_classify_comparator():
     assert outputs == {"xf_p": "fp", "xf_n": "fn"}
 
 
+# the same comparator with swap switches between the inputs and the follower gates
+SWITCHED = [
+    ("xs_pp", "inp1", "en", "gp", "sky130_fd_pr__nfet_01v8", 0.42, 0.5, 1.0),
+    ("xs_nn", "gn", "en", "inn1", "sky130_fd_pr__nfet_01v8", 0.42, 0.5, 1.0),
+    ("xs_pn", "inp1", "sw", "gn", "sky130_fd_pr__nfet_01v8", 0.42, 0.5, 1.0),
+    ("xs_np", "gp", "sw", "inn1", "sky130_fd_pr__nfet_01v8", 0.42, 0.5, 1.0),
+    ("xf_p", "vss", "gp", "fp", "sky130_fd_pr__pfet_01v8_lvt", 16.0, 1.0, 1.0),
+    ("xf_n", "vss", "gn", "fn", "sky130_fd_pr__pfet_01v8_lvt", 16.0, 1.0, 1.0),
+] + COMPARATOR[2:]
+
+
+def test_classify_comparator_with_swap_switches():
+    roles, outputs = model_bench.classify_comparator(SWITCHED, inputs=("inp1", "inn1"))
+    assert [roles[name] for name in ("xs_pp", "xs_nn", "xs_pn", "xs_np")] == ["switch"] * 4
+    assert roles["xf_p"] == roles["xf_n"] == "follower"
+    assert roles["xl_a"] == roles["xl_b"] == "latch" and roles["xt"] == "tail"
+    assert outputs == {"xf_p": "fp", "xf_n": "fn"}
+
+
+def test_swap_switches_add_no_offset():
+    ops = comparator_ops(5e-6)
+    for name, *_ in SWITCHED[:4]:
+        ops[(name, "gm")], ops[(name, "gds")], ops[(name, "id")], ops[(name, "vth")] = 1e-5, 1e-4, 0.0, 0.5
+    plain = model_bench.comparator_sigma(COMPARATOR, *model_bench.classify_comparator(COMPARATOR, ("inp1", "inn1")),
+                                         ops, TABLE, 0.06)
+    switched = model_bench.comparator_sigma(SWITCHED, *model_bench.classify_comparator(SWITCHED, ("inp1", "inn1")),
+                                            ops, TABLE, 0.06)
+    assert switched[0] == pytest.approx(plain[0])
+    assert "switch" not in switched[1]
+
+
 def test_comparator_sigma_known_answer():
     roles, outputs = model_bench.classify_comparator(COMPARATOR, inputs=("inp1", "inn1"))
     total, parts = model_bench.comparator_sigma(COMPARATOR, roles, outputs, comparator_ops(5e-6), TABLE, 0.06)
