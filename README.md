@@ -7,7 +7,8 @@ and well capacitances are bootstrapped out of the sense node. A cascoded mirror 
 auto-zeroed capacitive amplifier with a gain of 8 amplifies the reset and signal levels, and a hold pair
 keeps both for correlated double sampling (CDS). At start-up a successive-approximation search in
 SystemVerilog sets a 6-bit MIM charge-injection DAC so that the dark CDS output lands on a target set by
-a pin. The core (the two pixels and the column amplifier with its capacitor array) is drawn by a Magic
+a pin. The search runs twice, the second time with the comparator's inputs swapped, and averages the
+two codes, so the comparator's own offset cancels. The core (the two pixels and the column amplifier with its capacitor array) is drawn by a Magic
 script and simulated from its extraction.
 
 ```
@@ -25,7 +26,7 @@ script and simulated from its extraction.
    VCM, VTGT --> replica pair REFR, REFS                 hold pair OUTR, OUTS <--------------------+
                         \                                  |      ^
                          +------> [strongarm] <------------+      +-- [trimdac] <-- dac[5:0], half
-                                       |  cmp        ^ cmp_clk                          ^
+                                       |  cmp        ^ cmp_clk, swap                    ^
                                        +-------> [cal_sar] (SystemVerilog, in d_cosim) --+
 ```
 
