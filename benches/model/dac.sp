@@ -48,7 +48,7 @@ Xcmp outs outr refs refr clk outp outn vbp vdd 0 strongarm
 
 .control
 save v(outs) v(outr)
-tran 0.5n 3.3u
+tran 0.5n 3.3u 0 2n
 let held = v(outs) - v(outr)
 meas tran held_rest find v(held) at=590n
 meas tran held_zero find v(held) at=890n
