@@ -7,8 +7,9 @@ klondike-column model parameters: the held dark level before trim and its sensit
 * then reads 0.4 mV higher than with 10 us lines, a tenth of an LSB.
 .param vtgt=0.56 tg_shift=0.01 dark_line=5u
 .csparam tg_step={tg_shift}
-* trtol is set back to the ngspice default of 7 from the configuration's 1, which cuts the run by a sixth.
-.options reltol=1e-4 chgtol=1e-18 gmin=1e-15 trtol=7
+* trtol goes back to the ngspice default of 7 (the configuration sets 1) and KLU replaces SPARSE, which
+* together cut the run by two fifths.
+.options reltol=1e-4 chgtol=1e-18 gmin=1e-15 trtol=7 klu
 
 * supplies and references
 Vdd vdd 0 {vdd}
