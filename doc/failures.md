@@ -655,7 +655,7 @@ most of it in its dark deck (four shortened lines of the column, twice the cost 
 in the comparator's bisection case, and the fault dac_msb_swap runs it again at every corner. Cutting
 the dark deck's accuracy to reltol 1e-3 halved it but turned the TG sensitivity's sign, so it was kept.
 
-## Model's dark deck still costs two thirds of its old run
+## Model's dark deck still costs more than a third of its old run
 
 We tried to cut the model's dark deck (benches/model/dark.sp) to a third of its CPU time. Saving the well's
 electron count in a fine run of the deck at tt showed where its settling lies. The well is emptied on every
@@ -664,8 +664,12 @@ is the spill, not a slow drain. The spill depends on FD's level when TG turns of
 and 384.06 e- ahead of the TG pulses of lines 1 to 3, so an error shrinks about 17 times a line. The held
 level moves by about 1 mV for each electron of spill.
 
-The same run with TG's gate step left out read line 4 0.058 mV above line 3. The printed weight (-0.0251
-at tt) therefore carries this creep, and the step of TG's gate alone gives -0.0310.
+The same deck with TG's gate step left out read line 4 0.058 mV above line 3 at tt and 0.037 mV above it
+at ff_hot. The printed weight therefore carries this creep. The step of TG's gate alone gives -0.0310 at tt
+and -0.0252 at ff_hot, against the printed -0.0251 and -0.0215. The line-to-line difference also moves by
+up to 0.1 mV with the solver alone. At tt, KLU in place of SPARSE with every tolerance unchanged turned the
+weight from -0.0251 to -0.0298, so the weight at tt and ff_hot (a step of about 0.25 mV) is known to about
+20%. At ss_cold the weight is -0.43 and moves by 1%.
 
 Each attempt below is a hand run of the deck with the header and netlist of a `signoff sim` run of the
 model bench at tt (extracted core). The CPU times come from /usr/bin/time on a shared machine and vary by
@@ -673,24 +677,31 @@ about 10% between identical runs.
 
 | attempt | CPU s | `dark_held_v` (mV) | `tg_gate_weight` |
 |---|---|---|---|
-| deck as it was (reltol 1e-4, trtol 1 from the configuration, 2 ns max step) | 78 | -0.047 | -0.0251 |
+| deck as it was (reltol 1e-4, trtol 1 from the configuration, 2 ns max step, SPARSE) | 78 | -0.047 | -0.0251 |
 | trtol 7 | 65 | +0.003 | -0.0268 |
+| KLU | 66 | -0.064 | -0.0298 |
+| trtol 7 and KLU (kept) | 46 | -0.029 | -0.0306 |
 | 20 ns max step | 69 | -0.092 | -0.0233 |
 | trtol 7 and 20 ns max step | 37 | +0.357 | -0.0569 |
 | trtol 7 and 4 ns max step | 52 | +0.172 | -0.0407 |
+| trtol 7, KLU, 4 ns max step and a 40 mV gate step | 34 | +0.259 | -0.0407 |
 | reltol 1e-3 for lines 0 to 2, then 1e-4 (`stop` and `resume`), trtol 7, 2 ns | 45 | +0.579 | -0.0138 |
 | forced time points every 2 ns around each edge, trtol 7, 20 ns max step | 71 | -0.016 | -0.0323 |
 
-Lines of reltol 1e-3 with a 2 ns step and the configuration's trtol reproduce the spill to 0.01 e-, but
-with trtol 7 and a 4 or 10 ns step they left it 1.5 to 5 e- short, which the read line shows as mV. Three
-compressed pre-charge lines of 1 us (RST and TG pulses only, the amplifier held in auto-zero) cost 54 s
-for their 12.6 us and left the spill at 381.5 e-, because FD had not settled after its reset when TG
+With the old settings a 40 mV gate step gives a weight of -0.0319, so the 4 ns step's -0.0407 is its own
+error. Lines of reltol 1e-3 with a 2 ns step reproduce the spill to 0.1 e-, but with trtol 7 and a 4 or
+10 ns step they left it 1.5 to 5 e- short, which the read line shows as mV. With an accurate spill the
+line read after coarse lines was still 0.6 mV off, so some other node carries state across lines as well.
+Three compressed pre-charge lines of 1 us (RST and TG pulses only, the amplifier held in auto-zero) cost
+54 s for their 12.6 us and left the spill at 381.5 e-, because FD had not settled after its reset when TG
 turned off (the line after them read -4.3 mV). Filling the well with 380 e- before line 0 and reading
 lines 1 and 2 cost 27 s but left the spill at 381.7 e- and read -1.87 mV.
 
-The deck now runs at trtol 7 and keeps its five lines. In `signoff sim` runs of the model bench the held
-level moved by +0.050, -0.007 and -0.158 mV and the weight by +7, -2 and +3.5% at tt, ss_cold and ff_hot.
-The DAC deck (benches/model/dac.sp) now has a 2 ns maximum step in place of 0.5 ns, which halved it (10.7
-to 5.6 s at tt) and moved its bit steps by less than 0.01%. A third of the dark deck's time needs a weight
-that is read from two lines on one time grid, which a second column in the deck or a snapshot
-(`snsave`, `snload`) of the settled state could give. Neither was tried.
+The deck keeps its five lines and now runs at trtol 7 with KLU. In `signoff sim` runs of the model bench
+the held level moved by +0.018, +0.029 and -0.033 mV at tt, ss_cold and ff_hot, and the weight by +22, +1
+and +38%, which at tt and ff_hot is within the spread above. The whole model bench took 89, 92 and 91 CPU
+seconds there, against 128, 131 and 142 before. The DAC deck (benches/model/dac.sp) now has a 2 ns maximum
+step in place of 0.5 ns, which halved it (10.7 to 5.6 s at tt) and moved its bit steps by less than
+0.01%. A third of the dark deck's old time needs fewer lines, which needs a settled start whose spill and
+other slow nodes match a fifth line, and a weight read from two lines on one time grid (a second column in
+the deck). Neither was reached.
