@@ -687,11 +687,16 @@ about 10% between identical runs.
 | trtol 7, KLU, 4 ns max step and a 40 mV gate step | 34 | +0.259 | -0.0407 |
 | reltol 1e-3 for lines 0 to 2, then 1e-4 (`stop` and `resume`), trtol 7, 2 ns | 45 | +0.579 | -0.0138 |
 | forced time points every 2 ns around each edge, trtol 7, 20 ns max step | 71 | -0.016 | -0.0323 |
+| trtol 7 and KLU, lines 0 and 1 cut to 3 us | 40 | -0.125 | -0.0142 |
+| trtol 7 and KLU, 380 e- filled before line 0, lines 2 and 3 read | 40 | -0.055 | -0.0222 |
 
 With the old settings a 40 mV gate step gives a weight of -0.0319, so the 4 ns step's -0.0407 is its own
 error. Lines of reltol 1e-3 with a 2 ns step reproduce the spill to 0.1 e-, but with trtol 7 and a 4 or
 10 ns step they left it 1.5 to 5 e- short, which the read line shows as mV. With an accurate spill the
 line read after coarse lines was still 0.6 mV off, so some other node carries state across lines as well.
+A run that saved every node (trtol 7, KLU, tt) found the comparator's idle nodes settling more slowly than
+the spill. Its tail node (`xcmp.tail_a`) moved by 39.7 and then 8.8 mV between the SHS edges of lines 1 to
+3, while the clock is held low.
 Three compressed pre-charge lines of 1 us (RST and TG pulses only, the amplifier held in auto-zero) cost
 54 s for their 12.6 us and left the spill at 381.5 e-, because FD had not settled after its reset when TG
 turned off (the line after them read -4.3 mV). Filling the well with 380 e- before line 0 and reading
