@@ -697,14 +697,16 @@ line read after coarse lines was still 0.6 mV off, so some other node carries st
 A run that saved every node (trtol 7, KLU, tt) found the comparator's idle nodes settling more slowly than
 the spill. Its tail node (`xcmp.tail_a`) moved by 39.7 and then 8.8 mV between the SHS edges of lines 1 to
 3, while the clock is held low.
+
 Three compressed pre-charge lines of 1 us (RST and TG pulses only, the amplifier held in auto-zero) cost
 54 s for their 12.6 us and left the spill at 381.5 e-, because FD had not settled after its reset when TG
-turned off (the line after them read -4.3 mV). Filling the well with 380 e- before line 0 and reading
-lines 1 and 2 cost 27 s but left the spill at 381.7 e- and read -1.87 mV.
+turned off (the line after them read -4.3 mV). Filling the well with 380 e- before line 0, running line 0 at
+reltol 1e-3 and reading lines 1 and 2 cost 27 s but left the spill at 381.7 e- and read -1.87 mV.
 
 The deck keeps its five lines and now runs at trtol 7 with KLU. In `signoff sim` runs of the model bench
 the held level moved by +0.018, +0.029 and -0.033 mV at tt, ss_cold and ff_hot, and the weight by +22, +1
-and +38%, which at tt and ff_hot is within the spread above. The whole model bench took 89, 92 and 91 CPU
+and +38%. At ff_hot the creep itself went from +0.037 to -0.080 mV with KLU, so the step of TG's gate
+alone moved by 14% (-0.0252 to -0.0218). The whole model bench took 89, 92 and 91 CPU
 seconds there, against 128, 131 and 142 before. The DAC deck (benches/model/dac.sp) now has a 2 ns maximum
 step in place of 0.5 ns, which halved it (10.7 to 5.6 s at tt) and moved its bit steps by less than
 0.01%. A third of the dark deck's old time needs fewer lines, which needs a settled start whose spill and
