@@ -724,3 +724,28 @@ step in place of 0.5 ns, which halved it (10.7 to 5.6 s at tt) and moved its bit
 0.01%. A third of the dark deck's old time needs fewer lines, which needs a settled start whose spill and
 other slow nodes match a fifth line, and a weight read from two lines on one time grid (a second column in
 the deck). Neither was reached.
+
+## Comparator offset cancelled by swapping its inputs
+
+The six attempts above grew the comparator's devices and paid for it in kickback and hold-node load. The
+seventh leaves every device at its landed size and puts a transmission gate (0.42/0.5 um, nfet and pfet)
+between each hold node and each of the two follower gates of its pair. With `swap` low the nodes reach
+their own followers, and with `swap` high OUTS and OUTR trade followers, as do REFS and REFR. The held
+differential then arrives turned over, while the comparator's own offset keeps its sign. The search runs
+its six trials once in each state, reads the second pass's answer inverted, and keeps (S + 1) / 2 of the
+two codes' sum S, with the half unit only when S is even. The comparator's offset moves the two codes
+in opposite directions, so it cancels to within the rounding. The switches carry no DC current, so their
+own mismatch adds no offset, and all four hold nodes see the same switch capacitance.
+
+The comparator bench over the 20 seeds at tt (0 mV target, OUTR at VCM + 35 mV, schematic) gives trips
+of -6.88 to +13.58 mV with swap low and -13.66 to +6.65 mV with swap high, seed by seed nearly the
+negative of each other, and their mean lies between -0.11 and +0.00 mV (`doc/comparator_seeds.md`). The
+trim bench (extracted core, the other blocks as schematic) lands at -1.28 mV at tt with calibration
+ending 36.6 us after enable, and its 20 seeds at tt lie between -2.32 and +2.11 mV against -13.72 to
++8.38 mV before. The model bench at tt puts the worst of its 1,000 drawn columns at 2.61 mV, against
+24.8 mV with the single search.
+
+Swapping also shares charge once between each hold node and the gate that it newly reaches. Because
+the follower's source follows its gate, only the gate-drain overlap and the follower's shortfall from
+unity gain take part, about 1% of the hold capacitance. Both pairs lose the same fraction of their
+differential, so the comparison is not moved at balance.
