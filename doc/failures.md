@@ -747,5 +747,5 @@ ending 36.6 us after enable, and its 20 seeds at tt lie between -2.32 and +2.11 
 
 Swapping also shares charge once between each hold node and the gate that it newly reaches. Because
 the follower's source follows its gate, only the gate-drain overlap and the follower's shortfall from
-unity gain take part, about 1% of the hold capacitance. Both pairs lose the same fraction of their
-differential, so the comparison is not moved at balance.
+unity gain take part, which we estimate at about 1% of the hold capacitance (not simulated on its own).
+Both pairs lose the same fraction of their differential, so the comparison is not moved at balance.
