@@ -108,8 +108,7 @@ plan added F9 to F13. No limit of the specification was eased for any of them.
      - Each hold pair now drives the StrongARM through lvt source followers with tails mirrored from
        I_REF, so the decision no longer depends on the pairs' common-mode gap. The comparator bench
        bisects a held differential at OUTR = VCM + 0, 35 and 80 mV and targets of 0, 60 and 100 mV.
-     - ``comparator_trip`` (45 cases), ``dark_trim``, ``dark_trim_targets``, and ``dark_trim_seeds``,
-       which the comparator's offset keeps open (M1)
+     - ``comparator_trip`` (45 cases), ``dark_trim``, ``dark_trim_targets``, and ``dark_trim_seeds``
    * - F2
      - TG's low level equalled the well's pinning level, so the off TG leaked 0.6 pA at ff_hot and the
        well lost about 40 e- a line. The settling row missed by 40 times there.
@@ -209,14 +208,15 @@ of the trim bench. No limit of the specification was eased.
        model put the offset at 6.9 mV sigma at tt and 10.7 mV at ff_hot, and the worst of its 1,000 drawn
        columns 23 to 38 mV from the target. The 20 seeds of the trim bench spread by 6.4 mV.
      - high
-     - Not fixed. Larger lvt followers (200/4 um) on three 6/12 um bias units each from a diode of their
-       own, longer tails, wider pairs and a larger latch brought the offset to 1.46 mV sigma over 20 seeds
-       of the comparator bench, but their gates carried the latch's kickback onto the floating hold nodes
-       (the search failed at ss_hot), and with capacitors on the follower outputs the search still failed
-       at ss_cold and ff_hot while the gate load broke the settling row at ss_cold. The comparator is back
-       at its landed sizes, and an offset-cancelled comparator is the next step (``doc/failures.md``).
-     - ``model_trim`` (every corner), ``dark_trim_seeds``, ``comparator_trip``, and ``make
-       comparator-seeds`` (``doc/comparator_seeds.md``); both rows are open in ``signoff/pending``
+     - Fixed by cancelling the offset rather than shrinking it. Transmission gates between the hold
+       nodes and the follower gates let the search run a second pass with each pair's two nodes swapped,
+       reading that answer inverted, and the logic keeps the rounded mean of the two codes. Over 20 seeds
+       of the comparator bench the two states' trips are nearly opposite and their mean lies within
+       0.11 mV of zero. The six attempts with larger devices before it are recorded in
+       ``doc/failures.md``.
+     - ``model_trim`` (every corner), ``dark_trim_seeds``, ``comparator_trip``, the fault
+       ``dac_msb_swap``, the logic bench's thresholds of both signs, and ``make comparator-seeds``
+       (``doc/comparator_seeds.md``)
    * - M2
      - At ss_cold TG barely opens from its 1.0 V high level, so the held dark level moves by 0.42 V per
        volt of TG's threshold and its mismatch spread is 5.7 mV sigma, against 0.4 to 0.5 mV at the other
@@ -228,8 +228,10 @@ of the trim bench. No limit of the specification was eased.
    * - M3
      - The comparator bench strobes once after a fresh sample, so kickback that builds up on the floating
        hold pair over the six decisions of a search is not seen there. The larger comparator of M1 passed
-       all 45 of its cases and still failed the search at ss_hot.
+       all 45 of its cases and still failed the search at ss_hot. The comparator bench also holds one swap
+       state through a run, while the search turns the inputs over between its two passes.
      - medium
-     - No new bench. The whole search is judged by the trim bench at every corner and target, which
-       caught that failure.
+     - No new bench. The whole search, with both passes and the turn between them, is judged by the trim
+       bench at every corner and target, which caught that failure. The model bench runs the comparator
+       bench in both states at every corner.
      - ``dark_trim`` and ``dark_trim_targets`` at every corner
