@@ -71,7 +71,7 @@ let step = 0
 while step < 10
   let trial = ($low + $high) / 2
   alter vtrial dc = $&trial
-  tran 0.5n 700n
+  tran 0.5n 700n 0 2n
   let held = v(outs) - v(outr)
   meas tran held_now find v(held) at=595n
   meas tran decision find v(outp) at=690n
@@ -110,7 +110,7 @@ echo "t_decide_ns = $&t_decide_ns"
 * LSB: dac0 steps up after the hold, as a search trial would
 let vdd_now = v(vdd)[0]
 alter @vdac0[pulse] = [ 0 $&vdd_now 560n 5n 5n 1 1 ]
-tran 0.5n 600n
+tran 0.5n 600n 0 2n
 let held = v(outs) - v(outr)
 meas tran before find v(held) at=555n
 meas tran after find v(held) at=598n

@@ -749,3 +749,13 @@ Swapping also shares charge once between each hold node and the gate that it new
 the follower's source follows its gate, only the gate-drain overlap and the follower's shortfall from
 unity gain take part, which we estimate at about 1% of the hold capacitance (not simulated on its own).
 Both pairs lose the same fraction of their differential, so the comparison is not moved at balance.
+
+## Comparator bench time
+
+The comparator row runs the comparator bench in 45 cases, and the model bench runs it twice at every
+corner, so its eleven transients of 0.5 ns steps cost about 37 CPU-minutes of the sign-off run. A 2 ns
+cap on the step, with the 0.5 ns print step kept, took a run at tt (60 mV target, OUTR at VCM + 35 mV,
+schematic) from 33 to 21 CPU seconds and moved its trip from -0.321 to -0.319 mV. In the four cases
+nearest the row's limits (100 mV target, OUTR at VCM and VCM + 80 mV, ss_cold and ff_hot) the trip moved
+by at most 0.047 mV (+2.117 to +2.071 mV at ss_cold) and the decision time by at most 0.45 ns. KLU in
+place of the default solver took the same run at tt to 48 s, so the bench keeps the default solver.
