@@ -39,8 +39,8 @@ lands on a target set by a pin.
 | colamp | folded-cascode OTA with Cin = 8 Cf in MIM units, auto-zeroed to VCM while FD is reset |
 | sh | the hold pair OUTR and OUTS (1.2 pF each) and the replica pair REFR and REFS, which sample VCM and VTGT through the same switches |
 | trimdac | binary-weighted MIM units on OUTS, with matching units on the other three hold nodes, and a half unit |
-| strongarm | lvt source followers on the four hold nodes into two nfet pairs and a StrongARM latch |
-| cal_sar | the search: three settling windows, then six trials inside one INJ window |
+| strongarm | lvt source followers on the four hold nodes into two nfet pairs and a StrongARM latch, with switches in front of the followers that swap each pair's two nodes |
+| cal_sar | the search: three settling windows, then two passes of six trials inside one INJ window, the second with the comparator's inputs swapped |
 
 ## Operation
 
@@ -52,8 +52,12 @@ INJ the DAC plates move from their rest code 16 to the trimmed code and the half
 
 After CAL_EN rises the search lets three INJ windows end while the biases and the well settle, then in
 the next window drives six trial codes onto the plates, strobes the comparator two clocks after each, and
-keeps each bit whose trial leaves the held dark output at or below the target. The code is held while
-CAL_EN stays high. A dark column at a 60 mV target lands near code 28 with an LSB of 4.7 mV, so the DAC
+keeps each bit whose trial leaves the held dark output at or below the target. It then raises `swap`,
+which connects OUTS to the comparator's OUTR follower and the other way round, and the same for REFS and
+REFR, waits four clocks and searches again, reading each answer inverted. The comparator's own offset
+moves the two codes in opposite directions, so the search keeps (S + 1) / 2 of their sum S and enables
+the half unit only when S is even. For example, codes 26 and 30 give 28 with the half unit, and 27 and
+30 give 29 without it. The code is held while CAL_EN stays high. A dark column at a 60 mV target lands near code 28 with an LSB of 4.7 mV, so the DAC
 reaches about 47 LSB (220 mV) above the untrimmed level and 16 LSB below it.
 
 ## Pins and levels
@@ -71,7 +75,7 @@ reaches about 47 LSB (220 mV) above the untrimmed level and 16 LSB below it.
 | RS[1:0], RST[1:0], TG[1:0] | 0 or VDD | row select, reset and transfer of each row; TG and RST enter through the row drivers |
 | AZ, SHR, SHS, INJ | 0 or VDD | column phases (line timing below) |
 | CLK, RST_N | 20 MHz, active low | search logic |
-| CAL_EN | 0 or VDD | a rising edge starts one calibration, which ends about 35 us later with CAL_DONE high; taking it low clears CAL_DONE and returns the plates to code 16 without the half unit, so it must stay high while the sensor reads |
+| CAL_EN | 0 or VDD | a rising edge starts one calibration, which ends about 37 us later with CAL_DONE high; taking it low clears CAL_DONE and returns the plates to code 16 without the half unit, so it must stay high while the sensor reads |
 | COL | column line, 2 pF | pixel output |
 | FD[1:0] | sense nodes | brought out for probing |
 | OUTR, OUTS | hold outputs, at most 50 fF of load each | the CDS output is OUTS - OUTR |
