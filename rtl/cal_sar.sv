@@ -25,6 +25,7 @@ module cal_sar (
 
   localparam logic [2:0] IDLE = 3'd0, SETTLE = 3'd1, ARM = 3'd2, SEARCH = 3'd3, TURN = 3'd4, DONE = 3'd5;
   localparam logic [1:0] SETTLE_WINDOWS = 2'd3;
+  localparam logic [2:0] RECOVER_CLOCKS = 3'd3;
   localparam logic [2:0] TURN_CLOCKS = 3'd4;
   localparam logic [5:0] REST = 6'b010000;
   localparam logic [5:0] FIRST_TRIAL = 6'b100000;
@@ -115,7 +116,6 @@ module cal_sar (
               first_code <= decided;
               code       <= FIRST_TRIAL;
               bit_index  <= 3'd5;
-              swap       <= 1'b1;
             end else begin
               state       <= DONE;
               code        <= sum[6:1] + {5'd0, sum[0]};
@@ -125,10 +125,13 @@ module cal_sar (
           end
         end
 
-        // The plates sit at the first trial while the comparator's inputs settle after the swap
+        // The plates sit at the first trial through the turn. Swap waits until the hold nodes have
+        // recovered from the last strobe's kickback, because charge still on its way back through the
+        // follower gates would land on the wrong node of the pair.
         TURN: begin
           step <= step + 3'd1;
-          if (step == TURN_CLOCKS - 3'd1) begin
+          if (step == RECOVER_CLOCKS - 3'd1) swap <= 1'b1;
+          if (step == RECOVER_CLOCKS + TURN_CLOCKS - 3'd1) begin
             state <= SEARCH;
             step  <= 3'd0;
           end
