@@ -14,6 +14,7 @@ module cal_sar_tb;
   localparam int PASSES = 2;
   localparam int SETTLE_WINDOWS = 3;
   localparam int TURN_CLOCKS = 4;
+  localparam int RECOVER_CLOCKS = 3;
   // Float rounding only: the two passes bound the residual exactly
   localparam real ROUNDING_TOLERANCE_MV = 0.001;
 
@@ -143,6 +144,7 @@ module cal_sar_tb;
   logic [5:0] seen_trials[$];
   int strobes;
   real strobe_rise;
+  real strobe_fall = -1.0e9;
   real dac_changed;
   real done_rise;
   int done_rises;
@@ -205,8 +207,8 @@ module cal_sar_tb;
         fail(CHECK_STROBE_TIMING, "strobe less than two clocks after the trial was set");
       if (strobes <= TRIALS && swap !== 1'b0) fail(CHECK_SWAP, $sformatf("swap %b at strobe %0d", swap, strobes));
       if (strobes > TRIALS && swap !== 1'b1) fail(CHECK_SWAP, $sformatf("swap %b at strobe %0d", swap, strobes));
-      // The plates go back to the first trial as swap rises, so the turn's clocks and the trial's two
-      // both come before the strobe
+      // The plates are back at the first trial before swap rises, and the turn's clocks and the
+      // trial's two both come before the strobe
       if ($realtime - swap_changed < (TURN_CLOCKS + 2) * CLOCK_NS - 1.0)
         fail(CHECK_SWAP_SETTLE, $sformatf("strobe %0.1f ns after swap moved", $realtime - swap_changed));
     end
@@ -217,6 +219,7 @@ module cal_sar_tb;
         fail(CHECK_STROBE_TIMING, $sformatf("strobe %0.1f ns wide", $realtime - strobe_rise));
       if (dac_changed > strobe_rise) fail(CHECK_STROBE_TIMING, "trial code changed during the strobe");
       if (swap_changed > strobe_rise) fail(CHECK_SWAP_SETTLE, "swap moved during the strobe");
+      strobe_fall = $realtime;
     end
 
   // The answer is read, and the next trial set, one clock after the strobe falls
@@ -240,6 +243,9 @@ module cal_sar_tb;
       swap_rises++;
       if (!case_live || !search_open || done !== 1'b0 || strobes != TRIALS || swap_rises > 1)
         fail(CHECK_SWAP, $sformatf("swap rose after %0d strobes, rise %0d", strobes, swap_rises));
+      // the hold nodes recover from the last strobe's kickback before their followers trade places
+      if ($realtime - strobe_fall < (RECOVER_CLOCKS + 1) * CLOCK_NS - 1.0)
+        fail(CHECK_SWAP_SETTLE, $sformatf("swap rose %0.1f ns after a strobe", $realtime - strobe_fall));
     end
 
   always @(negedge swap)
