@@ -759,3 +759,19 @@ schematic) from 33 to 21 CPU seconds and moved its trip from -0.321 to -0.319 mV
 nearest the row's limits (100 mV target, OUTR at VCM and VCM + 80 mV, ss_cold and ff_hot) the trip moved
 by at most 0.047 mV (+2.117 to +2.071 mV at ss_cold) and the decision time by at most 0.45 ns. KLU in
 place of the default solver took the same run at tt to 48 s, so the bench keeps the default solver.
+
+## Swap taken while the hold nodes recovered from a strobe
+
+In the first trim runs with the two-pass search, swap rose on the clock that read the first pass's last
+answer, 50 ns after that strobe ended. A run at tt that saved the hold nodes and the follower outputs
+(trim bench, extracted core, other blocks as schematic) showed each strobe pulling OUTS and OUTR down by
+6 to 10 mV through the follower gates and the nodes taking about 100 ns to return once the latch reset.
+Swapping inside that time sent the returning charge to the other node of the pair, and OUTS - OUTR read
+4.0 mV lower at every code of the second pass than at the same code of the first. The replica pair moved
+by about 1.5 mV, so the two passes disagreed by about 2.5 mV and the averaged code by half of that.
+
+Swap now rises three clocks into the turn, four clocks after the strobe falls. In the same run both
+pairs then read 0.9 mV lower in the second pass, and the comparator's input at code 32 was +17.35 mV in
+the first pass and -17.33 mV in the second, so the step is common to both pairs and drops out. The
+logic testbench fails a swap edge less than four clocks after a strobe falls; with the turn's wait cut
+from three clocks to two, all 462 of its cases failed.
