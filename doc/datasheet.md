@@ -27,7 +27,7 @@ lands on a target set by a pin.
    VCM, VTGT --> replica pair REFR, REFS                 hold pair OUTR, OUTS <--------------------+
                         \                                  |      ^
                          +------> [strongarm] <------------+      +-- [trimdac] <-- dac[5:0], half
-                                       |  cmp        ^ cmp_clk                          ^
+                                       |  cmp        ^ cmp_clk, swap                    ^
                                        +-------> [cal_sar] (SystemVerilog) -------------+
 ```
 
