@@ -775,3 +775,14 @@ pairs then read 0.9 mV lower in the second pass, and the comparator's input at c
 the first pass and -17.33 mV in the second, so the step is common to both pairs and drops out. The
 logic testbench fails a swap edge less than four clocks after a strobe falls; with the turn's wait cut
 from three clocks to two, all 462 of its cases failed.
+
+## Search clocks lost in the co-simulation
+
+The same saved run at tt showed the search's strobes 250 ns apart for the first three bits of each pass
+and 200 ns apart for the last three. In the short cycles the next trial reached the plates 1.5 ns after
+the strobe fell instead of one clock later, so the logic stepped twice on one clock edge somewhere
+between the strobe's end and the read. The bench clock's periods in that run lie between 48 and 52 ns.
+Every trial still reached the plates 150 ns before its strobe, and each answer is captured on the
+clock's falling edge in mid-strobe, so no decision changed. The calibration time varies with it: 36.41
+to 36.96 us over the 20 seeds at tt, whose logic is the same. The cause inside the co-simulation was not
+found. The logic testbench, which runs the RTL alone in Icarus, checks every cycle's timing and passes.
