@@ -5,6 +5,8 @@ klondike-column read: start-up, trim, dark, reference and lit lines through CDS
 .include levels.spice
 
 .param target_mv=60
+* KLU in place of the default sparse solver cuts the run by a sixth
+.options klu
 .param qe=1.602176634e-19
 .param nref=200 nlit=200
 .csparam nref={nref} nlit={nlit}
