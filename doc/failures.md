@@ -793,7 +793,6 @@ The trim bench runs 35 times in the sign-off run and the read bench five times, 
 most of its CPU time. With KLU in place of ngspice's default sparse solver and every tolerance kept, the
 read bench at tt took 231 instead of 280 CPU seconds (extracted core, other blocks as schematic), with a
 charge error of 0.106 against 0.046 % and a lag of 5.23 against 4.90 %. The trim bench at ss_cold landed at
-+7.30 mV against +7.45 mV, and at tt on code 27 at -1.46 mV against code 28 at -2.41 mV in the run with
-the default solver, the two codes lying on either side of a rounding boundary. A hand run at tt took 140
-instead of 160 CPU seconds. Both benches now use KLU. The comparator bench does not, because KLU made it
++7.30 mV against +7.45 mV, and at tt at -1.46 mV against -2.41 mV, both on code 27, so the held level
+itself moved by about 1 mV with the solver. A hand run at tt took 140 instead of 160 CPU seconds. Both benches now use KLU. The comparator bench does not, because KLU made it
 slower.
