@@ -296,14 +296,12 @@ def test_classify_comparator():
 
 
 # the same comparator with swap switches between the inputs and the follower gates
-SWITCHED = [
-    ("xs_pp", "inp1", "en", "gp", "sky130_fd_pr__nfet_01v8", 0.42, 0.5, 1.0),
-    ("xs_nn", "gn", "en", "inn1", "sky130_fd_pr__nfet_01v8", 0.42, 0.5, 1.0),
-    ("xs_pn", "inp1", "sw", "gn", "sky130_fd_pr__nfet_01v8", 0.42, 0.5, 1.0),
-    ("xs_np", "gp", "sw", "inn1", "sky130_fd_pr__nfet_01v8", 0.42, 0.5, 1.0),
-    ("xf_p", "vss", "gp", "fp", "sky130_fd_pr__pfet_01v8_lvt", 16.0, 1.0, 1.0),
-    ("xf_n", "vss", "gn", "fn", "sky130_fd_pr__pfet_01v8_lvt", 16.0, 1.0, 1.0),
-] + COMPARATOR[2:]
+SWITCH = ("sky130_fd_pr__nfet_01v8", 0.42, 0.5, 1.0)
+FOLLOWER_GATE = {"inp1": "gp", "inn1": "gn"}
+SWITCHED = [("xs_pp", "inp1", "en", "gp", *SWITCH), ("xs_nn", "gn", "en", "inn1", *SWITCH),
+            ("xs_pn", "inp1", "sw", "gn", *SWITCH), ("xs_np", "gp", "sw", "inn1", *SWITCH)]
+SWITCHED += [(name, drain, FOLLOWER_GATE.get(gate, gate), source, *rest)
+             for name, drain, gate, source, *rest in COMPARATOR]
 
 
 def test_classify_comparator_with_swap_switches():
