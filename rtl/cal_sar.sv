@@ -1,9 +1,10 @@
 // Start-up trim search for the dark CDS level.
 // After cal_en we let three injection windows end while the biases and the pixel's dark level settle, then
-// run two six-bit successive approximations inside the next window, each trial driven onto the DAC, strobed
-// two clocks later and read one clock after the strobe. The first pass clears a bit on a high cmp (dark
-// output above the target), and the second, with swap turning the held pair over at the comparator's
-// inputs, clears it on a low cmp, so the comparator's own offset moves the two codes in opposite directions.
+// run two six-bit successive approximations inside the next window. Each trial is driven onto the DAC,
+// strobed for two clocks from two clocks later and read one clock after the strobe. The first pass clears a
+// bit on a high cmp (dark output above the target), and the second, with swap turning the held pair over at
+// the comparator's inputs, clears it on a low cmp, so the comparator's own offset moves the two codes in
+// opposite directions.
 // The held code is (S + 1) / 2 of the codes' sum S, with the half unit enabled when S is even, and it is
 // driven onto the plates in every injection window after done, while outside those windows the plates rest
 // at code 16 (the DAC reaches 47 LSB up and 16 LSB down).
@@ -101,12 +102,14 @@ module cal_sar (
             swap        <= 1'b0;
           end
 
-        // Trial bit, two settling clocks, strobe, read
+        // Trial bit, two settling clocks, strobe, read. The strobe lasts two clocks because in the
+        // co-simulated column a clock edge is now and then counted twice, and a one-clock strobe then
+        // shrank to a few ns, too short for the latch to decide.
         SEARCH: begin
           step <= step + 3'd1;
           if (step == 3'd2) cmp_clk <= 1'b1;
-          if (step == 3'd3) cmp_clk <= 1'b0;
-          if (step == 3'd4) begin
+          if (step == 3'd4) cmp_clk <= 1'b0;
+          if (step == 3'd5) begin
             step <= 3'd0;
             if (bit_index != 3'd0) begin
               bit_index <= bit_index - 3'd1;

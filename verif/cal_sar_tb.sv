@@ -15,6 +15,7 @@ module cal_sar_tb;
   localparam int SETTLE_WINDOWS = 3;
   localparam int TURN_CLOCKS = 4;
   localparam int RECOVER_CLOCKS = 3;
+  localparam int STROBE_CLOCKS = 2;
   // Float rounding only: the two passes bound the residual exactly
   localparam real ROUNDING_TOLERANCE_MV = 0.001;
 
@@ -215,7 +216,8 @@ module cal_sar_tb;
 
   always @(negedge cmp_clk)
     if (checking) begin
-      if ($realtime - strobe_rise < CLOCK_NS - 0.01 || $realtime - strobe_rise > CLOCK_NS + 0.01)
+      if ($realtime - strobe_rise < STROBE_CLOCKS * CLOCK_NS - 0.01 ||
+          $realtime - strobe_rise > STROBE_CLOCKS * CLOCK_NS + 0.01)
         fail(CHECK_STROBE_TIMING, $sformatf("strobe %0.1f ns wide", $realtime - strobe_rise));
       if (dac_changed > strobe_rise) fail(CHECK_STROBE_TIMING, "trial code changed during the strobe");
       if (swap_changed > strobe_rise) fail(CHECK_SWAP_SETTLE, "swap moved during the strobe");

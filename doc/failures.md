@@ -796,3 +796,16 @@ charge error of 0.106 against 0.046 % and a lag of 5.23 against 4.90 %. The trim
 +7.30 mV against +7.45 mV, and at tt at -1.46 mV against -2.41 mV, both on code 27, so the held level
 itself moved by about 1 mV with the solver. A hand run at tt took 140 instead of 160 CPU seconds. Both benches now use KLU. The comparator bench does not, because KLU made it
 slower.
+
+## Strobe cut short by a doubled clock edge
+
+The sign-off run of the two-pass search missed dark_trim_targets at ff_cold with a 0 mV target: the
+search ended on code 11 at -16.3 mV. The saved waveforms of that run (trim bench, extracted core, other
+blocks as schematic) show the third strobe of the first pass high for less than 10 ns instead of one
+clock. The logic had stepped twice on one clock edge, as in the entry above, and the strobe fell on the
+doubled step. The latch had no time to decide, so the SR latch kept the previous answer (above the
+target) for a trial 31 mV below it, and the first pass ended on 7 instead of 15. The same deck run by
+hand with ngspice's own start-up file landed on code 15 at +1.9 mV, and with signoff's start-up file
+(`ngbehavior=hsa`) again on code 11, so the run is repeatable and the doubled edge follows the time
+steps. The strobe now lasts two clocks, so a doubled edge leaves it at least one clock (50 ns) against
+a decision time of 11 to 14 ns, and each bit takes six clocks instead of five.
