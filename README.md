@@ -101,7 +101,7 @@ listed in `signoff/pending` with their reasons. `doc/datasheet.md` holds the sam
 | RS[1:0], RST[1:0], TG[1:0] | 0 or VDD logic levels | row select, reset and transfer of each row; TG and RST enter through the row drivers |
 | AZ, SHR, SHS, INJ | 0 or VDD | column phases (line timing below) |
 | CLK, RST_N | 20 MHz, active-low reset | search logic |
-| CAL_EN | 0 or VDD | A rising CAL_EN starts one calibration, which ends about 35 us later with CAL_DONE high and the code held. Taking CAL_EN low clears CAL_DONE within three clocks and returns the plates to their rest code 16 without the half unit, so the trim is lost while TRIM[5:0] still shows the last code. The next rising edge calibrates again, so CAL_EN must stay high while the sensor reads. |
+| CAL_EN | 0 or VDD | A rising CAL_EN starts one calibration, which ends about 38 us later with CAL_DONE high and the code held. Taking CAL_EN low clears CAL_DONE within three clocks and returns the plates to their rest code 16 without the half unit, so the trim is lost while TRIM[5:0] still shows the last code. The next rising edge calibrates again, so CAL_EN must stay high while the sensor reads. |
 | PD[1:0] | bench photodiodes | pinned wells with V_PIN = 0 V |
 | COL | column line, 2 pF added by the bench | pixel output |
 | FD[1:0] | sense nodes | brought out for probing |

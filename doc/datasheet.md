@@ -51,7 +51,7 @@ INJ the DAC plates move from their rest code 16 to the trimmed code and the half
 (code - 16 + 1/2) LSB to OUTS while the next stage converts.
 
 After CAL_EN rises the search lets three INJ windows end while the biases and the well settle, then in
-the next window drives six trial codes onto the plates, strobes the comparator two clocks after each, and
+the next window drives six trial codes onto the plates, strobes the comparator for two clocks from two clocks after each, and
 keeps each bit whose trial leaves the held dark output at or below the target. Three clocks later, once
 the hold nodes have recovered from the last strobe, it raises `swap`, which connects OUTS to the
 comparator's OUTR follower and the other way round, and the same for REFS and REFR, waits four clocks
@@ -76,7 +76,7 @@ reaches about 47 LSB (220 mV) above the untrimmed level and 16 LSB below it.
 | RS[1:0], RST[1:0], TG[1:0] | 0 or VDD | row select, reset and transfer of each row; TG and RST enter through the row drivers |
 | AZ, SHR, SHS, INJ | 0 or VDD | column phases (line timing below) |
 | CLK, RST_N | 20 MHz, active low | search logic |
-| CAL_EN | 0 or VDD | a rising edge starts one calibration, which ends about 37 us later with CAL_DONE high; taking it low clears CAL_DONE and returns the plates to code 16 without the half unit, so it must stay high while the sensor reads |
+| CAL_EN | 0 or VDD | a rising edge starts one calibration, which ends about 38 us later with CAL_DONE high; taking it low clears CAL_DONE and returns the plates to code 16 without the half unit, so it must stay high while the sensor reads |
 | COL | column line, 2 pF | pixel output |
 | FD[1:0] | sense nodes | brought out for probing |
 | OUTR, OUTS | hold outputs, at most 50 fF of load each | the CDS output is OUTS - OUTR |
