@@ -84,7 +84,7 @@ def noise_plot(run, out):
 
 def trim_plot(run, out, table):
     fig, axis = plt.subplots(figsize=(7, 3.8))
-    bins = np.arange(-30, 31, 2.0)
+    bins = np.arange(-15, 15.25, 0.5)
     for corner in CORNERS:
         path = run / "spec" / "model" / corner / "model.json"
         if path.is_file():

@@ -8,36 +8,38 @@ schematic.
 
 ## The 20 seeds at a 60 mV target
 
-These are from the sign-off run that `.ci/run` made on a clean clone of this landing. The untrimmed output
-(`dark_untrimmed_mv`, the held CDS of the calibration line minus the target) lies between -55.7 and
--52.8 mV. The trimmed error (`dark_err_mv`) is below.
+These are from the sign-off run that `.ci/run` made on a clean clone of commit c8ef6f9. The untrimmed
+output (`dark_untrimmed_mv`, the held CDS of the calibration line minus the target) lies between -56.2 and
+-53.0 mV. The trimmed error (`dark_err_mv`) is below.
 
 | seed | untrimmed | code | trimmed error |
 |---|---|---|---|
-| 1 | -54.9 mV | 27 | -2.2 mV |
-| 2 | -54.9 mV | 27 | -1.5 mV |
-| 3 | -54.4 mV | 25 | -10.9 mV |
-| 4 | -54.8 mV | 29 | +6.0 mV |
-| 5 | -55.7 mV | 29 | +6.5 mV |
-| 6 | -55.3 mV | 27 | -2.6 mV |
-| 7 | -55.7 mV | 26 | -7.3 mV |
-| 8 | -55.6 mV | 27 | -3.4 mV |
-| 9 | -53.3 mV | 24 | -13.7 mV |
-| 10 | -54.7 mV | 28 | +2.5 mV |
-| 11 | -55.3 mV | 29 | +6.5 mV |
-| 12 | -54.3 mV | 29 | +7.2 mV |
-| 13 | -55.3 mV | 27 | -2.6 mV |
-| 14 | -55.6 mV | 29 | +6.3 mV |
-| 15 | -54.2 mV | 29 | +7.7 mV |
-| 16 | -55.5 mV | 29 | +6.1 mV |
-| 17 | -52.8 mV | 28 | +4.3 mV |
-| 18 | -54.5 mV | 29 | +8.4 mV |
-| 19 | -54.2 mV | 28 | +2.1 mV |
-| 20 | -55.3 mV | 28 | +1.6 mV |
+| 1 | -54.7 mV | 28 | +1.8 mV |
+| 2 | -53.9 mV | 27 | -2.1 mV |
+| 3 | -54.3 mV | 27 | -2.7 mV |
+| 4 | -55.8 mV | 28 | -0.5 mV |
+| 5 | -55.1 mV | 28 | +0.9 mV |
+| 6 | -55.3 mV | 28 | +1.7 mV |
+| 7 | -55.5 mV | 28 | -1.4 mV |
+| 8 | -55.5 mV | 28 | +1.5 mV |
+| 9 | -53.0 mV | 28 | +2.1 mV |
+| 10 | -54.8 mV | 28 | +2.1 mV |
+| 11 | -55.3 mV | 28 | -1.0 mV |
+| 12 | -54.1 mV | 28 | +0.1 mV |
+| 13 | -55.1 mV | 28 | -0.4 mV |
+| 14 | -56.2 mV | 28 | -0.7 mV |
+| 15 | -53.5 mV | 27 | -1.3 mV |
+| 16 | -55.6 mV | 28 | -1.1 mV |
+| 17 | -53.5 mV | 28 | +0.0 mV |
+| 18 | -53.8 mV | 28 | +0.1 mV |
+| 19 | -54.0 mV | 27 | -2.1 mV |
+| 20 | -55.7 mV | 28 | -0.8 mV |
 
-The codes spread from 24 to 29 although the untrimmed outputs lie within 3 mV of each other, so the
-spread of the trimmed error is the comparator's own input offset. Seed 9 misses the +-12 mV limit by
-1.7 mV (see the comparator offset entry of `failures.md`).
+Every seed ends on code 27 or 28 and within 2.7 mV of the target. The comparator's own offset, 5.6 mV
+sigma over 20 seeds of the comparator bench (`doc/comparator_seeds.md`), moves the two passes of the search in opposite
+directions and drops out of the averaged code, so what is left is the rounding to half an LSB (2.4 mV)
+and the change of the dark level from the calibration line to the next. With the single-pass search of
+the previous landing the same seeds spread from -13.7 to +8.4 mV.
 
 ## Extreme seeds at 0 and 100 mV
 
