@@ -47,19 +47,21 @@ lands on a target set by a pin.
 Each 10 us line first resets FD and auto-zeroes the amplifier, then samples the reset level on OUTR.
 SHS then tracks through the transfer, and holds 2 us after TG falls. The difference OUTS - OUTR is the
 CDS output, and it is 8 times the column step with a sign that makes a lit pixel read positive. During
-INJ the DAC plates move from their rest code 16 to the trimmed code and the half unit rises, which adds
-(code - 16 + 1/2) LSB to OUTS while the next stage converts.
+INJ the DAC plates move from their rest code 16 to the trimmed code, and the half unit rises if the
+search enabled it, which adds (code - 16) LSB, or (code - 16 + 1/2) LSB, to OUTS while the next stage
+converts.
 
-After CAL_EN rises the search lets three INJ windows end while the biases and the well settle, then in
-the next window drives six trial codes onto the plates, strobes the comparator for two clocks from two clocks after each, and
-keeps each bit whose trial leaves the held dark output at or below the target. Three clocks later, once
-the hold nodes have recovered from the last strobe, it raises `swap`, which connects OUTS to the
-comparator's OUTR follower and the other way round, and the same for REFS and REFR, waits four clocks
-and searches again, reading each answer inverted. The comparator's own offset
-moves the two codes in opposite directions, so the search keeps (S + 1) / 2 of their sum S and enables
-the half unit only when S is even. For example, codes 26 and 30 give 28 with the half unit, and 27 and
-30 give 29 without it. The code is held while CAL_EN stays high. A dark column at a 60 mV target lands near code 28 with an LSB of 4.7 mV, so the DAC
-reaches about 47 LSB (220 mV) above the untrimmed level and 16 LSB below it.
+After CAL_EN rises the search lets three INJ windows end while the biases and the well settle. In the
+next window it drives six trial codes onto the plates, strobes the comparator for two clocks from two
+clocks after each, and keeps each bit whose trial leaves the held dark output at or below the target.
+Three clocks later, once the hold nodes have recovered from the last strobe, it raises `swap`, which
+connects OUTS to the comparator's OUTR follower and the other way round, and the same for REFS and REFR.
+Four clocks later it searches again and reads each answer inverted. The comparator's own offset moves the
+two codes in opposite directions, so the search keeps (S + 1) / 2 of their sum S and enables the half
+unit only when S is even. For example, codes 26 and 30 give 28 with the half unit, and 27 and 30 give 29
+without it. The code is held while CAL_EN stays high. A dark column at a 60 mV target lands near code 28
+with an LSB of 4.7 mV, so the DAC reaches about 47 LSB (220 mV) above the untrimmed level and 16 LSB
+below it.
 
 ## Pins and levels
 
