@@ -43,29 +43,26 @@ the previous landing the same seeds spread from -13.7 to +8.4 mV.
 
 ## Extreme seeds at 0 and 100 mV
 
-Seed 5 has the lowest untrimmed output and seed 17 the highest. `signoff sim` runs seeds 1 to N, so the
-target ran seeds 1 to 17 (`make trim-seeds TRIM_SEEDS_UP_TO=17`) on the same commit.
+Seed 14 has the lowest untrimmed output and seed 9 the highest. `signoff sim` runs seeds 1 to N, so the
+target ran seeds 1 to 14 (`make trim-seeds TRIM_SEEDS_UP_TO=14 TRIM_SEEDS_JOBS=8`) on commit 8541e00,
+whose circuits and logic are those of c8ef6f9.
 
 | seed | trimmed error at 0 mV | trimmed error at 100 mV |
 |---|---|---|
-| 1 | -1.9 mV | -1.0 mV |
-| 2 | -1.4 mV | -0.7 mV |
-| 3 | -10.4 mV | -10.1 mV |
-| 4 | +6.8 mV | +8.0 mV |
-| 5 | +2.3 mV | +2.4 mV |
-| 6 | -1.6 mV | -1.4 mV |
-| 7 | -6.7 mV | -6.5 mV |
-| 8 | -7.1 mV | -1.7 mV |
-| 9 | -18.9 mV | -17.3 mV |
-| 10 | +3.6 mV | +3.8 mV |
-| 11 | +7.0 mV | +7.6 mV |
-| 12 | +3.8 mV | +4.0 mV |
-| 13 | -1.9 mV | -1.5 mV |
-| 14 | +7.3 mV | +3.2 mV |
-| 15 | +8.6 mV | +8.3 mV |
-| 16 | +6.8 mV | +7.6 mV |
-| 17 | +4.1 mV | +4.8 mV |
+| 1 | +0.9 mV | +0.5 mV |
+| 2 | +1.6 mV | -1.0 mV |
+| 3 | -1.1 mV | -1.7 mV |
+| 4 | -0.1 mV | -0.0 mV |
+| 5 | -0.3 mV | -0.5 mV |
+| 6 | +0.2 mV | +0.6 mV |
+| 7 | -0.3 mV | -2.6 mV |
+| 8 | -0.3 mV | -0.4 mV |
+| 9 | +0.5 mV | +0.1 mV |
+| 10 | +1.4 mV | +0.5 mV |
+| 11 | +0.2 mV | -0.1 mV |
+| 12 | -0.9 mV | +1.1 mV |
+| 13 | +0.6 mV | +0.4 mV |
+| 14 | -0.2 mV | -4.8 mV |
 
-Both extreme seeds land within 5 mV at both targets (seed 5: +2.3 and +2.4 mV, seed 17: +4.1 and
-+4.8 mV). Seed 9, whose comparator offset is the largest, misses at both targets (-18.9 and -17.3 mV),
-as it does at 60 mV.
+Both extreme seeds land within 5 mV at both targets (seed 14: -0.2 and -4.8 mV, seed 9: +0.5 and
++0.1 mV), and every seed run lies between -4.8 and +1.6 mV.
