@@ -44,8 +44,8 @@ the previous landing the same seeds spread from -13.7 to +8.4 mV.
 ## Extreme seeds at 0 and 100 mV
 
 Seed 14 has the lowest untrimmed output and seed 9 the highest. `signoff sim` runs seeds 1 to N, so the
-target ran seeds 1 to 14 (`make trim-seeds TRIM_SEEDS_UP_TO=14 TRIM_SEEDS_JOBS=8`) on commit 8541e00,
-whose circuits and logic are those of c8ef6f9.
+target ran seeds 1 to 14 (`make trim-seeds TRIM_SEEDS_UP_TO=14 TRIM_SEEDS_JOBS=8`) on a tree whose
+circuits, benches and logic are those of commit c8ef6f9.
 
 | seed | trimmed error at 0 mV | trimmed error at 100 mV |
 |---|---|---|
