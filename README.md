@@ -86,7 +86,7 @@ listed in `signoff/pending` with their reasons. `doc/datasheet.md` holds the sam
 | core area | 9,430 um2 (72 x 131 um) | none | same |
 | crossings | settling misses at ff, 1.62 V, 70 C (1.07 mV), every other row met; run before the comparator's swap switches were added | | `make crossings`, `doc/crossings.md` |
 | comparator trip over 20 seeds at tt | 5.65 mV sigma with swap low, 5.63 mV with swap high, 0.03 mV for their mean, which the search sees | none | the comparator bench in both states, `doc/comparator_seeds.md` |
-| CI time on 8 cores | 26 min 45 s wall, 169 CPU-minutes | 120 min, about 200 CPU-minutes | `.ci/run` on a clean clone |
+| CI time on 8 cores | 26 min 45 s wall, 169 CPU-minutes on c8ef6f9; 37 min 21 s, 231 CPU-minutes on 91a1d2c, whose benches are the same | 120 min, about 200 CPU-minutes | `.ci/run` on a clean clone |
 
 ## Pins
 

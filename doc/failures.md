@@ -809,3 +809,12 @@ hand with ngspice's own start-up file landed on code 15 at +1.9 mV, and with sig
 (`ngbehavior=hsa`) again on code 11, so the run is repeatable and the doubled edge follows the time
 steps. The strobe now lasts two clocks, so a doubled edge leaves it at least one clock (50 ns) against
 a decision time of 11 to 14 ns, and each bit takes six clocks instead of five.
+
+## CI time on a shared machine
+
+The clean-clone `.ci/run` on c8ef6f9 took 26 min 45 s and 169 CPU-minutes. The run on 91a1d2c, which
+changed documents, plots and one test fixture only, took 37 min 21 s and 231 CPU-minutes an hour later,
+with every stage about a third slower (the spec stage 1739 s against 1289 s, the faults 482 s against
+302 s). The machine is shared, so the CPU time of the same work moves with the host's load, and the aim
+of about 200 CPU-minutes is met in one run and missed in the other. Most of it is the trim bench's 35
+runs, whose length is set by the four lines from power-up to the trimmed read.
