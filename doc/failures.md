@@ -735,7 +735,10 @@ differential then arrives turned over, while the comparator's own offset keeps i
 its six trials once in each state, reads the second pass's answer inverted, and keeps (S + 1) / 2 of the
 two codes' sum S, with the half unit only when S is even. The comparator's offset moves the two codes
 in opposite directions, so it cancels to within the rounding. The switches carry no DC current, so their
-own mismatch adds no offset, and all four hold nodes see the same switch capacitance.
+own mismatch adds no offset, and all four hold nodes see the same switch capacitance. An off switch
+joins the two nodes of a pair. An operating point at ff and 70 C of the two devices alone (a deck outside
+the project, 1.62 V on the gates) put each one's channel current below 1e-18 A with its ends at 0.60 and
+0.54 V or at 1.20 and 0.50 V, because the off gates sit well below their sources.
 
 The comparator bench over the 20 seeds at tt (0 mV target, OUTR at VCM + 35 mV, schematic) gives trips
 of -6.88 to +13.58 mV with swap low and -13.66 to +6.65 mV with swap high, seed by seed nearly the
