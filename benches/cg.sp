@@ -12,12 +12,13 @@ Vss vss 0 0
 Vrst vrst 0 {vrst}
 Vtgh vtgh 0 {vtgh}
 Vtgl vtgl 0 {vtgl}
+Vrsl vrsl 0 {vrsl}
 Vcm vcm 0 {vcm}
 Iref ibias 0 2u
 Vnlit nlit 0 {nlit}
 
 * two rows, the column amplifier and the column source
-xrows tg0 rst0 tg1 rst1 tg0_row rst0_row tg1_row rst1_row vdd vss vtgh vtgl rows
+xrows tg0 rst0 tg1 rst1 tg0_row rst0_row tg1_row rst1_row vdd vss vtgh vtgl vrsl rows
 xcore pd0 tg0_row rst0_row rs0 fd0 pd1 tg1_row rst1_row rs1 fd1 vrst col vcm inn out az vbp vbpc vdd vss core
 xsrc ibias col vbp vbpc vdd vss colsrc
 Ccol col 0 2p

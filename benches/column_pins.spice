@@ -1,5 +1,5 @@
 * column under test with its pins driven as in a sensor: supplies, references, row 1, column phases, logic
-* The including bench sets vrst vcm target_mv vtrl vtrh vtgh vtgl line, drives tg0 and the photodiodes.
+* The including bench sets vrst vcm target_mv vtrl vtrh vtgh vtgl vrsl line, drives tg0 and the photodiodes.
 
 * supplies and references, VDD ramps in 1 us
 Vdd vdd 0 PWL(0 0 1u {vdd})
@@ -10,6 +10,7 @@ Vtrl vtrl 0 {vtrl}
 Vtrh vtrh 0 {vtrh}
 Vtgh vtgh 0 {vtgh}
 Vtgl vtgl 0 {vtgl}
+Vrsl vrsl 0 {vrsl}
 Iref ibias 0 2u
 
 * row 0 read in every line, row 1 unselected and held in reset
@@ -43,7 +44,7 @@ Rrstn rstn_src rst_n 500
 Ven en_src 0 PWL(0 0 1u 0 1.005u {vdd})
 Ren en_src cal_en 500
 
-xcol vdd 0 ibias vrst vcm vtgt vtrl vtrh vtgh vtgl
+xcol vdd 0 ibias vrst vcm vtgt vtrl vtrh vtgh vtgl vrsl
 + rs0 rs1 rst0 rst1 tg0 tg1 az shr shs inj clk rst_n cal_en
 + pd0 pd1 fd0 fd1 col outr outs cal_done trim5 trim4 trim3 trim2 trim1 trim0 column
 

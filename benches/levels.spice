@@ -2,6 +2,7 @@
 .param vrst=0.30
 .param vtgh=1.0
 .param vtgl=-0.4
+.param vrsl=-0.05
 .param vcm=0.50
 .param vtrl=0.55
 .param vtrh=1.15

@@ -5,8 +5,9 @@ klondike-column read: start-up, trim, dark, reference and lit lines through CDS
 .include levels.spice
 
 .param target_mv=60
-* KLU in place of the default sparse solver cuts the run by a sixth
-.options klu
+* KLU in place of the default sparse solver cuts the run by a sixth. FD and the well hold a few fF
+* for a whole line, so gmin stays far below the default.
+.options klu gmin=1e-15
 .param qe=1.602176634e-19
 .param nref=200 nlit=200
 .csparam nref={nref} nlit={nlit}
@@ -31,8 +32,8 @@ Vtg0 tg0_src 0 PWL(0 0
 + 62.5u 0 62.505u {vdd} 62.7u {vdd} 62.705u 0)
 
 .control
-save v(col) v(outs) v(outr) v(fd0) v(vdd) v(vrst) v(vcm) v(vtgt) v(vtrl) v(vtrh) v(vtgh) v(vtgl)
-+ i(vdd) i(vrst) i(vcm) i(vtgt) i(vtrl) i(vtrh) i(vtgh) i(vtgl)
+save v(col) v(outs) v(outr) v(fd0) v(vdd) v(vrst) v(vcm) v(vtgt) v(vtrl) v(vtrh) v(vtgh) v(vtgl) v(vrsl)
++ i(vdd) i(vrst) i(vcm) i(vtgt) i(vtrl) i(vtrh) i(vtgh) i(vtgl) i(vrsl)
 + v(xcol.xrows.xdtg0.in_b) v(xcol.xrows.xdtg0.in_v) v(xcol.xrows.xdtg0.hi) v(xcol.xrows.xdtg0.lo) v(xcol.tg0_row)
 + @m.xcol.xsrc.xmout1.msky130_fd_pr__pfet_01v8[vds] @m.xcol.xsrc.xmout1.msky130_fd_pr__pfet_01v8[vdsat]
 + @m.xcol.xsrc.xmoutc1.msky130_fd_pr__pfet_01v8[vds] @m.xcol.xsrc.xmoutc1.msky130_fd_pr__pfet_01v8[vdsat]
@@ -45,18 +46,29 @@ meas tran cds_lit1 find cds at=44.58u
 meas tran cds_after_lit find cds at=54.58u
 meas tran cds_lit2 find cds at=64.58u
 
-* Pixel gain from the reference line. COL drifts by about 0.5 mV/us, so the step is taken over 0.55 us
-* around the injection, less the drift of the 0.55 us before it.
-meas tran col_ref_early find v(col) at=74.4u
+* Pixel gain from the reference line, read once COL has settled (its time constant with 2 pF is about
+* 0.12 us) at two instants 1 us apart. FD's leakage drift is taken from the 1.5 us before the injection.
+meas tran col_ref_early find v(col) at=73.45u
 meas tran col_ref_before find v(col) at=74.95u
-meas tran col_ref_after find v(col) at=75.5u
+meas tran col_ref_after find v(col) at=76.5u
+meas tran col_ref_late find v(col) at=77.5u
+let col_drift = (col_ref_early - col_ref_before)/1.5u
+let k_early = ((col_ref_before - col_ref_after) - col_drift*1.55u)/nref
+let k = ((col_ref_before - col_ref_late) - col_drift*2.55u)/nref
+let k_early_uv = 1e6*k_early
+let k_change = 100*(k/k_early - 1)
+let col_drift_mv_per_us = 1e-3*col_drift
+echo "k_early_uv_per_e = $&k_early_uv"
+echo "k_change_pct = $&k_change"
+echo "col_ref_drift_mv_per_us = $&col_drift_mv_per_us"
 
-let k = ((col_ref_before - col_ref_after) - (col_ref_early - col_ref_before))/nref
 let nout1 = (cds_lit1 - cds_dark)/(8*k)
 let nout2 = (cds_lit2 - cds_dark)/(8*k)
 let err1 = 100*abs(nout1/nlit - 1)
 let err2 = 100*abs(nout2/(2*nlit) - 1)
 let charge_err = err1 gt err2 ? err1 : err2
+let signed1 = 100*(nout1/nlit - 1)
+let signed2 = 100*(nout2/(2*nlit) - 1)
 let lag = 100*(cds_after_lit - cds_dark)/(8*k)/nlit
 let k_uv = 1e6*k
 echo "k_uv_per_e = $&k_uv"
@@ -64,12 +76,14 @@ echo "nout1_e = $&nout1"
 echo "nout2_e = $&nout2"
 echo "err_lit1_pct = $&err1"
 echo "err_lit2_pct = $&err2"
+echo "err_lit1_signed_pct = $&signed1"
+echo "err_lit2_signed_pct = $&signed2"
 echo "lag_pct = $&lag"
 echo "charge_err_pct = $&charge_err"
 
 * power over the dark line after calibration
 let supply = -(v(vdd)*i(vdd) + v(vrst)*i(vrst) + v(vcm)*i(vcm) + v(vtgt)*i(vtgt) + v(vtrl)*i(vtrl) + v(vtrh)*i(vtrh)
-+ + v(vtgh)*i(vtgh) + v(vtgl)*i(vtgl))
++ + v(vtgh)*i(vtgh) + v(vtgl)*i(vtgl) + v(vrsl)*i(vrsl))
 meas tran power_w avg supply from=50u to=60u
 let power_uw = 1e6*power_w
 echo "power_uw = $&power_uw"
@@ -81,6 +95,12 @@ meas tran main_line min margin_main from=30u to=80u
 meas tran casc_line min margin_casc from=30u to=80u
 let src_margin = 1e3*(main_line lt casc_line ? main_line : casc_line)
 echo "src_margin_mv = $&src_margin"
+
+* FD's droop in the dark line after the first lit one, from TG's fall to the end of INJ
+meas tran fd_dark_early find v(fd0) at=53.5u
+meas tran fd_dark_late find v(fd0) at=59.5u
+let fd_droop = 1e3*(fd_dark_early - fd_dark_late)/6
+echo "fd_droop_mv_per_us = $&fd_droop"
 
 * FD under the largest line, against V_PIN + 0.1 V
 meas tran fd_rest find v(fd0) at=62.45u

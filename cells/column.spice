@@ -2,7 +2,7 @@
 .include core.spice
 .include rows.spice
 
-.subckt column vdd vss ibias vrst vcm vtgt vtrl vtrh vtgh vtgl
+.subckt column vdd vss ibias vrst vcm vtgt vtrl vtrh vtgh vtgl vrsl
 + rs0 rs1 rst0 rst1 tg0 tg1 az shr shs inj clk rst_n cal_en
 + pd0 pd1 fd0 fd1 col outr outs cal_done trim5 trim4 trim3 trim2 trim1 trim0
 
@@ -14,7 +14,7 @@ xbshr shr vss vss vdd vdd shr_b sky130_fd_sc_hd__buf_2
 xbshs shs vss vss vdd vdd shs_b sky130_fd_sc_hd__buf_2
 
 * analog blocks
-xrows tg0 rst0 tg1 rst1 tg0_row rst0_row tg1_row rst1_row vdd vss vtgh vtgl rows
+xrows tg0 rst0 tg1 rst1 tg0_row rst0_row tg1_row rst1_row vdd vss vtgh vtgl vrsl rows
 xcore pd0 tg0_row rst0_row rs0_b fd0 pd1 tg1_row rst1_row rs1_b fd1 vrst col vcm inn out az_b vbp vbpc vdd vss core
 xsrc ibias col vbp vbpc vdd vss colsrc
 xsh out vcm vtgt shr_b shs_b outr outs refr refs vdd vss sh
