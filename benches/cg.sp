@@ -6,6 +6,9 @@ klondike-column conversion gain at the column line
 
 .param nlit=200
 
+* FD and the well are floating nodes of a few fF, so gmin stays far below the default
+.options gmin=1e-15
+
 * supplies and references
 Vdd vdd 0 {vdd}
 Vss vss 0 0
@@ -27,18 +30,24 @@ Ccol col 0 2p
 Chold out 0 1.2p
 
 * Lines 0 to 2 settle the biases and the well, line 3 is dark, line 4 is lit and line 5 puts nlit
-* electrons straight onto fd0 for the C_FD estimate. At ff_hot the transfer gate leaks the well
-* into fd, so the fill ends just before TG and each step is taken from before the fill.
+* electrons straight onto fd0 with TG idle, for the C_FD estimate. At ff_hot the transfer gate
+* leaks the well into fd, so the fill ends just before TG and each step is taken from before the fill.
 xpd0 pd0 photodiode n={nlit} tfill={4*line + 2.2u}
 xpd1 pd1 photodiode
-Iinject fd0 0 PULSE(0 {nlit*1.602176634e-19/210n} {5*line + 1.5u} 10n 10n 200n 1)
+Iinject fd0 0 PULSE(0 {nlit*1.602176634e-19/210n} {5*line + 5.0u} 10n 10n 200n 1)
 
-* row 0 read every line
+* row 0 read every line, TG idle in the reference line
 Vrs0 rs0_src 0 {vdd}
 Rrs0 rs0_src rs0 500
 Vrst0 rst0_src 0 PULSE(0 {vdd} 0.2u 5n 5n 0.795u {line})
 Rrst0 rst0_src rst0 500
-Vtg0 tg0_src 0 PULSE(0 {vdd} 2.5u 5n 5n 0.195u {line})
+Vtg0 tg0_src 0 PWL(0 0
++ 2.5u 0 2.505u {vdd} 2.7u {vdd} 2.705u 0
++ 12.5u 0 12.505u {vdd} 12.7u {vdd} 12.705u 0
++ 22.5u 0 22.505u {vdd} 22.7u {vdd} 22.705u 0
++ 32.5u 0 32.505u {vdd} 32.7u {vdd} 32.705u 0
++ 42.5u 0 42.505u {vdd} 42.7u {vdd} 42.705u 0
++ )
 Rtg0 tg0_src tg0 500
 
 * row 1 unselected, held in reset
@@ -70,15 +79,16 @@ meas tran fd_dark_after find v(fd0) at=34.4u
 meas tran fd_lit_before find v(fd0) at=42.15u
 meas tran fd_lit_after find v(fd0) at=44.4u
 
-* injection straight onto fd, less the same window of the dark line
-meas tran fd_ref_before find v(fd0) at=51.45u
-meas tran fd_ref_after find v(fd0) at=52.15u
-meas tran col_ref_before find v(col) at=51.45u
-meas tran col_ref_after find v(col) at=52.15u
-meas tran fd_drift_before find v(fd0) at=31.45u
-meas tran fd_drift_after find v(fd0) at=32.15u
-meas tran col_drift_before find v(col) at=31.45u
-meas tran col_drift_after find v(col) at=32.15u
+* injection straight onto fd, read once COL has settled at two instants 1 us apart, less the drift of
+* the 1.5 us before it
+meas tran fd_ref_early find v(fd0) at=53.45u
+meas tran fd_ref_before find v(fd0) at=54.95u
+meas tran fd_ref_after find v(fd0) at=56.5u
+meas tran fd_ref_late find v(fd0) at=57.5u
+meas tran col_ref_early find v(col) at=53.45u
+meas tran col_ref_before find v(col) at=54.95u
+meas tran col_ref_after find v(col) at=56.5u
+meas tran col_ref_late find v(col) at=57.5u
 
 * levels
 meas tran fd_reset find v(fd0) at=30.95u
@@ -104,10 +114,14 @@ let fd_step_lit = fd_lit_after - fd_lit_before
 let cg = 1e6*(col_step_dark - col_step_lit)/nlit
 let col_signal = 1e3*(col_step_dark - col_step_lit)
 let follower_gain = (col_step_dark - col_step_lit)/(fd_step_dark - fd_step_lit)
-let fd_ref = (fd_ref_before - fd_ref_after) - (fd_drift_before - fd_drift_after)
-let col_ref = (col_ref_before - col_ref_after) - (col_drift_before - col_drift_after)
+let fd_drift = (fd_ref_early - fd_ref_before)/1.5u
+let col_drift = (col_ref_early - col_ref_before)/1.5u
+let fd_ref = (fd_ref_before - fd_ref_late) - fd_drift*2.55u
+let col_ref = (col_ref_before - col_ref_late) - col_drift*2.55u
+let col_ref_early_read = (col_ref_before - col_ref_after) - col_drift*1.55u
 let cfd = 1e15*nlit*qe/fd_ref
 let cg_ref = 1e6*col_ref/nlit
+let cg_ref_change = 100*(col_ref/col_ref_early_read - 1)
 let cfd_transfer = 1e15*nlit*qe/(fd_step_dark - fd_step_lit)
 let well_filled = well_lit_before - well_lit_empty
 let well_left = well_lit_after - well_dark_after
@@ -121,6 +135,7 @@ echo "follower_gain = $&follower_gain"
 echo "cfd_ff = $&cfd"
 echo "cfd_transfer_ff = $&cfd_transfer"
 echo "cg_ref_uv_per_e = $&cg_ref"
+echo "cg_ref_change_pct = $&cg_ref_change"
 echo "well_filled_e = $&well_filled"
 echo "well_left_tg_e = $&well_lit_tg"
 echo "well_spill_e = $&well_left"

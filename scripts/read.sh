@@ -30,6 +30,19 @@ if ! grep -q "^read tt: .*charge_err_pct=" "$log"; then
   echo "read: the simulation did not finish (signoff sim exit $status); see $log" >&2
   exit 1
 fi
+# signoff labels every row "on the schematic"; its cells file says which netlist each block ran
+cells="$out/spec/read/tt/cells.spice"
+echo
+if [ -s "$cells" ]; then
+  echo "read: netlists that ran, from $cells"
+  grep -E '^\* [a-z][a-z0-9_]*(, extracted by the project)?$' "$cells" | grep -v '^\* sky130_' |
+    awk '{ name = $2; sub(/,$/, "", name) } /extracted/ { kind[name] = "extracted layout" } !(name in kind) { kind[name] = "schematic" }
+         !(name in seen) { seen[name] = 1; order[++n] = name } END { for (i = 1; i <= n; i++) printf "  %-10s %s\n", order[i], kind[order[i]] }'
+else
+  echo "read: $cells is missing, so which netlists ran is not known" >&2
+  exit 1
+fi
+
 missed=$(grep "^row .*, missed" "$log" | sed 's/^row \([^,]*\),.*/\1/' | paste -sd ' ' -)
 echo
 if [ -n "$missed" ]; then
