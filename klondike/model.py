@@ -40,24 +40,25 @@ def thermal_energy(temp_celsius):
 
 @dataclass
 class NoiseParameters:
-    follower_gm: float      # S, from the impedance at COL
-    follower_gain: float    # FD to COL
-    c_fd: float             # F
-    amp_gain: float         # COL to OUT
-    front_gamma: float      # white density at COL is 4 k T gamma / gm
-    front_flicker: float    # V^2, density at COL is front_flicker / f
-    front_pole_hz: float    # COL's own pole
-    amp_white: float        # V^2/Hz at OUT, the amplifier's own
-    amp_flicker: float      # V^2 at OUT, the amplifier's own
-    amp_pole_hz: float      # closed-loop pole, COL to OUT
-    hold_cap: float         # F, each hold capacitor
-    fd_leak: float          # A, FD's junction leakage
-    t_cds: float            # s, SHR hold to SHS hold
+    follower_gm: float          # S, the conductance at COL
+    follower_gain: float        # FD to COL
+    c_fd: float                 # F
+    amp_gain: float             # COL to OUT
+    front_gamma: float          # white density at COL is 4 k T gamma / gm
+    front_flicker: float        # V^2, density at COL is front_flicker / f
+    front_pole_hz: float        # COL's own pole
+    amp_white: float            # V^2/Hz at OUT, from the column source, the amplifier and its load
+    amp_flicker: float          # V^2 at OUT, the same
+    amp_noise_pole_hz: float    # that density's own pole
+    amp_pole_hz: float          # closed-loop pole, COL to OUT
+    hold_cap: float             # F, each hold capacitor
+    fd_leak: float              # A, FD's junction leakage
+    t_cds: float                # s, SHR hold to SHS hold
     temp_celsius: float
 
     def __post_init__(self):
-        for name in ("follower_gm", "follower_gain", "c_fd", "amp_gain", "front_pole_hz", "amp_pole_hz",
-                     "hold_cap", "t_cds"):
+        for name in ("follower_gm", "follower_gain", "c_fd", "amp_gain", "front_pole_hz", "amp_noise_pole_hz",
+                     "amp_pole_hz", "hold_cap", "t_cds"):
             _positive(name, getattr(self, name))
         for name in ("front_gamma", "front_flicker", "amp_white", "amp_flicker", "fd_leak"):
             _not_negative(name, getattr(self, name))
@@ -83,11 +84,20 @@ def front_end_density(freq, p):
     return (white + p.front_flicker / freq) * one_pole(freq, p.front_pole_hz)
 
 
-def output_density(freq, p):
-    """At OUT: the front end times A_v^2 plus the amplifier's own (w + K / f), through the loop's pole."""
+def amplifier_density(freq, p):
+    """At OUT: the amplifier block's own (w + K / f) through the pole of that density."""
     freq = np.asarray(freq, dtype=float)
-    own = p.amp_white + p.amp_flicker / freq
-    return (p.amp_gain**2 * front_end_density(freq, p) + own) * one_pole(freq, p.amp_pole_hz)
+    return (p.amp_white + p.amp_flicker / freq) * one_pole(freq, p.amp_noise_pole_hz)
+
+
+def output_density(freq, p):
+    """At OUT: the front end times A_v^2 through the loop's pole, plus the amplifier block's own.
+
+    The amplifier block's density has a pole of its own, because the column source's part of it passes
+    COL's pole as well as the loop's.
+    """
+    freq = np.asarray(freq, dtype=float)
+    return p.amp_gain**2 * front_end_density(freq, p) * one_pole(freq, p.amp_pole_hz) + amplifier_density(freq, p)
 
 
 def white_cds_variance(density, pole_hz, t_cds):
@@ -109,7 +119,7 @@ def spectrum_grid(pole_hz):
 def read_noise(p):
     """Read noise in electrons rms and its parts, each as electrons rms."""
     gain = conversion_gain(p.c_fd, p.follower_gain, p.amp_gain)
-    freq = spectrum_grid(max(p.front_pole_hz, p.amp_pole_hz))
+    freq = spectrum_grid(max(p.front_pole_hz, p.amp_pole_hz, p.amp_noise_pole_hz))
     amp_only = NoiseParameters(**{**p.__dict__, "front_gamma": 0.0, "front_flicker": 0.0})
     front_only = NoiseParameters(**{**p.__dict__, "amp_white": 0.0, "amp_flicker": 0.0})
 
@@ -148,29 +158,42 @@ def _band(freq, psd, f_low, f_high):
     return freq[keep], psd[keep]
 
 
-def fit_white_flicker(freq, psd, f_low, f_high, weight=None):
-    """Least squares of psd = w + K / f in relative error over [f_low, f_high]; returns (w, K)."""
+def fit_block_density(freq, psd, f_low, f_high):
+    """(w, K, fp) of psd = (w + K / f) / (1 + (f / fp)^2), least squares in relative error over the band.
+
+    w and K follow linearly from fp, so fp is searched, on a grid from f_low to ten times f_high and then by
+    golden section between the grid points around the best. The band must reach past the pole, because the
+    front end's flicker corner lies near its pole and only the roll-off then separates w from the pole.
+    """
     band_freq, band_psd = _band(freq, psd, f_low, f_high)
-    scale = band_psd if weight is None else _band(freq, weight, f_low, f_high)[1]
-    rows = np.column_stack([1.0 / scale, 1.0 / (band_freq * scale)])
-    (white, flicker), *_ = np.linalg.lstsq(rows, band_psd / scale, rcond=None)
-    return float(white), float(flicker)
+    target = np.ones_like(band_psd)
 
+    def solve(log_pole):
+        shape = one_pole(band_freq, math.exp(log_pole)) / band_psd
+        rows = np.column_stack([shape, shape / band_freq])
+        coefficients, *_ = np.linalg.lstsq(rows, target, rcond=None)
+        return float(np.sum((rows @ coefficients - target) ** 2)), coefficients
 
-def fit_pole(freq, psd, white, flicker, f_from):
-    """Frequency above f_from where the density falls to half of w + K / f."""
-    freq = np.asarray(freq, dtype=float)
-    ratio = np.asarray(psd, dtype=float) / (white + flicker / freq)
-    above = np.nonzero((freq >= f_from) & (ratio < 0.5))[0]
-    if above.size == 0:
-        raise ModelInputError("the density never falls to half of its low-frequency fit")
-    k = above[0]
-    if k == 0 or freq[k - 1] < f_from:
-        raise ModelInputError("the density is already below half of its fit where the search starts")
-    # log-log between the two points around the half level
-    x0, x1 = math.log(freq[k - 1]), math.log(freq[k])
-    y0, y1 = math.log(ratio[k - 1]), math.log(ratio[k])
-    return math.exp(x0 + (math.log(0.5) - y0) * (x1 - x0) / (y1 - y0))
+    grid = np.linspace(math.log(f_low), math.log(10.0 * f_high), 241)
+    residuals = [solve(x)[0] for x in grid]
+    best = int(np.argmin(residuals))
+    if best in (0, grid.size - 1):
+        raise ModelInputError(f"the density shows no pole between {f_low:g} and {10 * f_high:g} Hz")
+    low, high = grid[best - 1], grid[best + 1]
+    ratio = (math.sqrt(5.0) - 1.0) / 2.0
+    for _ in range(60):
+        left, right = high - ratio * (high - low), low + ratio * (high - low)
+        if solve(left)[0] < solve(right)[0]:
+            high = right
+        else:
+            low = left
+    pole = math.exp(0.5 * (low + high))
+    white, flicker = (float(value) for value in solve(math.log(pole))[1])
+    if pole > f_high:
+        raise ModelInputError(f"the pole at {pole:.3g} Hz lies above the fitted band, which ends at {f_high:g} Hz")
+    if not (white > 0 and flicker >= 0):
+        raise ModelInputError(f"the fit w = {white:.3g}, K = {flicker:.3g} is not a physical density")
+    return white, flicker, pole
 
 
 # ---- Trim ----

@@ -23,10 +23,22 @@ TARGET_V = 0.060
 DRAWS = 1000
 DRAW_SEED = 20261221
 
-# fit bands: below COL's pole for the front end, and where CDS passes the amplifier's own noise
-FRONT_BAND_HZ = (100.0, 3e5)
-FRONT_POLE_FROM_HZ = 3e5
-AMP_BAND_HZ = (1e3, 2e6)
+# Line timing of the column: SHR holds 0.1 us before TG rises at 2.5 us, and SHS holds 2.0 us after it
+SHR_HOLD_S = 2.4e-6
+SHS_HOLD_S = 4.5e-6
+T_CDS_S = SHS_HOLD_S - SHR_HOLD_S
+
+# Fit bands of the block densities, through their poles near 1 MHz. OUT's starts at 1 kHz, below which the
+# amplifier's flicker noise bends away from 1 / f.
+FRONT_BAND_HZ = (100.0, 5e6)
+AMP_BAND_HZ = (1e3, 5e6)
+
+# COL in the amplifier's deck must land where the follower holds it
+COL_LEVEL_TOLERANCE_V = 0.010
+
+# spectra that the block decks write
+FRONT_RAW = "col_noise.raw"
+AMP_RAW = "out_noise.raw"
 
 
 class BenchError(RuntimeError):
@@ -279,37 +291,74 @@ def column_tg(netlist):
     raise BenchError("no transfer gate found on tg0 in the core")
 
 
-def noise_parameters(noise_dir, blocks_dir, temp):
-    noise_figures = figures(noise_dir, ["t_cds_s", "hold_cap_f"])
-    block = figures(blocks_dir, ["fd_leak_a", "c_fd_f", "follower_gain", "amp_gain", "amp_pole_hz",
-                                 "follower_gm_s"])
-
-    vectors = cds_noise.read_raw(Path(blocks_dir) / "col_noise.raw")
+def block_spectrum(folder, raw_name):
+    """Frequency and density (V^2/Hz) of a block deck's .noise run."""
+    vectors = cds_noise.read_raw(Path(folder) / raw_name)
     if "frequency" not in vectors or "onoise_spectrum" not in vectors:
-        raise BenchError("col_noise.raw lacks the frequency or the density")
-    freq_col, col = vectors["frequency"], vectors["onoise_spectrum"] ** 2
-    front_white, front_flicker = model.fit_white_flicker(freq_col, col, *FRONT_BAND_HZ)
-    if front_white <= 0 or front_flicker < 0:
-        raise BenchError(f"the front end's fit is not physical: w = {front_white:.3g}, K = {front_flicker:.3g}")
-    front_pole = model.fit_pole(freq_col, col, front_white, front_flicker, FRONT_POLE_FROM_HZ)
-    gamma = front_white * block["follower_gm_s"] / (4.0 * model.thermal_energy(temp))
+        raise BenchError(f"{raw_name} lacks the frequency or the density")
+    return vectors["frequency"], vectors["onoise_spectrum"] ** 2
 
-    params = model.NoiseParameters(
-        follower_gm=block["follower_gm_s"], follower_gain=block["follower_gain"], c_fd=block["c_fd_f"],
-        amp_gain=block["amp_gain"], front_gamma=gamma, front_flicker=front_flicker, front_pole_hz=front_pole,
-        amp_white=0.0, amp_flicker=0.0, amp_pole_hz=block["amp_pole_hz"], hold_cap=noise_figures["hold_cap_f"],
-        fd_leak=block["fd_leak_a"], t_cds=noise_figures["t_cds_s"], temp_celsius=temp)
 
-    # the amplifier's own: the chain's density less the front end carried through the amplifier
-    freq_out, out, _groups = cds_noise.read_noise_run(Path(noise_dir) / cds_noise.RAW_FILE)
-    lifted = out / model.one_pole(freq_out, params.amp_pole_hz)
-    own = lifted - params.amp_gain**2 * model.front_end_density(freq_out, params)
-    band = (freq_out >= AMP_BAND_HZ[0]) & (freq_out <= AMP_BAND_HZ[1])
-    rows = np.column_stack([1.0 / lifted[band], 1.0 / (freq_out[band] * lifted[band])])
-    (amp_white, amp_flicker), *_ = np.linalg.lstsq(rows, own[band] / lifted[band], rcond=None)
-    params.amp_white = max(float(amp_white), 0.0)
-    params.amp_flicker = max(float(amp_flicker), 0.0)
-    return params
+def amplifier_drive(front):
+    """Parameters of the amplifier's deck: the follower's 1/gm, from a source below COL by its current's drop."""
+    gm = front["follower_gm_s"]
+    if not (gm > 0 and math.isfinite(gm)):
+        raise BenchError(f"the follower's gm is {gm!r} S, so the amplifier's deck has no source impedance")
+    if not front["col_current_a"] > 0:
+        raise BenchError(f"the column current is {front['col_current_a']!r} A")
+    return {"r_follower": f"{1.0 / gm:.6g}", "v_drive": f"{front['col_dc_v'] - front['col_current_a'] / gm:.6g}"}
+
+
+def check_col_level(amplifier_col, follower_col):
+    if abs(amplifier_col - follower_col) > COL_LEVEL_TOLERANCE_V:
+        raise BenchError(f"COL sits at {amplifier_col:.4g} V in the amplifier's deck and at {follower_col:.4g} V "
+                         "behind the follower")
+
+
+def noise_parameters(front_dir, amp_dir, hold_dir, temp):
+    """The model's parameters, each from the deck of its own block."""
+    front = figures(front_dir, ["fd_leak_a", "c_fd_f", "follower_gain", "follower_gm_s"])
+    amp = figures(amp_dir, ["amp_gain", "amp_pole_hz"])
+    hold = figures(hold_dir, ["hold_cap_f"])
+
+    front_white, front_flicker, front_pole = model.fit_block_density(
+        *block_spectrum(front_dir, FRONT_RAW), *FRONT_BAND_HZ)
+    amp_white, amp_flicker, amp_noise_pole = model.fit_block_density(
+        *block_spectrum(amp_dir, AMP_RAW), *AMP_BAND_HZ)
+    gamma = front_white * front["follower_gm_s"] / (4.0 * model.thermal_energy(temp))
+
+    return model.NoiseParameters(
+        follower_gm=front["follower_gm_s"], follower_gain=front["follower_gain"], c_fd=front["c_fd_f"],
+        amp_gain=amp["amp_gain"], front_gamma=gamma, front_flicker=front_flicker, front_pole_hz=front_pole,
+        amp_white=amp_white, amp_flicker=amp_flicker, amp_noise_pole_hz=amp_noise_pole,
+        amp_pole_hz=amp["amp_pole_hz"], hold_cap=hold["hold_cap_f"], fd_leak=front["fd_leak_a"], t_cds=T_CDS_S,
+        temp_celsius=temp)
+
+
+def fit_errors(front_dir, amp_dir, params):
+    """Signed rms error (%) of each fitted block density against its own spectrum, both through CDS.
+
+    The front end is compared as it reaches OUT, through the amplifier's gain and pole.
+    """
+    freq, col = block_spectrum(front_dir, FRONT_RAW)
+    through = params.amp_gain**2 * model.one_pole(freq, params.amp_pole_hz)
+    front = (cds_noise.cds_variance(freq, through * model.front_end_density(freq, params), params.t_cds)
+             / cds_noise.cds_variance(freq, through * col, params.t_cds))
+    freq, out = block_spectrum(amp_dir, AMP_RAW)
+    amp = (cds_noise.cds_variance(freq, model.amplifier_density(freq, params), params.t_cds)
+           / cds_noise.cds_variance(freq, out, params.t_cds))
+    return 100.0 * (math.sqrt(front) - 1.0), 100.0 * (math.sqrt(amp) - 1.0)
+
+
+def run_noise_blocks(header, netlist, work):
+    """Runs the hold, front-end and amplifier decks; returns their folders."""
+    hold_dir = run_deck(BENCHES / "model" / "hold.sp", work / "hold", header, netlist)
+    front_dir = run_deck(BENCHES / "model" / "front_end.sp", work / "front_end", header, netlist)
+    front = figures(front_dir, ["follower_gm_s", "col_dc_v", "col_current_a"])
+    amp_dir = run_deck(BENCHES / "model" / "amplifier.sp", work / "amplifier", header, netlist,
+                       params=amplifier_drive(front))
+    check_col_level(figures(amp_dir, ["amp_col_dc_v"])["amp_col_dc_v"], front["col_dc_v"])
+    return front_dir, amp_dir, hold_dir
 
 
 def main():
@@ -334,15 +383,16 @@ def main():
 def run(header, netlist, work, temp):
     out = []
 
-    # transistors' estimate, as the noise bench makes it
+    # transistors' estimate, as the noise bench makes it; nothing else is taken from this run
     noise_dir = run_deck(BENCHES / "noise.sp", work / "noise", header, netlist)
     transistor = cds_noise.report(noise_dir, temp)
     transistor_e = float(re.match(r"noise_e = (\S+)", transistor[0]).group(1))
 
-    # model noise from the block parameters
-    blocks_dir = run_deck(BENCHES / "model" / "blocks.sp", work / "blocks", header, netlist)
-    noise_params = noise_parameters(noise_dir, blocks_dir, temp)
+    # model noise from the decks of its blocks
+    front_dir, amp_dir, hold_dir = run_noise_blocks(header, netlist, work)
+    noise_params = noise_parameters(front_dir, amp_dir, hold_dir, temp)
     noise = model.read_noise(noise_params)
+    front_fit_err, amp_fit_err = fit_errors(front_dir, amp_dir, noise_params)
     out += [f"transistor_noise_e = {transistor_e:.4g}",
             f"model_noise_e = {noise['read_noise_e']:.4g}",
             f"noise_err_pct = {model.error_pct(noise['read_noise_e'], transistor_e):.3g}",
@@ -353,6 +403,7 @@ def run(header, netlist, work, temp):
             f"conversion_gain_uv_per_e = {1e6 * noise['gain_v_per_e']:.4g}",
             f"model_cg_col_uv_per_e = {1e6 * noise['gain_v_per_e'] / noise_params.amp_gain:.4g}",
             f"follower_gm_us = {1e6 * noise_params.follower_gm:.4g}",
+            f"col_current_ua = {1e6 * figures(front_dir, ['col_current_a'])['col_current_a']:.4g}",
             f"c_fd_ff = {1e15 * noise_params.c_fd:.4g}",
             f"front_gamma = {noise_params.front_gamma:.3g}",
             f"front_flicker_v2 = {noise_params.front_flicker:.4g}",
@@ -361,7 +412,12 @@ def run(header, netlist, work, temp):
             f"amp_pole_mhz = {1e-6 * noise_params.amp_pole_hz:.3g}",
             f"amp_white_v2_per_hz = {noise_params.amp_white:.4g}",
             f"amp_flicker_v2 = {noise_params.amp_flicker:.4g}",
-            f"fd_leak_fa = {1e15 * noise_params.fd_leak:.4g}"]
+            f"amp_noise_pole_mhz = {1e-6 * noise_params.amp_noise_pole_hz:.3g}",
+            f"hold_cap_pf = {1e12 * noise_params.hold_cap:.4g}",
+            f"t_cds_us = {1e6 * noise_params.t_cds:.3g}",
+            f"fd_leak_fa = {1e15 * noise_params.fd_leak:.4g}",
+            f"front_fit_err_pct = {front_fit_err:.3g}",
+            f"amp_fit_err_pct = {amp_fit_err:.3g}"]
 
     # trim: the DAC, the held dark level and the comparator
     bit_names = [f"dac_bit{bit}_v" for bit in range(model.CODE_BITS)]

@@ -1,18 +1,19 @@
 import json
 import math
+import re
 
 import numpy as np
 import pytest
 
-from klondike import model, model_bench
+from klondike import cds_noise, model, model_bench
 
 KT = model.thermal_energy(27.0)
 
 
 def params(**changes):
     base = dict(follower_gm=20e-6, follower_gain=0.9, c_fd=1e-15, amp_gain=8.0, front_gamma=0.0,
-                front_flicker=0.0, front_pole_hz=1e12, amp_white=0.0, amp_flicker=0.0, amp_pole_hz=1e6,
-                hold_cap=1e-12, fd_leak=0.0, t_cds=2e-6, temp_celsius=27.0)
+                front_flicker=0.0, front_pole_hz=1e12, amp_white=0.0, amp_flicker=0.0, amp_noise_pole_hz=1e6,
+                amp_pole_hz=1e6, hold_cap=1e-12, fd_leak=0.0, t_cds=2e-6, temp_celsius=27.0)
     base.update(changes)
     return model.NoiseParameters(**base)
 
@@ -27,7 +28,7 @@ def test_white_through_pole_and_cds_closed_form():
     density, pole, t_cds = 1e-14, 1e6, 2e-6
     expected = density * math.pi * pole * (1 - math.exp(-2 * math.pi * pole * t_cds))
     assert model.white_cds_variance(density, pole, t_cds) == pytest.approx(expected, rel=1e-12)
-    p = params(amp_white=density, amp_pole_hz=pole, t_cds=t_cds, hold_cap=1.0)
+    p = params(amp_white=density, amp_noise_pole_hz=pole, t_cds=t_cds, hold_cap=1.0)
     result = model.read_noise(p)
     assert result["amplifier_e"] * result["gain_v_per_e"] == pytest.approx(math.sqrt(expected), rel=0.005)
 
@@ -35,7 +36,7 @@ def test_white_through_pole_and_cds_closed_form():
 def test_flicker_through_pole_and_cds_large_bandwidth():
     # 2 pi fp T = 126, where the limit 2 K (gamma_E + ln(2 pi fp T)) holds to 1e-4
     flicker, pole, t_cds = 1e-9, 1e7, 2e-6
-    p = params(amp_flicker=flicker, amp_pole_hz=pole, t_cds=t_cds, hold_cap=1.0)
+    p = params(amp_flicker=flicker, amp_noise_pole_hz=pole, t_cds=t_cds, hold_cap=1.0)
     result = model.read_noise(p)
     variance = (result["amplifier_e"] * result["gain_v_per_e"]) ** 2
     assert variance == pytest.approx(model.flicker_cds_variance_limit(flicker, pole, t_cds), rel=0.003)
@@ -67,40 +68,217 @@ def test_error_pct_both_sides():
 
 @pytest.mark.parametrize("name, value", [("c_fd", float("nan")), ("c_fd", -1e-15), ("follower_gm", 0.0),
                                          ("front_gamma", -1.0), ("amp_pole_hz", float("inf")),
-                                         ("hold_cap", "1p")])
+                                         ("amp_noise_pole_hz", 0.0), ("hold_cap", "1p")])
 def test_garbled_noise_parameter_fails(name, value):
     with pytest.raises(model.ModelInputError):
         params(**{name: value})
 
 
+def test_amplifier_density_passes_its_own_pole():
+    # the loop's pole at 2 MHz carries the front end only
+    density, pole, t_cds = 1e-13, 5e5, 2e-6
+    p = params(amp_white=density, amp_noise_pole_hz=pole, amp_pole_hz=2e6, t_cds=t_cds, hold_cap=1.0)
+    result = model.read_noise(p)
+    expected = model.white_cds_variance(density, pole, t_cds)
+    assert (result["amplifier_e"] * result["gain_v_per_e"]) ** 2 == pytest.approx(expected, rel=0.005)
+
+
+# the blocks' figures at tt, rounded
+TYPICAL = dict(follower_gm=17.4e-6, follower_gain=0.95, c_fd=1.11e-15, amp_gain=7.9, front_gamma=1.15,
+               front_flicker=1.16e-9, front_pole_hz=1.4e6, amp_white=5.5e-13, amp_flicker=2.0e-8,
+               amp_noise_pole_hz=6.9e5, amp_pole_hz=1.27e6, hold_cap=1.22e-12, fd_leak=8e-16, t_cds=2.1e-6,
+               temp_celsius=27.0)
+
+
+def test_four_times_the_front_end_doubles_its_term():
+    before = model.read_noise(model.NoiseParameters(**TYPICAL))
+    four = {**TYPICAL, "front_gamma": 4 * TYPICAL["front_gamma"], "front_flicker": 4 * TYPICAL["front_flicker"]}
+    after = model.read_noise(model.NoiseParameters(**four))
+    assert after["front_end_e"] == pytest.approx(2 * before["front_end_e"], rel=1e-9)
+    for part in ("amplifier_e", "hold_e", "leak_e"):
+        assert after[part] == pytest.approx(before[part], rel=1e-12)
+    # The parts add in power, so the total gains three times the front end's variance. The CDS integral
+    # interpolates the summed density in log-log, which leaves a few parts per million.
+    expected = math.sqrt(before["read_noise_e"] ** 2 + 3 * before["front_end_e"] ** 2)
+    assert after["read_noise_e"] == pytest.approx(expected, rel=1e-4)
+    assert model.error_pct(after["read_noise_e"], before["read_noise_e"]) > 20
+
+
 # ---- fits ----
 
-def test_fit_white_flicker_recovers_both():
-    freq = np.logspace(1, 6, 101)
-    white, flicker = 3e-14, 2e-9
-    fit = model.fit_white_flicker(freq, white + flicker / freq, 100, 3e5)
-    assert fit[0] == pytest.approx(white, rel=1e-6)
-    assert fit[1] == pytest.approx(flicker, rel=1e-6)
+FREQ = np.logspace(0, 9, 181)
+FRONT = (1.2e-15, 1.2e-9, 1.3e6)
+AMP = (5e-13, 2e-8, 7e5)
 
 
-def test_fit_pole_recovers_the_pole():
-    freq = np.logspace(1, 8, 141)
-    white, flicker, pole = 3e-14, 2e-9, 1.2e6
-    psd = (white + flicker / freq) / (1 + (freq / pole) ** 2)
-    assert model.fit_pole(freq, psd, white, flicker, 3e5) == pytest.approx(pole, rel=0.01)
+def block_density(white, flicker, pole, scale=1.0):
+    return scale * (white + flicker / FREQ) / (1 + (FREQ / pole) ** 2)
 
 
-def test_fit_fails_on_bad_spectra():
-    freq = np.logspace(1, 6, 51)
-    psd = 1e-14 + 1e-9 / freq
+@pytest.mark.parametrize("known, band", [(FRONT, model_bench.FRONT_BAND_HZ), (AMP, model_bench.AMP_BAND_HZ)])
+def test_block_fit_recovers_a_known_density(known, band):
+    # the front end's flicker corner (1 MHz) lies near its pole, which a fit below the pole cannot separate
+    white, flicker, pole = model.fit_block_density(FREQ, block_density(*known), *band)
+    assert (white, flicker, pole) == pytest.approx(known, rel=1e-4)
+
+
+@pytest.mark.parametrize("scale", [2.0, 0.5])
+@pytest.mark.parametrize("known, band", [(FRONT, model_bench.FRONT_BAND_HZ), (AMP, model_bench.AMP_BAND_HZ)])
+def test_block_fit_follows_a_factor_of_two(known, band, scale):
+    white, flicker, pole = model.fit_block_density(FREQ, block_density(*known, scale=scale), *band)
+    assert (white, flicker, pole) == pytest.approx((scale * known[0], scale * known[1], known[2]), rel=1e-4)
+
+
+def test_block_fit_fails_on_bad_spectra():
+    psd = block_density(*AMP)
     broken = psd.copy()
-    broken[20] = np.nan
+    broken[60] = np.nan
     with pytest.raises(model.ModelInputError):
-        model.fit_white_flicker(freq, broken, 100, 3e5)
+        model.fit_block_density(FREQ, broken, 1e3, 5e6)
     with pytest.raises(model.ModelInputError):
-        model.fit_white_flicker(freq, psd, 1e7, 1e8)
+        model.fit_block_density(FREQ, -psd, 1e3, 5e6)
     with pytest.raises(model.ModelInputError):
-        model.fit_pole(freq, psd, 1e-14, 1e-9, 1e3)
+        model.fit_block_density(FREQ[:100], psd, 1e3, 5e6)
+    # no points in the band, no pole at all, and a pole above the band
+    with pytest.raises(model.ModelInputError):
+        model.fit_block_density(FREQ, psd, 2e9, 5e9)
+    with pytest.raises(model.ModelInputError):
+        model.fit_block_density(FREQ, 1e-14 + 1e-9 / FREQ, 1e3, 5e6)
+    with pytest.raises(model.ModelInputError):
+        model.fit_block_density(FREQ, block_density(5e-13, 2e-8, 2e7), 1e3, 5e6)
+
+
+# ---- block decks ----
+
+def raw_bytes(vectors):
+    names = list(vectors)
+    table = np.column_stack([np.asarray(vectors[name], dtype=float) for name in names])
+    lines = ["Title: test", "Plotname: Noise Spectral Density Curves", "Flags: real",
+             f"No. Variables: {len(names)}", f"No. Points: {table.shape[0]}", "Variables:"]
+    lines += [f"\t{index}\t{name}\tvoltage-density" for index, name in enumerate(names)]
+    return ("\n".join(lines) + "\nBinary:\n").encode() + table.astype("<f8").tobytes()
+
+
+FRONT_LOG = {"c_fd_f": 1.11e-15, "follower_gain": 0.95, "follower_gm_s": 17.4e-6, "fd_leak_a": 8e-16,
+             "col_dc_v": 1.01, "col_current_a": 3.0e-6}
+AMP_LOG = {"amp_gain": 7.9, "amp_pole_hz": 1.27e6, "amp_col_dc_v": 1.0102}
+HOLD_LOG = {"hold_cap_f": 1.22e-12}
+
+
+def write_block(folder, log, raw_name=None, density=None):
+    folder.mkdir(parents=True)
+    (folder / "run.log").write_text("".join(f"{name} = {value}\n" for name, value in log.items()))
+    if raw_name:
+        (folder / raw_name).write_bytes(raw_bytes({"frequency": FREQ, "onoise_spectrum": np.sqrt(density)}))
+    return folder
+
+
+def block_runs(folder, front_scale=1.0, amp_scale=1.0):
+    return (write_block(folder / "front_end", FRONT_LOG, model_bench.FRONT_RAW, block_density(*FRONT, front_scale)),
+            write_block(folder / "amplifier", AMP_LOG, model_bench.AMP_RAW, block_density(*AMP, amp_scale)),
+            write_block(folder / "hold", HOLD_LOG))
+
+
+def test_block_parameters_from_their_decks(tmp_path):
+    p = model_bench.noise_parameters(*block_runs(tmp_path), 27.0)
+    assert p.front_gamma == pytest.approx(FRONT[0] * 17.4e-6 / (4 * KT), rel=1e-4)
+    assert (p.front_flicker, p.front_pole_hz) == pytest.approx(FRONT[1:], rel=1e-4)
+    assert (p.amp_white, p.amp_flicker, p.amp_noise_pole_hz) == pytest.approx(AMP, rel=1e-4)
+    assert (p.follower_gm, p.follower_gain, p.c_fd, p.fd_leak) == (17.4e-6, 0.95, 1.11e-15, 8e-16)
+    assert (p.amp_gain, p.amp_pole_hz, p.hold_cap) == (7.9, 1.27e6, 1.22e-12)
+    assert p.t_cds == pytest.approx(2.1e-6, rel=1e-12)
+
+
+def test_block_fits_reproduce_their_spectra(tmp_path):
+    front_dir, amp_dir, hold_dir = block_runs(tmp_path)
+    p = model_bench.noise_parameters(front_dir, amp_dir, hold_dir, 27.0)
+    assert model_bench.fit_errors(front_dir, amp_dir, p) == pytest.approx((0.0, 0.0), abs=0.01)
+
+
+def test_four_times_the_front_end_density_moves_the_model(tmp_path):
+    before = model.read_noise(model_bench.noise_parameters(*block_runs(tmp_path / "once"), 27.0))
+    after = model.read_noise(model_bench.noise_parameters(*block_runs(tmp_path / "four", front_scale=4.0), 27.0))
+    assert after["front_end_e"] == pytest.approx(2 * before["front_end_e"], rel=1e-4)
+    assert after["amplifier_e"] == pytest.approx(before["amplifier_e"], rel=1e-6)
+    expected = math.sqrt(before["read_noise_e"] ** 2 + 3 * before["front_end_e"] ** 2)
+    assert after["read_noise_e"] == pytest.approx(expected, rel=1e-4)
+
+
+@pytest.mark.parametrize("scale", [2.0, 0.5])
+@pytest.mark.parametrize("block", ["front", "amp"])
+def test_a_factor_of_two_in_either_block_density_is_seen(tmp_path, block, scale):
+    term = "front_end_e" if block == "front" else "amplifier_e"
+    before = model.read_noise(model_bench.noise_parameters(*block_runs(tmp_path / "once"), 27.0))
+    after = model.read_noise(model_bench.noise_parameters(
+        *block_runs(tmp_path / "scaled", **{f"{block}_scale": scale}), 27.0))
+    assert after[term] == pytest.approx(math.sqrt(scale) * before[term], rel=1e-4)
+
+
+def damage_blocks(front_dir, amp_dir, hold_dir, damage):
+    def figure(folder, name, value):
+        log = folder / "run.log"
+        lines = [line for line in log.read_text().splitlines() if not line.startswith(f"{name} =")]
+        log.write_text("\n".join(lines + ([f"{name} = {value}"] if value is not None else [])) + "\n")
+
+    if damage == "no_front_spectrum":
+        (front_dir / model_bench.FRONT_RAW).unlink()
+    elif damage == "no_amplifier_spectrum":
+        (amp_dir / model_bench.AMP_RAW).unlink()
+    elif damage == "no_density_vector":
+        (amp_dir / model_bench.AMP_RAW).write_bytes(raw_bytes({"frequency": FREQ, "onoise": FREQ}))
+    elif damage == "truncated_spectrum":
+        data = (front_dir / model_bench.FRONT_RAW).read_bytes()
+        (front_dir / model_bench.FRONT_RAW).write_bytes(data[:-8])
+    elif damage == "nan_in_spectrum":
+        density = block_density(*FRONT)
+        density[90] = np.nan
+        (front_dir / model_bench.FRONT_RAW).write_bytes(raw_bytes({"frequency": FREQ, "onoise_spectrum": density}))
+    elif damage == "flat_amplifier":
+        flat = np.full(FREQ.shape, 1e-6)
+        (amp_dir / model_bench.AMP_RAW).write_bytes(raw_bytes({"frequency": FREQ, "onoise_spectrum": flat}))
+    elif damage == "no_hold_cap":
+        figure(hold_dir, "hold_cap_f", None)
+    elif damage == "negative_hold_cap":
+        figure(hold_dir, "hold_cap_f", "-1.2e-12")
+    elif damage == "garbled_gain":
+        figure(amp_dir, "amp_gain", "nan")
+    elif damage == "garbled_gm":
+        figure(front_dir, "follower_gm_s", "x")
+    elif damage == "no_leak":
+        figure(front_dir, "fd_leak_a", None)
+
+
+@pytest.mark.parametrize("damage", ["no_front_spectrum", "no_amplifier_spectrum", "no_density_vector",
+                                    "truncated_spectrum", "nan_in_spectrum", "flat_amplifier", "no_hold_cap",
+                                    "negative_hold_cap", "garbled_gain", "garbled_gm", "no_leak"])
+def test_missing_or_garbled_block_inputs_fail(tmp_path, damage):
+    folders = block_runs(tmp_path)
+    damage_blocks(*folders, damage)
+    with pytest.raises((model_bench.BenchError, model.ModelInputError, cds_noise.NoiseInputError)):
+        model_bench.noise_parameters(*folders, 27.0)
+
+
+def test_amplifier_drive_puts_col_behind_the_follower():
+    drive = model_bench.amplifier_drive({"follower_gm_s": 2e-5, "col_dc_v": 1.0, "col_current_a": 3e-6})
+    assert drive == {"r_follower": "50000", "v_drive": "0.85"}
+    for front in ({"follower_gm_s": 0.0, "col_dc_v": 1.0, "col_current_a": 3e-6},
+                  {"follower_gm_s": float("nan"), "col_dc_v": 1.0, "col_current_a": 3e-6},
+                  {"follower_gm_s": 2e-5, "col_dc_v": 1.0, "col_current_a": 0.0}):
+        with pytest.raises(model_bench.BenchError):
+            model_bench.amplifier_drive(front)
+
+
+def test_col_level_is_checked_on_both_sides():
+    model_bench.check_col_level(1.005, 1.0)
+    model_bench.check_col_level(1.0, 1.005)
+    with pytest.raises(model_bench.BenchError):
+        model_bench.check_col_level(1.02, 1.0)
+    with pytest.raises(model_bench.BenchError):
+        model_bench.check_col_level(1.0, 1.02)
+
+
+def test_t_cds_from_the_line_timing():
+    assert model_bench.T_CDS_S == pytest.approx(2.1e-6, rel=1e-12)
 
 
 # ---- the search ----
@@ -388,6 +566,25 @@ def test_prepare_deck_drops_the_core_and_anchors_includes(tmp_path):
     includes = [line for line in lines if line.startswith(".include")]
     assert not any(line.endswith("cells/core.spice") for line in includes)
     assert f".include {(model_bench.ROOT / 'cells' / 'rows.spice').resolve()}" in includes
+
+
+def test_block_decks_take_the_drive_and_run_as_noise_decks(tmp_path):
+    out = tmp_path / "run.sp"
+    drive = model_bench.amplifier_drive({"follower_gm_s": 2e-5, "col_dc_v": 1.0, "col_current_a": 3e-6})
+    model_bench.prepare_deck(model_bench.BENCHES / "model" / "amplifier.sp", "/h/header.spice", "/h/cells.spice",
+                             out, params=drive)
+    text = out.read_text()
+    assert re.search(r"(?m)^\.param .*\br_follower=50000 v_drive=0\.85\b", text)
+    assert "noisy=0" in re.search(r"(?m)^Rfollower .*$", text).group(0)
+    with pytest.raises(model_bench.BenchError):
+        model_bench.prepare_deck(model_bench.BENCHES / "model" / "amplifier.sp", "/h/header.spice",
+                                 "/h/cells.spice", out, params={"r_nokit": 1})
+    # KLU breaks .noise, and FD, inn and the held node need gmin far below the default
+    for deck in ("front_end.sp", "amplifier.sp", "hold.sp"):
+        options = re.findall(r"(?m)^\.options\b(.*)$", (model_bench.BENCHES / "model" / deck).read_text())
+        assert any("gmin=1e-15" in line for line in options), deck
+        if deck != "hold.sp":
+            assert any("sparse" in line.split() for line in options), deck
 
 
 def test_missing_figure_fails(tmp_path):

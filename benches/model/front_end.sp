@@ -1,9 +1,10 @@
-klondike-column model parameters: the follower, FD and the amplifier in the amplification phase
+klondike-column model parameters: the pixel's follower and FD, on a noiseless column current
 .include ../../cells/rows.spice
 .include ../levels.spice
 
 .param vtgt=0.56 vpin=0
-.param lhelp_fd=1e9 vfd=0.2 rhelp_inn=100g shs_level={vdd} ifd=1 icol=0
+.param lhelp_fd=1e9 vfd=0.2 rhelp_inn=100g ifd=1 icol_ac=0
+.param copy=1 icol=0 vbp_dc=0 vbpc_dc=0
 .csparam f0=10k lhelp_noise=2.5e15
 
 * KLU breaks .noise
@@ -24,10 +25,9 @@ Vpin pd0 0 {vpin}
 Vpin1 pd1 0 {vpin}
 Iref ibias 0 2u
 
-* column with its loads
+* column with its loads, the column source left out
 xrows tg0 rst0 tg1 rst1 tg0_row rst0_row tg1_row rst1_row vdd vss vtgh vtgl vrsl rows
 xcore pd0 tg0_row rst0_row rs0 fd0 pd1 tg1_row rst1_row rs1 fd1 vrst col vcm inn out az vbp vbpc vdd vss core
-xsrc ibias col vbp vbpc vdd vss colsrc
 xsh out vcm vtgt shr shs outr outs refr refs vdd vss sh
 xdac outs outr refr refs dac5 dac4 dac3 dac2 dac1 dac0 half vtrl vtrh vdd vss trimdac
 xcmp outs outr refs refr clk vss cmpp cmpn vbp vdd vss strongarm
@@ -35,9 +35,23 @@ Ccol col 0 2p
 Couts outs 0 50f
 Coutr outr 0 50f
 
-* test currents into FD and COL
+* The column source's noise belongs to the amplifier's deck, so the follower runs here on a bench current
+* and the OTA on bias sources, both noiseless. The column source sits on nodes of its own, its output
+* held at COL's level by a copy of COL. With copy=1 its current and bias levels are copied into the
+* column for one operating point; they are then set as plain DC values and copy goes to 0, since a
+* controlled source would carry the source's noise along.
+xsrc ibias src_col src_vbp src_vbpc vdd vss colsrc
+Vsrc_sense src_col src_copy 0
+Esrc_copy src_copy 0 col 0 1
+Fcol 0 col Vsrc_sense {copy}
+Icol 0 col dc {icol} ac {icol_ac}
+Evbp vbp vbp_dc src_vbp 0 {copy}
+Vvbp vbp_dc 0 {vbp_dc}
+Evbpc vbpc vbpc_dc src_vbpc 0 {copy}
+Vvbpc vbpc_dc 0 {vbpc_dc}
+
+* test current into FD
 Ifd 0 fd0 dc 0 ac {ifd}
-Icol 0 col dc 0 ac {icol}
 
 * noiseless DC helpers on FD and across Cf, as in the noise bench
 Lhelp_fd fd0 fd_help {lhelp_fd}
@@ -65,7 +79,7 @@ Rtg1 tg1_src tg1 500
 * SHR holding, SHS tracking, DAC at its rest code, clock idle
 Vshr shr_src 0 0
 Rshr shr_src shr 500
-Vshs shs_src 0 {shs_level}
+Vshs shs_src 0 {vdd}
 Rshs shs_src shs 500
 Vdac_high dac_high 0 {vdd}
 Vdac_low dac_low 0 0
@@ -80,47 +94,58 @@ Vclk clk_src 0 0
 Rclk clk_src clk 500
 
 .control
+* column current and OTA bias, copied from the column source
+op
+let col_current = i(vsrc_sense)
+let vbp_level = v(src_vbp)
+let vbpc_level = v(src_vbpc)
+set col_current = $&col_current
+alterparam copy = 0
+alterparam icol = $&col_current
+alterparam vbp_dc = $&vbp_level
+alterparam vbpc_dc = $&vbpc_level
+reset
+
 * FD's post-reset level, with the helper open for the short transient
 tran 5n 1.6u
 meas tran fd_post_reset find v(fd0) at=1.5u
+set fd_post_reset = $&fd_post_reset
 alterparam vfd = $&fd_post_reset
 alterparam lhelp_fd = $&lhelp_noise
 reset
 
 op
 let fd_leak = abs(i(vhelp_fd))
+let col_dc = v(col)
+echo "col_current_a = $col_current"
+echo "col_dc_v = $&col_dc"
+echo "fd_dc_v = $fd_post_reset"
 echo "fd_leak_a = $&fd_leak"
 
-* the front end's own density at COL
+* the follower's own density at COL
+* The spectrum is the plot before the integrated one, whose number depends on the runs before it
 noise v(col) Ifd dec 20 1 1g
-setplot noise1
+setplot previous
 write col_noise.raw onoise_spectrum
 
-* FD capacitance, follower gain, amplifier gain and bandwidth
+* FD capacitance and follower gain
 setplot const
-save fd0 col out
+save fd0 col
 ac dec 20 0.1 1g
 let w = 2 * pi * frequency
 let fd_cap = 1 / (w * mag(v(fd0)))
 let follower_gain = mag(v(col) / v(fd0))
-let amp_gain = mag(v(out) / v(col))
 meas ac cfd find fd_cap at=$&f0
 meas ac gain_sf find follower_gain at=$&f0
-meas ac gain_amp find amp_gain at=$&f0
-let amp_norm = amp_gain / gain_amp
-meas ac amp_pole when amp_norm=0.70711 fall=last
 echo "c_fd_f = $&cfd"
 echo "follower_gain = $&gain_sf"
-echo "amp_gain = $&gain_amp"
-echo "amp_pole_hz = $&amp_pole"
 
-* follower transconductance from the impedance at COL, which the cascoded source barely loads
+* The follower's transconductance is the conductance at COL, which nothing else loads now
 alterparam ifd = 0
-alterparam icol = 1
+alterparam icol_ac = 1
 reset
 ac lin 1 $&f0 $&f0
-let z_col = mag(v(col))
-let gm_sf = 1 / z_col
+let gm_sf = real(1 / v(col))
 echo "follower_gm_s = $&gm_sf"
 .endc
 .end
