@@ -154,11 +154,12 @@ CI, and their results are recorded:
 ## The model
 
 `klondike/model.py` holds the model's equations and `klondike/model_bench.py` the `model` bench that
-signoff runs at every corner. The bench simulates the blocks of that corner (FD's capacitance and the
-follower's gain and gm, the front end's and the chain's `.noise`, the amplifier's gain and pole, FD's
-leakage, the DAC's six bit steps, the held dark level and its sensitivity to TG's threshold, and the
-comparator's operating point and its trip in both swap states), fits a white and a 1/f density to each spectrum, and runs the
-transistors' own noise estimate beside it. It prints the model's read noise against that estimate
+signoff runs at every corner. The bench simulates the blocks of that corner, each in a deck of its own
+(the follower and FD with their `.noise` at COL and FD's leakage, the column source with the amplifier and
+their `.noise` at OUT, the hold capacitance, the DAC's six bit steps, the held dark level and its
+sensitivity to TG's threshold, and the comparator's operating point and its trip in both swap states),
+fits a white and a 1/f density with a pole to each spectrum, and runs the transistors' own noise estimate
+beside it. None of the model's inputs comes from that estimate's run. It prints the model's read noise against that estimate
 (`model.noise_err_pct`) and the worst residual of 1,000 columns drawn with a fixed seed and searched as
 `rtl/cal_sar.sv` does (`model.trim_worst_mv`), with the 3-sigma residual and the share of codes at 0 or
 63. The drawn columns take the corner's held dark level and the comparator's trips, plus mismatch from

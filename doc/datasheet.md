@@ -174,14 +174,45 @@ refers the sum to FD through the chain's gain from the same run. FD hangs on a n
 inductor from its post-reset level, so its leakage sets no wrong operating point and the helper adds no
 noise in the CDS band.
 
-The model (`klondike/model.py`) writes the same read in six block figures and two fitted spectra. The
-front end's density at COL is (4 k T gamma / gm + K / f) through COL's own pole, with gm the follower's
-transconductance from the impedance at COL and gamma and K fitted to the `.noise` of the column line
-between 100 Hz and 300 kHz. Gamma carries the column source's noise as well as the follower's, which is
-why it lies near 6. The amplifier's own white and 1/f densities are fitted to the chain's output spectrum
-after the front end's part, carried through the amplifier's gain and pole, is taken out. The agreement
-therefore checks the compact spectrum, the gains and C_FD from their own runs, and the leakage term, and
-not an amplifier model independent of the chain's run. Over the five corners the model reads within 1.1 % of the estimate. At tt its parts are 1.01 e- from the front end, 0.76 e- from the amplifier, 0.08 e- from the hold capacitors and 0.10 e- from FD's leakage. At 70 C the leakage term grows to 0.88 e- (ss_hot) and 0.85 e- (ff_hot), which is why the hot corners read highest.
+The model (`klondike/model.py`) writes the same read from three block decks in `benches/model/`, run at
+the corner, and from the line timing. The model bench runs the noise bench only for the estimate that it
+compares against and takes none of the model's inputs from that run, so an error in any block shows in
+`model.noise_err_pct`. A front-end density four times too high, for example, doubles the front end's part
+and puts the model 38 % above the estimate at tt.
+
+The front end's deck holds the core with row 0 selected. We run the follower there on a noiseless bench
+current equal to the column source's, and the OTA on noiseless copies of the column source's bias, because
+the column source's noise belongs to the amplifier's block. The density at COL is then 98 % the follower's
+at tt, the rest coming from row 0's drivers through FD. The amplifier's deck holds the column source and the
+core with both rows unselected, and drives COL through a noiseless resistor of 1/gm from a source that puts
+COL at the follower's level. The column source's bias network reaches OUT through COL and through the OTA's
+vbp and vbpc, and the two paths are correlated, which is why the column source sits in this deck and not in
+the front end's. The hold deck holds the hold pair with the DAC and the comparator on it.
+
+| parameter | deck | how |
+|---|---|---|
+| C_FD, follower gain | `front_end.sp` | `.ac` with a test current into FD, at 10 kHz |
+| follower gm | `front_end.sp` | conductance at COL at 10 kHz, which the ideal bench current does not load |
+| front end's gamma, K and pole | `front_end.sp` | `.noise` at COL, fitted as (4 k T gamma / gm + K / f) / (1 + (f / fp)^2) |
+| FD's leakage | `front_end.sp` | current of FD's noiseless DC helper at FD's post-reset level |
+| amplifier gain and loop pole | `amplifier.sp` | `.ac` from COL to OUT, at 10 kHz and at -3 dB |
+| amplifier block's w, K and pole | `amplifier.sp` | `.noise` at OUT, fitted as (w + K / f) / (1 + (f / fp)^2) |
+| hold capacitance | `hold.sp` | `.ac` with a test current into OUTS while SHS holds |
+| T_CDS | line timing | SHR holds at 2.4 us and SHS 2.0 us after TG rises at 2.5 us, so 2.1 us |
+
+The output density is the front end's times the amplifier's gain squared through the loop's pole, plus
+the amplifier block's own. That density has a pole of its own (0.55 to 0.85 MHz over the corners, against
+1.0 to 1.6 MHz for the loop), because its column-source part passes COL's pole as well as the loop's. Both
+densities are fitted with their poles in relative error from 100 Hz (COL) or 1 kHz (OUT) to 5 MHz. The
+front end's flicker corner lies near 1 MHz, so only a band that reaches past the pole separates its white
+level from the pole. Each fit reproduces its own block's spectrum through CDS within 1.2 %
+(`model.front_fit_err_pct`, `model.amp_fit_err_pct`).
+
+Over the five corners the model reads within 0.8 % of the estimate (0.05 % at tt, 0.58 % at ss_cold,
+0.69 % at ss_hot, 0.76 % at ff_cold and 0.40 % at ff_hot, in the model bench's runs on the extracted
+core). At tt its parts are 0.70 e- from the front end, 1.05 e- from the amplifier block, 0.08 e- from the
+hold capacitors and 0.10 e- from FD's leakage. At 70 C the leakage term grows to 0.88 e- (ss_hot) and
+0.86 e- (ff_hot), which is why the hot corners read highest.
 
 ![output noise density](plots/noise_density.png)
 
