@@ -351,7 +351,7 @@ def fit_errors(front_dir, amp_dir, params):
 
 
 def run_noise_blocks(header, netlist, work):
-    """Runs the hold, front-end and amplifier decks; returns their folders."""
+    """Runs the hold, front-end and amplifier decks and returns their folders."""
     hold_dir = run_deck(BENCHES / "model" / "hold.sp", work / "hold", header, netlist)
     front_dir = run_deck(BENCHES / "model" / "front_end.sp", work / "front_end", header, netlist)
     front = figures(front_dir, ["follower_gm_s", "col_dc_v", "col_current_a"])
@@ -383,7 +383,7 @@ def main():
 def run(header, netlist, work, temp):
     out = []
 
-    # transistors' estimate, as the noise bench makes it; nothing else is taken from this run
+    # the transistors' estimate, as the noise bench makes it, and nothing else from that run
     noise_dir = run_deck(BENCHES / "noise.sp", work / "noise", header, netlist)
     transistor = cds_noise.report(noise_dir, temp)
     transistor_e = float(re.match(r"noise_e = (\S+)", transistor[0]).group(1))

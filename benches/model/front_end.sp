@@ -38,8 +38,8 @@ Coutr outr 0 50f
 * The column source's noise belongs to the amplifier's deck, so the follower runs here on a bench current
 * and the OTA on bias sources, both noiseless. The column source sits on nodes of its own, its output
 * held at COL's level by a copy of COL. With copy=1 its current and bias levels are copied into the
-* column for one operating point; they are then set as plain DC values and copy goes to 0, since a
-* controlled source would carry the source's noise along.
+* column for one operating point. They are then set as plain DC values and copy goes to 0, because a
+* controlled source would carry the column source's noise along.
 xsrc ibias src_col src_vbp src_vbpc vdd vss colsrc
 Vsrc_sense src_col src_copy 0
 Esrc_copy src_copy 0 col 0 1
@@ -122,8 +122,8 @@ echo "col_dc_v = $&col_dc"
 echo "fd_dc_v = $fd_post_reset"
 echo "fd_leak_a = $&fd_leak"
 
-* the follower's own density at COL
-* The spectrum is the plot before the integrated one, whose number depends on the runs before it
+* The follower's own density at COL. The spectrum is the plot before the integrated one, whose number
+* depends on the analyses before it.
 noise v(col) Ifd dec 20 1 1g
 setplot previous
 write col_noise.raw onoise_spectrum
