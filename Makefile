@@ -128,3 +128,9 @@ comparator-seeds: netlist
 PIXEL_SWEEP_JOBS ?= 4
 pixel-sweep: all
 	JOBS=$(PIXEL_SWEEP_JOBS) bash scripts/pixel_sweep.sh benches/pixel_sweep_points.txt doc/pixel_voltages.md
+
+# outside CI: the benches at both ends of each pin's range, table in doc/pin_ranges.md
+PIN_RANGES_JOBS ?= 4
+.PHONY: pin-ranges
+pin-ranges: all
+	JOBS=$(PIN_RANGES_JOBS) bash scripts/pin_ranges.sh benches/pin_ranges.txt doc/pin_ranges.md

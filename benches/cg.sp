@@ -17,7 +17,7 @@ Vtgh vtgh 0 {vtgh}
 Vtgl vtgl 0 {vtgl}
 Vrsl vrsl 0 {vrsl}
 Vcm vcm 0 {vcm}
-Iref ibias 0 2u
+Iref ibias 0 {ibias}
 Vnlit nlit 0 {nlit}
 
 * two rows, the column amplifier and the column source

@@ -11,7 +11,7 @@ Vtrh vtrh 0 {vtrh}
 Vtgh vtgh 0 {vtgh}
 Vtgl vtgl 0 {vtgl}
 Vrsl vrsl 0 {vrsl}
-Iref ibias 0 2u
+Iref ibias 0 {ibias}
 
 * row 0 read in every line, row 1 unselected and held in reset
 Vrs0 rs0_src 0 PWL(0 0 1u 0 1.005u {vdd})

@@ -12,7 +12,7 @@ Vvtrl vtrl 0 {vtrl}
 Vvtrh vtrh 0 {vtrh}
 
 * comparator tails mirror the column source's reference
-Iref ibias 0 2u
+Iref ibias 0 {ibias}
 Vcol col 0 1.1
 xsrc ibias col vbp vbpc vdd 0 colsrc
 

@@ -4,6 +4,7 @@
 .param vtgl=-0.4
 .param vrsl=-0.05
 .param vcm=0.50
+.param ibias=2u
 .param vtrl=0.55
 .param vtrh=1.15
 .param line=10u

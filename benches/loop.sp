@@ -10,7 +10,7 @@ Vvtgt vtgt 0 {vtgt}
 Vvrst vrst 0 {vrst}
 Vvtrl vtrl 0 {vtrl}
 Vvtrh vtrh 0 {vtrh}
-Iref ibias 0 2u
+Iref ibias 0 {ibias}
 
 * row 0 selected, transfer and reset off, photodiode at V_PIN
 Vrs rs_d 0 {vdd}

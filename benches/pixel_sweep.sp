@@ -4,7 +4,7 @@ klondike-column pixel voltage sweep: one point of VRSL, TG's fall, C_FD, VRST, V
 .include point.spice
 .include ../../../../cells/rows.spice
 .include ../../../../benches/photodiode.spice
-.param vtgl=-0.4 vcm=0.5 line=10u nlit=400 nref=400 qe=1.602176634e-19
+.param vtgl=-0.4 vcm=0.5 ibias=2u line=10u nlit=400 nref=400 qe=1.602176634e-19
 .csparam nlit={nlit}
 .csparam nref={nref}
 .options gmin=1e-15 reltol=1e-4 chgtol=1e-18 klu
@@ -17,7 +17,7 @@ Vcm vcm 0 {vcm}
 Vtgh vtgh 0 {vtgh}
 Vtgl vtgl 0 {vtgl}
 Vrsl vrsl 0 {vrsl}
-Iref ibias 0 2u
+Iref ibias 0 {ibias}
 
 * column with the hold load
 xrows tg0 rst0 tg1 rst1 tg0_row rst0_row tg1_row rst1_row vdd vss vtgh vtgl vrsl rows

@@ -16,11 +16,12 @@ Vss vss 0 0
 Vrst vrst 0 {vrst}
 Vtgh vtgh 0 {vtgh}
 Vtgl vtgl 0 {vtgl}
+Vrsl vrsl 0 {vrsl}
 Vcol col 0 {vdd - 0.35}
 
 * TG held off through its own driver, FD held at VRST, row unselected
 xdtg tg tg_row vdd vss vtgh vtgl tgdrv
-xdrst rst rst_row vdd vss rowdrv
+xdrst rst rst_row vdd vss vrsl rowdrv
 xpix pd tg_row rst_row rs vrst col fd vss pixel
 xpd pd photodiode n={nfill} tfill=1u
 Vtg tg_src 0 0

@@ -22,7 +22,7 @@ Vtrl vtrl 0 {vtrl}
 Vtrh vtrh 0 {vtrh}
 Vpin pd0 0 {vpin}
 Vpin1 pd1 0 {vpin}
-Iref ibias 0 2u
+Iref ibias 0 {ibias}
 
 * column with its loads
 xrows tg0 rst0 tg1 rst1 tg0_row rst0_row tg1_row rst1_row vdd vss vtgh vtgl vrsl rows

@@ -22,7 +22,7 @@ Vcm vcm 0 {vcm}
 Vtgt vtgt 0 {vtgt}
 Vtrl vtrl 0 {vtrl}
 Vtrh vtrh 0 {vtrh}
-Iref ibias 0 2u
+Iref ibias 0 {ibias}
 
 * column with its loads, plates at the rest code
 xrows tg0 rst0 tg1 rst1 tg0_row rst0_row tg1_row rst1_row vdd vss vtgh vtgl vrsl rows

@@ -14,7 +14,7 @@ Vtrl vtrl 0 {vtrl}
 Vtrh vtrh 0 {vtrh}
 
 * comparator bias from the column source's reference
-Iref ibias 0 2u
+Iref ibias 0 {ibias}
 Vcol col 0 1.1
 xsrc ibias col vbp vbpc vdd 0 colsrc
 
