@@ -22,7 +22,8 @@ D2 came from a later reading of the plan. No limit of the specification was ease
      - Only OUTS moves, by (code - 32) LSB. A replica hold pair samples VCM and VTGT through the same
        switches onto equal capacitance, so all four comparator gates end a search within about 30 mV of one
        common mode. Still open in the column: OUT's auto-zero level puts OUTR about 35 mV above REFR, and
-       the trip then grows with the target.
+       the trip then grows with the target. F1 later closed it with source followers in front of the
+       pairs.
      - ``comparator`` bench (row ``comparator_trip``, every corner), ``dark_trim``, ``dark_trim_seeds``
    * - R2
      - TG's overlap and channel lift FD by 0.1 to 0.2 V while TG is high, which clips OUT at its floor. A
@@ -37,14 +38,16 @@ D2 came from a later reading of the plan. No limit of the specification was ease
      - high
      - A reference line puts N_ref straight onto FD with TG idle and gives k = dCOL_ref / N_ref. The
        figure is 100 abs(N_out / N - 1) with N_out = dCDS / (8 k), and 2 N1 moves COL by at most 60 mV.
-     - ``read_typ``, ``read_corners``, and the planted fault ``cin_four_units`` (gain 4)
+     - ``read_typ``, ``read_corners``, and the planted fault ``cin_four_units`` (gain 4). Since G1 the
+       reference is read once COL has settled, and ``k_change_pct`` is printed beside it.
    * - R4
      - The pfet follower's threshold is near 0.8 V at ss and 0 C, so with VRST = 0.40 V COL sits at 1.3 to
        1.4 V and leaves 0.2 to 0.3 V for a cascoded source budgeted at 0.40 V.
      - high
      - VRST comes from a DC sweep at ss_cold, the cascoded source stays saturated with 0.25 V across it,
        V_PIN is 0 V in the benches, and FD stays inside [V_PIN + 0.1 V, VRST - reset feedthrough].
-     - ``read`` bench row ``source_margin`` (at least 50 mV, every corner), ``read_corners``
+     - ``read`` bench row ``source_margin`` (at least 50 mV, every corner), ``read_corners``, and since G4
+       the project row ``fd_window`` for FD's lower bound
    * - R5
      - A trim range of 1.25 times the largest offset seen in one run per corner ignores mismatch at the
        worst corner. A 120 mV mean with 15 mV sigma puts the largest of 1,000 draws 19 mV past +-150 mV.
@@ -127,8 +130,11 @@ plan added F9 to F13. No limit of the specification was eased for any of them.
      - medium
      - The figure is abs(D(TG + 2 us) - D(TG + 7 us)) with D = OUT_lit - OUT_dark at the same timing,
        and each line's drift is printed.
-     - ``settling``. Still open at ff_hot (1.20 mV on the extracted core), because the reset switch's
-       subthreshold leak depends on FD's level (``doc/failures.md``)
+     - ``settling``. Open at ff_hot in the last sign-off run (1.20 mV, extracted core, RST's low rail at
+       0 V), because the reset switch's subthreshold leak depends on FD's level. G4 and G5 take it up with
+       VRSL at -0.05 V and C_FD of about 3.1 fF. In the pixel sweep on the extracted core the settling
+       indicator at ff_hot fell from 0.45 mV to 0.003 mV with 2 fF added on FD. Now covered by
+       ``settling`` at every corner and the crossing run (``make crossings``).
    * - F5
      - The noise bench's 1 Tohm helper lost to FD's leakage at ff_hot (FD at 0.048 V), and the shot
        noise of that leakage was not in the estimate.
@@ -141,9 +147,11 @@ plan added F9 to F13. No limit of the specification was eased for any of them.
      - Lit lines lost 2 to 4.6 % of their charge, and 17 to 29 e- stayed for the next line.
      - medium
      - TG's low and high levels and the column source changed with F2 and F3. The read bench prints the
-       lag into the next dark line (``lag_pct``). The lag itself is not reduced (4 to 12 %), and its
-       cause is not fully found (``doc/failures.md``).
-     - ``read_corners``, with ``lag_pct`` printed
+       lag into the next dark line (``lag_pct``). The lag itself was not reduced (4 to 12 %). Its cause,
+       TG's fall giving a lit line's charge back to the well, was found in G3, and C_FD of about 3.1 fF
+       is the fix (G5).
+     - ``read_corners``, and since G3 the project row ``lag`` (``read.lag_pct`` at most 3 %, every
+       corner)
    * - F7
      - The sign-off run took 40 minutes on 8 cores before the layout and the model.
      - medium
@@ -184,7 +192,8 @@ plan added F9 to F13. No limit of the specification was eased for any of them.
      - With FD's leakage shot noise added, a model of five parameters would read 25 to 48 % low at 70 C.
      - medium
      - FD's leakage, from the operating point of the model bench's block deck, is the model's sixth
-       parameter, and I T_CDS / q is in both the estimate and the model.
+       parameter, and I T_CDS / q is in both the estimate and the model. Since G2 it comes from the front
+       end's own deck (``benches/model/front_end.sp``).
      - ``model_noise`` at every corner (``model.model_leak_e`` printed)
 
 Review of the model and the trim
@@ -235,3 +244,97 @@ of the trim bench. No limit of the specification was eased.
        bench at every corner and target, which caught that failure. The model bench runs the comparator
        bench in both states at every corner.
      - ``dark_trim`` and ``dark_trim_targets`` at every corner
+
+Review of the third landing
+===========================
+
+The third landing's netlists, benches and figures were read as at a design review, with short runs of
+its benches on the extracted core, and the revised plan (pixel voltages, the model's inputs and the
+correlated multiple sampling of later work) was read against the specification. No limit of the
+specification was eased for any of them.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 40 8 30 24
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - G1
+     - The read bench took the reference line's COL step 0.28 us after the charge ended, while COL was
+       still 1.87 mV short, so k read about 7 % low and every electron count was inflated. At tt the
+       printed charge error was 0.17 % while the lit line's true error was 6.9 % (read bench, extracted
+       core before the FD plate).
+     - high
+     - The reference is read about 1.3 and 2.3 us after the injection ends, with the drift taken from
+       the 1.5 us before it, and k is printed at both instants with their change (137.3 and 137.4 uV/e-,
+       0.06 % at tt). The cg bench reads its own reference the same way, with TG idle in that line.
+     - ``read_typ`` and ``read_corners`` with the true figures, and ``k_change_pct`` printed by the read
+       bench
+   * - G2
+     - The amplifier's noise densities were back-solved from the noise bench's own OUT spectrum, so
+       ``model_noise`` could not catch even a x4 error in the front end's density. The total still
+       agreed within 1 to 2 % (model bench, extracted core).
+     - high
+     - Every model input comes from a deck of its own block (``benches/model/front_end.sp``,
+       ``amplifier.sp``, ``hold.sp``) and T_CDS from the line timing. The amplifier block's density has
+       a pole of its own. A x4 front-end density now moves the model by 38 % at tt, and the model agrees
+       with the estimate within 0.8 % at every corner (extracted core before the FD plate).
+     - ``model_noise`` at every corner, and ``test_four_times_the_front_end_density_moves_the_model`` in
+       ``tests/test_model.py``
+   * - G3
+     - FD rested at 0.155 V because RST's fall from VDD pulls it down 145 mV. A lit line, whose FD sits
+       lower, gives back 0.42 e- more per mV of FD's drop at tt and 0.85 at ss_cold as TG falls, and the
+       next line reads it. The pixel sweep put the lag at 8.3 % and the charge error at -9.7 % at ss_cold
+       (extracted core, nothing added on FD).
+     - high
+     - About 2 fF drawn on FD as a metal plate in the core (C_FD about 3.1 fF), from the pixel sweep.
+       Above 2 fF a slower TG fall or a lower RST rail moved the lag by a few tenths of a percent at
+       most, so TG's driver is unchanged.
+     - ``read_typ``, ``read_corners``, and the project row ``lag`` (``read.lag_pct`` at most 3 %, every
+       corner)
+   * - G4
+     - At ff_hot the off reset switch leaked 3.6 fA into a dark FD and 34 fA into a lit one, and the
+       settling figure read 1.20 mV (settle bench, extracted core, RST's low rail at 0 V). RST's fall
+       couples FD down, so a low rail far below ground takes FD under V_PIN + 0.1 V at ss_cold, and VRST
+       cannot rise to make up for it without costing the column source its margin.
+     - high
+     - RST's driver has its own low rail, VRSL at -0.05 V, sized from the leak, and RST's coupling is
+       counted in FD's window.
+     - ``settling`` at every corner, the crossing run (``make crossings``, ``doc/crossings.md``), and the
+       project row ``fd_window`` (``read.fd_min_v`` at least V_PIN + 0.1 V = 0.1 V, every corner)
+   * - G5
+     - A smaller C_FD raises the conversion gain but makes the lag and the leakage drift worse, because
+       both scale with FD's swing per electron. With nothing added on FD the pixel sweep gave an 8.3 % lag
+       at ss_cold and a settling indicator of 0.45 mV at ff_hot (extracted core).
+     - medium
+     - C_FD is set by the lag and the leak. With 2 fF added the sweep gave a 2.3 % lag and a -3.1 %
+       charge error at ss_cold and 0.003 mV at ff_hot (``doc/pixel_voltages.md``).
+     - the pixel sweep (``make pixel-sweep``), ``read_corners``, ``settling``, ``read_noise``
+   * - G6
+     - In the correlated multiple sampling mode the joined hold node is mostly DAC capacitance, so the
+       samples are weighted unequally or the gain falls.
+     - medium
+     - Open. The mode is not built.
+     - Nothing yet, because the mode is not built
+   * - G7
+     - Calibrating in each sampling mode would about double the trim's share of CI's CPU time.
+     - low
+     - Open. The mode is not built.
+     - Nothing yet, because the mode is not built
+   * - G8
+     - The drawn core is 72 um wide (72 x 131 um), wider than a column strip.
+     - medium
+     - Open. It is not fixed in this round, because the pitch-matched core is not drawn yet.
+     - Nothing yet
+   * - G9
+     - The read bench ran at the default gmin of 1e-12 S while FD holds about 1 fF, so FD drooped by
+       0.28 mV/us at tt (read bench, extracted core). That cancels between lines of the same FD level but not between lines of
+       different FD level.
+     - medium
+     - gmin at most 1e-15 S in the decks that hold FD, the well or inn, now with the read and cg benches.
+       The trim bench still runs at the default, and its figure compares dark lines of one level.
+     - ``fd_droop_mv_per_us`` printed by the read bench (0.06 mV/us at tt, extracted core before the
+       FD plate)
