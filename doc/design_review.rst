@@ -331,8 +331,8 @@ specification was eased for any of them.
      - Nothing yet
    * - G9
      - The read bench ran at the default gmin of 1e-12 S while FD holds about 1 fF, so FD drooped by
-       0.28 mV/us at tt (read bench, extracted core). That cancels between lines of the same FD level but not between lines of
-       different FD level.
+       0.28 mV/us at tt (read bench, extracted core). That cancels between lines of the same FD level but
+       not between lines of different FD level.
      - medium
      - gmin at most 1e-15 S in the decks that hold FD, the well or inn, now with the read and cg benches.
        The trim bench still runs at the default, and its figure compares dark lines of one level.
