@@ -37,6 +37,9 @@ Cw_fd fd 0 0.2f
 Cw_inn inn 0 4f
 Cw_out out 0 3f
 
+* fd and inn float, so gmin stays far below the helpers
+.options gmin=1e-15
+
 * DC helpers on the floating nodes. They are noiseless and far stronger than gmin, so the operating
 * point is right and the probe sees no extra noise source.
 Rhfd fd vrst {rhelp} noisy=0

@@ -5,8 +5,9 @@ klondike-column trim: start-up, calibration in line 3, trimmed dark read in line
 .include levels.spice
 
 .param target_mv=60
-* KLU in place of the default sparse solver cuts the run by a sixth
-.options klu
+* KLU in place of the default sparse solver cuts the run by a sixth. FD and the well hold a few fF
+* for whole lines, so gmin stays far below the default.
+.options klu gmin=1e-15
 .csparam target_mv={target_mv}
 
 * dark pixel, transfer in every line
