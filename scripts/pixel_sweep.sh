@@ -65,7 +65,7 @@ export out
 {
   echo "| corner | C_FD added (F) | VRSL (V) | TG load added (F) | VRST (V) | VTGH (V) | I_COL taken (A) | error (%) | lag (%) | source margin (mV) | FD rest (V) | FD lowest (V) | TG lift (V) | k (uV/e-) | k change 1 us later (%) | settling, 400 e- (mV) | COL max (V) | RST low (V) |"
   echo "|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|"
-  grep -v '^\s*\(#\|$\)' "$points" | xargs -P "$JOBS" -L 1 bash -c 'run_point "$@"' _
+  grep -v '^\s*\(#\|$\)' "$points" | xargs -P "$JOBS" -L 1 bash -c 'run_point "$@"' _ | sort -t'|' -k2,2 -k3,3g -k4,4g -k5,5g -k6,6g -k7,7g -k8,8g
 } > $out/table.md
 cat $out/table.md
 failed=$(grep -c "run failed" $out/table.md || true)
