@@ -255,7 +255,7 @@ The settling figure is the lit-minus-dark difference at TG + 2 us against the sa
 
 The read bench puts 200 and 400 e- into the well and reads them back through CDS as N_out = dCDS / (8 k), with k from a reference line that puts charge straight onto FD. N_out lies within 3.4 % of N at every corner (391 to 408 e- for 400 e-).
 
-![read transfer](plots/read_transfer.png)
+![charge error of the read against N](plots/read_transfer.png)
 
 ## Retention and integration time
 
