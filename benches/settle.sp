@@ -105,9 +105,10 @@ meas tran col_before find v(col) at=22.45u
 meas tran col_after find v(col) at=24.5u
 meas tran dark_before find v(col) at=12.45u
 meas tran dark_after find v(col) at=14.5u
-meas tran out_dark_early find v(out) at=14.5u
+* 5 ns before SHS starts to fall, because its switch kicks OUT by about 2 mV within the edge
+meas tran out_dark_early find v(out) at=14.495u
 meas tran out_dark_late find v(out) at=19.5u
-meas tran out_lit_early find v(out) at=24.5u
+meas tran out_lit_early find v(out) at=24.495u
 meas tran out_lit_late find v(out) at=29.5u
 meas tran out_floor min v(out) from=22.5u to=22.8u
 meas tran well_dark find v(xpd0.electrons) at=14.5u

@@ -54,7 +54,7 @@ def test_settle_timing_from_the_deck():
     timing = plot_data.settle_timing(SETTLE_DECK)
     assert timing.rises["dark"] == pytest.approx(12.5e-6)
     assert timing.rises["lit"] == pytest.approx(22.5e-6)
-    assert timing.delays == pytest.approx((2e-6, 7e-6))
+    assert timing.delays == pytest.approx((1.995e-6, 7e-6))
     assert timing.tg_high == pytest.approx(0.2e-6)
 
 
@@ -62,7 +62,7 @@ def test_settle_timing_of_the_project_bench():
     deck = (ROOT / "benches" / "settle.sp").read_text() + (ROOT / "benches" / "levels.spice").read_text()
     timing = plot_data.settle_timing(deck)
     assert timing.rises == pytest.approx({"dark": 12.5e-6, "lit": 22.5e-6})
-    assert timing.delays == pytest.approx((2e-6, 7e-6))
+    assert timing.delays == pytest.approx((1.995e-6, 7e-6))
 
 
 def test_settle_reads_at_other_delays_in_the_two_lines():
