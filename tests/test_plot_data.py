@@ -54,7 +54,7 @@ def test_settle_timing_from_the_deck():
     timing = plot_data.settle_timing(SETTLE_DECK)
     assert timing.rises["dark"] == pytest.approx(12.5e-6)
     assert timing.rises["lit"] == pytest.approx(22.5e-6)
-    assert timing.delays == pytest.approx((1.995e-6, 7e-6))
+    assert timing.delays == pytest.approx((2e-6, 7e-6))
     assert timing.tg_high == pytest.approx(0.2e-6)
 
 
