@@ -28,24 +28,27 @@ build/cosim/cal_sar.vvp: rtl/cal_sar.sv
 	iverilog -g2012 -o $@ $<
 
 # core layout, drawn by the script from the kit's device generators
-layout: build/gds/core.gds build/lvs/ota.spice
+LVS_NETLISTS := build/lvs/ota.spice build/lvs/pixel.spice
+layout: build/gds/core.gds $(LVS_NETLISTS)
 
+# Magic exits cleanly even when the script stops on an error, so the old GDS is removed first.
 build/gds/core.gds: layout/core.tcl
 	@mkdir -p $(dir $@)
+	@rm -f $@
 	PDK_ROOT=$(PDK_ROOT) CORE_GDS=$@ magic -dnull -noconsole -rcfile $(MAGICRC) $< < /dev/null
 	@test -s $@
 
-# The OTA schematic still carries its estimated wire loads (Cw_*), which LVS refuses as ideal
-# elements, so the core is matched against the OTA netlist without them.
-build/lvs/ota.spice: build/xschem/ota.spice
+# LVS refuses ideal capacitors: the OTA's estimated wire loads (Cw_*) and the pixel's Cfd_plate, which
+# the core draws as metal. The core is matched against the schematic netlists without them.
+build/lvs/%.spice: build/xschem/%.spice
 	@mkdir -p $(dir $@)
-	grep -v '^Cw_' $< > $@
+	grep -v '^[Cc]' $< > $@
 
 # The netlist that the benches simulate: Magic's extraction, with the photodiode side of each
 # transfer gate taken as the pinned well (layout/pinned_pd.py)
 extracted: build/extracted/core_pinned.spice
 
-build/extracted/core_pinned.spice: build/gds/core.gds build/lvs/ota.spice $(NETLISTS) cells/core.spice cells/colamp.spice layout/pinned_pd.py
+build/extracted/core_pinned.spice: build/gds/core.gds $(LVS_NETLISTS) $(NETLISTS) cells/core.spice cells/colamp.spice layout/pinned_pd.py
 	signoff extract signoff/core.toml core -D pinned=
 	$(PYTHON) layout/pinned_pd.py build/extracted/core.spice $@
 

@@ -3,6 +3,18 @@
 
 set out [expr {[info exists env(CORE_GDS)] ? $env(CORE_GDS) : "build/gds/core.gds"}]
 
+# Capacitance added on each FD (fF), drawn as a square m2 plate between vss plates on m1 and m3. The
+# side is solved from the area and edge capacitance of the stack and the share of the plate's link, all
+# three fitted to Magic's extraction of this layout. The pixel holds about 0.34 to 3.47 fF.
+set fd_plate_ff 1.9
+set plate_area_af 213.5
+set plate_edge_af 98.5
+set plate_link_af 200.0
+set plate_side [expr {(sqrt((2 * $plate_edge_af) ** 2 + $plate_area_af * ($fd_plate_ff * 1000 - $plate_link_af)) \
+    - 2 * $plate_edge_af) / $plate_area_af}]
+set plate_side [expr {round($plate_side * 100) / 100.0}]
+set pixel_width 6.0
+
 drc off
 units internal
 snap internal
@@ -156,7 +168,7 @@ proc channel {y nets} {
 # Pixel: transfer gate and reset are the two fingers of one device, so FD is their shared drain and
 # one short m1 drop to the follower's gate below. Returns the top of the pixel's tracks.
 proc pixel {x0 ybase k} {
-    global pitch
+    global pitch plate_side pixel_width
     set pair [device nfet_01v8 0.42 0.15 2 topc 1 botc 0 viagt 0 viagl 100]
     set follower [device pfet_01v8 0.42 0.15 1 topc 1 botc 0 viagt 0 viagb 100]
     set select [device nfet_01v8 0.42 0.15 1 topc 0 viagt 100]
@@ -181,18 +193,39 @@ proc pixel {x0 ybase k} {
     label fd$k c metal1
     port make
 
+    # FD plate right of the pair, over row select. The vss plates reach 0.35 um past it on every side,
+    # the m1 plate landing on the select's ring and the m3 plate on the vss stub.
+    set overhang 0.35
+    set px0 [expr {$xpair + 1.25}]
+    set py0 [expr {$yrs + 1.2}]
+    set px1 [expr {$px0 + $plate_side}]
+    set py1 [expr {$py0 + $plate_side}]
+    if {$plate_side < 0.3 || $px1 + $overhang > $x0 + $pixel_width} {
+        error "an FD plate side of $plate_side um is outside what the pixel holds"
+    }
+    rect metal2 $px0 $py0 $px1 $py1
+    rect metal1 [expr {$px0 - $overhang}] [expr {$py0 - $overhang}] [expr {$px1 + $overhang}] [expr {$py1 + $overhang}]
+    rect metal3 [expr {$px0 - $overhang}] [expr {$py0 - $overhang}] [expr {$px1 + $overhang}] [expr {$py1 + $overhang}]
+    set ylink [expr {$ysf + 1.2}]
+    via1 [expr {$xpair + 0.12}] $ylink
+    rect metal2 [expr {$xpair + 0.12}] [expr {$ylink - 0.15}] $px0 [expr {$ylink + 0.15}]
+    via2 [expr {$xrs + 0.69}] [expr {$yrs + 0.5}]
+    rect metal3 [expr {$px0 - $overhang}] [expr {$yrs + 0.3}] [expr {$xrs + 0.89}] [expr {$py0 - $overhang}]
+
     # The photodiode is the bench's, at the transfer gate's source, so pd gets no wire: any
     # capacitance there would take the charge that the pinned well gives up.
     rect metal1 [expr {$xpair - 0.595}] [expr {$ypair - 0.1}] [expr {$xpair - 0.365}] [expr {$ypair + 0.1}]
     label pd$k c metal1
     port make
 
-    # reset level up, transfer gate down, reset gate up
+    # Reset level up, transfer gate down, reset gate up. The transfer gate's stub steps left and the
+    # reset gate's pad keeps to the right of FD's contact, so that neither runs beside FD.
     via1 [expr {$xpair + 0.48}] [expr {$ypair + 0.05}]
     stub vrst [expr {$xpair + 0.48}] [expr {$ypair + 0.05}] [dict get $above vrst]
-    via1 [expr {$xpair - 0.24}] [expr {$ypair - 0.52}]
-    stub tg$k [expr {$xpair - 0.24}] [expr {$ypair - 0.52}] [dict get $below tg$k]
-    rect metal1 [expr {$xpair - 0.13}] [expr {$ypair + 0.37}] [expr {$xpair + 0.385}] [expr {$ypair + 1.505}]
+    rect metal1 [expr {$xpair - 0.76}] [expr {$ypair - 0.6}] [expr {$xpair - 0.3}] [expr {$ypair - 0.37}]
+    via1 [expr {$xpair - 0.63}] [expr {$ypair - 0.52}]
+    stub tg$k [expr {$xpair - 0.63}] [expr {$ypair - 0.52}] [dict get $below tg$k]
+    rect metal1 [expr {$xpair + 0.095}] [expr {$ypair + 0.37}] [expr {$xpair + 0.385}] [expr {$ypair + 1.505}]
     via1 $xpair [expr {$ypair + 1.345}]
     stub rst$k $xpair [expr {$ypair + 1.345}] [dict get $above rst$k]
     via1 [expr {$xpair - 1.05}] $ypair
@@ -204,6 +237,9 @@ proc pixel {x0 ybase k} {
     stub col [expr {$xsf + 0.5}] [expr {$ysf - 0.865}] [dict get $below col]
     rect metal1 [expr {$xsf + 0.105}] [expr {$dyb - 0.115}] [expr {$xrs - 0.105}] [expr {$dyb + 0.115}]
     rect metal1 [expr {$xrs + 0.105}] $dyb [expr {$xrs + 0.335}] [expr {$yrs + 0.84}]
+    # Source strip and vss via joined in one piece: once the m1 plate on the ring is wider than 3 um, a
+    # gap under 0.28 um between them breaks met1.3a.
+    rect metal1 [expr {$xrs + 0.105}] [expr {$yrs + 0.68}] [expr {$xrs + 0.82}] [expr {$yrs + 1.0}]
     via1 [expr {$xrs + 0.69}] [expr {$yrs + 0.84}]
     stub vss [expr {$xrs + 0.69}] [expr {$yrs + 0.84}] [dict get $below vss]
     rect metal1 [expr {$xrs - 0.13}] [expr {$dyb - 0.485}] [expr {$xrs + 0.13}] [expr {$yrs - 1.19}]
@@ -318,7 +354,7 @@ proc stack_row {devices gate_nets sd_nets {gap 0.6}} {
 # pixels
 set y [pixel $xleft [expr {$y + 0.5}] 0]
 set y [pixel $xleft [expr {$y + 0.5}] 1]
-set xright 6.0 ;# pixel width
+set xright $pixel_width
 
 # folding sources, interleaved over two rows
 set fold_a {vss folda vss foldb vss folda vss foldb vss folda vss}
