@@ -52,14 +52,17 @@ build/extracted/core_pinned.spice: build/gds/core.gds $(LVS_NETLISTS) $(NETLISTS
 	signoff extract signoff/core.toml core -D pinned=
 	$(PYTHON) layout/pinned_pd.py build/extracted/core.spice $@
 
-plot: doc/core_layout.png
+plot: build/core_layout.png
 
-doc/core_layout.png: build/gds/core.gds layout/plot.py
+build/core_layout.png: build/gds/core.gds layout/plot.py
+	@rm -f $@
 	klayout -zz -r layout/plot.py -rd gds=$< -rd png=$@ -rd lyp=$(LYP)
+	@test -s $@
 
-# Datasheet plots from the last sign-off run of signoff/column.toml, and the layout plot
+# The layout plot, and the datasheet plots from the last sign-off run of signoff/column.toml
 PLOT_RUN ?= build/signoff/column
 plots: plot
+	cp build/core_layout.png doc/core_layout.png
 	$(PYTHON) -m pip install -q -r requirements-plots.txt
 	$(PYTHON) scripts/plots.py $(PLOT_RUN) doc/plots
 
