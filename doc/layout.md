@@ -4,7 +4,8 @@ The core (`cells/core.spice`: two pixels and the column amplifier `colamp`) is d
 `layout/core.tcl`. Every transistor and MIM unit is a cell from the PDK's own Magic generators
 (`magic::gencell_makecell sky130::...`), and every wire is a box painted by the script. The standard
 cells (the auto-zero inverter and its tap) are the PDK's. `make layout` writes `build/gds/core.gds`, and
-`make plot` renders `doc/core_layout.png` from it with KLayout.
+`make plot` renders `build/core_layout.png` from it with KLayout (`layout/plot.py`), with each block
+outlined and named. `make plots` copies that picture to `doc/core_layout.png`.
 
 ![core layout](core_layout.png)
 
@@ -19,9 +20,11 @@ The risers of the pixel lines, col and inn stand at the left edge, next to the p
 all others at the right edge. Wells and substrate are tied through each device's guard ring, and the
 rings of a row share one m1 rail.
 
-The core is about 72 x 131 um (signoff counts 9,430 um2), far wider than the 20 um column pitch that the plan
-budgets. The generic channels cost most of it. A pitch-matched core needs the pixels and the amplifier
-drawn apart, which this script does not attempt.
+The core is about 72 x 131 um, and `signoff run signoff/core.toml` counts 9,430 um2 (`core.area_um2`,
+from the layout). The FD plates sit inside the pixels' old outline, so the area did not change with
+them. The core is far wider than the 20 um column pitch that the plan budgets. The generic channels cost
+most of it. A pitch-matched core needs the pixels and the amplifier drawn apart, which this script does
+not attempt.
 
 ## Pixel
 
@@ -30,6 +33,66 @@ drain, and one m1 drop of about 1.5 um takes it to the follower's gate. The foll
 n-well, whose ring is tied to its source and to col in m1. The photodiode is the bench's, so `pd` is
 labelled on the transfer gate's source and gets no wire. Both pixels are drawn by the same procedure and
 differ only in their position and net names.
+
+### FD plate
+
+FD's capacitance is set on purpose by a metal capacitor to vss beside the pair, above the row select.
+It is a square plate of FD on m2, between vss plates on m1 and m3 that reach 0.35 um past it on every
+side. The m1 plate lands on the row select's ring, and the m3 plate comes down to a via2 on the vss
+stub. An m2 link joins the FD plate to the drop, halfway between the follower and the pair. The vss
+plates also keep FD away from anything that later crosses the plate.
+
+The added capacitance is the one variable `fd_plate_ff` at the top of `layout/core.tcl` (1.9 fF), and
+the script solves the plate's side a from
+
+    C = 213.5 aF/um2 x a^2 + 98.5 aF/um x 4a + 200 aF
+
+The three terms (the plate's area, its edge, and the link with its via) were fitted to Magic's
+extraction of sides from 0.6 to 3.1 um, and the fit is within 7 aF of each. The area term is close to
+the sum of Magic's own m1-m2 and m2-m3 overlap figures (220 aF/um2). The "added" capacitance is FD's
+extracted wire capacitance minus that of the same layout without the plate, its link and the vss plates
+(0.645 fF on fd0). The side must be at least 0.3 um and the vss plates must stay inside the 6 um pixel,
+so the script accepts about 0.34 to 3.47 fF and stops with an error outside that range.
+
+| `fd_plate_ff` (fF) | side (um) | added on fd0, extracted (fF) |
+|---|---|---|
+| 0.5 | 0.58 | 0.501 |
+| 1.0 | 1.22 | 0.999 |
+| 1.9 | 2.05 | 1.906 |
+| 2.5 | 2.49 | 2.512 |
+| 3.0 | 2.81 | 2.993 |
+| 3.3 | 3.00 | 3.302 |
+
+Each row is `make extracted` with the variable changed, and each of those layouts passed the DRC and LVS
+of `signoff run signoff/core.toml --only drc,lvs`. The schematic carries the same value as `Cfd_plate`
+(`cells/pixel.sch`, 1.9 fF from fd to vss), so the schematic runs of the column see it too. LVS refuses
+ideal elements, so `make layout` writes `build/lvs/pixel.spice`, the pixel netlist without its ideal
+capacitors, and `signoff/core.toml` matches the core against that.
+
+### FD's neighbours
+
+The edges of TG, RST and the follower's drain couple into FD, so FD's own wire keeps clear of them. The
+transfer gate's m2 stub steps 0.4 um to the left before it drops to its track. It used to run 0.16 um
+from the FD drop for about 2 um. The reset gate's m1 now keeps to the right of FD's contact instead of
+covering it. The link and the plate stay about 0.5 um or more from TG, RST and the drain. What is still
+at 0.15 to 0.2 um lies inside the device cells: the pair's two gate contacts beside FD's contact, and
+the follower's drain contact beside its gate contact.
+
+| coupling of fd0 (fF) | before the plate | with the 1.9 fF plate |
+|---|---|---|
+| to tg0 | 0.100 | 0.110 |
+| to rst0 | 0.053 | 0.041 |
+| to the follower's drain | 0.014 | 0.023 |
+| to vrst | 0.079 | 0.115 |
+| to col | 0.221 | 0.252 |
+| to vss | 0.227 | 1.996 |
+| FD's wire, total | 0.696 | 2.551 |
+
+Both columns are Magic's extraction of the core (`make extracted`, `build/extracted/core_pinned.spice`).
+Magic counts fringe out to 8 um, so the plate and its link add about 0.045 fF towards TG although no TG
+shape is within 0.5 um of them, while moving the stub took 0.035 fF off. As a share of C_FD the coupling
+to TG drops from 5.7 % to 3.1 %, and to RST from 3.0 % to 1.1 % (C_FD of the `core_fd` bench at tt,
+1.77 and 3.59 fF).
 
 ## Column amplifier
 
@@ -56,8 +119,9 @@ made by `layout/pinned_pd.py`. The bench photodiode is a pinned well, which hold
 pinning level, and the pixel schematic gives the transfer gate no source junction for that reason. In
 the layout that side is a contacted n+ stripe, so Magic gives it a junction of 0.13 um2 and about
 0.18 fF of wire. Both would keep charge that the well gives up, so the script sets that junction to zero
-and drops the wire capacitors on pd. With Magic's netlist unchanged the read bench loses about a fifth of
-the charge at each transfer (charge error 21.9 % at tt), and with the pinned side 2.1 %.
+and drops the wire capacitors on pd. On the layout before the FD plates, Magic's netlist unchanged lost
+about a fifth of the charge at each transfer in the read bench (charge error 21.9 % at tt), and the
+pinned side 2.1 %. With the plates the pinned side gives 3.4 % (table below).
 
 ## Sign-off
 
@@ -70,17 +134,26 @@ its `layout` and `extracted` keys, with the other blocks as schematic.
 
 | figure | tt | ss_cold | ss_hot | ff_hot | run |
 |---|---|---|---|---|---|
-| FD conversion gain, row unselected (`core_fd.fd_gain_uv_per_e`, at least 25 uV/e-) | 90.8 | 90.8 | | 91.6 | `signoff run signoff/core.toml` |
-| conversion gain at COL (`cg.cg_uv_per_e`, uV/e-) | 129.5 | | | 134.5 | `signoff sim signoff/column.toml cg` |
-| same, charge put onto FD (`cg.cg_ref_uv_per_e`, uV/e-) | 134.4 | | | 136.9 | same runs |
-| C_FD (`cg.cfd_ff`, fF) | 1.12 | | | 1.08 | same runs |
-| charge error of the read (`read.charge_err_pct`, at most 5 %) | 2.1 | 2.9 | | 0.8 | `signoff sim signoff/column.toml read` |
-| settling error (`settle.settle_mv`, at most 1 mV) | | | 2.78 | | `signoff sim signoff/column.toml settle` |
+| FD conversion gain, row unselected (`core_fd.fd_gain_uv_per_e`, at least 25 uV/e-) | 44.6 | 44.8 | | 44.7 | `signoff run signoff/core.toml` |
+| C_FD, row unselected (`core_fd.cfd_ff`, fF) | 3.59 | 3.58 | | 3.59 | same run |
+| conversion gain at COL (`cg.cg_uv_per_e`, uV/e-) | 50.8 | | | 51.0 | `signoff sim signoff/column.toml cg --corner C` |
+| same, charge put onto FD (`cg.cg_ref_uv_per_e`, uV/e-) | 51.5 | | | 51.2 | same runs |
+| C_FD, row selected (`cg.cfd_ff`, fF) | 2.93 | | | 2.89 | same runs |
+| charge error of the read (`read.charge_err_pct`, at most 5 %) | 3.4 | 3.9 | | 3.0 | `signoff sim signoff/column.toml read --corner C` |
+| lag into the next dark line (`read.lag_pct`, %) | 1.9 | 2.6 | | 1.9 | same runs |
+| settling error (`settle.settle_mv`, at most 1 mV) | | | 0.066 | 0.010 | `signoff sim signoff/column.toml settle --corner C` |
 
-All figures are from the extracted core (`core_pinned.spice`), with the other blocks as schematic. The
-read at ss_cold and ff_hot ran on the layout just before the tracks went to their least pitch, and every
-other figure on the current one. The settling row misses at ss_hot on the schematic too (6.7 mV in the
-same kind of run).
+All figures are from the extracted core with 1.9 fF plates (`core_pinned.spice`), with the other blocks
+as schematic, each corner in its own run. signoff labels the column rows "on the schematic", but the
+run folders' `cells.spice` hold the extracted core. Each C_FD is q divided by the gain at FD. With the
+row selected the follower bootstraps part of its gate, so C_FD is lower there.
+
+Before the plates, `core_fd` at tt gave 90.5 uV/e- (C_FD 1.77 fF, on commit 05ae0fb), and the column
+benches of the previous version of this table gave 129.5 uV/e- at COL and a C_FD of 1.12 fF with the
+row selected. The larger FD trades conversion gain for lag and drift. The lag at tt fell from 5.3 % (the
+datasheet's run) to 1.9 %. The settling error, which the reset switch's leak into FD set, fell from
+2.78 mV to 0.066 mV at ss_hot, and at ff_hot, where the column's settling row is open at 1.20 mV, to
+0.010 mV. The charge error rose from 2.1 % to 3.4 % at tt.
 
 The planted layout fault (`tests/faults/cin_row_open.patch`) stops the Cin bottom-plate bridges one row
 short, which leaves three Cin units off col, and LVS reports it.
@@ -88,6 +161,7 @@ short, which leaves three Cin units off col, and LVS reports it.
 ## Known gaps
 
 - The OTA schematic still carries its estimated wire loads (`Cw_*`), which LVS refuses as ideal
-  elements. The core is matched against `build/lvs/ota.spice`, the OTA netlist without them.
+  elements. `make layout` writes `build/lvs/ota.spice` and `build/lvs/pixel.spice`, the schematic
+  netlists without their ideal capacitors, and the core is matched against those.
 - The noise bench groups its contributors by device path, so on the extracted core every core device
   falls into one group (`contributor_core_e`). The finer split of the core comes from a schematic run.
