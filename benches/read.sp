@@ -9,7 +9,8 @@ klondike-column read: start-up, trim, dark, reference and lit lines through CDS
 * for a whole line, so gmin stays far below the default.
 .options klu gmin=1e-15
 .param qe=1.602176634e-19
-.param nref=200 nlit=200
+* 2 N1 moves COL by at most 60 mV at the corner of highest gain (k of 50.8 uV/e- at ss_cold)
+.param nref=200 nlit=580
 .csparam nref={nref} nlit={nlit}
 
 * Lines: 0 start-up, 1 and 2 settling, 3 dark with the search in its INJ window, 4 lit with nlit, 5 dark,

@@ -48,7 +48,7 @@ C {devices/lab_pin.sym} 720 -330 0 1 {name=l14 lab=drain}
 C {devices/lab_pin.sym} 720 -300 0 1 {name=l15 lab=vss}
 C {devices/lab_pin.sym} 720 -270 0 1 {name=l16 lab=vss}
 T {W/L 0.42/0.15: drain side, under 30 mV at 4 uA} 640 -250 0 0 0.2 0.2 {}
-C {devices/capa.sym} 1100 -300 0 0 {name=Cfd_plate m=1 value=1.9f footprint=1206 device="metal plate"}
+C {devices/capa.sym} 1100 -300 0 0 {name=Cfd_plate m=1 value=2.0f footprint=1206 device="metal plate"}
 C {devices/lab_pin.sym} 1100 -330 0 1 {name=l17 lab=fd}
 C {devices/lab_pin.sym} 1100 -270 0 1 {name=l18 lab=vss}
 T {Drawn in the core as a metal plate, m2 between vss plates on m1 and m3 (fd_plate_ff in layout/core.tcl).

@@ -6,7 +6,7 @@ set out [expr {[info exists env(CORE_GDS)] ? $env(CORE_GDS) : "build/gds/core.gd
 # Capacitance added on each FD (fF), drawn as a square m2 plate between vss plates on m1 and m3. The
 # side is solved from the area and edge capacitance of the stack and the share of the plate's link, all
 # three fitted to Magic's extraction of this layout. The pixel holds about 0.34 to 3.47 fF.
-set fd_plate_ff 1.9
+set fd_plate_ff 2.0
 set plate_area_af 213.5
 set plate_edge_af 98.5
 set plate_link_af 200.0
