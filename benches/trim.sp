@@ -17,7 +17,7 @@ Vtg0 tg0_src 0 PULSE(0 {vdd} 2.5u 5n 5n 0.195u {line})
 
 .control
 save v(outs) v(outr) v(cal_done) v(trim5) v(trim4) v(trim3) v(trim2) v(trim1) v(trim0) v(vdd)
-tran 5n 45u
+tran 5n 46u
 
 * enable at 1 us to done
 meas tran done_at when v(cal_done)=0.9 rise=1
@@ -29,10 +29,13 @@ echo "cal_us = $&cal_us"
 let cds = v(outs) - v(outr)
 meas tran cds_untrimmed find cds at=34.58u
 meas tran cds_trimmed find cds at=44.9u
+meas tran cds_trimmed_late find cds at=45.9u
 let dark_untrimmed = 1e3*cds_untrimmed - target_mv
 let dark_err = 1e3*cds_trimmed - target_mv
 echo "dark_untrimmed_mv = $&dark_untrimmed"
 echo "dark_err_mv = $&dark_err"
+let trimmed_change = 1e3*(cds_trimmed_late - cds_trimmed)
+echo "trimmed_change_1us_mv = $&trimmed_change"
 
 let bits = (v(trim5) gt 0.9)*32 + (v(trim4) gt 0.9)*16 + (v(trim3) gt 0.9)*8 + (v(trim2) gt 0.9)*4 + (v(trim1) gt 0.9)*2 + (v(trim0) gt 0.9)
 meas tran code find bits at=44.9u

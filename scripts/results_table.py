@@ -59,11 +59,13 @@ def folders(run, bench, pattern):
 ROWS = [
     ("charge error of the read (`read.charge_err_pct`, %)", "read", "charge_err_pct", 2, "at most 5",
      ["extracted", "schematic"], True),
-    ("lag into the next dark line (`read.lag_pct`, %)", "read", "lag_pct", 1, "none", ["extracted", "schematic"],
-     True),
+    ("lag into the next dark line (`read.lag_pct`, %)", "read", "lag_pct", 2, "at most 3 (project row)",
+     ["extracted", "schematic"], True),
+    ("FD's lowest level under 2 N1 (`read.fd_min_v`, V)", "read", "fd_min_v", 3, "at least 0.1 (project row)",
+     ["extracted", "schematic"], True),
     ("column source margin (`read.src_margin_mv`, mV)", "read", "src_margin_mv", 1, "at least 50 (project row)",
      ["extracted", "schematic"], True),
-    ("power per column (`read.power_uw`, uW)", "read", "power_uw", 1, "at most 110 at tt",
+    ("power per column (`read.power_uw`, uW)", "read", "power_uw", 1, "at most 110 at tt and 1.8 V",
      ["extracted", "schematic"], True),
     ("conversion gain at COL (`cg.cg_uv_per_e`, uV/e-)", "cg", "cg_uv_per_e", 1, "at least 25 (stretch 35)",
      ["extracted", "schematic"], True),
@@ -123,8 +125,6 @@ def table():
         for index, source in enumerate(sources):
             run = where["extracted"] if source == "model" else where[source]
             cells = corner_row(run, bench, name, digits)
-            if name == "power_uw":
-                cells = cells[:1] + [""] * (len(CORNERS) - 1)
             lines.append(f"| {label if index == 0 else ''} | {netlist_label(source, core)} | " + " | ".join(cells)
                          + f" | {limit if index == 0 else ''} |")
 

@@ -45,7 +45,7 @@ lands on a target set by a pin.
 ## Operation
 
 Each 10 us line first resets FD and auto-zeroes the amplifier, then samples the reset level on OUTR.
-SHS then tracks through the transfer, and holds 2 us after TG falls. The difference OUTS - OUTR is the
+SHS then tracks through the transfer, and holds 2.0 us after TG's rising edge. The difference OUTS - OUTR is the
 CDS output, and it is 8 times the column step with a sign that makes a lit pixel read positive. During
 INJ the DAC plates move from their rest code 16 to the trimmed code, and the half unit rises if the
 search enabled it, which adds (code - 16) LSB, or (code - 16 + 1/2) LSB, to OUTS while the next stage
@@ -62,6 +62,23 @@ unit only when S is even. For example, codes 26 and 30 give 28 with the half uni
 without it. The code is held while CAL_EN stays high. A dark column at a 60 mV target lands near code 28
 with an LSB of 4.7 mV, so the DAC reaches about 47 LSB (220 mV) above the untrimmed level and 16 LSB
 below it.
+
+## Power-up and calibration
+
+The column powers up in this order, which is the order the trim and read benches use:
+
+1. VDD ramps up (1 us in the benches) with every reference pin already at its level and IBIAS drawn.
+2. The line timing starts with VDD and keeps running from then on. Row 1 stays unselected with RST high.
+3. RST_N and CAL_EN rise once VDD is up (1 us in the benches). CLK must run from then on.
+4. CAL_DONE rises about 37 us after CAL_EN (`trim.cal_us` in the results below).
+
+The calibration needs a dark pixel in the row that is read, so that the held difference it trims is the
+dark level, and the line timing must run through it, because the search counts and uses INJ windows. After
+CAL_EN rises the search lets three INJ windows end before it searches. A window that is already open when
+CAL_EN rises counts once it ends, so the search always runs in the fourth INJ window that starts after
+CAL_EN, between 3 and 4 lines after enable. In that window it needs the full 5.2 us of INJ for its two
+passes. The three windows it lets pass give the biases, the auto-zero level and the well's dark level
+time to settle after power-up.
 
 ## Pins and levels
 
@@ -95,8 +112,8 @@ line.
 | RST | 0.2 to 1.0 us | resets FD to VRST |
 | AZ | 0.2 to 1.4 us | auto-zero, released after RST |
 | SHR | 1.5 to 2.4 us | samples the reset level |
-| SHS | 2.45 to 4.5 us | tracks through the transfer and holds 1.8 us after TG falls |
-| TG | 2.5 to 2.7 us | transfers the charge |
+| SHS | 2.45 to 4.5 us | tracks through the transfer and holds 2.0 us after TG's rising edge (T_CDS = 2.1 us) |
+| TG | 2.5 to 2.7 us | transfers the charge, and its rising edge is the settling reference |
 | INJ | 4.6 to 9.8 us | trim injection, and the search window during calibration |
 
 ## Operating conditions
