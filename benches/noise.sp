@@ -93,7 +93,8 @@ Rhelp_hold outs out {rhelp_hold} noisy=0
 .control
 * FD's post-reset level: one reset at line timing, read where SHR samples. The helper is 1e9 H here,
 * open for the 1.6 us, because the time step collapses with the full inductance.
-tran 5n 1.6u
+* steps of at most 1 ns: at ss_hot RST's fall stopped the transient with a step too small
+tran 1n 1.6u
 meas tran fd_post_reset find v(fd0) at=1.5u
 alterparam vfd = $&fd_post_reset
 alterparam lhelp_fd = $&lhelp_noise

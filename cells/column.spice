@@ -63,6 +63,9 @@ xbt0 trim0_l vss vss vdd vdd trim0 sky130_fd_sc_hd__buf_1
 
 .model clock_inverter d_inverter rise_delay=1e-10 fall_delay=1e-10
 .model decision_capture d_dff clk_delay=1e-10 set_delay=1e-10 reset_delay=1e-10
-.model to_logic adc_bridge in_low={0.4*vdd} in_high={0.6*vdd}
+* One threshold at VDD/2, as a CMOS input has. A band between two thresholds hands the logic an unknown
+* value for one time step on every edge, which Verilog counts as two clock edges, and a synchronizer
+* that samples it never sees INJ rise.
+.model to_logic adc_bridge in_low={0.5*vdd} in_high={0.5*vdd}
 .model to_analog dac_bridge out_low=0 out_high={vdd} t_rise=1n t_fall=1n
 .model cal_sar_logic d_cosim delay=5e-9 simulation="ivlng" sim_args=["$ROOT/build/cosim/cal_sar.vvp"]

@@ -102,9 +102,8 @@ module cal_sar (
             swap        <= 1'b0;
           end
 
-        // Trial bit, two settling clocks, strobe, read. The strobe lasts two clocks because in the
-        // co-simulated column a clock edge is now and then counted twice, and a one-clock strobe then
-        // shrank to a few ns, too short for the latch to decide.
+        // Trial bit, two settling clocks, strobe, read. The strobe lasts two clocks, so the latch has at
+        // least one full clock to decide even if a clock edge reaches the logic twice.
         SEARCH: begin
           step <= step + 3'd1;
           if (step == 3'd2) cmp_clk <= 1'b1;

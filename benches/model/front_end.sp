@@ -107,7 +107,8 @@ alterparam vbpc_dc = $&vbpc_level
 reset
 
 * FD's post-reset level, with the helper open for the short transient
-tran 5n 1.6u
+* steps of at most 1 ns: at ss_hot RST's fall stopped the transient with a step too small
+tran 1n 1.6u
 meas tran fd_post_reset find v(fd0) at=1.5u
 set fd_post_reset = $&fd_post_reset
 alterparam vfd = $&fd_post_reset

@@ -579,3 +579,27 @@ model-to-estimate row could not catch even a x4 front-end error, and the total s
 amplifier block's density needed a pole of its own, because its column-source part passes COL's pole as
 well as the loop's. A x4 front-end density now moves the model by 38% at tt (model), and the model agreed
 with the estimate within 0.8% at every corner on the core before the plate (model bench, extracted core).
+
+## Search never started at one mismatch seed
+
+In the first sign-off run with the FD plate, seed 20 of the trim bench at tt ended without CAL_DONE and
+with the plates at their rest code (extracted core). The logic's inputs came through ADC bridges with an
+unknown band between 0.4 and 0.6 VDD, and INJ rises on the same 50 ns grid as the clock. At that seed
+the clock edge fell inside INJ's unknown step, so the synchronizer took an X, the search's edge detector
+saw X and then 1 instead of 0 and then 1, and ARM missed the window, and every window after it. The same
+band explains the doubled clock edges of the note on the strobe: Verilog counts 0 to X and X to 1 as two
+rising edges. The bridges now switch at one threshold, VDD/2, as a CMOS input does, and seed 20 then
+calibrated in 37.7 us to +1.3 mV (the same run.sp rerun by hand with signoff's start-up file). The
+two-clock strobe stays as margin.
+
+Reruns by hand must use signoff's start-up file (HOME set to the run's `spice` folder, which holds its
+`.spiceinit` with `ngbehavior=hsa`). Without it the same run.sp gave a different operating point at
+t = 0 and a trim that completed, which looked at first like a race in the co-simulation.
+
+## Noise bench stopped at ss_hot
+
+With RST driven from VRSL through the thick-oxide driver, the noise bench's 1.6 us transient for FD's
+post-reset level stopped at ss_hot on RST's fall ("Timestep too small" at 1.005 us), and the model bench,
+which runs the same deck, stopped with it. A step of at most 1 ns (`tran 1n 1.6u`) runs through and
+gives FD at 0.2473 V there. Gear integration also ran through (0.2476 V). The model's front-end deck
+has the same transient and got the same step.

@@ -42,7 +42,7 @@ side. The m1 plate lands on the row select's ring, and the m3 plate comes down t
 stub. An m2 link joins the FD plate to the drop, halfway between the follower and the pair. The vss
 plates also keep FD away from anything that later crosses the plate.
 
-The added capacitance is the one variable `fd_plate_ff` at the top of `layout/core.tcl` (1.9 fF), and
+The added capacitance is the one variable `fd_plate_ff` at the top of `layout/core.tcl` (2.0 fF), and
 the script solves the plate's side a from
 
     C = 213.5 aF/um2 x a^2 + 98.5 aF/um x 4a + 200 aF
@@ -59,13 +59,14 @@ so the script accepts about 0.34 to 3.47 fF and stops with an error outside that
 | 0.5 | 0.58 | 0.501 |
 | 1.0 | 1.22 | 0.999 |
 | 1.9 | 2.05 | 1.906 |
+| 2.0 | 2.12 | 1.998 |
 | 2.5 | 2.49 | 2.512 |
 | 3.0 | 2.81 | 2.993 |
 | 3.3 | 3.00 | 3.302 |
 
 Each row is `make extracted` with the variable changed, and each of those layouts passed the DRC and LVS
 of `signoff run signoff/core.toml --only drc,lvs`. The schematic carries the same value as `Cfd_plate`
-(`cells/pixel.sch`, 1.9 fF from fd to vss), so the schematic runs of the column see it too. LVS refuses
+(`cells/pixel.sch`, 2.0 fF from fd to vss), so the schematic runs of the column see it too. LVS refuses
 ideal elements, so `make layout` writes `build/lvs/pixel.spice`, the pixel netlist without its ideal
 capacitors, and `signoff/core.toml` matches the core against that.
 
@@ -78,15 +79,15 @@ covering it. The link and the plate stay about 0.5 um or more from TG, RST and t
 at 0.15 to 0.2 um lies inside the device cells: the pair's two gate contacts beside FD's contact, and
 the follower's drain contact beside its gate contact.
 
-| coupling of fd0 (fF) | before the plate | with the 1.9 fF plate |
+| coupling of fd0 (fF) | before the plate | with the 2.0 fF plate |
 |---|---|---|
 | to tg0 | 0.100 | 0.110 |
 | to rst0 | 0.053 | 0.041 |
 | to the follower's drain | 0.014 | 0.023 |
-| to vrst | 0.079 | 0.115 |
+| to vrst | 0.079 | 0.119 |
 | to col | 0.221 | 0.252 |
-| to vss | 0.227 | 1.996 |
-| FD's wire, total | 0.696 | 2.551 |
+| to vss | 0.227 | 2.084 |
+| FD's wire, total | 0.696 | 2.643 |
 
 Both columns are Magic's extraction of the core (`make extracted`, `build/extracted/core_pinned.spice`).
 Magic counts fringe out to 8 um, so the plate and its link add about 0.045 fF towards TG although no TG
