@@ -3,7 +3,7 @@ klondike-column well retention through the off transfer gate
 .include photodiode.spice
 .include levels.spice
 
-.param nfill=400
+.param nfill=1160
 .csparam nfill={nfill}
 
 * A filled well holds a few hundred electrons for a frame, so the default gmin of 1e-12 S across
