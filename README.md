@@ -8,11 +8,13 @@ auto-zeroed capacitive amplifier with a gain of 8 amplifies the reset and signal
 keeps both for correlated double sampling (CDS). At start-up a successive-approximation search in
 SystemVerilog sets a 6-bit MIM charge-injection DAC so that the dark CDS output lands on a target set by
 a pin. The search runs twice, the second time with the comparator's inputs swapped, and averages the
-two codes, so the comparator's own offset cancels. The core (the two pixels and the column amplifier with its capacitor array) is drawn by a Magic
+two codes, so the comparator's own offset cancels. The sense node (FD) carries a drawn 2 fF metal plate,
+which brings it to about 3 fF, so that a lit line gives back at most 3% of its charge to the well at every
+corner. The core (the two pixels and the column amplifier with its capacitor array) is drawn by a Magic
 script and simulated from its extraction.
 
 ```
-                VTGH, VTGL                              VDD   IBIAS
+          VTGH, VTGL, VRSL                              VDD   IBIAS
                     |                                     |     |
    TG, RST ------[rows]----+                         +--[colsrc]--- vbp, vbpc ---+
                            |                         |                           |
@@ -88,41 +90,10 @@ listed in `signoff/pending` with their reasons. `doc/datasheet.md` holds the sam
 | comparator trip over 20 seeds at tt | 5.65 mV sigma with swap low, 5.63 mV with swap high, 0.03 mV for their mean, which the search sees | none | the comparator bench in both states, `doc/comparator_seeds.md` |
 | CI time on 8 cores | 26 min 45 s wall, 169 CPU-minutes on c8ef6f9; 37 min 21 s, 231 CPU-minutes on 91a1d2c, whose benches are the same | 120 min, about 200 CPU-minutes | `.ci/run` on a clean clone |
 
-## Pins
+## Pins and timing
 
-| pin | level | what it does |
-|---|---|---|
-| VDD, VSS | 1.62 to 1.98 V, 0 V | supplies |
-| IBIAS | the bench sinks 2 uA | reference current, mirrored into every bias |
-| VRST | 0.30 V | reset level of FD, set from a sweep at ss_cold (`doc/pixel_voltages.md`) |
-| VTGH | 1.0 V | TG's high level, the upper rail of the TG row drivers |
-| VTGL | -0.4 V | TG's low level, the lower rail of the TG row drivers, so the off gate holds a barrier against the filled well |
-| VCM | 0.50 V | amplifier reference and the replica hold pair's reset sample |
-| VTGT | VCM + target, target 0 to 100 mV (60 mV in the benches) | dark CDS output that the trim aims at |
-| VTRL, VTRH | 0.55 V, 1.15 V | DAC plate levels |
-| RS[1:0], RST[1:0], TG[1:0] | 0 or VDD logic levels | row select, reset and transfer of each row; TG and RST enter through the row drivers |
-| AZ, SHR, SHS, INJ | 0 or VDD | column phases (line timing below) |
-| CLK, RST_N | 20 MHz, active-low reset | search logic |
-| CAL_EN | 0 or VDD | A rising CAL_EN starts one calibration, which ends about 38 us later with CAL_DONE high and the code held. Taking CAL_EN low clears CAL_DONE within three clocks and returns the plates to their rest code 16 without the half unit, so the trim is lost while TRIM[5:0] still shows the last code. The next rising edge calibrates again, so CAL_EN must stay high while the sensor reads. |
-| PD[1:0] | bench photodiodes | pinned wells with V_PIN = 0 V |
-| COL | column line, 2 pF added by the bench | pixel output |
-| FD[1:0] | sense nodes | brought out for probing |
-| OUTR, OUTS | hold outputs, 50 fF load each | the CDS output is OUTS - OUTR |
-| CAL_DONE, TRIM[5:0] | logic outputs | search finished, and the code it found |
-
-## Line timing
-
-Every control is driven through 500 ohm with 5 ns edges. Times are from the start of a 10 us line.
-
-| signal | high | purpose |
-|---|---|---|
-| RS | whole line | selects row 0, while row 1 stays unselected with its FD reset |
-| RST | 0.2 to 1.0 us | resets FD to VRST |
-| AZ | 0.2 to 1.4 us | auto-zero, released after RST |
-| SHR | 1.5 to 2.4 us | samples the reset level |
-| SHS | 2.45 to 4.5 us | tracks through the transfer and holds 2.0 us after the TG edge |
-| TG | 2.5 to 2.7 us | transfers the charge, its rising edge is the settling reference |
-| INJ | 4.6 to 9.8 us | trim injection, while the next stage converts and the search runs |
+`doc/datasheet.md` gives every pin with its level and range, the line timing, the power-up sequence and
+the conditions of the calibration.
 
 ## Set-up and use
 
@@ -144,6 +115,8 @@ CI, and their results are recorded:
 | command | what it does |
 |---|---|
 | `make crossings` | each block's shortest bench at the crossings of the ranges, table in `doc/crossings.md` |
+| `make pixel-sweep` | the pixel voltage sweep (C_FD, VRSL, TG's fall, VRST, VTGH, I_COL) at ss_cold, ff_cold and ff_hot, table in `doc/pixel_voltages.md` |
+| `make pin-ranges` | the benches at both ends of each reference pin's range, table in `doc/pin_ranges.md` |
 | `make trim-seeds` | the extreme mismatch seeds at targets of 0 and 100 mV, `doc/trim_seeds.md` |
 | `make comparator-seeds` | the comparator bench over the 20 mismatch seeds at tt in both swap states, `doc/comparator_seeds.md` |
 | `make schematic-run` | the column benches with the core's schematic, for the schematic rows of the results table |

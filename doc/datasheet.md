@@ -2,13 +2,14 @@
 
 klondike-column is one readout column for a low-light image sensor on SKY130, made for a wearable
 fluorescence monitor. It reads a 4T pinned-photodiode pixel through correlated double sampling at a
-10 us line, with a read noise near 1.3 e- rms (estimate), and trims its own dark level at start-up. The
-pixel's follower is a minimum-gate, thin-oxide pfet_01v8 in its own n-well tied to its source, which
-keeps the sense node (FD) near 1.1 fF and the conversion gain at the column line above 119 uV/e- at
-every corner. A cascoded mirror biases the column line, an auto-zeroed capacitive amplifier with a gain
-of 8 amplifies the reset and signal levels, and a hold pair keeps both for the next stage. At start-up a
-successive-approximation search sets a 6-bit MIM charge-injection DAC so that the held dark difference
-lands on a target set by a pin.
+10 us line, with a read noise near 3 e- rms (estimate), and trims its own dark level at start-up. The
+pixel's follower is a minimum-gate, thin-oxide pfet_01v8 in its own n-well tied to its source, so its
+gate capacitances stay out of the sense node (FD). FD carries a drawn 2 fF metal plate, which brings it
+to about 3 fF and the conversion gain at the column line to about 49 uV/e-, so that a lit line gives back
+at most 3% of its charge to the well at every corner. A cascoded mirror biases the column line, an
+auto-zeroed capacitive amplifier with a gain of 8 amplifies the reset and signal levels, and a hold pair
+keeps both for the next stage. At start-up a successive-approximation search sets a 6-bit MIM
+charge-injection DAC so that the held dark difference lands on a target set by a pin.
 
 ## Block diagram
 
@@ -33,8 +34,8 @@ lands on a target set by a pin.
 
 | block | what it is |
 |---|---|
-| pixel | pinned photodiode (bench model), nfet transfer gate and reset switch sharing FD, the pfet follower in its own n-well, and the row select |
-| rows | one driver per row line; the TG driver swings from VTGL to VTGH through a level shifter in an isolated p-well |
+| pixel | pinned photodiode (bench model), nfet transfer gate and reset switch sharing FD, a 2 fF metal plate on FD, the pfet follower in its own n-well, and the row select |
+| rows | one driver per row line; the TG driver swings from VTGL to VTGH through a level shifter in an isolated p-well, and the RST driver from VRSL to VDD through thick-oxide output devices |
 | colsrc | three 1 uA units with two cascode units each, mirrored from IBIAS, and the bias lines vbp and vbpc |
 | colamp | folded-cascode OTA with Cin = 8 Cf in MIM units, auto-zeroed to VCM while FD is reset |
 | sh | the hold pair OUTR and OUTS (1.2 pF each) and the replica pair REFR and REFS, which sample VCM and VTGT through the same switches |
@@ -82,24 +83,28 @@ time to settle after power-up.
 
 ## Pins and levels
 
-| pin | level | what it does |
-|---|---|---|
-| VDD, VSS | 1.62 to 1.98 V, 0 V | supplies |
-| IBIAS | 2 uA into the pin | reference current, mirrored into every bias |
-| VRST | 0.30 V | reset level of FD |
-| VTGH | 1.0 V | TG's high level, the upper rail of the TG row drivers |
-| VTGL | -0.4 V | TG's low level, the lower rail of the TG row drivers, so that the off gate holds a barrier against a filled well |
-| VCM | 0.50 V | amplifier reference and the replica pair's reset sample |
-| VTGT | VCM + target, target 0 to 100 mV | the dark CDS output that the trim aims at |
-| VTRL, VTRH | 0.55 V, 1.15 V | DAC plate levels |
-| RS[1:0], RST[1:0], TG[1:0] | 0 or VDD | row select, reset and transfer of each row; TG and RST enter through the row drivers |
-| AZ, SHR, SHS, INJ | 0 or VDD | column phases (line timing below) |
-| CLK, RST_N | 20 MHz, active low | search logic |
-| CAL_EN | 0 or VDD | a rising edge starts one calibration, which ends about 38 us later with CAL_DONE high; taking it low clears CAL_DONE and returns the plates to code 16 without the half unit, so it must stay high while the sensor reads |
-| COL | column line, 2 pF | pixel output |
-| FD[1:0] | sense nodes | brought out for probing |
-| OUTR, OUTS | hold outputs, at most 50 fF of load each | the CDS output is OUTS - OUTR |
-| CAL_DONE, TRIM[5:0] | logic outputs | search finished, and the code it found |
+| pin | level | range | what it does |
+|---|---|---|---|
+| VDD, VSS | 1.8 V, 0 V | 1.62 to 1.98 V | supplies |
+| IBIAS | 2 uA drawn out of the pin by an external sink | 1.9 to 2.1 uA | reference current, mirrored into every bias |
+| VRST | 0.30 V | 0.28 to 0.32 V | reset level of FD, from the pixel sweep (`doc/pixel_voltages.md`) |
+| VRSL | -0.05 V | -0.10 to 0 V | RST's low level, the lower rail of the RST row drivers, so the off reset switch holds a lit FD at 70 C |
+| VTGH | 1.0 V | 0.95 to 1.10 V | TG's high level, the upper rail of the TG row drivers |
+| VTGL | -0.40 V | -0.45 to -0.39 V | TG's low level, the lower rail of the TG row drivers, so the off gate holds a barrier against a full well |
+| VCM | 0.50 V | 0.45 to 0.55 V | amplifier reference and the replica hold pair's reset sample |
+| VTGT | VCM + target | target 0 to 100 mV | dark CDS output that the trim aims at (60 mV in the benches) |
+| VTRL, VTRH | 0.55 V, 1.15 V | each within 20 mV | DAC plate levels |
+| RS[1:0], RST[1:0], TG[1:0] | 0 or VDD logic levels | | row select, reset and transfer of each row; TG and RST enter through the row drivers |
+| AZ, SHR, SHS, INJ | 0 or VDD | | column phases (line timing below) |
+| CLK, RST_N | 20 MHz, active-low reset | | search logic |
+| CAL_EN | 0 or VDD | | A rising CAL_EN starts one calibration, which ends about 37 us later with CAL_DONE high and the code held. Taking CAL_EN low clears CAL_DONE within three clocks and returns the plates to their rest code 16 without the half unit, so the trim is lost while TRIM[5:0] still shows the last code. CAL_EN must stay high while the sensor reads. |
+| PD[1:0] | bench photodiodes | | pinned wells with V_PIN = 0 V |
+| COL | column line, 2 pF added by the bench | | pixel output |
+| FD[1:0] | sense nodes | | brought out for probing |
+| OUTR, OUTS | hold outputs, 50 fF load each | | the CDS output is OUTS - OUTR |
+| CAL_DONE, TRIM[5:0] | logic outputs | | search finished, and the code it found |
+
+Each range end was run on the bench it stresses most (`make pin-ranges`, `doc/pin_ranges.md`).
 
 ## Line timing
 
