@@ -13,35 +13,35 @@ verif/crossings.toml, which simulate the extracted core and every other block fr
 
 | bench | crossing | row | limit | value | unit | status |
 |---|---|---|---|---|---|---|
-| loop | ss_cold_hv | OTA closed-loop phase margin, amplification phase | at least 60 | 92.59 | deg | met on the schematic |
-| loop | ff_hot_lv | OTA closed-loop phase margin, amplification phase | at least 60 | 90.241 | deg | met on the schematic |
-| loop | ss_hot_rclow | OTA closed-loop phase margin, amplification phase | at least 60 | 90.35 | deg | met on the schematic |
-| loop | ff_cold_rchigh | OTA closed-loop phase margin, amplification phase | at least 60 | 92.442 | deg | met on the schematic |
-| comparator | ss_cold_hv | Comparator trip point against the target, with OUTR at the auto-zero levels that the column gives (project row) | at least -3, at most 3 | -0.4001 | mV | met on the schematic |
-| comparator | ff_hot_lv | Comparator trip point against the target, with OUTR at the auto-zero levels that the column gives (project row) | at least -3, at most 3 | -1.8314 | mV | met on the schematic |
-| comparator | ss_hot_rclow | Comparator trip point against the target, with OUTR at the auto-zero levels that the column gives (project row) | at least -3, at most 3 | 0.4375 | mV | met on the schematic |
-| comparator | ff_cold_rchigh | Comparator trip point against the target, with OUTR at the auto-zero levels that the column gives (project row) | at least -3, at most 3 | -0.9398 | mV | met on the schematic |
-| retention | ss_cold_hv | Filled well's loss through the off transfer gate, 400 e- at VTGL (project row) | at most 4 | 9.033e-08 | e-/ms | met on the schematic |
-| retention | ff_hot_lv | Filled well's loss through the off transfer gate, 400 e- at VTGL (project row) | at most 4 | 1.1208 | e-/ms | met on the schematic |
-| retention | ss_hot_rclow | Filled well's loss through the off transfer gate, 400 e- at VTGL (project row) | at most 4 | 0.00071787 | e-/ms | met on the schematic |
-| retention | ff_cold_rchigh | Filled well's loss through the off transfer gate, 400 e- at VTGL (project row) | at most 4 | 0.00092294 | e-/ms | met on the schematic |
-| cg | ss_cold_hv | Conversion gain at the column line | at least 25 | 119.74 | uV/e- | met on the schematic |
-| cg | ss_cold_hv | Conversion gain, stretch goal | at least 35 | 119.74 | uV/e- | met on the schematic (stretch) |
-| cg | ff_hot_lv | Conversion gain at the column line | at least 25 | 133.46 | uV/e- | met on the schematic |
-| cg | ff_hot_lv | Conversion gain, stretch goal | at least 35 | 133.46 | uV/e- | met on the schematic (stretch) |
-| cg | ss_hot_rclow | Conversion gain at the column line | at least 25 | 124.24 | uV/e- | met on the schematic |
-| cg | ss_hot_rclow | Conversion gain, stretch goal | at least 35 | 124.24 | uV/e- | met on the schematic (stretch) |
-| cg | ff_cold_rchigh | Conversion gain at the column line | at least 25 | 134.03 | uV/e- | met on the schematic |
-| cg | ff_cold_rchigh | Conversion gain, stretch goal | at least 35 | 134.03 | uV/e- | met on the schematic (stretch) |
-| settle | ss_cold_hv | Amplifier output error 2 us after the transfer-gate rising edge, 60 mV column step | at most 1 | 0.0689 | mV | met on the schematic |
-| settle | ff_hot_lv | Amplifier output error 2 us after the transfer-gate rising edge, 60 mV column step | at most 1 | 1.0675 | mV | missed on the schematic |
-| settle | ss_hot_rclow | Amplifier output error 2 us after the transfer-gate rising edge, 60 mV column step | at most 1 | 0.1342 | mV | met on the schematic |
-| settle | ff_cold_rchigh | Amplifier output error 2 us after the transfer-gate rising edge, 60 mV column step | at most 1 | 0.0509 | mV | met on the schematic |
-| noise | ss_cold_hv | Read noise, input-referred, gain 8 with CDS (estimate: .noise through the CDS transfer function) | at most 10 | 1.209 | e- rms | met on the schematic |
-| noise | ss_cold_hv | Read noise, stretch goal, typical | at most 5 | 1.209 | e- rms | met on the schematic (stretch) |
-| noise | ff_hot_lv | Read noise, input-referred, gain 8 with CDS (estimate: .noise through the CDS transfer function) | at most 10 | 1.61 | e- rms | met on the schematic |
-| noise | ff_hot_lv | Read noise, stretch goal, typical | at most 5 | 1.61 | e- rms | met on the schematic (stretch) |
-| noise | ss_hot_rclow | Read noise, input-referred, gain 8 with CDS (estimate: .noise through the CDS transfer function) | at most 10 | 1.72 | e- rms | met on the schematic |
-| noise | ss_hot_rclow | Read noise, stretch goal, typical | at most 5 | 1.72 | e- rms | met on the schematic (stretch) |
-| noise | ff_cold_rchigh | Read noise, input-referred, gain 8 with CDS (estimate: .noise through the CDS transfer function) | at most 10 | 1.103 | e- rms | met on the schematic |
-| noise | ff_cold_rchigh | Read noise, stretch goal, typical | at most 5 | 1.103 | e- rms | met on the schematic (stretch) |
+| loop | ss_cold_hv | OTA closed-loop phase margin, amplification phase | at least 60 | 92.465 | deg | met on the schematic |
+| loop | ff_hot_lv | OTA closed-loop phase margin, amplification phase | at least 60 | 90.681 | deg | met on the schematic |
+| loop | ss_hot_rclow | OTA closed-loop phase margin, amplification phase | at least 60 | 90.823 | deg | met on the schematic |
+| loop | ff_cold_rchigh | OTA closed-loop phase margin, amplification phase | at least 60 | 92.224 | deg | met on the schematic |
+| comparator | ss_cold_hv | Comparator trip point against the target, with OUTR at the auto-zero levels that the column gives (project row) | at least -3, at most 3 | -0.4012 | mV | met on the schematic |
+| comparator | ff_hot_lv | Comparator trip point against the target, with OUTR at the auto-zero levels that the column gives (project row) | at least -3, at most 3 | -1.9769 | mV | met on the schematic |
+| comparator | ss_hot_rclow | Comparator trip point against the target, with OUTR at the auto-zero levels that the column gives (project row) | at least -3, at most 3 | -0.21955 | mV | met on the schematic |
+| comparator | ff_cold_rchigh | Comparator trip point against the target, with OUTR at the auto-zero levels that the column gives (project row) | at least -3, at most 3 | -0.93765 | mV | met on the schematic |
+| retention | ss_cold_hv | Filled well's loss through the off transfer gate, at the stated full well of 1,160 e- and VTGL (project row) | at most 4 | 3.0719e-07 | e-/ms | met on the schematic |
+| retention | ff_hot_lv | Filled well's loss through the off transfer gate, at the stated full well of 1,160 e- and VTGL (project row) | at most 4 | 2.7605 | e-/ms | met on the schematic |
+| retention | ss_hot_rclow | Filled well's loss through the off transfer gate, at the stated full well of 1,160 e- and VTGL (project row) | at most 4 | 0.0020238 | e-/ms | met on the schematic |
+| retention | ff_cold_rchigh | Filled well's loss through the off transfer gate, at the stated full well of 1,160 e- and VTGL (project row) | at most 4 | 0.0026797 | e-/ms | met on the schematic |
+| cg | ss_cold_hv | Conversion gain at the column line | at least 25 | 49.435 | uV/e- | met on the schematic |
+| cg | ss_cold_hv | Conversion gain, stretch goal | at least 35 | 49.435 | uV/e- | met on the schematic (stretch) |
+| cg | ff_hot_lv | Conversion gain at the column line | at least 25 | 49.614 | uV/e- | met on the schematic |
+| cg | ff_hot_lv | Conversion gain, stretch goal | at least 35 | 49.614 | uV/e- | met on the schematic (stretch) |
+| cg | ss_hot_rclow | Conversion gain at the column line | at least 25 | 48.995 | uV/e- | met on the schematic |
+| cg | ss_hot_rclow | Conversion gain, stretch goal | at least 35 | 48.995 | uV/e- | met on the schematic (stretch) |
+| cg | ff_cold_rchigh | Conversion gain at the column line | at least 25 | 49.79 | uV/e- | met on the schematic |
+| cg | ff_cold_rchigh | Conversion gain, stretch goal | at least 35 | 49.79 | uV/e- | met on the schematic (stretch) |
+| settle | ss_cold_hv | Amplifier output error 2 us after the transfer-gate rising edge, 60 mV column step | at most 1 | 0.0151 | mV | met on the schematic |
+| settle | ff_hot_lv | Amplifier output error 2 us after the transfer-gate rising edge, 60 mV column step | at most 1 | 0.0077 | mV | met on the schematic |
+| settle | ss_hot_rclow | Amplifier output error 2 us after the transfer-gate rising edge, 60 mV column step | at most 1 | 0.0013 | mV | met on the schematic |
+| settle | ff_cold_rchigh | Amplifier output error 2 us after the transfer-gate rising edge, 60 mV column step | at most 1 | 0.0152 | mV | met on the schematic |
+| noise | ss_cold_hv | Read noise, input-referred, gain 8 with CDS (estimate: .noise through the CDS transfer function) | at most 10 | 2.796 | e- rms | met on the schematic |
+| noise | ss_cold_hv | Read noise, stretch goal, typical | at most 5 | 2.796 | e- rms | met on the schematic (stretch) |
+| noise | ff_hot_lv | Read noise, input-referred, gain 8 with CDS (estimate: .noise through the CDS transfer function) | at most 10 | 3.498 | e- rms | met on the schematic |
+| noise | ff_hot_lv | Read noise, stretch goal, typical | at most 5 | 3.498 | e- rms | met on the schematic (stretch) |
+| noise | ss_hot_rclow | Read noise, input-referred, gain 8 with CDS (estimate: .noise through the CDS transfer function) | at most 10 | 3.609 | e- rms | met on the schematic |
+| noise | ss_hot_rclow | Read noise, stretch goal, typical | at most 5 | 3.609 | e- rms | met on the schematic (stretch) |
+| noise | ff_cold_rchigh | Read noise, input-referred, gain 8 with CDS (estimate: .noise through the CDS transfer function) | at most 10 | 2.672 | e- rms | met on the schematic |
+| noise | ff_cold_rchigh | Read noise, stretch goal, typical | at most 5 | 2.672 | e- rms | met on the schematic (stretch) |
