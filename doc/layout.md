@@ -122,7 +122,7 @@ the layout that side is a contacted n+ stripe, so Magic gives it a junction of 0
 0.18 fF of wire. Both would keep charge that the well gives up, so the script sets that junction to zero
 and drops the wire capacitors on pd. On the layout before the FD plates, Magic's netlist unchanged lost
 about a fifth of the charge at each transfer in the read bench (charge error 21.9 % at tt), and the
-pinned side 2.1 %. With the plates the pinned side gives 3.4 % (table below).
+pinned side 2.1 % (both with the reference read before COL settled). With the plates and the settled reference the pinned side gives 3.4 % (table below).
 
 ## Sign-off
 
@@ -133,28 +133,27 @@ rows stay unselected, the amplifier is unpowered, the line is held at 1.05 V, an
 straight onto fd0. The column's own benches (`signoff/column.toml`) simulate the extracted core through
 its `layout` and `extracted` keys, with the other blocks as schematic.
 
-| figure | tt | ss_cold | ss_hot | ff_hot | run |
-|---|---|---|---|---|---|
-| FD conversion gain, row unselected (`core_fd.fd_gain_uv_per_e`, at least 25 uV/e-) | 44.6 | 44.8 | | 44.7 | `signoff run signoff/core.toml` |
-| C_FD, row unselected (`core_fd.cfd_ff`, fF) | 3.59 | 3.58 | | 3.59 | same run |
-| conversion gain at COL (`cg.cg_uv_per_e`, uV/e-) | 50.8 | | | 51.0 | `signoff sim signoff/column.toml cg --corner C` |
-| same, charge put onto FD (`cg.cg_ref_uv_per_e`, uV/e-) | 51.5 | | | 51.2 | same runs |
-| C_FD, row selected (`cg.cfd_ff`, fF) | 2.93 | | | 2.89 | same runs |
-| charge error of the read (`read.charge_err_pct`, at most 5 %) | 3.4 | 3.9 | | 3.0 | `signoff sim signoff/column.toml read --corner C` |
-| lag into the next dark line (`read.lag_pct`, %) | 1.9 | 2.6 | | 1.9 | same runs |
-| settling error (`settle.settle_mv`, at most 1 mV) | | | 0.066 | 0.010 | `signoff sim signoff/column.toml settle --corner C` |
+| figure | tt | ss_cold | ss_hot | ff_cold | ff_hot | run |
+|---|---|---|---|---|---|---|
+| FD conversion gain, row unselected (`core_fd.fd_gain_uv_per_e`, at least 25 uV/e-) | 43.5 | 43.7 | | | 43.6 | `signoff run signoff/core.toml` |
+| C_FD, row unselected (`core_fd.cfd_ff`, fF) | 3.68 | 3.67 | | | 3.68 | same run |
+| conversion gain at COL (`cg.cg_uv_per_e`, uV/e-) | 49.2 | 49.4 | 48.9 | 49.9 | 49.4 | `signoff run signoff/column.toml` |
+| same, charge put onto FD (`cg.cg_ref_uv_per_e`, uV/e-) | 50.8 | 50.8 | 50.6 | 50.8 | 50.5 | same run |
+| C_FD, row selected (`cg.cfd_ff`, fF) | 3.01 | 3.04 | 3.05 | 2.96 | 2.97 | same run |
+| charge error of the read (`read.charge_err_pct`, at most 5 %) | 3.4 | 3.8 | 4.5 | 3.0 | 3.2 | same run |
+| lag into the next dark line (`read.lag_pct`, at most 3 %) | 2.0 | 2.5 | 2.3 | 1.7 | 1.5 | same run |
+| settling error (`settle.settle_mv`, at most 1 mV) | 0.009 | 0.063 | 0.066 | 0.001 | 0.009 | same run |
 
-All figures are from the extracted core with 1.9 fF plates (`core_pinned.spice`), with the other blocks
-as schematic, each corner in its own run. signoff labels the column rows "on the schematic", but the
-run folders' `cells.spice` hold the extracted core. Each C_FD is q divided by the gain at FD. With the
-row selected the follower bootstraps part of its gate, so C_FD is lower there.
+All figures are from the extracted core with 2.0 fF plates (`core_pinned.spice`), with the other blocks
+as schematic. The column run is `signoff run signoff/column.toml` on commit b4e8ced. signoff
+labels the column rows "on the schematic", but the run folders' `cells.spice` hold the extracted core.
+Each C_FD is q divided by the gain at FD. With the row selected the follower bootstraps part of its
+gate, so C_FD is lower there.
 
-Before the plates, `core_fd` at tt gave 90.5 uV/e- (C_FD 1.77 fF, on commit 05ae0fb), and the column
-benches of the previous version of this table gave 129.5 uV/e- at COL and a C_FD of 1.12 fF with the
-row selected. The larger FD trades conversion gain for lag and drift. The lag at tt fell from 5.3 % (the
-datasheet's run) to 1.9 %. The settling error, which the reset switch's leak into FD set, fell from
-2.78 mV to 0.066 mV at ss_hot, and at ff_hot, where the column's settling row is open at 1.20 mV, to
-0.010 mV. The charge error rose from 2.1 % to 3.4 % at tt.
+Before the plates, `core_fd` at tt gave 90.5 uV/e- (C_FD 1.77 fF), and the column benches gave
+129.5 uV/e- at COL and a C_FD of 1.12 fF with the row selected. The larger FD trades conversion gain for
+lag and drift. The lag at tt fell from 4.6 % to 2.0 % (read bench with the settled reference), and the
+settling error at ff_hot, which the reset switch's leak into FD set, from 1.20 mV to 0.009 mV.
 
 The planted layout fault (`tests/faults/cin_row_open.patch`) stops the Cin bottom-plate bridges one row
 short, which leaves three Cin units off col, and LVS reports it.
