@@ -147,10 +147,10 @@ enters the search's two passes with opposite signs, as the swap makes it do in t
 | `layout/` | `core.tcl`, the Magic script that draws the core, the extraction step for the pinned well, and the layout plot |
 | `rtl/` | `cal_sar.sv`, the trim search |
 | `verif/` | the search logic's testbench, and the configuration of the crossings |
-| `benches/` | ngspice testbenches, one per figure group, the model's block decks (`benches/model/`), the pin levels and the bench photodiode |
+| `benches/` | ngspice testbenches, one per figure group, the model's block decks (`benches/model/`), the pixel sweep's deck and points, the pin range runs, the pin levels and the bench photodiode |
 | `flow/` | the stock OpenROAD flow for the search logic |
-| `klondike/` | the model and its bench, the CDS noise integration that the noise bench runs after `.noise`, and the flow report reader |
-| `scripts/` | the main read, the crossings run, the datasheet's plots and results table, and the logic bench's model cases |
+| `klondike/` | the model and its bench, the CDS noise integration that the noise bench runs after `.noise`, the flow report reader and the plots' data readers |
+| `scripts/` | the main read, the crossings, pixel sweep and pin range runs, the datasheet's plots and results table, and the logic bench's model cases |
 | `signoff/` | the sign-off configurations, the locked limits and the pending list |
-| `doc/` | the datasheet and its plots, design review table, design failures, the pixel's voltage plan, the layout, the trim seeds and the crossings |
+| `doc/` | the datasheet and its plots, design review table, design failures, the pixel's voltage plan and sweep, the pin ranges, the layout, the trim and comparator seeds and the crossings |
 | `tests/` | tests of the project's own measurement code and model, the logic bench's cases, and planted faults |
