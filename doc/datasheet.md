@@ -14,7 +14,7 @@ charge-injection DAC so that the held dark difference lands on a target set by a
 ## Block diagram
 
 ```
-                VTGH, VTGL                              VDD   IBIAS
+          VTGH, VTGL, VRSL                              VDD   IBIAS
                     |                                     |     |
    TG, RST ------[rows]----+                         +--[colsrc]--- vbp, vbpc ---+
                            |                         |                           |
@@ -87,9 +87,9 @@ time to settle after power-up.
 |---|---|---|---|
 | VDD, VSS | 1.8 V, 0 V | 1.62 to 1.98 V | supplies |
 | IBIAS | 2 uA drawn out of the pin by an external sink | 1.9 to 2.1 uA | reference current, mirrored into every bias |
-| VRST | 0.30 V | 0.28 to 0.32 V | reset level of FD, from the pixel sweep (`doc/pixel_voltages.md`) |
+| VRST | 0.30 V | 0.28 to 0.31 V | reset level of FD, from the pixel sweep (`doc/pixel_voltages.md`) |
 | VRSL | -0.05 V | -0.10 to 0 V | RST's low level, the lower rail of the RST row drivers, so the off reset switch holds a lit FD at 70 C |
-| VTGH | 1.0 V | 0.95 to 1.10 V | TG's high level, the upper rail of the TG row drivers |
+| VTGH | 1.0 V | 0.98 to 1.10 V | TG's high level, the upper rail of the TG row drivers |
 | VTGL | -0.40 V | -0.45 to -0.39 V | TG's low level, the lower rail of the TG row drivers, so the off gate holds a barrier against a full well |
 | VCM | 0.50 V | 0.45 to 0.55 V | amplifier reference and the replica hold pair's reset sample |
 | VTGT | VCM + target | target 0 to 100 mV | dark CDS output that the trim aims at (60 mV in the benches) |
