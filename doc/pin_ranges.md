@@ -42,8 +42,10 @@ cover at every corner.
 | vrsl | 0 | settle | ff_hot | settling met (0.0202 mV) |
 | vrst | 0.28 | read | ff_cold | read_typ met (2.92197 %); read_corners met (2.92197 %); power met (83.5983 uW); lag met (1.86881 %); fd_window met (0.162089 V); source_margin met (80.8456 mV) |
 | vrst | 0.28 | read | ss_cold | read_typ met (3.95415 %); read_corners met (3.95415 %); power met (68.264 uW); lag met (2.42462 %); fd_window met (0.165676 V); source_margin met (70.4974 mV) |
+| vrst | 0.31 | read | ss_cold | read_typ met (4.08735 %); read_corners met (4.08735 %); power met (68.2682 uW); lag met (2.609 %); fd_window met (0.193835 V); source_margin met (54.8106 mV) |
 | vrst | 0.32 | read | ss_cold | read_typ met (4.36385 %); read_corners met (4.36385 %); power met (68.2685 uW); lag missed (3.00408 %); fd_window met (0.203304 V); source_margin missed (46.2144 mV) |
 | vtgh | 0.95 | read | ss_cold | read_typ missed (5.49191 %); read_corners missed (5.49191 %); power met (68.2675 uW); lag missed (4.41144 %); fd_window met (0.185043 V); source_margin met (67.1384 mV) |
+| vtgh | 0.98 | read | ss_cold | read_typ met (4.17062 %); read_corners met (4.17062 %); power met (68.2672 uW); lag met (2.84239 %); fd_window met (0.184537 V); source_margin met (65.0183 mV) |
 | vtgh | 1.10 | read | ss_cold | read_typ met (3.78605 %); read_corners met (3.78605 %); power met (68.2738 uW); lag met (2.28992 %); fd_window met (0.184371 V); source_margin met (53.7752 mV) |
 | vtgh | 1.10 | retention | ff_hot | well_retention met (2.77017 e-/ms) |
 | vtgl | -0.39 | retention | ff_hot | well_retention met (3.46873 e-/ms) |
