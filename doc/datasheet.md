@@ -324,8 +324,10 @@ extracted core with the FD plate and the comparator with its swap switches. All 
 
 The core (two pixels and the column amplifier with its 5 x 5 MIM array) is drawn by `layout/core.tcl` in
 Magic, about 72 x 131 um (9,430 um2), with zero DRC errors and an LVS match in `signoff run
-signoff/core.toml`. `doc/layout.md` describes the floorplan and the matching. The other blocks are not
-drawn.
+signoff/core.toml`. Each pixel carries its 2.0 fF FD plate, an m2 plate between vss plates on m1 and m3,
+and FD's wire keeps clear of TG, RST and the follower's drain. `doc/layout.md` describes the floorplan,
+the plate and the matching. The core is 3.6 times as wide as a 20 um pixel column, and the other blocks
+are not drawn.
 
 ![core layout](core_layout.png)
 

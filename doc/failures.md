@@ -603,3 +603,12 @@ post-reset level stopped at ss_hot on RST's fall ("Timestep too small" at 1.005 
 which runs the same deck, stopped with it. A step of at most 1 ns (`tran 1n 1.6u`) runs through and
 gives FD at 0.2473 V there. Gear integration also ran through (0.2476 V). The model's front-end deck
 has the same transient and got the same step.
+
+## Pin ranges first stated too wide
+
+The first pin range runs (`make pin-ranges`, extracted core) missed at three of the ends first chosen.
+VRST at 0.32 V left the column source 46 mV at ss_cold and a lag of 3.0%, and VTGH at 0.95 V gave a lag
+of 4.4% and a charge error of 5.5% there. With the retention bench filled to the full well of 1,160 e-
+instead of 400 e-, VTGL at -0.35 V let 8.6 e- per ms through the off TG at ff_hot and -0.37 V 5.5 e- per
+ms (retention bench, schematic pixel). The ranges are now 0.28 to 0.31 V for VRST, 0.98 to 1.10 V for
+VTGH and -0.45 to -0.39 V for VTGL, and the runs past the VRST and VTGH ends stay in `doc/pin_ranges.md`.
