@@ -71,7 +71,7 @@ The column powers up in this order, which is the order the trim and read benches
 1. VDD ramps up (1 us in the benches) with every reference pin already at its level and IBIAS drawn.
 2. The line timing starts with VDD and keeps running from then on. Row 1 stays unselected with RST high.
 3. RST_N and CAL_EN rise once VDD is up (1 us in the benches). CLK must run from then on.
-4. CAL_DONE rises about 37 us after CAL_EN (`trim.cal_us` in the results below).
+4. CAL_DONE rises 37.7 us after CAL_EN at every corner in the benches, where CAL_EN rises 1 us into a line (`trim.cal_us` in the results below).
 
 The calibration needs a dark pixel in the row that is read, so that the held difference it trims is the
 dark level, and the line timing must run through it, because the search counts and uses INJ windows. After
@@ -97,7 +97,7 @@ time to settle after power-up.
 | RS[1:0], RST[1:0], TG[1:0] | 0 or VDD logic levels | | row select, reset and transfer of each row; TG and RST enter through the row drivers |
 | AZ, SHR, SHS, INJ | 0 or VDD | | column phases (line timing below) |
 | CLK, RST_N | 20 MHz, active-low reset | | search logic |
-| CAL_EN | 0 or VDD | | A rising CAL_EN starts one calibration, which ends about 37 us later with CAL_DONE high and the code held. Taking CAL_EN low clears CAL_DONE within three clocks and returns the plates to their rest code 16 without the half unit, so the trim is lost while TRIM[5:0] still shows the last code. CAL_EN must stay high while the sensor reads. |
+| CAL_EN | 0 or VDD | | A rising CAL_EN starts one calibration, which ends 37.7 us later with CAL_DONE high and the code held. Taking CAL_EN low clears CAL_DONE within three clocks and returns the plates to their rest code 16 without the half unit, so the trim is lost while TRIM[5:0] still shows the last code. CAL_EN must stay high while the sensor reads. |
 | PD[1:0] | bench photodiodes | | pinned wells with V_PIN = 0 V |
 | COL | column line, 2 pF added by the bench | | pixel output |
 | FD[1:0] | sense nodes | | brought out for probing |
