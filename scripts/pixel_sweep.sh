@@ -41,12 +41,16 @@ header ff 1.98 70 res_low__cap_low low low > $out/ff_hot.spice
   cat build/extracted/core_pinned.spice
 } > $out/cells.spice
 
+# ngspice reads .spiceinit from the run's folder: the same settings as signoff's runs
+printf 'set num_threads=1\nset ng_nomodcheck\nset norefvalue\nset numdgt=10\nset ngbehavior=hsa\n' > $out/spiceinit
+
 run_point() {
   local corner=$1 cfd=$2 vrsl=$3 ctg=$4 vrst=$5 vtgh=$6 icol=$7
   local name="${corner}_${cfd}_${vrsl}_${ctg}_${vrst}_${vtgh}_${icol}"
   local dir=$out/points/$name
   mkdir -p $dir
   cp $out/$corner.spice $dir/corner.spice
+  cp $out/spiceinit $dir/.spiceinit
   ln -sf ../../cells.spice $dir/cells.spice
   echo ".param cfd_add=$cfd vrsl=$vrsl ctg_add=$ctg vrst=$vrst vtgh=$vtgh icol_delta=$icol" > $dir/point.spice
   cp benches/pixel_sweep.sp $dir/run.sp

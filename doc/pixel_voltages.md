@@ -50,8 +50,11 @@ change over the next microsecond, the dark-referenced settling of OUT between TG
 the 400 e- line (not the settle bench's 60 mV step), COL's highest level, and RST's lowest level.
 
 The table was run on the core before the plate was drawn (C_FD about 1.1 fF), so the rows with 2f added
-stand for the drawn design. Run again on today's core, every C_FD in it grows by the plate's 2 fF. Its
-main findings:
+stand for the drawn design. Run again on today's core, every C_FD in it grows by the plate's 2 fF. That run
+also took ngspice's own defaults, without the HSPICE compatibility mode (`ngbehavior=hsa`) that signoff's
+runs set and that `scripts/pixel_sweep.sh` now sets too. Its rows for the chosen point agree with the
+sign-off run of the drawn design to within a few tenths of a percent in lag and about 3% in k (lag 2.29
+against 2.52% and k 49.5 against 51.0 uV/e- at ss_cold). Its main findings:
 
 - C_FD is the lever that matters. At ss_cold the lag falls from 8.3% with nothing added to 3.7% with
   1 fF, 2.3% with 2 fF and 1.8% with 3 fF, and the charge error from -9.7% to -2.7%.
