@@ -36,7 +36,8 @@ script and simulated from its extraction.
 
 The extracted figures come from the `signoff run signoff/column.toml` that `.ci/run` made on a clean clone
 of commit c4ae10b, which ended in SIGNOFF PASS for both `signoff/column.toml` and `signoff/core.toml`.
-Later commits change the documents and plots only. In that run the core is simulated from its extraction
+Later commits change the documents and plots, and the ngspice settings of the pixel sweep, which CI does
+not run. In that run the core is simulated from its extraction
 (`build/extracted/core_pinned.spice`, Magic's netlist with the transfer gates' photodiode side taken as
 the pinned well, `doc/layout.md`) and every other block from its schematic. signoff's own table labels
 these rows "schematic" because the other blocks are. The schematic rows come from `make schematic-run`,
