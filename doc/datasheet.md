@@ -259,9 +259,9 @@ Over the five corners the model reads within 1.2 % of the estimate (0.47 % at tt
 0.57 % at ss_hot, 1.16 % at ff_cold and 0.87 % at ff_hot, in the model bench of the sign-off run, extracted
 core). At tt its parts are 1.53 e- from the front end, 2.61 e- from the amplifier block, 0.21 e- from the
 hold capacitors and 0.12 e- from FD's leakage. At 70 C the leakage term grows to 0.88 e- (ss_hot and
-ff_hot). The read noise, 2.8 to 3.5 e- over the corners, is about 2.4 times that of the design before the
-FD plate, because every noise charge is now referred through a C_FD 2.7 times larger. It stays well inside
-the specification's 10 e- and its stretch goal of 5 e-.
+ff_hot). The read noise of 2.8 to 3.5 e- over the corners is set by referring the output noise to FD
+through a C_FD of about 3 fF, which the lag and the leakage drift call for, and it stays well inside the
+specification's 10 e- and its stretch goal of 5 e-.
 
 ![output noise density](plots/noise_density.png)
 
@@ -330,8 +330,8 @@ steeply with VTGL, so VTGL must stay at or below -0.39 V (`doc/pin_ranges.md`).
 Each block's shortest bench was run once at four crossings of the ranges (ss at 1.98 V and 0 C, ff at
 1.62 V and 70 C, and the passives moved against the transistors at both ends) by `make crossings`, on the
 extracted core with the FD plate and the comparator with its swap switches. All 32 rows hold there
-(`doc/crossings.md`). The settling figure at ff, 1.62 V and 70 C, which missed before the FD plate, is
-0.008 mV.
+(`doc/crossings.md`). The settling figure at ff, 1.62 V and 70 C, where the reset switch leaks most into a
+low FD, is 0.008 mV.
 
 ## Layout
 
