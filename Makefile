@@ -9,7 +9,7 @@ NETLISTS := $(patsubst cells/%.sch,build/xschem/%.spice,$(SCHEMATICS))
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 LYP := $(PDK_ROOT)/sky130A/libs.tech/klayout/tech/sky130A.lyp
 
-.PHONY: pixel-sweep all netlist cosim layout extracted plot plots model-cases schematic-run results-table deps test read signoff crossings clean
+.PHONY: all netlist cosim layout extracted plot plots model-cases schematic-run results-table deps test read signoff crossings clean
 
 all: netlist cosim layout extracted plot
 
@@ -132,6 +132,7 @@ comparator-seeds: netlist
 
 # outside CI: the pixel voltage sweep on the extracted core, table in doc/pixel_voltages.md
 PIXEL_SWEEP_JOBS ?= 4
+.PHONY: pixel-sweep
 pixel-sweep: all
 	JOBS=$(PIXEL_SWEEP_JOBS) bash scripts/pixel_sweep.sh benches/pixel_sweep_points.txt doc/pixel_voltages.md
 

@@ -23,9 +23,11 @@ run_end() {
   done
   signoff sim signoff/column.toml "$bench" --corner "$corner" --samples 0 "${args[@]}" \
     --out "$out/$name" > "$out/$name.log" 2>&1 || true
-  local rows
-  rows=$(grep "^row " "$out/$name.log" | sed -E 's/^row ([^,]*), (met|missed)[^:]*: ([^ ]+ [^ ]*) .*/\1 \2 (\3)/' | paste -sd ';' - | sed 's/;/; /g')
-  if [ -z "$rows" ]; then
+  local rows unread
+  rows=$(grep "^row " "$out/$name.log" | sed -E 's/^row ([^,]*), (met|missed|measured)[^:]*: ([^ ]+ [^ ]*) .*/\1 \2 (\3)/' | paste -sd ';' - | sed 's/;/; /g')
+  # a row that is not met, missed or measured (not measured, or a line we cannot read) is a failed run
+  unread=$(grep "^row " "$out/$name.log" | grep -cvE '^row [^,]*, (met|missed|measured)[^:]*: [^ ]+ ' || true)
+  if [ -z "$rows" ] || [ "$unread" -gt 0 ]; then
     echo "| $pin | $value$extra | $bench | $corner | run failed, see $out/$name.log |"
   else
     echo "| $pin | $value$extra | $bench | $corner | $rows |"
