@@ -1,8 +1,8 @@
-"""Read noise through correlated double sampling, from a .noise spectrum at the amplifier output.
+"""Read noise through correlated double or multiple sampling, from a .noise spectrum at the amplifier output.
 
-The CDS difference of two samples taken T apart filters a one-sided output density S(f) by
-|1 - exp(-j 2 pi f T)|^2 = 4 sin^2(pi f T). The hold capacitors add their own kT/C once each, and FD's
-leakage adds its shot noise, which BSIM4's junctions do not carry in .noise.
+A read that weights samples x(t_k) by c_k filters a one-sided output density S(f) by
+|sum_k c_k exp(-j 2 pi f t_k)|^2, which is 4 sin^2(pi f T) for CDS over T. The hold capacitors add their
+own kT/C, and FD's leakage adds its shot noise, which BSIM4's junctions do not carry in .noise.
 Run as `python3 -m klondike.cds_noise [FOLDER]` after the noise bench; FOLDER defaults to $SIGNOFF_DIR.
 """
 
@@ -58,6 +58,107 @@ def _refine(freq, psd, steps):
     return np.append(fine_freq.ravel(), freq[-1]), np.append(fine_psd.ravel(), psd[-1])
 
 
+def _check_series(name, values, minimum=None):
+    values = np.asarray(values, dtype=float)
+    if values.ndim != 1 or values.size < 1:
+        raise NoiseInputError(f"the {name} need at least one value, in a flat list")
+    if not np.all(np.isfinite(values)):
+        raise NoiseInputError(f"the {name} hold a value that is not a finite number")
+    if minimum is not None and np.any(values < minimum):
+        raise NoiseInputError(f"the {name} hold a value below {minimum:g}")
+    return values
+
+
+def _check_samples(coefficients, instants):
+    coefficients = _check_series("coefficients", coefficients)
+    instants = _check_series("instants", instants, minimum=0.0)
+    if coefficients.shape != instants.shape:
+        raise NoiseInputError(f"{coefficients.size} coefficients were given for {instants.size} instants")
+    return coefficients, instants
+
+
+def _check_weights(side, weights):
+    weights = _check_series(f"{side} weights", weights, minimum=0.0)
+    if not np.sum(weights) > 0:
+        raise NoiseInputError(f"the {side} weights are all zero, so that side holds nothing")
+    return weights
+
+
+def _check_instants(side, instants):
+    instants = _check_series(f"{side} instants", instants, minimum=0.0)
+    if np.any(np.diff(instants) <= 0):
+        raise NoiseInputError(f"the {side} instants must be strictly rising")
+    return instants
+
+
+def cms_coefficients(reset_weights, signal_weights):
+    """Sample weights of the held difference, reset samples first (negative), then signal samples."""
+    return np.concatenate([-_check_weights("reset", reset_weights), _check_weights("signal", signal_weights)])
+
+
+def cms_instants(reset_instants, signal_instants):
+    """Sample instants (s) in the order of cms_coefficients, each side rising, the signal after the reset."""
+    reset = _check_instants("reset", reset_instants)
+    signal = _check_instants("signal", signal_instants)
+    if not signal[0] > reset[-1]:
+        raise NoiseInputError("the first signal sample must come after the last reset sample")
+    return np.concatenate([reset, signal])
+
+
+def _grouped_lags(coefficients, instants):
+    """Distinct lags |t_j - t_k| with the summed weight c_j c_k of every pair at that lag.
+
+    Lags that differ by rounding alone are merged, so equally spaced samples give few groups.
+    """
+    lags = np.abs(instants[:, None] - instants[None, :]).ravel()
+    weights = np.outer(coefficients, coefficients).ravel()
+    quantum = 1e-12 * np.max(instants) if np.max(instants) > 0 else 1.0
+    _, group, counts = np.unique(np.rint(lags / quantum), return_inverse=True, return_counts=True)
+    summed = np.bincount(group, weights=weights)
+    centre = np.bincount(group, weights=lags) / counts
+    keep = summed != 0
+    return centre[keep], summed[keep]
+
+
+def _cosine_pieces(freq, psd, lag):
+    """Integral of S(f) cos(2 pi f lag) over each straight piece of the density, exactly.
+
+    The sums and differences of sines go through their product forms, and cos(h) - sin(h) / h through
+    its series for small h, to avoid the cancellation that a narrow piece far below 1 / lag would
+    otherwise leave.
+    """
+    a, b = freq[:-1], freq[1:]
+    start, stop = psd[:-1], psd[1:]
+    if lag == 0:
+        return 0.5 * (start + stop) * (b - a)
+    omega = 2.0 * np.pi * lag
+    half = 0.5 * omega * (b - a)
+    middle = 0.5 * omega * (a + b)
+    small = half < 1e-2
+    safe = np.where(small, 1.0, half)
+    bend = np.where(small, -half**2 / 3 + half**4 / 30 - half**6 / 840, np.cos(safe) - np.sin(safe) / safe)
+    return ((start + stop) * np.cos(middle) * np.sin(half) + (stop - start) * np.sin(middle) * bend) / omega
+
+
+def sampled_variance(freq, psd, coefficients, instants, refine=32):
+    """Variance (V^2) of sum_k c_k x(t_k) for a one-sided density psd (V^2/Hz) given at freq (Hz).
+
+    This is sum_jk c_j c_k times the integral of S(f) cos(2 pi f (t_j - t_k)). The density is taken as a
+    straight line between refined points and each piece is integrated against each cosine exactly, so
+    the kernel's ripple needs no fine grid.
+    """
+    if not (isinstance(refine, int) and refine >= 1):
+        raise NoiseInputError(f"the refinement must be a positive integer, not {refine!r}")
+    freq, psd = _check_spectrum(freq, psd)
+    coefficients, instants = _check_samples(coefficients, instants)
+    freq, psd = _refine(freq, psd, refine)
+
+    pieces = np.zeros(freq.size - 1)
+    for lag, weight in zip(*_grouped_lags(coefficients, instants)):
+        pieces += weight * _cosine_pieces(freq, psd, lag)
+    return float(np.sum(pieces))
+
+
 def cds_variance(freq, psd, t_cds, refine=32):
     """Variance (V^2) of the CDS difference for a one-sided density psd (V^2/Hz) given at freq (Hz).
 
@@ -66,16 +167,32 @@ def cds_variance(freq, psd, t_cds, refine=32):
     """
     if not (t_cds > 0 and math.isfinite(t_cds)):
         raise NoiseInputError(f"T_CDS must be a positive time, not {t_cds!r}")
-    freq, psd = _check_spectrum(freq, psd)
-    freq, psd = _refine(freq, psd, refine)
-    omega = 2.0 * np.pi * t_cds
-    a, b = freq[:-1], freq[1:]
-    start, stop = psd[:-1], psd[1:]
-    slope = (stop - start) / (b - a)
-    flat = (start + stop) * (b - a)
-    ripple = 2.0 * ((stop * np.sin(omega * b) - start * np.sin(omega * a)) / omega
-                    + slope * (np.cos(omega * b) - np.cos(omega * a)) / omega**2)
-    return float(np.sum(flat - ripple))
+    return sampled_variance(freq, psd, (-1.0, 1.0), (0.0, t_cds), refine)
+
+
+def equal_spacing_kernel(freq, m, n, t0):
+    """|H|^2 of M equally weighted samples a side, T0 apart, the signal's first at (M + N - 1) T0.
+
+    This is (4 / M^2) sin^2(w M T0 / 2) / sin^2(w T0 / 2) sin^2(w (M + N - 1) T0 / 2), from section II of
+    "A Proposal of Analog Correlated Multiple Sampling with High Density Capacitors for Low Noise CMOS
+    Image Sensors" (Kamoshita et al.). The ratio is taken at w T0 / 2 reduced by whole multiples of pi,
+    where it tends to M^2.
+    """
+    for name, value in (("M", m), ("N", n)):
+        if not (isinstance(value, int) and not isinstance(value, bool) and value >= 1):
+            raise NoiseInputError(f"{name} must be a whole number of at least one, not {value!r}")
+    if not (t0 > 0 and math.isfinite(t0)):
+        raise NoiseInputError(f"T0 must be a positive time, not {t0!r}")
+    freq = np.asarray(freq, dtype=float)
+    if not np.all(np.isfinite(freq)):
+        raise NoiseInputError("a frequency is not a finite number")
+
+    phase = np.pi * freq * t0
+    reduced = phase - np.pi * np.rint(phase / np.pi)
+    tiny = np.abs(reduced) < 1e-9
+    safe = np.where(tiny, 1.0, reduced)
+    ratio = np.where(tiny, float(m * m), (np.sin(m * safe) / np.sin(safe)) ** 2)
+    return 4.0 / m**2 * ratio * np.sin((m + n - 1) * phase) ** 2
 
 
 def hold_variance(hold_cap, temp_celsius):
@@ -90,6 +207,37 @@ def leakage_variance(leak_current, t_cds, gain_v_per_electron):
     if not (leak_current >= 0 and math.isfinite(leak_current)):
         raise NoiseInputError(f"FD's leakage must be a current of at least zero, not {leak_current!r}")
     return leak_current * t_cds / ELECTRON * gain_v_per_electron**2
+
+
+def banked_hold_variance(reset_weights, signal_weights, hold_cap, temp_celsius):
+    """kT/C of both hold nodes (V^2) when each is a bank of units joined after sampling.
+
+    Unit k holds the share w_k of the node's capacitance hold_cap and enters the joined node with weight
+    w_k, so a node gives (sum_k w_k) kT/C. A unit of weight zero never joined and adds nothing.
+    """
+    reset = _check_weights("reset", reset_weights)
+    signal = _check_weights("signal", signal_weights)
+    if not (hold_cap > 0 and math.isfinite(hold_cap)):
+        raise NoiseInputError(f"the hold capacitance must be positive, not {hold_cap!r}")
+    if not (math.isfinite(temp_celsius) and temp_celsius > -273.15):
+        raise NoiseInputError(f"{temp_celsius!r} C is not a temperature")
+    return float(np.sum(reset) + np.sum(signal)) * BOLTZMANN * (temp_celsius + 273.15) / hold_cap
+
+
+def sampled_leakage_variance(leak_current, coefficients, instants, gain_v_per_electron):
+    """Shot noise of FD's leakage in sum_k c_k N(t_k), as V^2 at the output.
+
+    N counts the electrons leaked since FD's reset, which comes before every instant, so the variance is
+    (I / q) sum_jk c_j c_k min(t_j, t_k) with the instants counted from that reset. When the coefficients
+    add up to zero the origin drops out, and any fixed clock will do.
+    """
+    if not (leak_current >= 0 and math.isfinite(leak_current)):
+        raise NoiseInputError(f"FD's leakage must be a current of at least zero, not {leak_current!r}")
+    if not (gain_v_per_electron > 0 and math.isfinite(gain_v_per_electron)):
+        raise NoiseInputError(f"the chain gain must be positive, not {gain_v_per_electron!r}")
+    coefficients, instants = _check_samples(coefficients, instants)
+    pairs = np.outer(coefficients, coefficients) * np.minimum(instants[:, None], instants[None, :])
+    return leak_current / ELECTRON * float(np.sum(pairs)) * gain_v_per_electron**2
 
 
 def electrons_rms(variance, gain_v_per_electron):

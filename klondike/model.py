@@ -1,11 +1,13 @@
 """Model of the column's read noise and of its start-up trim."""
 
 import math
-from dataclasses import dataclass
+import numbers
+from dataclasses import dataclass, replace
 
 import numpy as np
 
-from klondike.cds_noise import cds_variance
+from klondike.cds_noise import (banked_hold_variance, cds_variance, cms_coefficients, cms_instants,
+                                sampled_leakage_variance, sampled_variance)
 
 BOLTZMANN = 1.380649e-23
 ELECTRON = 1.602176634e-19
@@ -38,6 +40,85 @@ def thermal_energy(temp_celsius):
 
 # ---- Read noise ----
 
+def _series(name, values):
+    try:
+        values = tuple(values)
+    except TypeError:
+        raise ModelInputError(f"{name} must be a list of numbers, not {values!r}") from None
+    if not values:
+        raise ModelInputError(f"{name} need at least one value")
+    for value in values:
+        if not (isinstance(value, numbers.Real) and not isinstance(value, bool)):
+            raise ModelInputError(f"{name} hold {value!r}, which is not a number")
+    return tuple(_not_negative(name, float(value)) for value in values)
+
+
+@dataclass(frozen=True)
+class Sampling:
+    """Instants (s) and weights of the samples that each hold node averages.
+
+    The instants count from FD's reset. When both sides' weights have the same sum only their differences
+    matter, and times on the line's clock will do.
+    """
+    reset_instants: tuple
+    reset_weights: tuple
+    signal_instants: tuple
+    signal_weights: tuple
+
+    def __post_init__(self):
+        for side in ("reset", "signal"):
+            instants = _series(f"the {side} instants", getattr(self, f"{side}_instants"))
+            weights = _series(f"the {side} weights", getattr(self, f"{side}_weights"))
+            if len(instants) != len(weights):
+                raise ModelInputError(f"{len(weights)} {side} weights were given for {len(instants)} instants")
+            if any(later <= earlier for earlier, later in zip(instants, instants[1:])):
+                raise ModelInputError(f"the {side} instants must be strictly rising")
+            if not sum(weights) > 0:
+                raise ModelInputError(f"the {side} weights are all zero")
+            object.__setattr__(self, f"{side}_instants", instants)
+            object.__setattr__(self, f"{side}_weights", weights)
+        if not self.signal_instants[0] > self.reset_instants[-1]:
+            raise ModelInputError("the first signal sample must come after the last reset sample")
+
+    @property
+    def coefficients(self):
+        return cms_coefficients(self.reset_weights, self.signal_weights)
+
+    @property
+    def instants(self):
+        return cms_instants(self.reset_instants, self.signal_instants)
+
+
+def cds_sampling(shr_hold, shs_hold):
+    """One sample a side, at SHR's hold and at SHS's hold."""
+    return Sampling((shr_hold,), (1.0,), (shs_hold,), (1.0,))
+
+
+def _window(name, window):
+    times = _series(f"the {name} window", window)
+    if len(times) != 2 or times[1] < times[0]:
+        raise ModelInputError(f"the {name} window must be (start, end), with the end not before the start")
+    return times
+
+
+def even_sampling(m, reset_window, signal_window):
+    """M samples of weight 1/M a side, evenly from each window's start to its end (s).
+
+    A single sample sits at the edge next to the transfer, the reset window's end and the signal
+    window's start, which are the CDS instants.
+    """
+    if not (isinstance(m, int) and not isinstance(m, bool) and m >= 1):
+        raise ModelInputError(f"the sample count must be a whole number of at least one, not {m!r}")
+    reset_start, reset_end = _window("reset", reset_window)
+    signal_start, signal_end = _window("signal", signal_window)
+
+    weights = (1.0 / m,) * m
+    if m == 1:
+        return Sampling((reset_end,), weights, (signal_start,), weights)
+    return Sampling(tuple(np.linspace(reset_start, reset_end, m)), weights,
+                    tuple(np.linspace(signal_start, signal_end, m)), weights)
+
+
 @dataclass
 class NoiseParameters:
     follower_gm: float          # S, the conductance at COL
@@ -55,6 +136,7 @@ class NoiseParameters:
     fd_leak: float              # A, FD's junction leakage
     t_cds: float                # s, SHR hold to SHS hold
     temp_celsius: float
+    sampling: Sampling | None = None    # samples a side, in place of t_cds
 
     def __post_init__(self):
         for name in ("follower_gm", "follower_gain", "c_fd", "amp_gain", "front_pole_hz", "amp_noise_pole_hz",
@@ -64,6 +146,8 @@ class NoiseParameters:
             _not_negative(name, getattr(self, name))
         if not (math.isfinite(self.temp_celsius) and self.temp_celsius > -273.15):
             raise ModelInputError(f"temperature {self.temp_celsius!r} C is not a temperature")
+        if not (self.sampling is None or isinstance(self.sampling, Sampling)):
+            raise ModelInputError(f"the sampling must be a Sampling or None, not {self.sampling!r}")
 
 
 def conversion_gain(c_fd, follower_gain, amp_gain):
@@ -117,24 +201,48 @@ def spectrum_grid(pole_hz):
 
 
 def read_noise(p):
-    """Read noise in electrons rms and its parts, each as electrons rms."""
+    """Read noise in electrons rms and its parts, each as electrons rms.
+
+    With p.sampling the samples it lists are averaged on banked hold nodes, and without it the read is
+    CDS over t_cds.
+    """
     gain = conversion_gain(p.c_fd, p.follower_gain, p.amp_gain)
     freq = spectrum_grid(max(p.front_pole_hz, p.amp_pole_hz, p.amp_noise_pole_hz))
     amp_only = NoiseParameters(**{**p.__dict__, "front_gamma": 0.0, "front_flicker": 0.0})
     front_only = NoiseParameters(**{**p.__dict__, "amp_white": 0.0, "amp_flicker": 0.0})
 
-    chain = cds_variance(freq, output_density(freq, p), p.t_cds)
-    hold = 2.0 * thermal_energy(p.temp_celsius) / p.hold_cap
-    leak = p.fd_leak * p.t_cds / ELECTRON
+    if p.sampling is None:
+        def chain_variance(params):
+            return cds_variance(freq, output_density(freq, params), p.t_cds)
+
+        hold = 2.0 * thermal_energy(p.temp_celsius) / p.hold_cap
+        leak = p.fd_leak * p.t_cds / ELECTRON
+    else:
+        coefficients, instants = p.sampling.coefficients, p.sampling.instants
+
+        def chain_variance(params):
+            return sampled_variance(freq, output_density(freq, params), coefficients, instants)
+
+        hold = banked_hold_variance(p.sampling.reset_weights, p.sampling.signal_weights, p.hold_cap,
+                                    p.temp_celsius)
+        leak = sampled_leakage_variance(p.fd_leak, coefficients, instants, gain) / gain**2
+
+    chain = chain_variance(p)
     total = math.sqrt((chain + hold) / gain**2 + leak)
     return {
         "read_noise_e": total,
-        "front_end_e": math.sqrt(cds_variance(freq, output_density(freq, front_only), p.t_cds)) / gain,
-        "amplifier_e": math.sqrt(cds_variance(freq, output_density(freq, amp_only), p.t_cds)) / gain,
+        "front_end_e": math.sqrt(chain_variance(front_only)) / gain,
+        "amplifier_e": math.sqrt(chain_variance(amp_only)) / gain,
         "hold_e": math.sqrt(hold) / gain,
         "leak_e": math.sqrt(leak),
         "gain_v_per_e": gain,
     }
+
+
+def noise_against_m(p, counts, reset_window, signal_window):
+    """Read noise (e- rms) for each sample count, the samples spread evenly over the two windows."""
+    return {m: read_noise(replace(p, sampling=even_sampling(m, reset_window, signal_window)))["read_noise_e"]
+            for m in counts}
 
 
 def error_pct(model, reference):

@@ -104,6 +104,104 @@ def test_four_times_the_front_end_doubles_its_term():
     assert model.error_pct(after["read_noise_e"], before["read_noise_e"]) > 20
 
 
+# ---- multiple sampling ----
+
+# SHR's high time, and as long again after SHS's hold
+RESET_WINDOW = (1.5e-6, 2.4e-6)
+SIGNAL_WINDOW = (4.5e-6, 5.4e-6)
+
+
+def test_one_sample_a_side_agrees_with_the_cds_path():
+    cds = model.read_noise(model.NoiseParameters(**TYPICAL))
+    sampled = model.read_noise(model.NoiseParameters(**TYPICAL, sampling=model.cds_sampling(2.4e-6, 4.5e-6)))
+    assert sampled.keys() == cds.keys()
+    for name, value in cds.items():
+        assert sampled[name] == pytest.approx(value, rel=1e-9), name
+
+
+def test_one_even_sample_sits_at_the_cds_instants():
+    sampling = model.even_sampling(1, RESET_WINDOW, SIGNAL_WINDOW)
+    assert sampling == model.cds_sampling(2.4e-6, 4.5e-6)
+    assert sampling.reset_weights == sampling.signal_weights == (1.0,)
+
+
+def test_even_samples_span_their_windows():
+    sampling = model.even_sampling(4, RESET_WINDOW, SIGNAL_WINDOW)
+    assert sampling.reset_instants == pytest.approx([1.5e-6, 1.8e-6, 2.1e-6, 2.4e-6], rel=1e-12)
+    assert sampling.signal_instants == pytest.approx([4.5e-6, 4.8e-6, 5.1e-6, 5.4e-6], rel=1e-12)
+    assert sampling.reset_weights == sampling.signal_weights == (0.25,) * 4
+    assert list(sampling.coefficients) == [-0.25] * 4 + [0.25] * 4
+
+
+def white_chain(**changes):
+    # the amplifier's white density through a 100 MHz pole, 190 times faster than the sample spacing
+    return params(amp_white=1e-13, amp_noise_pole_hz=1e8, amp_pole_hz=1e8, t_cds=2.1e-6, **changes)
+
+
+def test_noise_falls_with_the_sample_count():
+    noise = model.noise_against_m(white_chain(hold_cap=10e-12), (1, 2, 4, 8), RESET_WINDOW, SIGNAL_WINDOW)
+    assert list(noise) == [1, 2, 4, 8]
+    assert noise[1] > noise[2] > noise[4] > noise[8]
+    assert noise[1] == pytest.approx(model.read_noise(white_chain(hold_cap=10e-12))["read_noise_e"], rel=1e-9)
+
+
+def test_four_independent_samples_halve_the_white_chain_term():
+    one = model.read_noise(white_chain(sampling=model.even_sampling(1, RESET_WINDOW, SIGNAL_WINDOW)))
+    four = model.read_noise(white_chain(sampling=model.even_sampling(4, RESET_WINDOW, SIGNAL_WINDOW)))
+    assert four["amplifier_e"] == pytest.approx(one["amplifier_e"] / 2, rel=0.01)
+    assert four["hold_e"] == pytest.approx(one["hold_e"], rel=1e-12)
+
+
+def test_sampled_leakage_grows_with_the_windows():
+    # increments of 0.3 us weigh 1/16, 4/16 and 9/16 on each side, with 2.1 us between the windows
+    p = params(fd_leak=1e-13, sampling=model.even_sampling(4, RESET_WINDOW, SIGNAL_WINDOW))
+    result = model.read_noise(p)
+    spacing = 0.3e-6
+    electrons = 1e-13 / 1.602176634e-19 * (2.1e-6 + 2 * spacing * (1 + 4 + 9) / 16)
+    assert result["leak_e"] ** 2 == pytest.approx(electrons, rel=1e-9)
+
+
+@pytest.mark.parametrize("reset_instants, reset_weights, signal_instants, signal_weights", [
+    ((), (), (4.5e-6,), (1.0,)),
+    ((2.4e-6,), (1.0,), (), ()),
+    ((2.4e-6,), (1.0, 0.0), (4.5e-6,), (1.0,)),
+    ((2.4e-6,), (-1.0,), (4.5e-6,), (1.0,)),
+    ((2.4e-6,), (0.0,), (4.5e-6,), (1.0,)),
+    ((-2.4e-6,), (1.0,), (4.5e-6,), (1.0,)),
+    ((2.4e-6,), (1.0,), (float("nan"),), (1.0,)),
+    ((2.4e-6,), (1.0,), (4.5e-6,), (float("inf"),)),
+    ((2.4e-6, 1.4e-6), (0.5, 0.5), (4.5e-6,), (1.0,)),
+    ((2.4e-6,), (1.0,), (4.5e-6, 4.5e-6), (0.5, 0.5)),
+    ((2.4e-6,), (1.0,), (2.4e-6,), (1.0,)),
+    ((4.5e-6,), (1.0,), (2.4e-6,), (1.0,)),
+    ((2.4e-6,), ("1",), (4.5e-6,), (1.0,)),
+    (2.4e-6, (1.0,), (4.5e-6,), (1.0,)),
+])
+def test_bad_sampling_fails(reset_instants, reset_weights, signal_instants, signal_weights):
+    with pytest.raises(model.ModelInputError):
+        model.Sampling(reset_instants, reset_weights, signal_instants, signal_weights)
+
+
+@pytest.mark.parametrize("m, reset_window, signal_window", [
+    (0, RESET_WINDOW, SIGNAL_WINDOW),
+    (2.0, RESET_WINDOW, SIGNAL_WINDOW),
+    (True, RESET_WINDOW, SIGNAL_WINDOW),
+    (2, (2.4e-6, 0.4e-6), SIGNAL_WINDOW),
+    (2, RESET_WINDOW, (4.5e-6,)),
+    (2, (2.4e-6, 2.4e-6), SIGNAL_WINDOW),
+    (2, RESET_WINDOW, (2.0e-6, 4.0e-6)),
+    (2, (-0.4e-6, 2.4e-6), SIGNAL_WINDOW),
+])
+def test_bad_even_sampling_fails(m, reset_window, signal_window):
+    with pytest.raises(model.ModelInputError):
+        model.even_sampling(m, reset_window, signal_window)
+
+
+def test_sampling_that_is_not_a_sampling_fails():
+    with pytest.raises(model.ModelInputError):
+        params(sampling=(2.4e-6, 4.5e-6))
+
+
 # ---- fits ----
 
 FREQ = np.logspace(0, 9, 181)
