@@ -1,5 +1,5 @@
 * column under test with its pins driven as in a sensor: supplies, references, row 1, column phases, logic
-* The including bench sets vrst vcm target_mv vtrl vtrh vtgh vtgl vrsl line, drives tg0 and the photodiodes.
+* The including bench sets vrst vcm target_mv vtrl vtrh vtgh vtgl vrsl line cms, drives tg0 and the photodiodes.
 
 * supplies and references, VDD ramps in 1 us
 Vdd vdd 0 PWL(0 0 1u {vdd})
@@ -26,15 +26,7 @@ Rrst1 rst1_src rst1 500
 Vtg1 tg1_src 0 0
 Rtg1 tg1_src tg1 500
 
-* column phases
-Vaz az_src 0 PULSE(0 {vdd} 0.2u 5n 5n 1.195u {line})
-Raz az_src az 500
-Vshr shr_src 0 PULSE(0 {vdd} 1.5u 5n 5n 0.895u {line})
-Rshr shr_src shr 500
-Vshs shs_src 0 PULSE(0 {vdd} 2.45u 5n 5n 2.045u {line})
-Rshs shs_src shs 500
-Vinj inj_src 0 PULSE(0 {vdd} 4.6u 5n 5n 5.195u {line})
-Rinj inj_src inj 500
+.include line_timing.spice
 
 * logic: 20 MHz clock, reset and enable released at 1 us
 Vclk clk_src 0 PULSE(0 {vdd} 0 5n 5n 20n 50n)
@@ -45,7 +37,7 @@ Ven en_src 0 PWL(0 0 1u 0 1.005u {vdd})
 Ren en_src cal_en 500
 
 xcol vdd 0 ibias vrst vcm vtgt vtrl vtrh vtgh vtgl vrsl
-+ rs0 rs1 rst0 rst1 tg0 tg1 az shr shs inj clk rst_n cal_en
++ rs0 rs1 rst0 rst1 tg0 tg1 az shr1 shr2 shr3 shr4 shs1 shs2 shs3 shs4 cms join inj clk rst_n cal_en
 + pd0 pd1 fd0 fd1 col outr outs cal_done trim5 trim4 trim3 trim2 trim1 trim0 column
 
 * column line of the array, and the next stage on the hold outputs

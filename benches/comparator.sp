@@ -1,5 +1,6 @@
 * comparator trip point at the column's common modes
 .include $ROOT/benches/levels.spice
+.include $ROOT/cells/hold.spice
 .param target_mv=60 outr_mv=35 swap=0
 .csparam target_mv={target_mv}
 .csparam outr_mv={outr_mv}
@@ -53,12 +54,11 @@ Rdac0 dac0_d dac0 500
 Vhalf half_d 0 0
 Rhalf half_d half 500
 
-Xsh in vcm vtgt shr shs outr outs refr refs vdd 0 sh
-Xdac outs outr refr refs dac5 dac4 dac3 dac2 dac1 dac0 half vtrl vtrh vdd 0 trimdac
-Xcmp outs outr refs refr clk swap outp outn vbp vdd 0 strongarm
+xhold in vcm vtgt shr shr shr shr shs shs shs shs 0 0 dac5 dac4 dac3 dac2 dac1 dac0 half vtrl vtrh
++ clk swap outp outn vbp outr outs refr refs vdd 0 hold
 
 .control
-save v(outs) v(outr) v(outp) v(clk) v(xcmp.outa) v(xcmp.outb) v(vdd)
+save v(outs) v(outr) v(outp) v(clk) v(xhold.xcmp.outa) v(xhold.xcmp.outb) v(vdd)
 
 * Bisection on the trial differential. Each run samples afresh and strobes once, and outp high means
 * the held differential lies above the target, or below it with the inputs swapped, where the search
@@ -102,7 +102,7 @@ echo "trip_mv = $&trip"
 
 * decision time of the last strobe
 let mid = v(vdd)[0] / 2
-let split = abs(v(xcmp.outa) - v(xcmp.outb))
+let split = abs(v(xhold.xcmp.outa) - v(xhold.xcmp.outb))
 meas tran t_decide when v(split)=$&mid rise=1 td=600n
 let t_decide_ns = (t_decide - 600n) * 1e9
 echo "t_decide_ns = $&t_decide_ns"

@@ -1,5 +1,6 @@
 * column amplifier loop gain in amplification, Tian probe at the OTA output
 .include $ROOT/benches/levels.spice
+.include $ROOT/cells/hold.spice
 .param vtgt=0.56 rhelp=10g cunit=49.7f
 .csparam helper_hz={1 / (2 * 3.14159265 * rhelp * cunit)}
 .include $ROOT/cells/colamp.spice
@@ -55,7 +56,6 @@ Vshr shr_d 0 0
 Rshr shr_d shr 500
 Vshs shs_d 0 {vdd}
 Rshs shs_d shs 500
-xsh out vcm vtgt shr shs outr outs refr refs vdd 0 sh
 Vd5 dac5_d 0 {vdd}
 Rd5 dac5_d dac5 500
 Vd0 dac0_d 0 0
@@ -65,10 +65,10 @@ Rd2 dac0_d dac2 500
 Rd1 dac0_d dac1 500
 Rd0 dac0_d dac0 500
 Rhalf dac0_d half 500
-xdac outs outr refr refs dac5 dac4 dac3 dac2 dac1 dac0 half vtrl vtrh vdd 0 trimdac
 Vclk clk_d 0 0
 Rclk clk_d clk 500
-xcmp outs outr refs refr clk 0 cmpp cmpn vbp vdd 0 strongarm
+xhold out vcm vtgt shr shr shr shr shs shs shs shs 0 0 dac5 dac4 dac3 dac2 dac1 dac0 half vtrl vtrh
++ clk 0 cmpp cmpn vbp outr outs refr refs vdd 0 hold
 Clouts outs 0 50f
 Cloutr outr 0 50f
 

@@ -2,6 +2,7 @@ klondike-column read noise, amplification phase with SHS tracking
 .include ../cells/core.spice
 .include ../cells/rows.spice
 .include levels.spice
+.include ../cells/hold.spice
 
 .param vtgt=0.56 vpin=0
 .param shr_hold=2.4u shs_hold=4.5u f0=10k
@@ -30,9 +31,8 @@ Iref ibias 0 {ibias}
 xrows tg0 rst0 tg1 rst1 tg0_row rst0_row tg1_row rst1_row vdd vss vtgh vtgl vrsl rows
 xcore pd0 tg0_row rst0_row rs0 fd0 pd1 tg1_row rst1_row rs1 fd1 vrst col vcm inn out az vbp vbpc vdd vss core
 xsrc ibias col vbp vbpc vdd vss colsrc
-xsh out vcm vtgt shr shs outr outs refr refs vdd vss sh
-xdac outs outr refr refs dac5 dac4 dac3 dac2 dac1 dac0 half vtrl vtrh vdd vss trimdac
-xcmp outs outr refs refr clk vss cmpp cmpn vbp vdd vss strongarm
+xhold out vcm vtgt shr shr shr shr shs shs shs shs cms join dac5 dac4 dac3 dac2 dac1 dac0 half vtrl vtrh
++ clk vss cmpp cmpn vbp outr outs refr refs vdd vss hold
 Ccol col 0 2p
 Couts outs 0 50f
 Coutr outr 0 50f
@@ -67,7 +67,10 @@ Rrst1 rst1_src rst1 500
 Vtg1 tg1_src 0 0
 Rtg1 tg1_src tg1 500
 
-* SHR holding, SHS tracking
+* SHR holding, SHS tracking. In CMS mode the banks stand apart.
+Vcms cms 0 {cms*vdd}
+.param join_on=0
+Vjoin join 0 {join_on*vdd}
 Vshr shr_src 0 0
 Rshr shr_src shr 500
 Vshs shs_src 0 {shs_level}
@@ -93,8 +96,8 @@ Rhelp_hold outs out {rhelp_hold} noisy=0
 .control
 * FD's post-reset level: one reset at line timing, read where SHR samples. The helper is 1e9 H here,
 * open for the 1.6 us, because the time step collapses with the full inductance.
-* steps of at most 1 ns: at ss_hot RST's fall stopped the transient with a step too small
-tran 1n 1.6u
+* steps of at most 0.5 ns: at ss_hot RST's fall stopped the transient with a step too small
+tran 1n 1.6u 0 0.5n
 meas tran fd_post_reset find v(fd0) at=1.5u
 alterparam vfd = $&fd_post_reset
 alterparam lhelp_fd = $&lhelp_noise
@@ -164,10 +167,11 @@ echo "helper_inn_hz = $&helper_inn"
 echo "t_cds_s = $&t_cds"
 echo "chain_gain_v_per_e = $&chain_gain"
 
-* hold node capacitance, SHS low and a test current into OUTS
+* hold node capacitance, SHS low, the banks joined and a test current into OUTS
 alterparam shs_level = 0
 alterparam ifd = 0
 alterparam ihold = 1
+alterparam join_on = 1
 reset
 ac lin 1 $&f0 $&f0
 let hold_cap = 1 / (2 * pi * f0 * mag(v(outs)))

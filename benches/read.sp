@@ -11,7 +11,7 @@ klondike-column read: start-up, trim, dark, reference and lit lines through CDS
 .param qe=1.602176634e-19
 * 2 N1 moves COL by at most 60 mV at the corner of highest gain (k of 50.8 uV/e- at ss_cold)
 .param nref=200 nlit=580
-.csparam nref={nref} nlit={nlit}
+.csparam nref={nref} nlit={nlit} t_held={t_held} t_check={t_check}
 
 * Lines: 0 start-up, 1 and 2 settling, 3 dark with the search in its INJ window, 4 lit with nlit, 5 dark,
 * 6 lit with 2 nlit, 7 reference (nref straight onto FD, TG idle). Line 5 takes up the lag of line 4, so
@@ -40,12 +40,20 @@ save v(col) v(outs) v(outr) v(fd0) v(vdd) v(vrst) v(vcm) v(vtgt) v(vtrl) v(vtrh)
 + @m.xcol.xsrc.xmoutc1.msky130_fd_pr__pfet_01v8[vds] @m.xcol.xsrc.xmoutc1.msky130_fd_pr__pfet_01v8[vdsat]
 tran 5n 80u
 
-* CDS before INJ moves OUTS
+* CDS before INJ moves OUTS, and the dark line's change to a second instant as a check
 let cds = v(outs) - v(outr)
-meas tran cds_dark find cds at=34.58u
-meas tran cds_lit1 find cds at=44.58u
-meas tran cds_after_lit find cds at=54.58u
-meas tran cds_lit2 find cds at=64.58u
+let t_dark = 30u + t_held
+let t_dark_check = 30u + t_check
+let t_lit1 = 40u + t_held
+let t_after_lit = 50u + t_held
+let t_lit2 = 60u + t_held
+meas tran cds_dark find cds at=$&t_dark
+meas tran cds_dark_check find cds at=$&t_dark_check
+meas tran cds_lit1 find cds at=$&t_lit1
+meas tran cds_after_lit find cds at=$&t_after_lit
+meas tran cds_lit2 find cds at=$&t_lit2
+let held_change = 1e6*(cds_dark_check - cds_dark)
+echo "held_change_uv = $&held_change"
 
 * Pixel gain from the reference line, read once COL has settled (its time constant with 2 pF is about
 * 0.12 us) at two instants 1 us apart. FD's leakage drift is taken from the 1.5 us before the injection.

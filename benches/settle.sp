@@ -3,6 +3,7 @@ klondike-column amplifier settling after the transfer, 60 mV column step
 .include ../cells/rows.spice
 .include photodiode.spice
 .include levels.spice
+.include ../cells/hold.spice
 
 .param vtgt=0.56 nlit=400
 .csparam nprobe={nlit}
@@ -28,9 +29,8 @@ Iref ibias 0 {ibias}
 xrows tg0 rst0 tg1 rst1 tg0_row rst0_row tg1_row rst1_row vdd vss vtgh vtgl vrsl rows
 xcore pd0 tg0_row rst0_row rs0 fd0 pd1 tg1_row rst1_row rs1 fd1 vrst col vcm inn out az vbp vbpc vdd vss core
 xsrc ibias col vbp vbpc vdd vss colsrc
-xsh out vcm vtgt shr shs outr outs refr refs vdd vss sh
-xdac outs outr refr refs dac5 dac4 dac3 dac2 dac1 dac0 half vtrl vtrh vdd vss trimdac
-xcmp outs outr refs refr clk vss cmpp cmpn vbp vdd vss strongarm
+xhold out vcm vtgt shr shr shr shr shs shs shs shs vss vss dac5 dac4 dac3 dac2 dac1 dac0 half vtrl vtrh
++ clk vss cmpp cmpn vbp outr outs refr refs vdd vss hold
 Ccol col 0 2p
 Couts outs 0 50f
 Coutr outr 0 50f

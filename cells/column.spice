@@ -1,25 +1,33 @@
 * column: pixels, column amplifier, hold pair, trim DAC, comparator and the trim search
 .include core.spice
 .include rows.spice
+.include hold.spice
 
 .subckt column vdd vss ibias vrst vcm vtgt vtrl vtrh vtgh vtgl vrsl
-+ rs0 rs1 rst0 rst1 tg0 tg1 az shr shs inj clk rst_n cal_en
++ rs0 rs1 rst0 rst1 tg0 tg1 az shr1 shr2 shr3 shr4 shs1 shs2 shs3 shs4 cms join inj clk rst_n cal_en
 + pd0 pd1 fd0 fd1 col outr outs cal_done trim5 trim4 trim3 trim2 trim1 trim0
 
 * row and column phase inputs
 xbrs0 rs0 vss vss vdd vdd rs0_b sky130_fd_sc_hd__buf_2
 xbrs1 rs1 vss vss vdd vdd rs1_b sky130_fd_sc_hd__buf_2
 xbaz az vss vss vdd vdd az_b sky130_fd_sc_hd__buf_2
-xbshr shr vss vss vdd vdd shr_b sky130_fd_sc_hd__buf_2
-xbshs shs vss vss vdd vdd shs_b sky130_fd_sc_hd__buf_2
+xbshr1 shr1 vss vss vdd vdd shr1_b sky130_fd_sc_hd__buf_1
+xbshr2 shr2 vss vss vdd vdd shr2_b sky130_fd_sc_hd__buf_1
+xbshr3 shr3 vss vss vdd vdd shr3_b sky130_fd_sc_hd__buf_1
+xbshr4 shr4 vss vss vdd vdd shr4_b sky130_fd_sc_hd__buf_1
+xbshs1 shs1 vss vss vdd vdd shs1_b sky130_fd_sc_hd__buf_1
+xbshs2 shs2 vss vss vdd vdd shs2_b sky130_fd_sc_hd__buf_1
+xbshs3 shs3 vss vss vdd vdd shs3_b sky130_fd_sc_hd__buf_1
+xbshs4 shs4 vss vss vdd vdd shs4_b sky130_fd_sc_hd__buf_1
+xbcms cms vss vss vdd vdd cms_b sky130_fd_sc_hd__buf_1
+xbjoin join vss vss vdd vdd join_b sky130_fd_sc_hd__buf_1
 
 * analog blocks
 xrows tg0 rst0 tg1 rst1 tg0_row rst0_row tg1_row rst1_row vdd vss vtgh vtgl vrsl rows
 xcore pd0 tg0_row rst0_row rs0_b fd0 pd1 tg1_row rst1_row rs1_b fd1 vrst col vcm inn out az_b vbp vbpc vdd vss core
 xsrc ibias col vbp vbpc vdd vss colsrc
-xsh out vcm vtgt shr_b shs_b outr outs refr refs vdd vss sh
-xdac outs outr refr refs dac5_b dac4_b dac3_b dac2_b dac1_b dac0_b half_b vtrl vtrh vdd vss trimdac
-xcmp outs outr refs refr cmp_clk_b swap_b cmp_p cmp_n vbp vdd vss strongarm
+xhold out vcm vtgt shr1_b shr2_b shr3_b shr4_b shs1_b shs2_b shs3_b shs4_b cms_b join_b
++ dac5_b dac4_b dac3_b dac2_b dac1_b dac0_b half_b vtrl vtrh cmp_clk_b swap_b cmp_p cmp_n vbp outr outs refr refs vdd vss hold
 
 * logic inputs
 * CLK, RST_N, CAL_EN and INJ feed the search logic alone, so they reach it without an analog buffer.

@@ -367,28 +367,51 @@ def read_figures(path, names):
     return found
 
 
-def report(folder, temp_celsius):
-    folder = Path(folder)
-    figures = read_figures(folder / LOG_FILE,
-                           ["t_cds_s", "hold_cap_f", "chain_gain_v_per_e", "fd_leak_a", "fd_shot_ratio"])
+def _bench_figures(folder, extra=()):
+    figures = read_figures(Path(folder) / LOG_FILE,
+                           ["hold_cap_f", "chain_gain_v_per_e", "fd_leak_a", "fd_shot_ratio", *extra])
     if not figures["fd_shot_ratio"] < SHOT_RATIO_MAX:
         raise NoiseInputError(f"FD's current noise in .noise is {figures['fd_shot_ratio']:.3g} of its leakage's shot "
                               "noise, so adding I T / q would count it twice")
-    freq, total, groups = read_noise_run(folder / RAW_FILE)
-    t_cds, gain = figures["t_cds_s"], figures["chain_gain_v_per_e"]
+    return figures
 
-    amplifier = cds_variance(freq, total, t_cds)
-    hold = hold_variance(figures["hold_cap_f"], temp_celsius)
-    leak = leakage_variance(figures["fd_leak_a"], t_cds, gain)
+
+def _report_lines(freq, total, groups, figures, temp_celsius, reset, signal):
+    """The estimate and its parts for reset and signal samples, each a (weights, instants) pair."""
+    coefficients = cms_coefficients(reset[0], signal[0])
+    instants = cms_instants(reset[1], signal[1])
+    gain = figures["chain_gain_v_per_e"]
+
+    amplifier = sampled_variance(freq, total, coefficients, instants)
+    hold = banked_hold_variance(reset[0], signal[0], figures["hold_cap_f"], temp_celsius)
+    leak = sampled_leakage_variance(figures["fd_leak_a"], coefficients, instants, gain)
     lines = [f"noise_e = {electrons_rms(amplifier + hold + leak, gain):.4g}",
              f"noise_chain_e = {electrons_rms(amplifier, gain):.4g}",
              f"noise_hold_e = {electrons_rms(hold, gain):.4g}",
              f"noise_leak_e = {electrons_rms(leak, gain):.4g}"]
 
-    parts = {name: cds_variance(freq, psd, t_cds) for name, psd in groups.items()}
+    parts = {name: sampled_variance(freq, psd, coefficients, instants) for name, psd in groups.items()}
     for name, variance in sorted(parts.items(), key=lambda item: -item[1]):
         lines.append(f"contributor_{name}_e = {electrons_rms(variance, gain):.3g}")
     return lines
+
+
+def report(folder, temp_celsius):
+    """The CDS estimate of the noise bench's run, SHR holding T_CDS before SHS."""
+    figures = _bench_figures(folder, ["t_cds_s"])
+    freq, total, groups = read_noise_run(Path(folder) / RAW_FILE)
+    t_cds = figures["t_cds_s"]
+    if not (t_cds > 0):
+        raise NoiseInputError(f"T_CDS must be a positive time, not {t_cds!r}")
+    return _report_lines(freq, total, groups, figures, temp_celsius, ([1.0], [0.0]), ([1.0], [t_cds]))
+
+
+def sampled_report(folder, temp_celsius, reset, signal):
+    """The estimate of the noise bench's run for reset and signal samples, each a (weights, instants) pair
+    with the instants from the start of the line."""
+    figures = _bench_figures(folder)
+    freq, total, groups = read_noise_run(Path(folder) / RAW_FILE)
+    return _report_lines(freq, total, groups, figures, temp_celsius, reset, signal)
 
 
 def main(argv=None):

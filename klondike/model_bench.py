@@ -5,6 +5,7 @@ Run by signoff as a command bench with $SIGNOFF_HEADER, $SIGNOFF_NETLIST, $SIGNO
 
 import json
 import math
+from dataclasses import replace
 import os
 import re
 import subprocess
@@ -17,6 +18,13 @@ from klondike import cds_noise, model
 
 ROOT = Path(__file__).resolve().parent.parent
 BENCHES = ROOT / "benches"
+
+# bank weights and sample instants that benches/banks.sp prints, unit 1 first
+BANK_UNITS = 4
+WEIGHT_NAMES = [f"w_{side}{unit}" for side in "rs" for unit in range(1, BANK_UNITS + 1)]
+INSTANT_NAMES = ["t_r1_s", "t_s1_s", "t0_s"]
+# sample counts of the model's noise against M
+SAMPLE_COUNTS = (1, 2, 4, 8)
 
 # the column's dark target, VTGT - VCM in benches/levels.spice and the decks
 TARGET_V = 0.060
@@ -47,10 +55,11 @@ class BenchError(RuntimeError):
 
 # ---- Decks ----
 
-def prepare_deck(deck, header, netlist, out_path, control=None, params=None):
+def prepare_deck(deck, header, netlist, out_path, control=None, params=None, overrides=None):
     """The deck with the corner's header and netlist first, its own includes made absolute, and the
     hand-written core dropped (the netlist carries the core that the corner simulates). params sets the
-    values of parameters that the deck's .param lines define."""
+    values of parameters that the deck's .param lines define, and overrides redefines parameters of its
+    included files after the deck's own lines, where ngspice takes the last definition."""
     lines = Path(deck).read_text().splitlines()
     if not lines:
         raise BenchError(f"{deck} is empty")
@@ -69,19 +78,21 @@ def prepare_deck(deck, header, netlist, out_path, control=None, params=None):
             if path == (ROOT / "cells" / "core.spice").resolve():
                 continue
             line = f".include {path}"
-        if control and line.strip().lower() == ".end":
-            text.extend(control)
+        if line.strip().lower() == ".end":
+            text.extend(f".param {name}={value}" for name, value in (overrides or {}).items())
+            if control:
+                text.extend(control)
         text.append(line)
     if unset:
         raise BenchError(f"{deck} defines no parameter {', '.join(sorted(unset))}")
     Path(out_path).write_text("\n".join(text) + "\n")
 
 
-def run_deck(deck, folder, header, netlist, control=None, params=None):
+def run_deck(deck, folder, header, netlist, control=None, params=None, overrides=None):
     """Runs one deck in its own folder and returns the folder; a failed run raises."""
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
-    prepare_deck(deck, header, netlist, folder / "run.sp", control, params)
+    prepare_deck(deck, header, netlist, folder / "run.sp", control, params, overrides)
     with open(folder / "run.log", "w") as log:
         result = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, stdout=log, stderr=subprocess.STDOUT)
     text = (folder / "run.log").read_text(errors="replace")
@@ -254,7 +265,7 @@ def comparator_sigma(devices, roles, follower_out, ops, table, target):
     return math.sqrt(sum(s**2 for s in sigmas.values())), sigmas
 
 
-def comparator_op_control(devices, instance="xcmp"):
+def comparator_op_control(devices, instance="xhold.xcmp"):
     lines = [".control", "op"]
     for name, *_rest in devices:
         model_name = _rest[3]
@@ -264,7 +275,7 @@ def comparator_op_control(devices, instance="xcmp"):
     return lines
 
 
-def read_ops(folder, devices, instance="xcmp"):
+def read_ops(folder, devices, instance="xhold.xcmp"):
     text = (Path(folder) / "run.log").read_text(errors="replace")
     ops = {}
     for name, *_rest in devices:
@@ -350,6 +361,28 @@ def fit_errors(front_dir, amp_dir, params):
     return 100.0 * (math.sqrt(front) - 1.0), 100.0 * (math.sqrt(amp) - 1.0)
 
 
+def bank_sampling(bank):
+    """The CMS sampling of the bank-weight deck's figures: unit k holds T0 after unit k - 1.
+
+    Each side's weights are divided by their sum, the bank's CMS gain, so that the noise is referred to
+    the input through the gain that the signal sees.
+    """
+    if not (bank["t0_s"] > 0):
+        raise BenchError(f"the sample spacing is {bank['t0_s']!r} s")
+
+    def side(name):
+        weights = [bank[f"w_{name}{unit}"] for unit in range(1, BANK_UNITS + 1)]
+        gain = sum(weights)
+        if not gain > 0:
+            raise BenchError(f"the {name} bank's weights {weights} have no positive sum")
+        weights = tuple(weight / gain for weight in weights)
+        instants = tuple(bank[f"t_{name}1_s"] + unit * bank["t0_s"] for unit in range(BANK_UNITS))
+        return weights, instants
+    (reset_weights, reset_instants), (signal_weights, signal_instants) = side("r"), side("s")
+    return model.Sampling(reset_instants=reset_instants, reset_weights=reset_weights,
+                          signal_instants=signal_instants, signal_weights=signal_weights)
+
+
 def run_noise_blocks(header, netlist, work):
     """Runs the hold, front-end and amplifier decks and returns their folders."""
     hold_dir = run_deck(BENCHES / "model" / "hold.sp", work / "hold", header, netlist)
@@ -419,6 +452,28 @@ def run(header, netlist, work, temp):
             f"front_fit_err_pct = {front_fit_err:.3g}",
             f"amp_fit_err_pct = {amp_fit_err:.3g}"]
 
+    # CMS: the transistors' estimate for the printed weights and instants, against the CDS one
+    sampling = bank_sampling(figures(run_deck(BENCHES / "banks.sp", work / "banks", header, netlist),
+                                     WEIGHT_NAMES + INSTANT_NAMES))
+    cms_dir = run_deck(BENCHES / "noise.sp", work / "noise_cms", header, netlist, overrides={"cms": 1})
+    cms = cds_noise.sampled_report(cms_dir, temp, (sampling.reset_weights, sampling.reset_instants),
+                                   (sampling.signal_weights, sampling.signal_instants))
+    cms_transistor_e = float(re.match(r"noise_e = (\S+)", cms[0]).group(1))
+
+    # and the model's, from the same block decks with the weights and instants
+    cms_model = model.read_noise(replace(noise_params, sampling=sampling))
+    reset_window = (sampling.reset_instants[0], sampling.reset_instants[-1])
+    signal_window = (sampling.signal_instants[0], sampling.signal_instants[-1])
+    against_m = model.noise_against_m(noise_params, SAMPLE_COUNTS, reset_window, signal_window)
+    out += [f"cms_transistor_noise_e = {cms_transistor_e:.4g}",
+            f"cms_noise_ratio = {cms_transistor_e / transistor_e:.4g}",
+            f"cms_model_noise_e = {cms_model['read_noise_e']:.4g}",
+            f"cms_noise_err_pct = {model.error_pct(cms_model['read_noise_e'], cms_transistor_e):.3g}",
+            f"cms_model_hold_e = {cms_model['hold_e']:.3g}",
+            f"cms_model_leak_e = {cms_model['leak_e']:.3g}"]
+    out += [f"cms_transistor_{line}" for line in cms[1:4]]
+    out += [f"model_noise_m{count}_e = {value:.4g}" for count, value in against_m.items()]
+
     # trim: the DAC, the held dark level and the comparator
     bit_names = [f"dac_bit{bit}_v" for bit in range(model.CODE_BITS)]
     dac = figures(run_deck(BENCHES / "model" / "dac.sp", work / "dac", header, netlist),
@@ -472,7 +527,12 @@ def run(header, netlist, work, temp):
 
     # what the plots and the logic's case generator read
     (work / "model.json").write_text(json.dumps({
-        "noise": {key: value for key, value in noise_params.__dict__.items()},
+        "noise": {key: value for key, value in noise_params.__dict__.items() if key != "sampling"},
+        "cms": {"reset_instants": list(sampling.reset_instants), "reset_weights": list(sampling.reset_weights),
+                "signal_instants": list(sampling.signal_instants), "signal_weights": list(sampling.signal_weights),
+                "transistor_noise_e": cms_transistor_e, "cds_transistor_noise_e": transistor_e,
+                "model_noise_e": cms_model["read_noise_e"],
+                "model_against_m": {str(count): value for count, value in against_m.items()}},
         "trim": {**trim_params.__dict__, "lsb": trim_params.lsb},
         "draws": {"count": DRAWS, "seed": DRAW_SEED},
         "darks_v": darks.tolist(), "trips_v": trips.tolist(), "trips_swapped_v": trips_swapped.tolist(),

@@ -554,3 +554,41 @@ def test_missing_temperature_fails(tmp_path, monkeypatch):
     write_run(tmp_path, good_vectors(), GOOD_LOG)
     monkeypatch.delenv("SIGNOFF_TEMP", raising=False)
     assert cds_noise.main([str(tmp_path)]) == 1
+
+
+# Whole runs through CMS
+
+CMS_RESET = ([0.25] * 4, [1.625e-6 + k * 0.25e-6 for k in range(4)])
+CMS_SIGNAL = ([0.25] * 4, [4.5e-6 + k * 0.25e-6 for k in range(4)])
+
+
+def test_sampled_report_of_one_sample_a_side_is_the_cds_report(tmp_path):
+    write_run(tmp_path, good_vectors(), GOOD_LOG)
+    sampled = cds_noise.sampled_report(tmp_path, 27.0, ([1.0], [2.4e-6]), ([1.0], [2.4e-6 + T_CDS]))
+    assert sampled == cds_noise.report(tmp_path, 27.0)
+
+
+def test_sampled_report_of_white_samples_apart(tmp_path):
+    # a 100 kHz pole correlates samples 0.25 us apart by exp(-2 pi 1e5 0.25e-6) = 0.855
+    write_run(tmp_path, good_vectors(), GOOD_LOG)
+    printed = dict(line.split(" = ") for line in cds_noise.sampled_report(tmp_path, 27.0, CMS_RESET, CMS_SIGNAL))
+    sigma2 = 4e-16 * math.pi * 1e5 / 2
+    instants = CMS_RESET[1] + CMS_SIGNAL[1]
+    signs = [-0.25] * 4 + [0.25] * 4
+    chain = sum(a * b * sigma2 * math.exp(-2 * math.pi * 1e5 * abs(t - u))
+                for a, t in zip(signs, instants) for b, u in zip(signs, instants))
+    assert float(printed["noise_chain_e"]) == pytest.approx(math.sqrt(chain) / 1e-3, rel=0.01)
+    assert float(printed["noise_hold_e"]) == pytest.approx(math.sqrt(cds_noise.hold_variance(1.2e-12, 27.0)) / 1e-3,
+                                                          rel=1e-3)
+    # the leakage's count between the mean instants plus the spread within each side: 2.5625 us here
+    leak = 1e-13 * 2.5625e-6 / 1.602176634e-19
+    assert float(printed["noise_leak_e"]) == pytest.approx(math.sqrt(leak), rel=0.001)
+
+
+def test_sampled_report_needs_the_bench_figures(tmp_path):
+    write_run(tmp_path, good_vectors(), GOOD_LOG.replace("hold_cap_f = 1.2e-12\n", ""))
+    with pytest.raises(NoiseInputError):
+        cds_noise.sampled_report(tmp_path, 27.0, CMS_RESET, CMS_SIGNAL)
+    write_run(tmp_path, good_vectors(), GOOD_LOG)
+    with pytest.raises(NoiseInputError):
+        cds_noise.sampled_report(tmp_path, 27.0, ([0.25] * 4, CMS_RESET[1][:3]), CMS_SIGNAL)

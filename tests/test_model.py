@@ -742,3 +742,36 @@ def test_model_cases_write_seven_columns(tmp_path, capsys):
     lines = capsys.readouterr().out.splitlines()
     assert lines[1] == "# dark_mv lsb_mv target_mv trip_mv trip_swapped_mv code half"
     assert lines[2].split() == ["1.0000", "4.0000", "60.0000", "10.0000", "-10.0000", "31", "0"]
+
+
+# CMS inputs of the model bench
+
+BANK = {"w_r1": 0.251, "w_r2": 0.247, "w_r3": 0.246, "w_r4": 0.254,
+        "w_s1": 0.2, "w_s2": 0.2, "w_s3": 0.3, "w_s4": 0.3,
+        "t_r1_s": 1.625e-6, "t_s1_s": 4.5e-6, "t0_s": 0.25e-6}
+
+
+def test_bank_sampling_spaces_the_units_and_refers_the_weights_to_the_gain():
+    sampling = model_bench.bank_sampling(BANK)
+    assert sampling.reset_instants == pytest.approx((1.625e-6, 1.875e-6, 2.125e-6, 2.375e-6))
+    assert sampling.signal_instants == pytest.approx((4.5e-6, 4.75e-6, 5.0e-6, 5.25e-6))
+    assert sum(sampling.reset_weights) == pytest.approx(1.0)
+    assert sampling.reset_weights[3] == pytest.approx(0.254 / 0.998)
+    assert sampling.signal_weights == pytest.approx((0.2, 0.2, 0.3, 0.3))
+
+
+@pytest.mark.parametrize("damage", [{"t0_s": 0.0}, {"w_s1": -0.1}, {"w_r1": 0.0, "w_r2": 0.0, "w_r3": 0.0, "w_r4": 0.0},
+                                    {"t_s1_s": 2.0e-6}])
+def test_bank_sampling_fails_on_broken_figures(damage):
+    with pytest.raises((model_bench.BenchError, model.ModelInputError)):
+        model_bench.bank_sampling({**BANK, **damage})
+
+
+def test_prepare_deck_redefines_included_parameters_last(tmp_path):
+    out = tmp_path / "run.sp"
+    model_bench.prepare_deck(model_bench.BENCHES / "noise.sp", "/h/header.spice", "/h/cells.spice", out,
+                             overrides={"cms": 1})
+    lines = out.read_text().splitlines()
+    assert lines[-1] == ".end"
+    assert ".param cms=1" in lines
+    assert lines.index(".param cms=1") > max(index for index, line in enumerate(lines) if line.startswith(".include"))

@@ -1,5 +1,6 @@
 klondike-column model parameters: the comparator's operating point with the pairs held
 .include ../levels.spice
+.include ../../cells/hold.spice
 
 .param vtgt=0.56 outr_mv=35
 Vdd vdd 0 {vdd}
@@ -31,7 +32,6 @@ Rdac1 dac_low dac1 500
 Rdac0 dac_low dac0 500
 Rhalf dac_low half 500
 
-Xsh in vcm vtgt shr shs outr outs refr refs vdd 0 sh
-Xdac outs outr refr refs dac5 dac4 dac3 dac2 dac1 dac0 half vtrl vtrh vdd 0 trimdac
-Xcmp outs outr refs refr clk 0 outp outn vbp vdd 0 strongarm
+xhold in vcm vtgt shr shr shr shr shs shs shs shs 0 0 dac5 dac4 dac3 dac2 dac1 dac0 half vtrl vtrh
++ clk 0 outp outn vbp outr outs refr refs vdd 0 hold
 .end

@@ -1,5 +1,6 @@
 klondike-column model parameters: the trim DAC's bit steps at the hold pair
 .include ../levels.spice
+.include ../../cells/hold.spice
 
 .param vtgt=0.56
 Vdd vdd 0 {vdd}
@@ -42,9 +43,8 @@ Rdac5 dac5_d dac5 500
 Vhalf half_d 0 PWL(0 0 2995n 0 3000n {vdd})
 Rhalf half_d half 500
 
-Xsh in vcm vtgt shr shs outr outs refr refs vdd 0 sh
-Xdac outs outr refr refs dac5 dac4 dac3 dac2 dac1 dac0 half vtrl vtrh vdd 0 trimdac
-Xcmp outs outr refs refr clk 0 outp outn vbp vdd 0 strongarm
+xhold in vcm vtgt shr shr shr shr shs shs shs shs 0 0 dac5 dac4 dac3 dac2 dac1 dac0 half vtrl vtrh
++ clk 0 outp outn vbp outr outs refr refs vdd 0 hold
 
 .control
 save v(outs) v(outr)

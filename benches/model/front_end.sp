@@ -1,6 +1,7 @@
 klondike-column model parameters: the pixel's follower and FD, on a noiseless column current
 .include ../../cells/rows.spice
 .include ../levels.spice
+.include ../../cells/hold.spice
 
 .param vtgt=0.56 vpin=0
 .param lhelp_fd=1e9 vfd=0.2 rhelp_inn=100g ifd=1 icol_ac=0
@@ -28,9 +29,8 @@ Iref ibias 0 {ibias}
 * column with its loads, the column source left out
 xrows tg0 rst0 tg1 rst1 tg0_row rst0_row tg1_row rst1_row vdd vss vtgh vtgl vrsl rows
 xcore pd0 tg0_row rst0_row rs0 fd0 pd1 tg1_row rst1_row rs1 fd1 vrst col vcm inn out az vbp vbpc vdd vss core
-xsh out vcm vtgt shr shs outr outs refr refs vdd vss sh
-xdac outs outr refr refs dac5 dac4 dac3 dac2 dac1 dac0 half vtrl vtrh vdd vss trimdac
-xcmp outs outr refs refr clk vss cmpp cmpn vbp vdd vss strongarm
+xhold out vcm vtgt shr shr shr shr shs shs shs shs vss vss dac5 dac4 dac3 dac2 dac1 dac0 half vtrl vtrh
++ clk vss cmpp cmpn vbp outr outs refr refs vdd vss hold
 Ccol col 0 2p
 Couts outs 0 50f
 Coutr outr 0 50f
@@ -107,8 +107,8 @@ alterparam vbpc_dc = $&vbpc_level
 reset
 
 * FD's post-reset level, with the helper open for the short transient
-* steps of at most 1 ns: at ss_hot RST's fall stopped the transient with a step too small
-tran 1n 1.6u
+* steps of at most 0.5 ns: at ss_hot RST's fall stopped the transient with a step too small
+tran 1n 1.6u 0 0.5n
 meas tran fd_post_reset find v(fd0) at=1.5u
 set fd_post_reset = $&fd_post_reset
 alterparam vfd = $&fd_post_reset

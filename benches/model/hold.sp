@@ -1,5 +1,6 @@
 klondike-column model parameters: the hold capacitance at OUTS, with the DAC and the comparator on it
 .include ../levels.spice
+.include ../../cells/hold.spice
 
 .param vtgt=0.56 rhelp_hold=1t
 .csparam f0=10k
@@ -36,9 +37,8 @@ Rdac1 dac_low dac1 500
 Rdac0 dac_low dac0 500
 Rhalf dac_low half 500
 
-Xsh in vcm vtgt shr shs outr outs refr refs vdd 0 sh
-Xdac outs outr refr refs dac5 dac4 dac3 dac2 dac1 dac0 half vtrl vtrh vdd 0 trimdac
-Xcmp outs outr refs refr clk 0 outp outn vbp vdd 0 strongarm
+xhold in vcm vtgt shr shr shr shr shs shs shs shs 0 0 dac5 dac4 dac3 dac2 dac1 dac0 half vtrl vtrh
++ clk 0 outp outn vbp outr outs refr refs vdd 0 hold
 Couts outs 0 50f
 Coutr outr 0 50f
 
