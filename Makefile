@@ -117,6 +117,21 @@ trim-seeds: all
 	@grep -E "^(trim|row) " build/trim-seeds.log || { echo "trim-seeds: no run finished, see build/trim-seeds.log" >&2; exit 1; }
 	@! grep -q "^row .*, missed" build/trim-seeds.log || echo "trim-seeds: rows missed, listed above"
 
+# CMS mode: the 20 seeds at a 60 mV target, and the typical corner at 0 and 100 mV, trimmed in the mode.
+# The seeds' table goes into doc/cms_trim_seeds.md. CI does not run this target.
+CMS_TRIM_SEEDS_JOBS ?= 4
+CMS_TRIM_SEEDS_RUN := signoff sim signoff/column.toml trim -j $(CMS_TRIM_SEEDS_JOBS) --corner tt --samples 20 --at cms=1 \
+	--at target_mv=60 --out build/cms-trim-seeds
+CMS_TRIM_TARGETS_RUN := signoff sim signoff/column.toml trim -j 2 --corner tt --samples 0 --at cms=1 \
+	--at target_mv=0,100 --out build/cms-trim-targets
+.PHONY: cms-trim-seeds
+cms-trim-seeds: all
+	@mkdir -p build
+	$(CMS_TRIM_SEEDS_RUN) > build/cms-trim-seeds.log 2>&1 || true
+	$(CMS_TRIM_TARGETS_RUN) > build/cms-trim-targets.log 2>&1 || true
+	$(PYTHON) scripts/trim_seeds_table.py build/cms-trim-seeds.log build/cms-trim-targets.log > build/cms_trim_seeds_table.md
+	bash scripts/doc_table.sh build/cms_trim_seeds_table.md "CMS trim seeds" scripts/trim_seeds_table.py doc/cms_trim_seeds.md
+
 # The comparator bench at tt over the 20 mismatch seeds, with a 0 mV target and OUTR at VCM + 35 mV.
 # Each seed's trip goes into doc/comparator_seeds.md. CI does not run this target.
 COMPARATOR_SEEDS_JOBS ?= 3

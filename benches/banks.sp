@@ -8,13 +8,14 @@ klondike-column bank weights: a step in one CMS sample slot at a time
 * is relaxed to 1e-15 C, which halves the run.
 .options klu chgtol=1e-15
 .param step_mv=50
-.csparam step_mv={step_mv} t_held={t_held} t_check={t_check} t_reset={t_reset} t_signal={t_signal} t0={t0}
+.csparam step_mv={step_mv} t_held={t_held} t_check={t_check} t_reset={t_reset} t_signal={t_signal}
++ t_reset_last={t_reset_last} t_signal_last={t_signal_last}
 
 * Line 0 settles, line 1 is the baseline, and from line 2 on the input steps up by step_mv once unit
 * k - 1 of the line has held, k = line - 1, so line k + 1 reads the summed weights of units k to 4.
-* The step starts 5 ns after a hold and has 245 ns to settle through the source and a unit's switch.
-.param s1=1.45u s2={t_reset + 5n} s3={t_reset + t0 + 5n} s4={t_reset + 2*t0 + 5n}
-.param u1=2.42u u2={t_signal + 5n} u3={t_signal + t0 + 5n} u4={t_signal + 2*t0 + 5n}
+* The step starts 5 ns after a hold and has at least 260 ns to settle through the source and a unit's switch.
+.param s1=1.45u s2={t_reset + 5n} s3={t_reset + t0_reset + 5n} s4={t_reset + 2*t0_reset + 5n}
+.param u1=2.42u u2={t_signal + 5n} u3={t_signal + t0_signal + 5n} u4={t_signal + 2*t0_signal + 5n}
 .param back=2.405u
 
 Vdd vdd 0 {vdd}
@@ -139,14 +140,13 @@ echo "weight_spread_pct = $&spread"
 
 * sample instants of the units, from the start of the line
 let t_r1 = t_reset
-let t_r4 = t_reset + 3*t0
+let t_r4 = t_reset_last
 let t_s1 = t_signal
-let t_s4 = t_signal + 3*t0
+let t_s4 = t_signal_last
 echo "t_r1_s = $&t_r1"
 echo "t_r4_s = $&t_r4"
 echo "t_s1_s = $&t_s1"
 echo "t_s4_s = $&t_s4"
-echo "t0_s = $&t0"
 
 * replica pair on its references in the baseline line
 let t_base = 10u + t_held

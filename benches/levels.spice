@@ -11,5 +11,7 @@
 
 * mode: 0 reads through CDS, 1 through CMS
 .param cms=0
-* CMS: unit k of a bank holds at t_reset + (k - 1) t0 (reset level) and t_signal + (k - 1) t0 (signal level)
-.param t_reset=1.625u t_signal=4.5u t0=0.25u
+* CMS: the four units of a bank hold evenly spaced from t_reset to t_reset_last (reset level) and from
+* t_signal to t_signal_last (signal level)
+.param t_reset=1.6u t_reset_last=2.4u t_signal=4.5u t_signal_last=5.5u
+.param t0_reset={(t_reset_last - t_reset)/3} t0_signal={(t_signal_last - t_signal)/3}

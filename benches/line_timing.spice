@@ -1,25 +1,25 @@
 * column phases of the line, in CDS or CMS mode, each through 500 ohm with 5 ns edges
 
-* CMS: every unit of a bank tracks from its phase's start and holds in turn, T0 apart, and the banks are
+* CMS: every unit of a bank tracks from its phase's start and holds in turn, and the banks are
 * joined from after the last signal sample to just before the next line's reset phase, so no charge of
 * the previous line is left when the first unit holds. In CDS mode the four units of a bank hold
 * together, SHR 0.1 us before TG's rise and SHS 2.0 us after it, and the column ignores JOIN.
 .param shr_fall1={cms ? t_reset : 2.4u}
-.param shr_fall2={cms ? t_reset + t0 : 2.4u}
-.param shr_fall3={cms ? t_reset + 2*t0 : 2.4u}
-.param shr_fall4={cms ? t_reset + 3*t0 : 2.4u}
+.param shr_fall2={cms ? t_reset + t0_reset : 2.4u}
+.param shr_fall3={cms ? t_reset + 2*t0_reset : 2.4u}
+.param shr_fall4={cms ? t_reset + 3*t0_reset : 2.4u}
 .param shs_fall1={cms ? t_signal : 4.5u}
-.param shs_fall2={cms ? t_signal + t0 : 4.5u}
-.param shs_fall3={cms ? t_signal + 2*t0 : 4.5u}
-.param shs_fall4={cms ? t_signal + 3*t0 : 4.5u}
-.param t_join={t_signal + 3*t0 + 50n}
+.param shs_fall2={cms ? t_signal + t0_signal : 4.5u}
+.param shs_fall3={cms ? t_signal + 2*t0_signal : 4.5u}
+.param shs_fall4={cms ? t_signal + 3*t0_signal : 4.5u}
+.param t_join={t_signal_last + 50n}
 * INJ starts once the banks are joined
-.param inj_rise={cms ? t_join + 150n : 4.6u}
+.param inj_rise={cms ? t_join + 120n : 4.6u}
 * where the held CDS output is read before INJ moves it, and a second instant to show that it has
 * settled: before it in CDS mode, where INJ follows 20 ns later, and after it in CMS mode, where the
 * join's charge sharing has a tail of some 10 ns
-.param t_held={cms ? t_join + 100n : 4.58u}
-.param t_check={cms ? t_held + 30n : t_held - 40n}
+.param t_held={cms ? t_join + 80n : 4.58u}
+.param t_check={cms ? t_held + 25n : t_held - 40n}
 
 * reset and auto-zero
 Vaz az_src 0 PULSE(0 {vdd} 0.2u 5n 5n 1.195u {line})

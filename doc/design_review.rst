@@ -314,16 +314,33 @@ specification was eased for any of them.
        charge error at ss_cold and 0.003 mV at ff_hot (``doc/pixel_voltages.md``).
      - the pixel sweep (``make pixel-sweep``), ``read_corners``, ``settling``, ``read_noise``
    * - G6
-     - In the correlated multiple sampling mode the joined hold node is mostly DAC capacitance, so the
-       samples are weighted unequally or the gain falls.
+     - In the correlated multiple sampling mode a hold node of about 134 units holds 59 hold units, 63.5
+       DAC units and about 11 units of comparator, next stage and wiring. Split into four banks of hold
+       units with the DAC on the joined node, 56 % of the node stays there. If it tracks OUT with the
+       first unit the weights are 0.67, 0.11, 0.11 and 0.11 and white noise falls to 0.70 of CDS, not
+       0.50. If it is reset, the CMS gain is 8 x 0.44 = 3.5 and N_out reads 56 % low, and with the
+       replica pair reset alike the search lands 34 mV from a 60 mV target. T0 = 0.25 us is about 1.25
+       closed-loop time constants at ss_hot, so neighbouring samples still correlate (about 0.3).
      - medium
-     - Open. The mode is not built.
-     - Nothing yet, because the mode is not built
+     - Equal weights by construction. The DAC's top plates are spread over the four banks of each node
+       (bit 5 in halves on units 2 and 3, bit 4 on unit 4, bits 3 to 0 and the half unit on unit 1), and
+       unit 1, which is the joined node that the comparator and the next stage see, carries 10 hold units
+       against 16, 16 and 17, so it holds a quarter with its own load. Every capacitor of a node is
+       sampled again in each line, so the CMS gain is the sum of the weights, 1 by charge conservation.
+       The noise estimate and the model take the printed weights and instants, and the model the
+       amplifier deck's loop pole.
+     - ``banks`` bench (weights and gain at every corner, row ``cms_weights``), ``cms_read``,
+       ``cms_dark_trim``, ``cms_noise_ratio``, ``cms_model_noise``, and the planted fault
+       ``cms_unit_unjoined``
    * - G7
-     - Calibrating in each sampling mode would about double the trim's share of CI's CPU time.
+     - The 35 trim runs are about half of CI's CPU time, and the same coverage in CMS mode would add
+       about 80 CPU-minutes on the developers' machines, the CMS read about 20 more.
      - low
-     - Open. The mode is not built.
-     - Nothing yet, because the mode is not built
+     - CMS trims in CI at the five corners (``cms_dark_trim``, ``cms_cal_time``). signoff runs the
+       mismatch seeds 1 to N only, so the two extreme seeds cannot run alone, and the 20 seeds with the
+       0 and 100 mV targets in CMS mode are ``make cms-trim-seeds`` (``doc/cms_trim_seeds.md``). The
+       seeds row stands in ``signoff/pending`` with that reason.
+     - the wall and CPU time that ``.ci/run`` prints, and ``make cms-trim-seeds``
    * - G8
      - The drawn core is 72 um wide (72 x 131 um), wider than a column strip.
      - medium

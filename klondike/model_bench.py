@@ -22,7 +22,7 @@ BENCHES = ROOT / "benches"
 # bank weights and sample instants that benches/banks.sp prints, unit 1 first
 BANK_UNITS = 4
 WEIGHT_NAMES = [f"w_{side}{unit}" for side in "rs" for unit in range(1, BANK_UNITS + 1)]
-INSTANT_NAMES = ["t_r1_s", "t_s1_s", "t0_s"]
+INSTANT_NAMES = ["t_r1_s", "t_r4_s", "t_s1_s", "t_s4_s"]
 # sample counts of the model's noise against M
 SAMPLE_COUNTS = (1, 2, 4, 8)
 
@@ -362,13 +362,12 @@ def fit_errors(front_dir, amp_dir, params):
 
 
 def bank_sampling(bank):
-    """The CMS sampling of the bank-weight deck's figures: unit k holds T0 after unit k - 1.
+    """The CMS sampling of the bank-weight deck's figures: the units of a side hold evenly spaced from its
+    first instant to its last.
 
     Each side's weights are divided by their sum, the bank's CMS gain, so that the noise is referred to
     the input through the gain that the signal sees.
     """
-    if not (bank["t0_s"] > 0):
-        raise BenchError(f"the sample spacing is {bank['t0_s']!r} s")
 
     def side(name):
         weights = [bank[f"w_{name}{unit}"] for unit in range(1, BANK_UNITS + 1)]
@@ -376,7 +375,10 @@ def bank_sampling(bank):
         if not gain > 0:
             raise BenchError(f"the {name} bank's weights {weights} have no positive sum")
         weights = tuple(weight / gain for weight in weights)
-        instants = tuple(bank[f"t_{name}1_s"] + unit * bank["t0_s"] for unit in range(BANK_UNITS))
+        first, last = bank[f"t_{name}1_s"], bank[f"t_{name}{BANK_UNITS}_s"]
+        if not last > first:
+            raise BenchError(f"the {name} bank's last instant {last!r} s is not after its first {first!r} s")
+        instants = tuple(first + (last - first) * unit / (BANK_UNITS - 1) for unit in range(BANK_UNITS))
         return weights, instants
     (reset_weights, reset_instants), (signal_weights, signal_instants) = side("r"), side("s")
     return model.Sampling(reset_instants=reset_instants, reset_weights=reset_weights,

@@ -98,6 +98,22 @@ def load_transfer(run):
             "netlist": data.netlist_note(folders[data.REQUIRED_CORNER])}
 
 
+def load_cms(run):
+    folders, missing = data.corner_folders(run, "model")
+    curves = {}
+    for corner, folder in folders.items():
+        content = data.model_file(folder)
+        try:
+            cms = content["cms"]
+            counts = sorted(int(count) for count in cms["model_against_m"])
+            curves[corner] = {"counts": counts, "model": [cms["model_against_m"][str(count)] for count in counts],
+                              "cds": cms["cds_transistor_noise_e"], "cms": cms["transistor_noise_e"],
+                              "reset": cms["reset_instants"], "signal": cms["signal_instants"]}
+        except (KeyError, TypeError, ValueError) as error:
+            raise PlotInputError(f"{folder / 'model.json'} holds no CMS noise ({error})") from None
+    return {"curves": curves, "missing": missing, "netlist": data.netlist_note(folders[data.REQUIRED_CORNER])}
+
+
 # ---- Figures ----
 
 def noise_plot(noise, run, out):
@@ -131,6 +147,30 @@ def noise_plot(noise, run, out):
     note = (f"Transistors: noise bench (benches/noise.sp), {noise['netlist']}. Dashed: model, from the "
             f"model bench's block decks ({noise['model_netlist']}). Run {run}, tt.")
     figure_done(fig, out / "noise_density.png", note)
+
+
+def cms_plot(cms, run, out):
+    fig, axis = plt.subplots(figsize=(7, 3.9))
+    for index, (corner, curve) in enumerate(cms["curves"].items()):
+        color = f"C{index}"
+        axis.plot(curve["counts"], curve["model"], "-o", color=color, markersize=3, linewidth=1.0,
+                  label=f"{corner}, model")
+        axis.plot([1, 4], [curve["cds"], curve["cms"]], "s", color=color, markersize=6, fillstyle="none",
+                  label=f"{corner}, transistors (CDS at M = 1, CMS at M = 4)")
+    axis.set_xscale("log", base=2)
+    axis.set_xticks([1, 2, 4, 8], ["1", "2", "4", "8"])
+    axis.set_xlabel("samples a side, M")
+    axis.set_ylabel("read noise (e- rms, estimate)")
+    axis.set_ylim(bottom=0)
+    axis.grid(True, alpha=0.3)
+    axis.legend(fontsize=6, ncol=2, loc="lower left")
+    tt = cms["curves"][data.REQUIRED_CORNER]
+    axis.set_title(f"Read noise against M: reset samples {tt['reset'][0] * 1e6:.2f} to {tt['reset'][-1] * 1e6:.2f} us, "
+                   f"signal samples {tt['signal'][0] * 1e6:.2f} to {tt['signal'][-1] * 1e6:.2f} us", fontsize=9)
+    note = (f"Model: model bench, the samples spread evenly over the CMS windows, M = 1 at the windows' inner "
+            f"ends. Squares: the transistors' estimates, CDS (T_CDS = 2.1 us) at M = 1 and CMS at M = 4 with "
+            f"the bank-weight bench's weights, {cms['netlist']}. Run {run}.")
+    figure_done(fig, out / "cms_noise.png", note)
 
 
 def trim_plot(trim, run, out):
@@ -247,7 +287,7 @@ def main(argv):
 
     # every input is read before the first figure is written
     loads = {"noise_density.png": load_noise, "trim_residuals.png": load_trim, "settling.png": load_settle,
-             "read_transfer.png": load_transfer}
+             "read_transfer.png": load_transfer, "cms_noise.png": load_cms}
     inputs = {}
     for name, load in loads.items():
         try:
@@ -255,7 +295,7 @@ def main(argv):
         except PlotInputError as error:
             print(f"plots: {name}: {error}", file=sys.stderr)
             return 1
-    noise, trim, settle, transfer = inputs.values()
+    noise, trim, settle, transfer, cms = inputs.values()
 
     if not trim["seeds"]:
         print(f"plots: trim_residuals.png: the run holds no trim bench seeds at {data.REQUIRED_CORNER}, "
@@ -263,12 +303,14 @@ def main(argv):
     skipped("trim_residuals.png", trim["missing"])
     skipped("settling.png", settle["missing"])
     skipped("read_transfer.png", transfer["missing"])
+    skipped("cms_noise.png", cms["missing"])
 
     out.mkdir(parents=True, exist_ok=True)
     noise_plot(noise, run, out)
     trim_plot(trim, run, out)
     settle_plot(settle, run, out)
     transfer_plot(transfer, run, out)
+    cms_plot(cms, run, out)
     return 0
 
 

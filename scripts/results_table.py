@@ -100,31 +100,61 @@ ROWS = [
      "comparator_trip_swapped_mv", 2, "none", ["model"], True),
     ("well loss through the off TG (`retention.well_loss_e_per_ms`, e-/ms)", "retention", "well_loss_e_per_ms", 3,
      "at most 4 (project row)", ["extracted"], False),
+    ("CMS: charge error of the read (`read.charge_err_pct` at cms = 1, %)", "read", "charge_err_pct", 2,
+     "at most 5 (project row)", ["extracted"], True, "cms"),
+    ("CMS: lag into the next dark line (`read.lag_pct` at cms = 1, %)", "read", "lag_pct", 2,
+     "at most 3 (project row)", ["extracted"], True, "cms"),
+    ("CMS: power per column (`read.power_uw` at cms = 1, uW)", "read", "power_uw", 1, "none", ["extracted"], True,
+     "cms"),
+    ("CMS: dark output after trim, 60 mV target (`trim.dark_err_mv` at cms = 1, mV)", "trim", "dark_err_mv", 2,
+     "within 12 (project row)", ["extracted"], True, "cms"),
+    ("CMS: calibration time (`trim.cal_us` at cms = 1, us)", "trim", "cal_us", 1, "at most 40 (project row)",
+     ["extracted"], True, "cms"),
+    ("CMS: bank weight spread (`banks.weight_spread_pct`, %)", "banks", "weight_spread_pct", 1,
+     "at most 10 (project row)", ["extracted"], False),
+    ("CMS: gain of the signal bank (`banks.cms_gain_s`)", "banks", "cms_gain_s", 4, "none", ["extracted"], False),
+    ("CMS: read noise, estimate (`model.cms_transistor_noise_e`, e- rms)", "model", "cms_transistor_noise_e", 2,
+     "none", ["estimate"], True),
+    ("CMS: noise over the CDS estimate (`model.cms_noise_ratio`)", "model", "cms_noise_ratio", 3,
+     "at most 0.75 (project row)", ["estimate"], True),
+    ("CMS: read noise, model (`model.cms_model_noise_e`, e- rms)", "model", "cms_model_noise_e", 2, "none",
+     ["model"], True),
+    ("CMS: model against the estimate (`model.cms_noise_err_pct`, %)", "model", "cms_noise_err_pct", 1,
+     "at most 20 (project row)", ["model"], True),
 ]
+
+# run folder suffixes of a row's parameters, as signoff names them
+VARIANTS = {"": [""], "cms": ["_cms_1", "_cms_1.0"]}
 
 
 def netlist_label(source, core):
     if source == "model":
         return "model, from the extracted core"
+    if source == "estimate":
+        return "extracted core, run by the model bench"
     if source == "extracted":
         return "extracted core" if core else "schematic"
     return "schematic"
 
 
-def corner_row(run, bench, name, digits):
-    return [text(figure(run / "spec" / bench / corner, name), digits) if (run / "spec" / bench / corner).is_dir()
-            else "not run" for corner in CORNERS]
+def corner_row(run, bench, name, digits, variant=""):
+    cells = []
+    for corner in CORNERS:
+        found = [run / "spec" / bench / f"{corner}{suffix}" for suffix in VARIANTS[variant]]
+        found = [folder for folder in found if folder.is_dir()]
+        cells.append(text(figure(found[0], name), digits) if found else "not run")
+    return cells
 
 
 def table():
     where = runs()
     lines = ["| figure | netlist | " + " | ".join(CORNERS) + " | limit |",
              "|---|---|" + "---|" * len(CORNERS) + "---|"]
-    for label, bench, name, digits, limit, sources, core in ROWS:
-        sources = [source for source in sources if source == "model" or where[source].is_dir()]
+    for label, bench, name, digits, limit, sources, core, *variant in ROWS:
+        sources = [source for source in sources if source in ("model", "estimate") or where[source].is_dir()]
         for index, source in enumerate(sources):
-            run = where["extracted"] if source == "model" else where[source]
-            cells = corner_row(run, bench, name, digits)
+            run = where["extracted"] if source in ("model", "estimate") else where[source]
+            cells = corner_row(run, bench, name, digits, *variant)
             lines.append(f"| {label if index == 0 else ''} | {netlist_label(source, core)} | " + " | ".join(cells)
                          + f" | {limit if index == 0 else ''} |")
 

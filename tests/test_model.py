@@ -748,7 +748,7 @@ def test_model_cases_write_seven_columns(tmp_path, capsys):
 
 BANK = {"w_r1": 0.251, "w_r2": 0.247, "w_r3": 0.246, "w_r4": 0.254,
         "w_s1": 0.2, "w_s2": 0.2, "w_s3": 0.3, "w_s4": 0.3,
-        "t_r1_s": 1.625e-6, "t_s1_s": 4.5e-6, "t0_s": 0.25e-6}
+        "t_r1_s": 1.625e-6, "t_r4_s": 2.375e-6, "t_s1_s": 4.5e-6, "t_s4_s": 5.25e-6}
 
 
 def test_bank_sampling_spaces_the_units_and_refers_the_weights_to_the_gain():
@@ -760,7 +760,7 @@ def test_bank_sampling_spaces_the_units_and_refers_the_weights_to_the_gain():
     assert sampling.signal_weights == pytest.approx((0.2, 0.2, 0.3, 0.3))
 
 
-@pytest.mark.parametrize("damage", [{"t0_s": 0.0}, {"w_s1": -0.1}, {"w_r1": 0.0, "w_r2": 0.0, "w_r3": 0.0, "w_r4": 0.0},
+@pytest.mark.parametrize("damage", [{"t_r4_s": 1.625e-6}, {"w_s1": -0.1}, {"w_r1": 0.0, "w_r2": 0.0, "w_r3": 0.0, "w_r4": 0.0},
                                     {"t_s1_s": 2.0e-6}])
 def test_bank_sampling_fails_on_broken_figures(damage):
     with pytest.raises((model_bench.BenchError, model.ModelInputError)):

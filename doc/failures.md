@@ -612,3 +612,47 @@ of 4.4% and a charge error of 5.5% there. With the retention bench filled to the
 instead of 400 e-, VTGL at -0.35 V let 8.6 e- per ms through the off TG at ff_hot and -0.37 V 5.5 e- per
 ms (retention bench, schematic pixel). The ranges are now 0.28 to 0.31 V for VRST, 0.98 to 1.10 V for
 VTGH and -0.45 to -0.39 V for VTGL, and the runs past the VRST and VTGH ends stay in `doc/pin_ranges.md`.
+
+## CMS strobes gated inside the hold block
+
+The first CMS hold block made each unit's strobe itself, from SHR or SHS, four sample lines and the CMS
+pin, with an o21ai gate and an inverter a unit. The logic added about 70 transistors to a block that had
+20, and the first 12 us of a trim run took 157 s against 80 s before the mode (one ngspice run at tt,
+extracted core). The line timing now drives the eight unit strobes itself, as it drives every other
+phase, and the hold block keeps one inverter a strobe for the switches' complements. The same 12 us then
+took 82 s, and a whole trim run 537 s against 408 s before the mode.
+
+## Unit 1 too light
+
+Unit 1 of each bank is the joined node, so it was given 8 hold units, the comparator, the next stage and
+the wiring being taken as about 11 units. The bank-weight bench gave it 0.237 of the bank against 0.254
+for the others (spread 5.4 %, tt), so that load is nearer 8 units. With 10 hold units on unit 1 and 16,
+16 and 17 on the others the spread is 1.8 % at tt and at most 4.2 % over the corners (ff_cold).
+
+## The join's tail
+
+The first CMS read took the held output 60 ns after the banks joined, and the output still moved by
+0.46 mV in the 40 ns before that instant (bank-weight bench, tt). Banks that sampled different levels
+equalize through the minimum join switches with a tail of some 10 ns. The held output is now read
+100 ns after the join and checked 30 ns later, where it moves by about 1 uV, and INJ starts 20 ns after
+the check.
+
+## Noise bench stopped at ss_hot again
+
+With the sample banks in place the noise bench's 1.6 us transient stopped again at ss_hot ("Timestep too
+small" at 1.0 us, on the core's auto-zero inverter), which stopped the model bench too. A step of at most
+0.5 ns runs through at all five corners, and the estimates moved by at most 0.4 % against the run
+before the banks. Gear integration did not run through this time. The model's front-end deck got the
+same step.
+
+## CMS noise at ss_hot with samples 0.25 us apart
+
+With the reset samples at 1.625 to 2.375 us and the signal samples at 4.5 to 5.25 us, 0.25 us apart on
+both sides, the CMS estimate was 0.700 of the CDS one at tt, 0.728 at ss_cold, 0.667 at ff_cold and
+0.707 at ff_hot, but 0.766 at ss_hot (2.438 against 3.181 e-), against the project's 0.75 (model bench
+at each corner, extracted core, first attempt). At ss_hot the closed-loop pole is lowest, so the samples
+correlate most, and FD's leakage shot noise over the longer interval is 0.98 e- of the 2.44. The model
+followed the estimate within 1.1 % at every corner. The windows were then widened as far as the line
+allows: the reset samples run from 1.6 us, where the auto-zero has settled, to 2.4 us, the CDS instant,
+and the signal samples from 4.5 to 5.5 us, which still leaves INJ 4.13 us, enough for the next stage and
+for the search's 4.06 us. The same ss_hot spectrum then gives 0.746.
