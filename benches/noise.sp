@@ -96,8 +96,9 @@ Rhelp_hold outs out {rhelp_hold} noisy=0
 .control
 * FD's post-reset level: one reset at line timing, read where SHR samples. The helper is 1e9 H here,
 * open for the 1.6 us, because the time step collapses with the full inductance.
-* steps of at most 0.5 ns: at ss_hot RST's fall stopped the transient with a step too small
-tran 1n 1.6u 0 0.5n
+* steps of at most 0.25 ns: at ss_hot RST's fall stopped the transient with a step too small under
+* limits of 1 and 0.5 ns, depending on the rest of the column
+tran 1n 1.6u 0 0.25n
 meas tran fd_post_reset find v(fd0) at=1.5u
 alterparam vfd = $&fd_post_reset
 alterparam lhelp_fd = $&lhelp_noise

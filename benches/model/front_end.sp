@@ -107,8 +107,9 @@ alterparam vbpc_dc = $&vbpc_level
 reset
 
 * FD's post-reset level, with the helper open for the short transient
-* steps of at most 0.5 ns: at ss_hot RST's fall stopped the transient with a step too small
-tran 1n 1.6u 0 0.5n
+* steps of at most 0.25 ns: at ss_hot RST's fall stopped the transient with a step too small under
+* limits of 1 and 0.5 ns, depending on the rest of the column
+tran 1n 1.6u 0 0.25n
 meas tran fd_post_reset find v(fd0) at=1.5u
 set fd_post_reset = $&fd_post_reset
 alterparam vfd = $&fd_post_reset

@@ -640,10 +640,16 @@ the check.
 ## Noise bench stopped at ss_hot again
 
 With the sample banks in place the noise bench's 1.6 us transient stopped again at ss_hot ("Timestep too
-small" at 1.0 us, on the core's auto-zero inverter), which stopped the model bench too. A step of at most
-0.5 ns runs through at all five corners, and the estimates moved by at most 0.4 % against the run
-before the banks. Gear integration did not run through this time. The model's front-end deck got the
-same step.
+small" at 1.0 us, on the core's auto-zero inverter), which stopped the model bench too. A step limit of
+0.5 ns ran through at all five corners, and the estimates moved by at most 0.4 % against the run before
+the banks, so the CI run on 4d0ae20 used it. There the model bench under the planted fault dac_msb_swap
+stopped the same way at ss_hot (on the reset switch's source this time), so the fault could not be judged
+and `signoff/column.toml` ended in SIGNOFF FAIL although every row was met. On that deck, a limit of
+1 ns, 0.1 ns or a 2 ns print step without a limit failed, and 0.25 ns, 0.5 ns with trtol = 7, and Gear
+with 0.5 ns ran through, while Gear with 0.25 ns failed. A limit of 0.25 ns ran through on the five
+corners and on the fault's deck, with FD's post-reset level within 0.05 mV of every other setting that
+ran, so the noise bench and the model's front-end deck now use it. A retry inside the deck was tried
+first and dropped, because signoff voids any run in which ngspice reports an error.
 
 ## CMS noise at ss_hot with samples 0.25 us apart
 
