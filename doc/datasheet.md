@@ -9,7 +9,9 @@ to about 3 fF and the conversion gain at the column line to about 49 uV/e-, so t
 at most 3% of its charge to the well at every corner. A cascoded mirror biases the column line, an
 auto-zeroed capacitive amplifier with a gain of 8 amplifies the reset and signal levels, and a hold pair
 keeps both for the next stage. At start-up a successive-approximation search sets a 6-bit MIM
-charge-injection DAC so that the held dark difference lands on a target set by a pin.
+charge-injection DAC so that the held dark difference lands on a target set by a pin. A second mode,
+correlated multiple sampling (CMS), averages four samples of each level on switched MIM banks and reads
+0.65 to 0.75 times the CDS noise.
 
 ## Block diagram
 
@@ -38,8 +40,8 @@ charge-injection DAC so that the held dark difference lands on a target set by a
 | rows | one driver per row line; the TG driver swings from VTGL to VTGH through a level shifter in an isolated p-well, and the RST driver from VRSL to VDD through thick-oxide output devices |
 | colsrc | three 1 uA units with two cascode units each, mirrored from IBIAS, and the bias lines vbp and vbpc |
 | colamp | folded-cascode OTA with Cin = 8 Cf in MIM units, auto-zeroed to VCM while FD is reset |
-| sh | the hold pair OUTR and OUTS (1.2 pF each) and the replica pair REFR and REFS, which sample VCM and VTGT through the same switches |
-| trimdac | binary-weighted MIM units on OUTS, with matching units on the other three hold nodes, and a half unit |
+| sh | the hold pair OUTR and OUTS (1.24 pF each) and the replica pair REFR and REFS, which sample VCM and VTGT through the same switches; each node is a bank of four units with their own switches and strobes, joined in CDS mode and averaged in CMS mode |
+| trimdac | binary-weighted MIM units on OUTS, with matching units on the other three hold nodes, and a half unit, their top plates spread over each node's four units |
 | strongarm | lvt source followers on the four hold nodes into two nfet pairs and a StrongARM latch, with switches in front of the followers that swap each pair's two nodes |
 | cal_sar | the search: three settling windows, then two passes of six trials inside one INJ window, the second with the comparator's inputs swapped |
 
@@ -71,14 +73,14 @@ The column powers up in this order, which is the order the trim and read benches
 1. VDD ramps up (1 us in the benches) with every reference pin already at its level and IBIAS drawn.
 2. The line timing starts with VDD and keeps running from then on. Row 1 stays unselected with RST high.
 3. RST_N and CAL_EN rise once VDD is up (1 us in the benches). CLK must run from then on.
-4. CAL_DONE rises 37.7 us after CAL_EN at every corner in the benches, where CAL_EN rises 1 us into a line (`trim.cal_us` in the results below).
+4. CAL_DONE rises 37.7 us after CAL_EN at every corner in the benches, where CAL_EN rises 1 us into a line (`trim.cal_us` in the results below), and 38.8 us after it in CMS mode.
 
 The calibration needs a dark pixel in the row that is read, so that the held difference it trims is the
 dark level, and the line timing must run through it, because the search counts and uses INJ windows. After
 CAL_EN rises the search lets three INJ windows end before it searches. A window that is already open when
 CAL_EN rises counts once it ends, so the search always runs in the fourth INJ window that starts after
-CAL_EN, between 3 and 4 lines after enable. In that window it needs the full 5.2 us of INJ for its two
-passes. The three windows it lets pass give the biases, the auto-zero level and the well's dark level
+CAL_EN, between 3 and 4 lines after enable. In that window its two passes take 4.06 us of INJ, which lasts
+5.2 us in CDS mode and 4.13 us in CMS mode. The three windows it lets pass give the biases, the auto-zero level and the well's dark level
 time to settle after power-up.
 
 ## Pins and levels
@@ -95,7 +97,9 @@ time to settle after power-up.
 | VTGT | VCM + target | target 0 to 100 mV | dark CDS output that the trim aims at (60 mV in the benches) |
 | VTRL, VTRH | 0.55 V, 1.15 V | each within 20 mV | DAC plate levels |
 | RS[1:0], RST[1:0], TG[1:0] | 0 or VDD logic levels | | row select, reset and transfer of each row; TG and RST enter through the row drivers |
-| AZ, SHR, SHS, INJ | 0 or VDD | | column phases (line timing below) |
+| AZ, SHR1 to SHR4, SHS1 to SHS4, INJ | 0 or VDD | | column phases (line timing below); SHRk and SHSk strobe unit k of the hold banks |
+| CMS | 0 or VDD | | high for correlated multiple sampling, low for CDS |
+| JOIN | 0 or VDD | | joins each node's four units in CMS mode, ignored in CDS mode |
 | CLK, RST_N | 20 MHz, active-low reset | | search logic |
 | CAL_EN | 0 or VDD | | A rising CAL_EN starts one calibration, which ends 37.7 us later with CAL_DONE high and the code held. Taking CAL_EN low clears CAL_DONE within three clocks and returns the plates to their rest code 16 without the half unit, so the trim is lost while TRIM[5:0] still shows the last code. CAL_EN must stay high while the sensor reads. |
 | PD[1:0] | bench photodiodes | | pinned wells with V_PIN = 0 V |
@@ -109,15 +113,15 @@ Each range end was run on the bench it stresses most (`make pin-ranges`, `doc/pi
 ## Line timing
 
 Every control was driven through 500 ohm with 5 ns edges in the benches. Times are from the start of the
-line.
+line. This is the CDS mode, and the CMS section below gives the phases that move in CMS mode.
 
 | signal | high | purpose |
 |---|---|---|
 | RS | whole line | selects the row; an unselected row keeps its FD reset |
 | RST | 0.2 to 1.0 us | resets FD to VRST |
 | AZ | 0.2 to 1.4 us | auto-zero, released after RST |
-| SHR | 1.5 to 2.4 us | samples the reset level |
-| SHS | 2.45 to 4.5 us | tracks through the transfer and holds 2.0 us after TG's rising edge (T_CDS = 2.1 us) |
+| SHR1 to SHR4 | 1.5 to 2.4 us | sample the reset level |
+| SHS1 to SHS4 | 2.45 to 4.5 us | track through the transfer and hold 2.0 us after TG's rising edge (T_CDS = 2.1 us) |
 | TG | 2.5 to 2.7 us | transfers the charge, and its rising edge is the settling reference |
 | INJ | 4.6 to 9.8 us | trim injection, and the search window during calibration |
 
@@ -152,9 +156,9 @@ barrier against the off TG weakens (the retention section).
 Each figure names its bench and the netlist it was simulated on. The extracted rows come from the
 `signoff run signoff/column.toml` named in the README, in which the core is simulated from its extraction
 (`build/extracted/core_pinned.spice`) and every other block from its schematic. signoff's own table
-labels these rows "schematic", because it labels a run by its other blocks. The schematic rows come from
-`make schematic-run`, which runs the same benches with the core's schematic in place of its extraction.
-The model rows come from the `model` bench of the sign-off run, whose block decks use the extracted
+labels these rows "schematic", because it labels a run by its other blocks. Rows marked schematic hold no
+core. `make schematic-run`, which runs the same benches with the core's schematic in place of its
+extraction, was not run on this design, so the table has no schematic rows of the core. The model rows come from the `model` bench of the sign-off run, whose block decks use the extracted
 core. The 20 seeds are mismatch draws at tt with fixed seeds. Every limit is the specification's, and a
 row marked "project row" is the project's own. The power row is judged at tt and 1.8 V alone and printed
 at every corner.
@@ -162,53 +166,53 @@ at every corner.
 <!-- results table: generated by scripts/results_table.py -->
 | figure | netlist | tt | ss_cold | ss_hot | ff_cold | ff_hot | limit |
 |---|---|---|---|---|---|---|---|
-| charge error of the read (`read.charge_err_pct`, %) | extracted core | 3.38 | 3.85 | 4.52 | 3.02 | 3.19 | at most 5 |
-|  | schematic | 3.27 | 3.56 | 3.90 | 2.50 | 2.74 |  |
-| lag into the next dark line (`read.lag_pct`, %) | extracted core | 2.03 | 2.52 | 2.29 | 1.70 | 1.53 | at most 3 (project row) |
-|  | schematic | 2.07 | 2.46 | 2.47 | 2.08 | 1.99 |  |
+| charge error of the read (`read.charge_err_pct`, %) | extracted core | 3.43 | 3.87 | 4.55 | 3.00 | 3.21 | at most 5 |
+| lag into the next dark line (`read.lag_pct`, %) | extracted core | 1.98 | 2.55 | 2.39 | 1.74 | 1.59 | at most 3 (project row) |
 | FD's lowest level under 2 N1 (`read.fd_min_v`, V) | extracted core | 0.185 | 0.184 | 0.188 | 0.181 | 0.185 | at least 0.1 (project row) |
-|  | schematic | 0.191 | 0.193 | 0.195 | 0.185 | 0.189 |  |
-| column source margin (`read.src_margin_mv`, mV) | extracted core | 88.1 | 63.3 | 101.7 | 81.0 | 111.7 | at least 50 (project row) |
-|  | schematic | 94.9 | 81.7 | 107.0 | 89.3 | 119.9 |  |
-| power per column (`read.power_uw`, uW) | extracted core | 75.9 | 68.3 | 68.7 | 83.6 | 84.5 | at most 110 at tt and 1.8 V |
-|  | schematic | 75.8 | 68.2 | 68.7 | 83.6 | 84.4 |  |
+| column source margin (`read.src_margin_mv`, mV) | extracted core | 88.0 | 63.3 | 101.5 | 81.0 | 111.6 | at least 50 (project row) |
+| power per column (`read.power_uw`, uW) | extracted core | 75.9 | 68.3 | 68.7 | 83.7 | 84.5 | at most 110 at tt and 1.8 V |
 | conversion gain at COL (`cg.cg_uv_per_e`, uV/e-) | extracted core | 49.2 | 49.4 | 48.9 | 49.9 | 49.4 | at least 25 (stretch 35) |
-|  | schematic | 53.3 | 52.4 | 52.7 | 54.6 | 54.8 |  |
 | conversion gain at COL, model (`model.model_cg_col_uv_per_e`, uV/e-) | model, from the extracted core | 50.8 | 50.9 | 50.6 | 50.8 | 50.5 | none |
 | C_FD (`cg.cfd_ff`, fF) | extracted core | 3.01 | 3.04 | 3.05 | 2.96 | 2.97 | none |
-|  | schematic | 2.78 | 2.84 | 2.85 | 2.70 | 2.71 |  |
 | C_FD, model's small-signal value (`model.c_fd_ff`, fF) | model, from the extracted core | 3.01 | 3.04 | 3.05 | 2.96 | 2.97 | none |
-| read noise, estimate (`noise.noise_e`, e- rms) | extracted core | 3.02 | 2.80 | 3.19 | 3.07 | 3.50 | at most 10 (stretch 5) |
-|  | schematic | 2.73 | 2.55 | 3.11 | 2.75 | 3.34 |  |
-| read noise, model (`model.model_noise_e`, e- rms) | model, from the extracted core | 3.03 | 2.79 | 3.17 | 3.10 | 3.53 | none |
-| model against the estimate (`model.noise_err_pct`, %) | model, from the extracted core | 0.5 | 0.2 | 0.6 | 1.2 | 0.9 | at most 20 |
-| settling error 2 us after TG (`settle.settle_mv`, mV) | extracted core | 0.009 | 0.063 | 0.066 | 0.001 | 0.009 | at most 1 |
-|  | schematic | 0.003 | 0.029 | 0.015 | 0.001 | 0.024 |  |
-| OTA phase margin (`loop.pm_deg`, deg) | schematic | 91.5 | 92.5 | 92.6 | 90.5 | 90.6 | at least 60 |
-| dark output after trim, 60 mV target (`trim.dark_err_mv`, mV) | extracted core | 1.51 | 2.32 | -0.90 | 0.72 | 0.86 | within 12 |
-|  | schematic | -1.91 | -2.02 | -0.61 | 0.43 | 1.50 |  |
-| worst of 1,000 drawn columns after trim, model (`model.trim_worst_mv`, mV) | model, from the extracted core | 1.8 | 2.5 | 2.4 | 1.6 | 3.3 | at most 12 |
-| 3 sigma of the drawn residuals, model (`model.trim_3sigma_mv`, mV) | model, from the extracted core | 3.0 | 3.3 | 1.8 | 3.5 | 1.6 | none |
-| dark output before trim, 60 mV target (`trim.dark_untrimmed_mv`, mV) | extracted core | -59.7 | -60.1 | -58.4 | -59.5 | -59.3 | recorded |
-|  | schematic | -58.6 | -59.3 | -58.1 | -59.8 | -58.7 |  |
-| dark output before trim, model (`model.dark_untrimmed_mv`, mV) | model, from the extracted core | -60.1 | -60.2 | -59.6 | -60.1 | -59.6 | recorded |
+| read noise, estimate (`noise.noise_e`, e- rms) | extracted core | 3.01 | 2.79 | 3.18 | 3.06 | 3.49 | at most 10 (stretch 5) |
+| read noise, model (`model.model_noise_e`, e- rms) | model, from the extracted core | 3.02 | 2.78 | 3.16 | 3.09 | 3.52 | none |
+| model against the estimate (`model.noise_err_pct`, %) | model, from the extracted core | 0.4 | 0.4 | 0.8 | 1.1 | 0.8 | at most 20 |
+| settling error 2 us after TG (`settle.settle_mv`, mV) | extracted core | 0.010 | 0.057 | 0.069 | 0.001 | 0.008 | at most 1 |
+| OTA phase margin (`loop.pm_deg`, deg) | schematic | 91.5 | 92.6 | 92.7 | 90.6 | 90.7 | at least 60 |
+| dark output after trim, 60 mV target (`trim.dark_err_mv`, mV) | extracted core | 0.97 | 1.69 | -1.45 | -0.27 | 0.09 | within 12 |
+| worst of 1,000 drawn columns after trim, model (`model.trim_worst_mv`, mV) | model, from the extracted core | 1.8 | 2.7 | 1.8 | 2.2 | 2.0 | at most 12 |
+| 3 sigma of the drawn residuals, model (`model.trim_3sigma_mv`, mV) | model, from the extracted core | 3.5 | 3.0 | 3.1 | 3.4 | 3.2 | none |
+| dark output before trim, 60 mV target (`trim.dark_untrimmed_mv`, mV) | extracted core | -59.6 | -60.2 | -58.4 | -59.8 | -59.3 | recorded |
+| dark output before trim, model (`model.dark_untrimmed_mv`, mV) | model, from the extracted core | -60.1 | -60.2 | -59.7 | -60.1 | -59.7 | recorded |
 | calibration time (`trim.cal_us`, us) | extracted core | 37.7 | 37.7 | 37.7 | 37.7 | 37.7 | at most 40 |
-|  | schematic | 37.7 | 37.7 | 37.7 | 37.7 | 37.7 |  |
 | comparator offset sigma, which the swap cancels, model (`model.comparator_sigma_mv`, mV) | model, from the extracted core | 6.94 | 6.56 | 6.76 | 7.30 | 10.70 | none |
-| comparator trip with swap low, 60 mV target (`model.comparator_trip_mv`, mV) | model, from the extracted core | -0.32 | 0.31 | -0.08 | -0.49 | -1.02 | none |
-| comparator trip with swap high, as the search reads it (`model.comparator_trip_swapped_mv`, mV) | model, from the extracted core | -0.32 | 0.31 | -0.08 | -0.49 | -1.02 | none |
+| comparator trip with swap low, 60 mV target (`model.comparator_trip_mv`, mV) | model, from the extracted core | -0.30 | 0.32 | -0.06 | -0.49 | -1.02 | none |
+| comparator trip with swap high, as the search reads it (`model.comparator_trip_swapped_mv`, mV) | model, from the extracted core | -0.30 | 0.32 | -0.06 | -0.49 | -1.02 | none |
 | well loss through the off TG (`retention.well_loss_e_per_ms`, e-/ms) | schematic | 0.003 | 0.000 | 0.002 | 0.003 | 2.761 | at most 4 (project row) |
-| dark output after trim, 0 and 100 mV targets (mV) | extracted core | 0.36, -2.22 | 2.52, -1.02 | -0.47, 0.43 | 0.45, 0.63 | 0.66, 1.05 | within 12 (project row) |
-| dark output after trim, 20 seeds at tt (mV) | extracted core | -2.22 to +1.88 |  |  |  |  | within 12 |
-| dark output before trim, 20 seeds at tt (mV) | extracted core | -60.1 to -58.6 |  |  |  |  | recorded |
-| comparator trip against target, 9 cases (`comparator.trip_mv`, mV) | schematic | -0.74 to -0.02 | -0.14 to +2.07 | -0.10 to +0.23 | -1.08 to -0.05 | -2.15 to -0.07 | within 3 (project row) |
+| CMS: charge error of the read (`read.charge_err_pct` at cms = 1, %) | extracted core | 3.82 | 4.09 | 4.81 | 3.39 | 3.59 | at most 5 (project row) |
+| CMS: lag into the next dark line (`read.lag_pct` at cms = 1, %) | extracted core | 1.83 | 2.45 | 2.27 | 1.84 | 1.56 | at most 3 (project row) |
+| CMS: power per column (`read.power_uw` at cms = 1, uW) | extracted core | 75.9 | 68.3 | 68.7 | 83.7 | 84.5 | none |
+| CMS: dark output after trim, 60 mV target (`trim.dark_err_mv` at cms = 1, mV) | extracted core | 1.51 | -2.00 | 0.36 | -0.28 | 0.69 | within 12 (project row) |
+| CMS: calibration time (`trim.cal_us` at cms = 1, us) | extracted core | 38.8 | 38.8 | 38.8 | 38.8 | 38.8 | at most 40 (project row) |
+| CMS: bank weight spread (`banks.weight_spread_pct`, %) | schematic | 2.0 | 2.8 | 2.8 | 4.3 | 4.5 | at most 10 (project row) |
+| CMS: gain of the signal bank (`banks.cms_gain_s`) | schematic | 0.9986 | 0.9991 | 0.9987 | 0.9982 | 0.9969 | none |
+| CMS: read noise, estimate (`model.cms_transistor_noise_e`, e- rms) | extracted core, run by the model bench | 2.04 | 1.97 | 2.37 | 1.98 | 2.40 | none |
+| CMS: noise over the CDS estimate (`model.cms_noise_ratio`) | extracted core, run by the model bench | 0.676 | 0.704 | 0.746 | 0.646 | 0.688 | at most 0.75 (project row) |
+| CMS: read noise, model (`model.cms_model_noise_e`, e- rms) | model, from the extracted core | 2.05 | 1.97 | 2.38 | 2.00 | 2.42 | none |
+| CMS: model against the estimate (`model.cms_noise_err_pct`, %) | model, from the extracted core | 0.8 | 0.4 | 0.2 | 1.0 | 0.8 | at most 20 (project row) |
+| dark output after trim, 0 and 100 mV targets (mV) | extracted core | 0.36, 1.46 | 2.46, 0.19 | -0.60, -0.50 | 0.22, -0.54 | 0.66, -0.25 | within 12 (project row) |
+| dark output after trim, 20 seeds at tt (mV) | extracted core | -1.58 to +2.10 |  |  |  |  | within 12 |
+| dark output before trim, 20 seeds at tt (mV) | extracted core | -60.2 to -58.4 |  |  |  |  | recorded |
+| comparator trip against target, 9 cases (`comparator.trip_mv`, mV) | schematic | -0.71 to -0.02 | -0.07 to +2.12 | -0.08 to +0.28 | -1.11 to -0.06 | -2.13 to -0.08 | within 3 (project row) |
 | conversion gain at FD, core alone (`core_fd.fd_gain_uv_per_e`, uV/e-) | extracted core, `signoff/core.toml` | 43.5 | 43.7 |  |  | 43.6 | at least 25 (project row) |
 <!-- end of results table -->
 
-Every row of the specification is met. The read's charge error is largest at ss_hot (4.5%), where the
-lag (2.3%) and the amplifier's gain error from its lower open-loop gain at 70 C add. Our own target of 3%
-for the charge error is missed at every corner (3.0 to 4.5%), while the specification's 5% is met at
-every corner.
+Every row of `signoff/column.toml` is met in this run, in both modes. The read's charge error is largest
+at ss_hot (4.55% in CDS mode and 4.81% in CMS mode), where the lag and the amplifier's gain error from its
+lower open-loop gain at 70 C add. Our own target of 3% for the charge error is missed at every corner,
+while the specification's 5% is met at every corner. The run ended in SIGNOFF FAIL only because the
+planted fault dac_msb_swap could not be judged at ss_hot (README).
 `signoff/pending` lists what is still open.
 
 ## Read noise
@@ -264,6 +268,136 @@ through a C_FD of about 3 fF, which the lag and the leakage drift call for, and 
 specification's 10 e- and its stretch goal of 5 e-.
 
 ![output noise density](plots/noise_density.png)
+
+## Correlated multiple sampling
+
+With CMS high, each hold node averages four samples of OUT instead of one, as the analog CMS of
+Kamoshita et al. ("A Proposal of Analog Correlated Multiple Sampling with High Density Capacitors for Low
+Noise CMOS Image Sensors", section II) does with switched capacitors. Each of the four hold nodes (OUTR,
+OUTS, REFR, REFS) is a bank of four units, each with its own sampling switch, a quarter of the CDS switch
+with its half-size dummies. Every unit of a bank tracks OUT from its phase's start and holds when its own
+strobe falls. After the last signal sample JOIN closes three join switches on each node, and the units
+share their charge, so the held level is the mean of the four samples. The replica pair's banks sample
+VCM and VTGT on the same strobes, so their switches inject alike and the trim target stays VTGT - VCM.
+The search calibrates in CMS mode when CMS is high during calibration, because the units' switches and
+the join inject differently from the single CDS sample.
+
+In CDS mode (CMS low) the join switches stay closed whatever JOIN does, the four strobes of a bank fall
+together at the CDS instants, and each bank is one hold capacitor of 1.24 pF (tt).
+
+The averaging needs equal weights, and most of a node is DAC. We spread the DAC's top plates over the
+four units of each node, so each unit carries about a quarter of it, and unit 1, which is the node that
+the comparator and the next stage see, carries fewer hold units to make up for their load:
+
+| unit | DAC units on its top plate | hold units | holds at (reset, signal) |
+|---|---|---|---|
+| 1, the joined node | bits 3 to 0 and the half unit (15.5) | 10 | 1.6 us, 4.5 us |
+| 2 | half of bit 5 (16) | 16 | 1.867 us, 4.833 us |
+| 3 | half of bit 5 (16) | 16 | 2.133 us, 5.167 us |
+| 4 | bit 4 (16) | 17 | 2.4 us, 5.5 us |
+
+Every capacitor of a node is sampled again in every line, and the join only shares charge, so the CMS
+gain is the sum of the weights and is 1 by construction. N_out is counted with a CMS gain of 1, and the
+bank-weight bench prints what it measures. A node holds no charge of the previous line when its first
+unit holds, because JOIN opens before the reset phase and every unit tracks OUT again from its phase's
+start.
+
+### Timing
+
+| signal | CDS mode | CMS mode |
+|---|---|---|
+| SHR1 to SHR4 | 1.5 to 2.4 us, all four | from 1.5 us, falling at 1.6, 1.867, 2.133 and 2.4 us |
+| SHS1 to SHS4 | 2.45 to 4.5 us, all four | from 2.45 us, falling at 4.5, 4.833, 5.167 and 5.5 us |
+| JOIN | ignored | low from 1.44 to 5.55 us |
+| INJ | 4.6 to 9.8 us | 5.67 to 9.8 us |
+| CMS | low | high |
+
+The reset samples start once the auto-zero has settled and end at the CDS instant, 0.1 us before TG
+rises. The signal samples start 2.0 us after TG's rising edge, as the CDS sample does. The windows are as
+wide as the line allows (0.27 us between reset samples and 0.33 us between signal samples), because at
+ss_hot the closed-loop time constant is about 0.2 us and closer samples correlate. INJ then still lasts
+4.13 us, which holds the search's 4.06 us and leaves more than 4 us to the next stage. The held output is
+read 80 ns after the join and moves by a few microvolts in the 25 ns after that.
+
+### Read and trim
+
+The read bench in CMS mode (`cms_read`, `cms_lag`) counts N_out with the CMS gain of 1. In the sign-off
+run on commit 4d0ae20 (extracted core) it reads 3.39 to 4.81 % low over the corners, ss_hot the worst,
+with a lag of 1.56 to 2.45 %, against 3.00 to 4.55 % and 1.59 to 2.55 % in CDS mode. At tt the CMS read
+is 0.39 % lower than the CDS read. The CMS gain of 0.9986 makes 0.14 % of that, and most of the rest comes
+from the first reset sample. OUT is still about 1.5 mV below its settled level 0.2 us after AZ opens, and
+that shortfall is still shrinking from line to line after power-up (2.0 mV in the calibration line and
+1.5 mV in the first lit line, read bench at tt), so the dark and the lit lines do not share exactly the
+same mean reset level. A later first reset sample would cost noise at ss_hot, where the ratio has the
+least margin.
+
+The trim bench in CMS mode (`cms_dark_trim`, `cms_cal_time`) calibrates with the banks sampling and
+joining as in a read. In the same sign-off run it lands within 2.0 mV of a 60 mV target at every corner
+(+1.51 mV at tt, -2.00 at ss_cold, +0.36 at ss_hot, -0.28 at ff_cold and +0.69 at ff_hot). Calibration ends 38.76 us after enable, 1.1 us later than in CDS mode
+because INJ starts later. The 20 seeds and the 0 and 100 mV targets in CMS mode
+(`make cms-trim-seeds`) were not run on the final timing, so `doc/cms_trim_seeds.md` holds no table yet.
+With the first timing the 0 and 100 mV targets landed -1.46 and -2.62 mV from target at tt.
+
+### Weights and gain
+
+The bank-weight bench (`benches/banks.sp`) drives the hold block, with the DAC at its rest code and the
+comparator idle, from VCM through 500 ohm. From the second line on the input steps up by 50 mV once
+unit k - 1 of each bank has held, so each line reads the summed weights of units k to 4, and the
+differences give each unit's weight. These are the weights of the OUTS bank (OUTR's agree within
+0.3 %), from the bank-weight bench of the sign-off run on commit 4d0ae20 (schematic hold block):
+
+| corner | unit 1 | unit 2 | unit 3 | unit 4 | CMS gain | spread |
+|---|---|---|---|---|---|---|
+| tt | 0.2508 | 0.2467 | 0.2465 | 0.2547 | 0.9986 | 2.0 % |
+| ss_cold | 0.2443 | 0.2491 | 0.2491 | 0.2567 | 0.9991 | 2.8 % |
+| ss_hot | 0.2442 | 0.2489 | 0.2490 | 0.2566 | 0.9987 | 2.8 % |
+| ff_cold | 0.2588 | 0.2443 | 0.2430 | 0.2521 | 0.9982 | 4.3 % |
+| ff_hot | 0.2584 | 0.2436 | 0.2440 | 0.2509 | 0.9969 | 4.5 % |
+
+Unit 1 is heaviest at the fast corners and lightest at the slow ones, because the comparator's
+followers and the switches' junctions on the joined node scale with the corner. The spread stays inside
+the project's 10 % (`cms_weights`), and a spread of 4.5 % raises the white noise of a mean of four samples
+by less than 0.1 %. The replica pair's weights are not measured, because it samples steady levels.
+
+### Noise
+
+The CMS estimate runs the noise bench in CMS mode (banks apart, every signal unit tracking) and weights
+OUT's `.noise` density by |sum_k w_k exp(-j 2 pi f t_k)|^2 for the printed weights and instants, with the
+reset weights negative. It adds each unit's kT/C as the join shares it, which sums to the kT/C of the whole
+node, as in CDS, and the shot noise of FD's leakage as a Poisson count sampled at the eight instants,
+which over these windows is that of an interval of 2.63 us against T_CDS = 2.1 us. Like the CDS figure it
+is an estimate, because ngspice has no periodic noise analysis. The model takes the same weights and
+instants and the amplifier deck's loop pole (0.2 us at ss_hot), and its noise against M below spreads M
+samples evenly over the same windows, with M = 1 at the CDS instants.
+
+| corner | CDS estimate | CMS estimate | ratio | CMS model | model against estimate |
+|---|---|---|---|---|---|
+| tt | 3.012 e- | 2.036 e- | 0.676 | 2.051 e- | 0.8 % |
+| ss_cold | 2.792 e- | 1.966 e- | 0.704 | 1.974 e- | 0.4 % |
+| ss_hot | 3.181 e- | 2.372 e- | 0.746 | 2.376 e- | 0.2 % |
+| ff_cold | 3.056 e- | 1.975 e- | 0.646 | 1.996 e- | 1.0 % |
+| ff_hot | 3.488 e- | 2.398 e- | 0.688 | 2.418 e- | 0.8 % |
+
+These are from the model bench of the sign-off run on commit 4d0ae20 (`.ci/run` on a clean clone,
+extracted core, other blocks as schematic). The project's limit on the ratio is 0.75, so ss_hot meets it
+with little to spare. With the first timing, samples 0.25 us apart from 1.625 us and from 4.5 us, ss_hot
+read 0.766 and missed (`doc/failures.md`). The model's noise at tt falls from 3.02 e- at M = 1 (the CDS
+instants) to 2.29 e- at M = 2 and 2.05 e- at M = 4, and stays at 2.05 e- at M = 8.
+
+The white part of the noise falls by about the square root of M where the samples decorrelate, and the
+1/f part rises a little with the longer interval, so the gain flattens above M = 4. At ss_hot the loop
+is slowest, so the samples correlate most, and FD's leakage adds most.
+
+![read noise against M](plots/cms_noise.png)
+
+### Power and area
+
+CMS adds no bias current. The eight strobes and JOIN switch once a line each, and the read bench gives
+75.89 uW at tt in CMS mode against 75.89 uW in CDS mode (`signoff sim ... read --corner tt`, final
+timing). The hold capacitance is the same in both modes,
+59 hold units and 63.5 DAC units of 2 x 2 um on each of the four nodes (1,960 um2 of cap_mim_m3_1 in
+all). The mode adds 12 sampling switches with their dummies and 12 join switches, about 3 um2 of gate in
+all, and 11 logic cells. The sample-and-hold and the DAC are not drawn, so no drawn area is given.
 
 ## Start-up trim
 
