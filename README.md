@@ -40,8 +40,10 @@ of commit 4d0ae20, with an empty HOME. Every row of `signoff/column.toml` was me
 and `signoff/core.toml` ended in SIGNOFF PASS, but `signoff/column.toml` ended in SIGNOFF FAIL, because
 the planted fault dac_msb_swap could not be judged: under it the model bench stopped at ss_hot on a
 transient step that ngspice refused ("Timestep too small"), although it caught the fault at the other
-four corners. The step limit of that transient is 0.25 ns since commit 9678df4, and CI has not run on
-it yet. Later commits also change the documents, a comment in the hold block's schematic and the plots. In that run the core is simulated from its extraction
+four corners. The step limit of that transient is 0.25 ns since commit 9678df4. On a copy with the
+fault applied, the model bench at ss_hot then ran through and gave model_trim = 62.3 mV, so the fault is
+caught there too (`signoff sim signoff/column.toml model --corner ss_hot`), but CI has not run on 9678df4
+yet. Later commits also change the documents, a comment in the hold block's schematic and the plots. In that run the core is simulated from its extraction
 (`build/extracted/core_pinned.spice`, Magic's netlist with the transfer gates' photodiode side taken as
 the pinned well, `doc/layout.md`) and every other block from its schematic. signoff's own table labels
 these rows "schematic" because the other blocks are. The schematic rows of earlier rounds (`make

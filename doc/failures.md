@@ -648,7 +648,8 @@ and `signoff/column.toml` ended in SIGNOFF FAIL although every row was met. On t
 1 ns, 0.1 ns or a 2 ns print step without a limit failed, and 0.25 ns, 0.5 ns with trtol = 7, and Gear
 with 0.5 ns ran through, while Gear with 0.25 ns failed. A limit of 0.25 ns ran through on the five
 corners and on the fault's deck, with FD's post-reset level within 0.05 mV of every other setting that
-ran, so the noise bench and the model's front-end deck now use it. A retry inside the deck was tried
+ran, so the noise bench and the model's front-end deck now use it. The model bench at ss_hot then ran
+through on the fault's copy (model_trim 62.3 mV, caught) and on the design (1.79 mV, CMS ratio 0.746). A retry inside the deck was tried
 first and dropped, because signoff voids any run in which ngspice reports an error.
 
 ## CMS noise at ss_hot with samples 0.25 us apart
