@@ -392,12 +392,13 @@ is slowest, so the samples correlate most, and FD's leakage adds most.
 
 ### Power and area
 
-CMS adds no bias current. The eight strobes and JOIN switch once a line each, and the read bench gives
-75.89 uW at tt in CMS mode against 75.89 uW in CDS mode (`signoff sim ... read --corner tt`, final
-timing). The hold capacitance is the same in both modes,
-59 hold units and 63.5 DAC units of 2 x 2 um on each of the four nodes (1,960 um2 of cap_mim_m3_1 in
-all). The mode adds 12 sampling switches with their dummies and 12 join switches, about 3 um2 of gate in
-all, and 11 logic cells. The sample-and-hold and the DAC are not drawn, so no drawn area is given.
+CMS adds no bias current. The eight strobes and JOIN switch once a line each, and the read bench of the
+sign-off run on 4d0ae20 gives 75.9 uW at tt in both modes. The hold capacitance is the same in both
+modes, 59 hold units and 63.5 DAC units of 2 x 2 um on each of the four nodes (1,960 um2 of cap_mim_m3_1 in
+all). The sampling switches are split into quarters with the same total gate area, and the 12 join
+switches add about 2.3 um2 of gate. The hold block has 9 more logic cells (eight strobe inverters in
+place of two, the CMS inverter, the join gate and its inverter), and the column 8 more input buffers. The
+sample-and-hold and the DAC are not drawn, so no drawn area is given.
 
 ## Start-up trim
 
