@@ -334,9 +334,9 @@ least margin.
 The trim bench in CMS mode (`cms_dark_trim`, `cms_cal_time`) calibrates with the banks sampling and
 joining as in a read. In the same sign-off run it lands within 2.0 mV of a 60 mV target at every corner
 (+1.51 mV at tt, -2.00 at ss_cold, +0.36 at ss_hot, -0.28 at ff_cold and +0.69 at ff_hot). Calibration ends 38.76 us after enable, 1.1 us later than in CDS mode
-because INJ starts later. The 20 seeds and the 0 and 100 mV targets in CMS mode
-(`make cms-trim-seeds`) were not run on the final timing, so `doc/cms_trim_seeds.md` holds no table yet.
-With the first timing the 0 and 100 mV targets landed -1.46 and -2.62 mV from target at tt.
+because INJ starts later. At tt the 0 and 100 mV targets land -1.35 and -2.68 mV from target
+(`doc/cms_trim_seeds.md`). The 20 seeds in CMS mode (`make cms-trim-seeds`) have not been run to the end
+on the final timing.
 
 ### Weights and gain
 
