@@ -1,4 +1,6 @@
-* column amplifier loop gain in amplification, Tian probe at the OTA output
+* column amplifier loop gain, Tian probe at the OTA output, in both closed loops of a line:
+* amplification (AZ low, SHS tracking: feedback through Cf, the hold node on OUT) and auto-zero (AZ and
+* RST high, every hold switch open: unity feedback through the AZ switch)
 .include $ROOT/benches/levels.spice
 .include $ROOT/cells/hold.spice
 .param vtgt=0.56 rhelp=10g cunit=49.7f
@@ -18,17 +20,18 @@ Vrs rs_d 0 {vdd}
 Rrs rs_d rs 500
 Vtg tg_d 0 0
 Rtg tg_d tg 500
-Vrst rst_d 0 0
+Vrst rst_d 0 {az_phase * vdd}
 Rrst rst_d rst 500
 Vpd pd 0 0
 xpix pd tg rst rs vrst col fd 0 pixel
 xsrc ibias col vbp vbpc vdd 0 colsrc
 Ccol col 0 2p
 
-* amplification phase: az low
+* phase: az_phase = 0 amplifies, 1 auto-zeroes
+.param az_phase=0
 * The probe sits between the OTA output (drive) and everything it drives: Cf, the auto-zero switch
 * and the hold pair.
-Vaz az_d 0 0
+Vaz az_d 0 {az_phase * vdd}
 Raz az_d az 500
 xamp col vcm inn drive out az vbp vbpc vdd 0 colamp
 
@@ -51,10 +54,10 @@ Vpr drive out dc 0 ac {vac}
 Ipr 0 drive dc 0 ac {iac}
 .param vac=1 iac=0
 
-* hold pair tracking, trim DAC at code 100000, comparator idle
+* hold pair tracking in amplification and open in auto-zero, trim DAC at code 100000, comparator idle
 Vshr shr_d 0 0
 Rshr shr_d shr 500
-Vshs shs_d 0 {vdd}
+Vshs shs_d 0 {(1 - az_phase) * vdd}
 Rshs shs_d shs 500
 Vd5 dac5_d 0 {vdd}
 Rd5 dac5_d dac5 500
@@ -75,6 +78,7 @@ Cloutr outr 0 50f
 .control
 save inn out drive vpr#branch
 
+* amplification
 op
 let inn_dc = v(inn)
 let out_dc = v(out)
@@ -104,5 +108,42 @@ let ugf_mhz = ugf / 1e6
 echo "gain_db = $&gain_db"
 echo "ugf_mhz = $&ugf_mhz"
 echo "pm_deg = $&pm_deg"
+
+* auto-zero, the same two injections
+alterparam az_phase=1
+alterparam vac=1
+alterparam iac=0
+reset
+op
+let inn_az_dc = v(inn)
+let out_az_dc = v(out)
+echo "inn_az_dc_v = $&inn_az_dc"
+echo "out_az_dc_v = $&out_az_dc"
+ac dec 20 0.1 1g
+let v1 = v(drive)
+let i1 = i(vpr)
+alterparam vac=0
+alterparam iac=1
+reset
+ac dec 20 0.1 1g
+let v2 = v(drive)
+let i2 = i(vpr)
+let tloop = -1 / (1 - 1 / (2 * (ac3.i1 * v2 - ac3.v1 * i2) + ac3.v1 + i2))
+let tdb = db(tloop)
+let tph = cph(tloop) * 180 / pi
+
+let gain_az_db = tdb[0]
+meas ac ugf_az when tdb=0 fall=1
+meas ac phase_az_at find tph at=ugf_az
+* gain margin where the phase first reaches -180 deg, if it does below 1 GHz
+meas ac f180_az when tph=-180 fall=1
+meas ac gm_az_at find tdb at=f180_az
+let pm_az_deg = 180 + phase_az_at
+let ugf_az_mhz = ugf_az / 1e6
+let gm_az_db = -gm_az_at
+echo "gain_az_db = $&gain_az_db"
+echo "ugf_az_mhz = $&ugf_az_mhz"
+echo "pm_az_deg = $&pm_az_deg"
+echo "gm_az_db = $&gm_az_db"
 .endc
 .end
