@@ -13,6 +13,15 @@ xswd inn azb inn vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.84 nf=1 ad=0.2436 as=0.2
 * local complement of az, smallest cell: drives one minimum gate
 xinv az vss vss vdd vdd azb sky130_fd_sc_hd__inv_1
 
+* auto-zero load: the OTA is compensated by its output load, and while AZ closes the loop at unity
+* feedback the hold switches are open, so OUT would carry only Cin and wiring (about 1 pF), and the
+* crossover would sit near the folding poles (about 40 deg). A gate capacitor joins OUT while AZ is high.
+* switch, W 1: about 1 kohm at VCM, far below the capacitor's 1/(2 pi f C) at the crossover
+xcsw out az ccomp vss sky130_fd_pr__nfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 mult=1 m=1
+* lvt pfet gate capacitor, 9 fingers of 4 x 4 (144 um2, 1.09 pF at tt): inverted with its gate near VCM
+* and 1.1 V of |Vgs| at VDD 1.62, moves the auto-zero crossover from 33 to about 12 MHz
+xcc vdd ccomp vdd vdd sky130_fd_pr__pfet_01v8_lvt L=4 W=36 nf=9 ad=5.8 as=5.8 pd=42.9 ps=42.9 nrd=0.00806 nrs=0.00806 sa=0 sb=0 sd=0 mult=1 m=1
+
 * capacitor array, 5 x 5 units of 4.8 x 4.8 um
 * Each unit is about 50 fF (2 fF/um2 plus edge). Cf takes the centre and Cin the eight units around it,
 * so both share one centroid. The outer ring is dummies with both plates on vss.

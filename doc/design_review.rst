@@ -342,7 +342,7 @@ specification was eased for any of them.
        seeds row stands in ``signoff/pending`` with that reason.
      - the wall and CPU time that ``.ci/run`` prints, and ``make cms-trim-seeds``
    * - G8
-     - The drawn core is 72 um wide (72 x 131 um), wider than a column strip.
+     - The drawn core is 73 um wide (73 x 140 um), wider than a column strip.
      - medium
      - Open. It is not fixed in this round, because the pitch-matched core is not drawn yet.
      - Nothing yet
@@ -355,3 +355,9 @@ specification was eased for any of them.
        The trim bench still runs at the default, and its figure compares dark lines of one level.
      - ``fd_droop_mv_per_us`` printed by the read bench (0.06 mV/us at tt, extracted core before the
        FD plate)
+   * - G10
+     - In auto-zero every hold switch is open, so the unity-feedback loop crossed at 29 to 37 MHz, near
+       the folding poles: 38 to 44 deg.
+     - high
+     - A 1.1 pF gate capacitor joins OUT while AZ is high.
+     - ``phase_margin_autozero``, ``phase_margin_autozero_core``

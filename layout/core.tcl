@@ -363,7 +363,7 @@ stack_row [list [list xsab1 nfet_01v8 2 4 10 vbn vss $fold_a] [list xdn nfet_01v
     {vbn} {vss folda foldb vbn}
 stack_row [list [list xsab2 nfet_01v8 2 4 10 vbn vss $fold_b]] {vbn} {vss folda foldb}
 
-# folding cascodes, bias diodes and the auto-zero switch with its dummy
+# folding cascodes, bias diodes, the auto-zero switch with its dummy, and the auto-zero load's switch
 lassign [stack_row [list \
     [list xnca1 nfet_01v8 4 1 1 vbnc vss {folda mir}] \
     [list xncb1 nfet_01v8 4 1 1 vbnc vss {foldb out}] \
@@ -372,8 +372,9 @@ lassign [stack_row [list \
     [list xdc nfet_01v8 0.42 4 1 vbnc vss {vbnc bs}] \
     [list xds nfet_01v8 1 2 1 vbnc vss {bs vss}] \
     [list xsw nfet_01v8 0.84 0.15 1 az vss {inn out}] \
-    [list xswd nfet_01v8 0.84 0.15 1 azb vss {inn inn}]] \
-    {vbnc az azb vdd} {inn vss bs vbnc folda mir foldb out}] ytop xend sd gates
+    [list xswd nfet_01v8 0.84 0.15 1 azb vss {inn inn}] \
+    [list xcsw nfet_01v8 1 0.15 1 az vss {out ccomp}]] \
+    {vbnc az azb vdd} {inn vss bs vbnc folda mir foldb out ccomp}] ytop xend sd gates
 inverter [expr {$xend + 1.0}] $ytop $sd $gates
 set xright [expr {max($xright, $xend + 4.0)}]
 
@@ -413,6 +414,9 @@ stack_row [list \
     [list xbc pfet_01v8 4 1 1 vbp vdd {vdd bcc}] \
     [list xtail2 pfet_01v8 4 1 8 vbp vdd $tail]] \
     {vbp mir} {vdd tc lca lcb bnc bcc}
+
+# auto-zero load: the gate capacitor that the switch above joins to out, in its own row on vdd
+stack_row [list [list xcc pfet_01v8_lvt 4 4 9 ccomp vdd [lrepeat 10 vdd]]] {ccomp} {vdd}
 
 # capacitor array on top
 set caps [channel [expr {$y + 0.5}] {inn col out vss}]

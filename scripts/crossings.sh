@@ -5,7 +5,7 @@ cd "$(dirname "$0")/.."
 
 export config=verif/crossings.toml
 export out=build/crossings
-benches=${CROSSING_BENCHES:-"loop comparator retention cg settle noise"}
+benches=${CROSSING_BENCHES:-"loop loop_core comparator retention cg settle noise"}
 corners="ss_cold_hv ff_hot_lv ss_hot_rclow ff_cold_rchigh"
 rm -rf "$out"
 mkdir -p "$out"

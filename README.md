@@ -22,7 +22,7 @@ amplifier with its capacitor array) is drawn by a Magic script and simulated fro
   +------------------------|------ core (drawn) -----|---------------------------|------+
   |  PD (bench)   VRST     v                         |                           v      |
   |      |          |  [pixel x2] ------------------ COL -- Cin (8 Cu) -- inn --[ota]-- OUT ----+
-  |                                                   |                  Cf, AZ switch          | |
+  |                                                   |                  Cf, AZ switch, AZ load | |
   +---------------------------------------------------|-----------------------------------------+ |
                                              2 pF (bench)                                         |
                                                                                                  [sh]
@@ -105,7 +105,7 @@ its plots, and `signoff/pending` lists what is still open.
 | flow slack at slow and fast with 5% derate, routing violations | +0.126 ns, 0 | at least 0, 0 | `flow` bench in the same sign-off run |
 | planted faults | cin_four_units (charge error 50.7%), cmp_polarity (2,612 logic bench failures) and cms_unit_unjoined (weight spread 99.7 to 99.9% against 2.0 to 4.5%) caught; dac_msb_swap caught at four corners (model_trim 62.2 to 63.6 mV) but not judged, because its ss_hot model run stopped | caught | faults of the same sign-off run |
 | core DRC errors, LVS, planted layout fault | 0, match, cin_row_open caught by LVS | 0, match, caught | `signoff run signoff/core.toml` in the same CI run (SIGNOFF PASS) |
-| core area | 9,430 um2 (72 x 131 um) | none | same |
+| core area | 10,171 um2 (73 x 140 um) | none | same |
 | crossings | all 32 rows met, settling at ff, 1.62 V, 70 C 0.008 mV | the rows' limits | `make crossings`, `doc/crossings.md`, run before the CMS banks |
 | pin ranges | every row met at both ends of every stated range | the rows' limits | `make pin-ranges`, `doc/pin_ranges.md`, run before the CMS banks |
 | extreme seeds 13 and 17 at 0 and 100 mV targets | +0.2 to +1.9 mV, and -2.2 to +2.8 mV over seeds 1 to 17 | within 12 mV | `make trim-seeds`, `doc/trim_seeds.md`, run before the CMS banks |

@@ -23,7 +23,7 @@ correlated multiple sampling (CMS), averages four samples of each level on switc
   +------------------------|------ core (drawn) -----|---------------------------|------+
   |  PD            VRST    v                         |                           v      |
   |      |          |  [pixel x2] ------------------ COL -- Cin (8 Cu) -- inn --[ota]-- OUT ----+
-  |                                                   |                  Cf, AZ switch          | |
+  |                                                   |                  Cf, AZ switch, AZ load | |
   +---------------------------------------------------|-----------------------------------------+ |
                                               2 pF line load                                      |
                                                                                                  [sh]
@@ -39,7 +39,7 @@ correlated multiple sampling (CMS), averages four samples of each level on switc
 | pixel | pinned photodiode (bench model), nfet transfer gate and reset switch sharing FD, a 2 fF metal plate on FD, the pfet follower in its own n-well, and the row select |
 | rows | one driver per row line; the TG driver swings from VTGL to VTGH through a level shifter in an isolated p-well, and the RST driver from VRSL to VDD through thick-oxide output devices |
 | colsrc | three 1 uA units with two cascode units each, mirrored from IBIAS, and the bias lines vbp and vbpc |
-| colamp | folded-cascode OTA with Cin = 8 Cf in MIM units, auto-zeroed to VCM while FD is reset |
+| colamp | folded-cascode OTA with Cin = 8 Cf in MIM units, auto-zeroed to VCM while FD is reset; a 1.1 pF lvt gate capacitor loads OUT while AZ is high, so that the unity-feedback auto-zero loop keeps its phase margin |
 | sh | the hold pair OUTR and OUTS (1.24 pF each) and the replica pair REFR and REFS, which sample VCM and VTGT through the same switches; each node is a bank of four units with their own switches and strobes, joined in CDS mode and averaged in CMS mode |
 | trimdac | binary-weighted MIM units on OUTS, with matching units on the other three hold nodes, and a half unit, their top plates spread over each node's four units |
 | strongarm | lvt source followers on the four hold nodes into two nfet pairs and a StrongARM latch, with switches in front of the followers that swap each pair's two nodes |
@@ -213,6 +213,15 @@ at ss_hot (4.55% in CDS mode and 4.81% in CMS mode), where the lag and the ampli
 lower open-loop gain at 70 C add. Our own target of 3% for the charge error is missed at every corner,
 while the specification's 5% is met at every corner. The run ended in SIGNOFF FAIL only because the
 planted fault dac_msb_swap could not be judged at ss_hot (README).
+
+The OTA closes two loops in every line: the gain-8 loop through Cf while SHS tracks, and the
+unity-feedback loop through the AZ switch while AZ is high, when every hold switch is open. The loop
+bench reads both with a two-injection probe between the OTA's output and everything it drives, on the
+schematic (`loop.pm_deg`, `loop.pm_az_deg`). A 1.1 pF lvt gate capacitor joins OUT while AZ is high and
+brings the auto-zero loop's crossover from about 33 to 11 to 12 MHz. The auto-zero loop runs inside the
+drawn core, where no probe can break it, so `loop_core` reads it on the extracted core from the
+closed-loop response at inn (T = G / (1 - G), `klondike/loop_gain.py`); on the schematic that estimate
+reads 3.2 to 4.3 deg above the probe at the five corners.
 `signoff/pending` lists what is still open.
 
 ## Read noise
@@ -471,7 +480,7 @@ low FD, is 0.008 mV.
 ## Layout
 
 The core (two pixels and the column amplifier with its 5 x 5 MIM array) is drawn by `layout/core.tcl` in
-Magic, about 72 x 131 um (9,430 um2), with zero DRC errors and an LVS match in `signoff run
+Magic, about 73 x 140 um (10,171 um2), with zero DRC errors and an LVS match in `signoff run
 signoff/core.toml`. Each pixel carries its 2.0 fF FD plate, an m2 plate between vss plates on m1 and m3,
 and FD's wire keeps clear of TG, RST and the follower's drain. `doc/layout.md` describes the floorplan,
 the plate and the matching. The core is 3.6 times as wide as a 20 um pixel column, and the other blocks

@@ -663,3 +663,20 @@ followed the estimate within 1.1 % at every corner. The windows were then widene
 allows: the reset samples run from 1.6 us, where the auto-zero has settled, to 2.4 us, the CDS instant,
 and the signal samples from 4.5 to 5.5 us, which still leaves INJ 4.13 us, enough for the next stage and
 for the search's 4.06 us. The same ss_hot spectrum then gives 0.746.
+
+## Auto-zero loop at 38 to 44 deg of phase margin
+
+The loop bench measured only the amplification loop (90.6 to 92.7 deg). With AZ and RST high and every
+hold switch open, the same probe gave 41.97 deg at tt with a crossover at 33.0 MHz (schematic, loop bench
+before the fix), 38.4 deg at ff_cold and 44.4 deg at ss_hot. The OTA is compensated by its output load:
+in amplification OUT carries the 1.24 pF hold node at a feedback factor of about 1/9, while in auto-zero
+it carries about 1 pF of Cin and wiring at unity feedback, and the crossover reaches the folding poles.
+Attempts on that case at tt (schematic): the AZ switch widened from 0.84 to 2 and 4 um gave 42.6 and
+43.1 deg, so its RC is not the cause; the folding sinks scaled by 1.4 and 1.8 with the PMOS loads by
+1.5 and 2.5 gave 54.7 and 55.9 deg, with 8 and 13 dB less DC gain; a fixed load on OUT in auto-zero gave
+60.6, 69.6 and 77.5 deg for 0.5, 1 and 2 pF. A 10 x 10 um pfet_01v8 gate capacitor switched onto OUT by AZ
+gave 66.6 to 68.0 deg (tt, ff_cold, ss_hot); its threshold near 1 V leaves it little inversion at
+1.62 V. The fix is an lvt pfet gate capacitor of 144 um2 (1.09 pF at tt) behind a 1 um switch on AZ, in
+the colamp and the drawn core: 74.7 to 77.2 deg at the five corners and 75.3 to 77.4 at the four
+crossings (schematic), with the amplification loop unchanged. On the extracted core the closed-loop
+estimate (`loop_core`) gives 69.3 to 72.5 deg; on the schematic it reads 3.2 to 4.3 deg above the probe.

@@ -12,17 +12,18 @@ outlined and named. `make plots` copies that picture to `doc/core_layout.png`.
 ## Floorplan
 
 From the bottom up the core holds the two pixels, the two rows of folding sinks, the row of folding
-cascodes with the bias diodes and the auto-zero switch, the input pair, the PMOS cascode row, the PMOS
-tail and load row, and the 5 x 5 MIM array on top. Each row of transistors has its gates on the bottom
+cascodes with the bias diodes, the auto-zero switch and the auto-zero load's switch, the input pair, the
+PMOS cascode row, the PMOS tail and load row, the auto-zero load (one lvt pfet of 9 fingers of 4 x 4 um
+on vdd, whose gate is the capacitor), and the 5 x 5 MIM array on top. Each row of transistors has its gates on the bottom
 and its sources and drains on the top. Gates reach a channel of m3 tracks below the row and sources and
 drains a channel above it, each through its own m2 stub. Every track ends on one m2 riser for its net.
 The risers of the pixel lines, col and inn stand at the left edge, next to the pixels and the array, and
 all others at the right edge. Wells and substrate are tied through each device's guard ring, and the
 rings of a row share one m1 rail.
 
-The core is about 72 x 131 um, and `signoff run signoff/core.toml` counts 9,430 um2 (`core.area_um2`,
-from the layout). The FD plates sit inside the pixels' old outline, so the area did not change with
-them. The core is far wider than the 20 um column pitch that the plan budgets. The generic channels cost
+The core is about 73 x 140 um, and `signoff run signoff/core.toml` counts 10,171 um2 (`core.area_um2`,
+from the layout); the auto-zero load's row adds about 740 um2. The FD plates sit inside the pixels'
+outline. The core is far wider than the 20 um column pitch that the plan budgets. The generic channels cost
 most of it. A pitch-matched core needs the pixels and the amplifier drawn apart, which this script does
 not attempt.
 
