@@ -10,7 +10,11 @@ klondike-column read noise, amplification phase with SHS tracking
 .csparam t_cds={shs_hold - shr_hold} f0={f0} lhelp_noise=2.5e15
 
 * KLU breaks .noise. gmin is lowered so that the helpers below can stay weak.
-.options sparse gmin=1e-15
+* The transient below only sets FD's post-reset level for the operating point, so it runs at ngspice's
+* default truncation tolerance (trtol = 7) rather than the column's 1; at ss_hot, trtol = 1 stopped it
+* with a step too small at RST's fall under step limits from 0.1 to 1 ns, depending on the rest of the
+* column, and trtol = 7 moves FD's level by a few microvolts. .noise does not use trtol.
+.options sparse gmin=1e-15 trtol=7
 
 * supplies and references
 Vdd vdd 0 {vdd}
@@ -96,8 +100,7 @@ Rhelp_hold outs out {rhelp_hold} noisy=0
 .control
 * FD's post-reset level: one reset at line timing, read where SHR samples. The helper is 1e9 H here,
 * open for the 1.6 us, because the time step collapses with the full inductance.
-* steps of at most 0.25 ns: at ss_hot RST's fall stopped the transient with a step too small under
-* limits of 1 and 0.5 ns, depending on the rest of the column
+* steps of at most 0.25 ns
 tran 1n 1.6u 0 0.25n
 meas tran fd_post_reset find v(fd0) at=1.5u
 alterparam vfd = $&fd_post_reset

@@ -9,7 +9,11 @@ klondike-column model parameters: the pixel's follower and FD, on a noiseless co
 .csparam f0=10k lhelp_noise=2.5e15
 
 * KLU breaks .noise
-.options sparse gmin=1e-15
+* The transient below only sets FD's post-reset level for the operating point, so it runs at ngspice's
+* default truncation tolerance (trtol = 7) rather than the column's 1; at ss_hot, trtol = 1 stopped it
+* with a step too small at RST's fall under step limits from 0.1 to 1 ns, depending on the rest of the
+* column, and trtol = 7 moves FD's level by a few microvolts. .noise does not use trtol.
+.options sparse gmin=1e-15 trtol=7
 
 * supplies and references
 Vdd vdd 0 {vdd}
@@ -107,8 +111,7 @@ alterparam vbpc_dc = $&vbpc_level
 reset
 
 * FD's post-reset level, with the helper open for the short transient
-* steps of at most 0.25 ns: at ss_hot RST's fall stopped the transient with a step too small under
-* limits of 1 and 0.5 ns, depending on the rest of the column
+* steps of at most 0.25 ns
 tran 1n 1.6u 0 0.25n
 meas tran fd_post_reset find v(fd0) at=1.5u
 set fd_post_reset = $&fd_post_reset

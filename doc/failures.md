@@ -680,3 +680,17 @@ gave 66.6 to 68.0 deg (tt, ff_cold, ss_hot); its threshold near 1 V leaves it li
 the colamp and the drawn core: 74.7 to 77.2 deg at the five corners and 75.3 to 77.4 at the four
 crossings (schematic), with the amplification loop unchanged. On the extracted core the closed-loop
 estimate (`loop_core`) gives 69.3 to 72.5 deg; on the schematic it reads 3.2 to 4.3 deg above the probe.
+A 5 mV step on the OTA's VCM in auto-zero overshoots by 1.4 % on the extracted core at tt (a transient
+run by hand on the `loop_core` deck).
+
+## Noise bench stopped at ss_hot with the auto-zero load
+
+With the auto-zero load drawn, the model bench stopped at ss_hot again: the noise deck's 1.6 us
+transient ended with a step too small at the end of RST's fall (1.005 us, on the AZ inverter's output),
+under the 0.25 ns step limit that had run through before. On that deck a limit of 0.2 ns failed too,
+while 0.1 and 0.3 ns, Gear and trtol = 7 ran through, and itl4 = 30 or 100 did not help: the stop follows
+the column's trtol = 1, not a step limit. That transient only sets FD's post-reset level for the
+operating point, and the settings that ran agree within 20 uV, so the noise deck and the model's
+front-end deck now run at ngspice's default trtol = 7. The model and noise benches then ran through at
+the five corners, and the model bench on a copy with the planted fault dac_msb_swap ran through at
+ss_hot and caught it (model_trim 62.3 mV).
