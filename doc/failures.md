@@ -690,7 +690,7 @@ transient ended with a step too small at the end of RST's fall (1.005 us, on the
 under the 0.25 ns step limit that had run through before. On that deck a limit of 0.2 ns failed too,
 while 0.1 and 0.3 ns, Gear and trtol = 7 ran through, and itl4 = 30 or 100 did not help: the stop follows
 the column's trtol = 1, not a step limit. That transient only sets FD's post-reset level for the
-operating point, and the settings that ran agree within 20 uV, so the noise deck and the model's
+operating point, and the settings that ran agree within 30 uV, so the noise deck and the model's
 front-end deck now run at ngspice's default trtol = 7. The model and noise benches then ran through at
 the five corners, and the model bench on a copy with the planted fault dac_msb_swap ran through at
 ss_hot and caught it (model_trim 62.3 mV).
