@@ -14,6 +14,8 @@ from pathlib import Path
 
 import numpy as np
 
+from klondike.sweep import check_sweep
+
 BOLTZMANN = 1.380649e-23
 ELECTRON = 1.602176634e-19
 RAW_FILE = "noise_devices.raw"
@@ -31,14 +33,7 @@ def cds_weight(freq, t_cds):
 
 
 def _check_spectrum(freq, psd):
-    freq = np.asarray(freq, dtype=float)
-    psd = np.asarray(psd, dtype=float)
-    if freq.ndim != 1 or freq.shape != psd.shape or freq.size < 2:
-        raise NoiseInputError("the spectrum needs at least two points, with one density for each frequency")
-    if not (np.all(np.isfinite(freq)) and np.all(np.isfinite(psd))):
-        raise NoiseInputError("the spectrum holds a value that is not a finite number")
-    if freq[0] <= 0 or np.any(np.diff(freq) <= 0):
-        raise NoiseInputError("frequencies must be positive and strictly rising")
+    freq, psd = check_sweep(freq, psd, NoiseInputError)
     if np.any(psd < 0):
         raise NoiseInputError("a noise density is negative")
     return freq, psd

@@ -18,6 +18,8 @@ from pathlib import Path
 
 import numpy as np
 
+from klondike.sweep import check_sweep
+
 DATA_FILE = "closed_loop.txt"
 # a negative-feedback loop's phase at the lowest frequency, against which a sign slip is refused
 LOW_PHASE_MAX_DEG = 30.0
@@ -64,14 +66,7 @@ def _crossing(x, y, level):
 
 def margins(freq, loop):
     """Unity-gain frequency (Hz), phase margin (deg) and gain margin (dB, None without a -180 crossing)."""
-    freq = np.asarray(freq, dtype=float)
-    loop = np.asarray(loop, dtype=complex)
-    if freq.ndim != 1 or freq.shape != loop.shape or freq.size < 2:
-        raise LoopInputError("the response needs at least two points, one for each frequency")
-    if not (np.all(np.isfinite(freq)) and np.all(np.isfinite(loop))):
-        raise LoopInputError("the response holds a value that is not a finite number")
-    if freq[0] <= 0 or np.any(np.diff(freq) <= 0):
-        raise LoopInputError("the frequencies must be positive and rising")
+    freq, loop = check_sweep(freq, loop, LoopInputError, dtype=complex)
     mag_db = 20 * np.log10(np.abs(loop))
     phase = np.degrees(np.unwrap(np.angle(loop)))
     if abs(phase[0]) > LOW_PHASE_MAX_DEG:
