@@ -85,7 +85,7 @@ ROWS = [
     ("OTA phase margin, auto-zero loop (`loop.pm_az_deg`, deg)", "loop", "pm_az_deg", 1, "at least 60",
      ["extracted"], False),
     ("auto-zero loop phase margin, closed-loop estimate (`loop_core.pm_az_deg`, deg)", "loop_core", "pm_az_deg", 1,
-     "at least 60 (project row)", ["extracted"], False),
+     "at least 60 (project row)", ["extracted"], True),
     ("dark output after trim, 60 mV target (`trim.dark_err_mv`, mV)", "trim", "dark_err_mv", 2, "within 12",
      ["extracted", "schematic"], True),
     ("worst of 1,000 drawn columns after trim, model (`model.trim_worst_mv`, mV)", "model", "trim_worst_mv", 1,
