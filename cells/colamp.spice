@@ -16,7 +16,7 @@ xinv az vss vss vdd vdd azb sky130_fd_sc_hd__inv_1
 * auto-zero load: the OTA is compensated by its output load, and while AZ closes the loop at unity
 * feedback the hold switches are open, so OUT would carry only Cin and wiring (about 1 pF), and the
 * crossover would sit near the folding poles (about 40 deg). A gate capacitor joins OUT while AZ is high.
-* switch, W 1: about 1 kohm at VCM, far below the capacitor's 1/(2 pi f C) at the crossover
+* switch, W 1: about 1.3 kohm at VCM, far below the capacitor's 1/(2 pi f C) at the crossover
 xcsw out az ccomp vss sky130_fd_pr__nfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 mult=1 m=1
 * lvt pfet gate capacitor, 9 fingers of 4 x 4 (144 um2, 1.09 pF at tt): inverted with its gate near VCM
 * and 1.1 V of |Vgs| at VDD 1.62, moves the auto-zero crossover from 33 to about 12 MHz
