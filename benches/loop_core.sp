@@ -85,7 +85,7 @@ echo "inn_dc_v = $&inn_dc"
 echo "out_dc_v = $&out_dc"
 echo "col_dc_v = $&col_dc"
 ac dec 100 1 1g
-* G at inn; its low-frequency value is one less a loop gain's share
+* G at inn; at low frequency it falls short of 1 by about 1 / T
 let g = v(inn)
 let g_low = abs(g[0])
 echo "closed_low = $&g_low"

@@ -88,12 +88,12 @@ def margins(freq, loop):
     return ugf, pm, gm
 
 
-def report(folder, prefix="az"):
+def report(folder):
     freq, closed = read_response(Path(folder) / DATA_FILE)
     ugf, pm, gm = margins(freq, loop_from_closed(closed))
-    lines = [f"ugf_{prefix}_mhz = {ugf / 1e6:.6g}", f"pm_{prefix}_deg = {pm:.6g}"]
+    lines = [f"ugf_az_mhz = {ugf / 1e6:.6g}", f"pm_az_deg = {pm:.6g}"]
     if gm is not None:
-        lines.append(f"gm_{prefix}_db = {gm:.6g}")
+        lines.append(f"gm_az_db = {gm:.6g}")
     return lines
 
 
