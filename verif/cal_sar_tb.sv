@@ -5,7 +5,9 @@ module cal_sar_tb;
 
   localparam real CLOCK_NS = 50.0;
   localparam real LINE_NS = 10000.0;
-  localparam real INJ_RISE_NS = 4600.0;
+  // INJ in the two line timings: CDS, and CMS, where it opens once the banks are joined
+  localparam real INJ_RISE_CDS_NS = 4600.0;
+  localparam real INJ_RISE_CMS_NS = 5670.0;
   localparam real INJ_FALL_NS = 9800.0;
   localparam real DECISION_NS = 5.0;
   localparam logic [5:0] REST = 6'b010000;
@@ -13,6 +15,16 @@ module cal_sar_tb;
   localparam int TRIALS = 6;
   localparam int PASSES = 2;
   localparam int SETTLE_WINDOWS = 3;
+  // A window's end counts from CAL_EN on. Within a clock of that instant the two synchronisers may
+  // count it either way, so a window is a candidate for the search when either count allows it.
+  localparam real COUNTED_BEFORE_ENABLE_NS = 0.0;
+  localparam real SYNC_NS = CLOCK_NS + 1.0;
+  // Enable-to-done sweep over the phase of CAL_EN: a whole line in coarse steps, then steps finer than a
+  // clock across the end of INJ and across each coarse step where the time jumps up
+  localparam real COARSE_NS = 100.0;
+  localparam real FINE_NS = 2.5;
+  localparam real ACROSS_END_NS = 100.0;
+  localparam int COARSE_STEPS = 100;
   localparam int TURN_CLOCKS = 4;
   localparam int RECOVER_CLOCKS = 3;
   localparam int STROBE_CLOCKS = 2;
@@ -39,6 +51,7 @@ module cal_sar_tb;
 
   logic clk, rst_n, cal_en, cmp;
   logic inj_forced, inj_line, lines_on;
+  real inj_rise_ns = INJ_RISE_CDS_NS;
   wire inj = lines_on ? inj_line : inj_forced;
   wire [5:0] dac, trim;
   wire cmp_clk, done, half, swap;
@@ -61,17 +74,47 @@ module cal_sar_tb;
   logic clock_on = 1'b0;
   always #(CLOCK_NS / 2.0) if (clock_on) clk = (clk === 1'b1) ? 1'b0 : 1'b1;
 
-  // Line timing. The window is polled at x.4 ns so that its edges never meet a clock edge or a check.
+  // Line timing. The window is read on a grid of x.4 ns so that its edges never meet a clock edge or a
+  // check: the generator sleeps until one grid point before the next edge, or until the line is moved.
+  event line_moved;
   real line_origin = 0.0;
-  real line_position;
+
+  function automatic real line_position(input real time_ns);
+    real position = time_ns - line_origin;
+    return position - LINE_NS * $floor(position / LINE_NS);
+  endfunction
+
+  function automatic logic in_window(input real time_ns);
+    real position = line_position(time_ns);
+    return (position >= inj_rise_ns) && (position < INJ_FALL_NS);
+  endfunction
+
+  function automatic real next_edge(input real time_ns);
+    real position = line_position(time_ns);
+    if (position < inj_rise_ns) return time_ns + inj_rise_ns - position;
+    if (position < INJ_FALL_NS) return time_ns + INJ_FALL_NS - position;
+    return time_ns + LINE_NS - position + inj_rise_ns;
+  endfunction
+
+  function automatic real grid_at_or_after(input real time_ns);
+    return 0.4 + $ceil(time_ns - 0.4 - 1.0e-6);
+  endfunction
+
   initial begin
+    real wake;
     inj_line = 1'b0;
     #0.4;
     forever begin
-      line_position = $realtime - line_origin;
-      line_position = line_position - LINE_NS * $floor(line_position / LINE_NS);
-      inj_line = (line_position >= INJ_RISE_NS) && (line_position < INJ_FALL_NS);
-      #1.0;
+      inj_line = in_window($realtime);
+      wake = grid_at_or_after(next_edge($realtime)) - 1.0;
+      if (wake < $realtime + 1.0) wake = $realtime + 1.0;
+      fork
+        #(wake - $realtime);
+        @(line_moved);
+      join_any
+      disable fork;
+      wake = grid_at_or_after($realtime);
+      if (wake > $realtime) #(wake - $realtime);
     end
   end
 
@@ -135,7 +178,7 @@ module cal_sar_tb;
   logic checking = 1'b0;
   logic case_live = 1'b0;
   real enable_time;
-  int windows_seen;
+  real end_times[$];
   real search_rise, search_fall;
   logic search_open;
   logic [5:0] expected_code;
@@ -152,6 +195,7 @@ module cal_sar_tb;
   real swap_changed = -1.0e9;
   int swap_rises;
   real longest_to_done = 0.0;
+  real last_to_done;
 
   task automatic fail(input int check, input string what);
     if (!case_failed[check])
@@ -163,12 +207,26 @@ module cal_sar_tb;
     return ^value !== 1'bx;
   endfunction
 
-  // Windows ended since enable, and the search window that opens after the third
-  always @(negedge inj)
-    if (case_live && $realtime > enable_time) windows_seen++;
+  // Window ends, and the windows that may hold the search: those that open after the third counted end
+  always @(negedge inj) begin
+    end_times.push_back($realtime);
+    if (end_times.size() > 16) void'(end_times.pop_front());
+  end
+
+  function automatic int ends_between(input real after_ns, input real before_ns);
+    int count = 0;
+    foreach (end_times[index]) if (end_times[index] > after_ns && end_times[index] < before_ns) count++;
+    return count;
+  endfunction
+
+  function automatic logic search_candidate(input real rise);
+    real counted_from = enable_time - COUNTED_BEFORE_ENABLE_NS;
+    return ends_between(counted_from + SYNC_NS, rise) <= SETTLE_WINDOWS &&
+           ends_between(counted_from - SYNC_NS, rise) >= SETTLE_WINDOWS;
+  endfunction
 
   always @(posedge inj)
-    if (case_live && windows_seen == SETTLE_WINDOWS && !search_open && search_rise < enable_time) begin
+    if (case_live && done !== 1'b1 && $realtime > enable_time && search_candidate($realtime)) begin
       search_rise = $realtime;
       search_open = 1'b1;
     end
@@ -184,12 +242,13 @@ module cal_sar_tb;
     if (checking) begin
       done_rises++;
       done_rise = $realtime;
-      if (!case_live || done_rises > 1 || windows_seen != SETTLE_WINDOWS || !search_open)
-        fail(CHECK_DONE_WINDOW, $sformatf("done rose with %0d windows ended since enable", windows_seen));
+      if (!case_live || done_rises > 1 || !search_open)
+        fail(CHECK_DONE_WINDOW, $sformatf("done rose with %0d windows ended since enable",
+                                          ends_between(enable_time, $realtime)));
       if (strobes != PASSES * TRIALS)
         fail(CHECK_STROBE_COUNT, $sformatf("%0d strobes before done", strobes));
-      if (case_live && $realtime - enable_time > longest_to_done)
-        longest_to_done = $realtime - enable_time;
+      last_to_done = $realtime - enable_time;
+      if (case_live && last_to_done > longest_to_done) longest_to_done = last_to_done;
       held_code = expected_code;
       held_half = expected_half;
     end
@@ -329,6 +388,7 @@ module cal_sar_tb;
 
     // Move the line, then enable at the chosen point of it
     line_origin = origin;
+    -> line_moved;
     repeat (4) @(negedge clk);
     position = $realtime - line_origin;
     position = position - LINE_NS * $floor(position / LINE_NS);
@@ -336,7 +396,6 @@ module cal_sar_tb;
     if (wait_ns < 100.0) wait_ns += LINE_NS;
     #(wait_ns);
 
-    windows_seen = 0;
     search_open = 1'b0;
     search_rise = -1.0;
     strobes = 0;
@@ -348,10 +407,11 @@ module cal_sar_tb;
     cal_en = 1'b1;
 
     // Done must come inside the window after the third that ends
+    last_to_done = -1.0;
     deadline = $realtime + 6.0 * LINE_NS;
     while (done !== 1'b1 && $realtime < deadline) @(negedge clk);
     if (done !== 1'b1) fail(CHECK_DONE_WINDOW, "no done within six lines");
-    else if (done_rise <= search_rise || done_rise >= search_rise + (INJ_FALL_NS - INJ_RISE_NS))
+    else if (done_rise <= search_rise || done_rise >= search_rise + (INJ_FALL_NS - inj_rise_ns))
       fail(CHECK_DONE_WINDOW, "done outside the search window");
 
     if (trim !== expected_code)
@@ -443,6 +503,7 @@ module cal_sar_tb;
 
     // A calibration interrupted by reset in the middle of its search
     line_origin = 0.0;
+    -> line_moved;
     lines_on = 1'b1;
     @(negedge clk);
     cal_en = 1'b1;
@@ -570,6 +631,48 @@ module cal_sar_tb;
   real drawn_lsb, drawn_offset, drawn_theta, drawn_enable;
   int pick;
 
+  // Enable to done over the phase of CAL_EN in one line timing, with the line at five phases of the clock
+  real worst_to_done[2] = '{0.0, 0.0};
+  real worst_phase[2] = '{0.0, 0.0};
+  real sweep_origins[5] = '{5.0, 15.0, 25.0, 35.0, 45.0};
+  real coarse_to_done[COARSE_STEPS];
+  int sweep_cases = 0;
+
+  task automatic sweep_case(input int mode, input real position, input real origin);
+    if (position < 0.0) position += LINE_NS;
+    calibrate(-7.5, 2.5, 0.0, 3.0, -3.0, 1'b0, position, origin, 1'b0);
+    sweep_cases++;
+    if (last_to_done > worst_to_done[mode]) begin
+      worst_to_done[mode] = last_to_done;
+      worst_phase[mode] = position;
+    end
+  endtask
+
+  task automatic phase_sweep(input int mode);
+    real previous;
+    inj_rise_ns = mode ? INJ_RISE_CMS_NS : INJ_RISE_CDS_NS;
+    -> line_moved;
+    foreach (sweep_origins[o]) begin
+      for (int step = 0; step < COARSE_STEPS; step++) begin
+        sweep_case(mode, COARSE_NS * (step + 0.5), sweep_origins[o]);
+        coarse_to_done[step] = last_to_done;
+      end
+      // A jump up from the step before (cyclically) is a window counted one line later: fill it in
+      for (int step = 0; step < COARSE_STEPS; step++) begin
+        previous = coarse_to_done[(step + COARSE_STEPS - 1) % COARSE_STEPS];
+        if (coarse_to_done[step] > previous + COARSE_NS)
+          for (real position = COARSE_NS * (step - 0.5) + FINE_NS; position < COARSE_NS * (step + 0.5);
+               position += FINE_NS)
+            sweep_case(mode, position, sweep_origins[o]);
+      end
+      for (real position = INJ_FALL_NS - ACROSS_END_NS; position <= INJ_FALL_NS + ACROSS_END_NS;
+           position += FINE_NS)
+        sweep_case(mode, position, sweep_origins[o]);
+    end
+    inj_rise_ns = INJ_RISE_CDS_NS;
+    -> line_moved;
+  endtask
+
   initial begin
     reset_test();
     check_reference();
@@ -608,9 +711,17 @@ module cal_sar_tb;
     calibrate(7.5, 2.5, 0.0, 4.0, -4.0, 1'b0, 5200.0, 11.0, 1'b0);
     calibrate(-7.5, 2.5, 0.0, -9.0, 9.0, 1'b0, 9700.0, 11.0, 1'b0);
 
+    // CAL_EN's phase in the CDS and the CMS line timing
+    phase_sweep(0);
+    phase_sweep(1);
+
     checking = 1'b0;
-    $display("cases run: %0d (%0d drawn by the model), longest enable to done: %0.2f us", case_index,
-             model_cases_run, longest_to_done / 1000.0);
+    $display("cases run: %0d (%0d drawn by the model, %0d in the phase sweep), longest enable to done: %0.4f us",
+             case_index, model_cases_run, sweep_cases, longest_to_done / 1000.0);
+    $display("worst enable to done over the phase of CAL_EN: CDS %0.4f us at %0.1f ns into a line, CMS %0.4f us at %0.1f ns",
+             worst_to_done[0] / 1000.0, worst_phase[0], worst_to_done[1] / 1000.0, worst_phase[1]);
+    $display("cal_worst_cds_us = %0.4f", worst_to_done[0] / 1000.0);
+    $display("cal_worst_cms_us = %0.4f", worst_to_done[1] / 1000.0);
     $display("failures = %0d", failures);
     $display("unknown_outputs = %0d", unknown_outputs);
     $display("bench complete");
@@ -618,7 +729,7 @@ module cal_sar_tb;
   end
 
   initial begin
-    #(200.0 * 60.0 * LINE_NS);
+    #(500.0 * 60.0 * LINE_NS);
     $display("bench timed out");
     $fatal(1);
   end

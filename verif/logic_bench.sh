@@ -1,5 +1,5 @@
 #!/usr/bin/env bash
-# Trim search testbench and reset test in Icarus
+# Trim search testbench, reset test and sweep of CAL_EN's phase, in Icarus
 set -euo pipefail
 cd "$(dirname "$0")/.."
 work=${SIGNOFF_DIR:-build/logic}
@@ -23,8 +23,9 @@ if ! grep -q "^bench complete$" "$work/cal_sar_tb.log"; then
   exit 1
 fi
 grep "^FAIL\|^UNKNOWN" "$work/cal_sar_tb.log" >&2 || true
-for figure in failures unknown_outputs; do
-  line=$(grep -E "^$figure = [0-9]+$" "$work/cal_sar_tb.log" || true)
+# counts, then the worst enable-to-done times (us) of the phase sweep in each line timing
+for figure in failures unknown_outputs cal_worst_cds_us cal_worst_cms_us; do
+  line=$(grep -E "^$figure = [0-9]+(\.[0-9]+)?$" "$work/cal_sar_tb.log" || true)
   if [ "$(printf '%s\n' "$line" | grep -c .)" -ne 1 ]; then
     echo "logic_bench: no single $figure figure in the log" >&2
     exit 1
