@@ -361,3 +361,8 @@ specification was eased for any of them.
      - high
      - A 1.1 pF gate capacitor joins OUT while AZ is high.
      - ``phase_margin_autozero``, ``phase_margin_autozero_core``
+   * - G11
+     - A CAL_EN one clock too late for INJ's end waited nearly four lines: 40.0026 us in CMS mode.
+     - medium
+     - An end up to 20 clocks before CAL_EN counts.
+     - ``cal_time_phase_cds``, ``cal_time_phase_cms``, ``cms_cal_time_phase``

@@ -1,10 +1,13 @@
 // Start-up trim search for the dark CDS level.
 // After cal_en we let three injection windows end while the biases and the pixel's dark level settle, then
-// run two six-bit successive approximations inside the next window. Each trial is driven onto the DAC,
-// strobed for two clocks from two clocks later and read one clock after the strobe. The first pass clears a
-// bit on a high cmp (dark output above the target), and the second, with swap turning the held pair over at
-// the comparator's inputs, clears it on a low cmp, so the comparator's own offset moves the two codes in
-// opposite directions.
+// run two six-bit successive approximations inside the next window. A window whose synchronised end comes
+// at most 20 clocks (1 us) before the synchronised cal_en counts as the first of the three, so the longest
+// wait, for an enable just after that, is four lines less the window and 1 us before the search: 38.95 us
+// from enable to done in CMS timing, whose 4.13 us window is the shorter.
+// Each trial is driven onto the DAC, strobed for two clocks from two clocks later and read one clock after
+// the strobe. The first pass clears a bit on a high cmp (dark output above the target), and the second, with
+// swap turning the held pair over at the comparator's inputs, clears it on a low cmp, so the comparator's own
+// offset moves the two codes in opposite directions.
 // The held code is (S + 1) / 2 of the codes' sum S, with the half unit enabled when S is even, and it is
 // driven onto the plates in every injection window after done, while outside those windows the plates rest
 // at code 16 (the DAC reaches 47 LSB up and 16 LSB down).
@@ -26,6 +29,7 @@ module cal_sar (
 
   localparam logic [2:0] IDLE = 3'd0, SETTLE = 3'd1, ARM = 3'd2, SEARCH = 3'd3, TURN = 3'd4, DONE = 3'd5;
   localparam logic [1:0] SETTLE_WINDOWS = 2'd3;
+  localparam logic [4:0] RECENT_END_CLOCKS = 5'd20;
   localparam logic [2:0] RECOVER_CLOCKS = 3'd3;
   localparam logic [2:0] TURN_CLOCKS = 3'd4;
   localparam logic [5:0] REST = 6'b010000;
@@ -48,6 +52,7 @@ module cal_sar (
   logic [2:0] state;
   logic [1:0] windows;
   logic       inj_last;
+  logic [4:0] since_end;
   logic [5:0] code;
   logic [5:0] first_code;
   logic       half_enable;
@@ -62,6 +67,15 @@ module cal_sar (
   end
 
   wire [6:0] sum = {1'b0, first_code} + {1'b0, decided};
+
+  // A window ends now, or ended at most RECENT_END_CLOCKS before a cal_en that IDLE sees now
+  wire window_end = !inj_now && inj_last;
+  wire recent_end = window_end || since_end != RECENT_END_CLOCKS;
+
+  always_ff @(posedge clk or negedge rst_n)
+    if (!rst_n) since_end <= RECENT_END_CLOCKS;
+    else if (window_end) since_end <= 5'd0;
+    else if (since_end != RECENT_END_CLOCKS) since_end <= since_end + 5'd1;
 
   always_ff @(posedge clk or negedge rst_n)
     if (!rst_n) begin
@@ -82,12 +96,12 @@ module cal_sar (
         IDLE:
           if (enabled) begin
             state   <= SETTLE;
-            windows <= 2'd0;
+            windows <= recent_end ? 2'd1 : 2'd0;
           end
 
-        // A window open at enable counts once it ends, which keeps enable to done under four lines
+        // A window open at enable counts once it ends
         SETTLE:
-          if (!inj_now && inj_last) begin
+          if (window_end) begin
             windows <= windows + 2'd1;
             if (windows == SETTLE_WINDOWS - 2'd1) state <= ARM;
           end

@@ -179,6 +179,17 @@ def table():
                  f"{blank} | within 12 |")
     lines.append(f"| dark output before trim, {len(untrimmed)} seeds at tt (mV) | extracted core | "
                  f"{spread(untrimmed, 1)} | {blank} | recorded |")
+    logic = extracted / "spec" / "logic" / "tt"
+    worst = [figure(logic, name) if logic.is_dir() else None for name in ("cal_worst_cds_us", "cal_worst_cms_us")]
+    lines.append("| calibration time at the worst phase of CAL_EN, logic alone, CDS and CMS timing "
+                 "(`logic.cal_worst_cds_us`, `logic.cal_worst_cms_us`, us) | RTL in Icarus | "
+                 f"{', '.join(text(v, 2) for v in worst)} | {blank} | at most 40 (project rows) |")
+    phase = folders(extracted, "trim", "tt_cal_en_at_*")
+    for label, name, digits, limit in (("calibration time", "cal_us", 2, "at most 40"),
+                                       ("dark output after trim, 60 mV target", "dark_err_mv", 2, "within 12")):
+        lines.append(f"| CMS: {label}, CAL_EN at its worst phase (`trim.{name}` at cms = 1 and cal_en_at as in "
+                     f"`signoff/column.toml`) | extracted core | {text(figure(phase[0], name), digits) if phase else 'not run'}"
+                     f" | {blank} | {limit} (project row) |")
     trips = []
     for corner in CORNERS:
         trips.append(spread([figure(folder, "trip_mv")

@@ -15,9 +15,10 @@ module cal_sar_tb;
   localparam int TRIALS = 6;
   localparam int PASSES = 2;
   localparam int SETTLE_WINDOWS = 3;
-  // A window's end counts from CAL_EN on. Within a clock of that instant the two synchronisers may
-  // count it either way, so a window is a candidate for the search when either count allows it.
-  localparam real COUNTED_BEFORE_ENABLE_NS = 0.0;
+  // A window's end counts from 20 clocks before CAL_EN on. Within a clock of that instant the two
+  // synchronisers may count it either way, so a window is a candidate for the search when either count
+  // allows it.
+  localparam real COUNTED_BEFORE_ENABLE_NS = 20.0 * CLOCK_NS;
   localparam real SYNC_NS = CLOCK_NS + 1.0;
   // Enable-to-done sweep over the phase of CAL_EN: a whole line in coarse steps, then steps finer than a
   // clock across the end of INJ and across each coarse step where the time jumps up
@@ -693,8 +694,8 @@ module cal_sar_tb;
                     -thetas[t], 1'b0, enables[pick % 6], 7.0 + 3.0 * (pick % 8), (pick % 5) == 0);
         end
 
-    // Drawn offsets and thresholds. Enable keeps 250 ns clear of a window's end, where the synchronisers
-    // may count the window either way.
+    // Drawn offsets and thresholds. Enable keeps 250 ns clear of a window's end; the phase sweep below
+    // steps across it.
     for (int drawn = 0; drawn < 24; drawn++) begin
       drawn_lsb = 1.0 + 0.25 * draw(24);
       drawn_offset = drawn_lsb * (draw(8001) / 100.0 - 56.0);

@@ -77,11 +77,16 @@ The column powers up in this order, which is the order the trim and read benches
 
 The calibration needs a dark pixel in the row that is read, so that the held difference it trims is the
 dark level, and the line timing must run through it, because the search counts and uses INJ windows. After
-CAL_EN rises the search lets three INJ windows end before it searches. A window that is already open when
-CAL_EN rises counts once it ends, so the search always runs in the fourth INJ window that starts after
-CAL_EN, between 3 and 4 lines after enable. In that window its two passes take 4.06 us of INJ, which lasts
-5.2 us in CDS mode and 4.13 us in CMS mode. The three windows it lets pass give the biases, the auto-zero level and the well's dark level
-time to settle after power-up.
+CAL_EN rises the search lets three INJ windows end, and searches in the window after the third. A window
+that is open when CAL_EN rises counts once it ends, and so does one whose end reached the logic at most
+20 clocks (1 us) before CAL_EN did. At power-up no window has ended before CAL_EN, so the search runs in
+line 3 or later. In its window the two passes take 4.06 us of INJ, which lasts 5.2 us in CDS mode and
+4.13 us in CMS mode. The three windows it lets pass give the biases, the auto-zero level and the well's dark
+level time to settle after power-up. The longest time from CAL_EN to CAL_DONE over the phase of CAL_EN in
+the line is four lines less the window and 1 us, plus the search: the logic bench's sweep gives 37.85 us in
+CDS timing and 38.95 us in CMS timing (search logic alone, `logic.cal_worst_cds_us` and
+`logic.cal_worst_cms_us`), and the whole column in CMS mode at tt, with CAL_EN at that phase, 38.95 us
+(trim bench, extracted core, `cms_cal_time_phase`).
 
 ## Pins and levels
 

@@ -694,3 +694,18 @@ operating point, and the settings that ran agree within 30 uV, so the noise deck
 front-end deck now run at ngspice's default trtol = 7. The model and noise benches then ran through at
 the five corners, and the model bench on a copy with the planted fault dac_msb_swap ran through at
 ss_hot and caught it (model_trim 62.3 mV).
+
+## Calibration past 40 us at one phase of CAL_EN in CMS timing
+
+The search counted the INJ windows that ended after the synchronised CAL_EN. A CAL_EN that reached the
+logic one clock too late for a window's end waited for three more ends and then the next rise: four lines
+less the window, plus the search. INJ lasts 4.13 us in CMS timing against 5.2 us in CDS timing, so the
+logic bench's sweep of CAL_EN's phase gave at most 39.9975 us in CMS timing and 38.8975 us in CDS timing
+(search logic alone), and the whole column in CMS mode at tt, with CAL_EN 9.755 us into a line, 40.0026 us
+(trim bench, extracted core). The trim benches raised CAL_EN 1 us into a line (37.66 and 38.76 us) and the
+logic bench kept its enables 250 ns clear of a window's end, so neither saw it. The fix lets a window whose
+end reached the logic at most 20 clocks before CAL_EN did count as the first of the three, which takes
+1 us off the longest wait: 38.9475 us in CMS timing and 37.8475 us in CDS timing (logic bench), and
+38.95 us in the whole column with CAL_EN at the new worst phase, 10.805 us into the run (trim bench,
+extracted core, tt). No window ends before CAL_EN at power-up, so the benches' calibration at 1 us runs as
+before (38.7576 us and +1.45 mV in CMS mode at tt, rerun by hand on the new logic).
