@@ -185,11 +185,11 @@ def table():
                  "(`logic.cal_worst_cds_us`, `logic.cal_worst_cms_us`, us) | RTL in Icarus | "
                  f"{', '.join(text(v, 2) for v in worst)} | {blank} | at most 40 (project rows) |")
     phase = folders(extracted, "trim", "tt_cal_en_at_*")
-    for label, name, digits, limit in (("calibration time", "cal_us", 2, "at most 40"),
-                                       ("dark output after trim, 60 mV target", "dark_err_mv", 2, "within 12")):
+    for label, name, limit in (("calibration time", "cal_us", "at most 40"),
+                               ("dark output after trim, 60 mV target", "dark_err_mv", "within 12")):
+        value = text(figure(phase[0], name), 2) if phase else "not run"
         lines.append(f"| CMS: {label}, CAL_EN at its worst phase (`trim.{name}` at cms = 1 and cal_en_at as in "
-                     f"`signoff/column.toml`) | extracted core | {text(figure(phase[0], name), digits) if phase else 'not run'}"
-                     f" | {blank} | {limit} (project row) |")
+                     f"`signoff/column.toml`) | extracted core | {value} | {blank} | {limit} (project row) |")
     trips = []
     for corner in CORNERS:
         trips.append(spread([figure(folder, "trip_mv")

@@ -36,12 +36,10 @@ amplifier with its capacitor array) is drawn by a Magic script and simulated fro
 ## Results
 
 The extracted figures come from the `signoff run signoff/column.toml` that `.ci/run` made on a clean clone
-of commit af1715b, with an empty HOME. Every row of `signoff/column.toml` was met there (31 of 31 items),
+of commit 884d9f6, with an empty HOME. Every row of `signoff/column.toml` was met there (35 of 35 items),
 all four planted faults were caught, and both `signoff/column.toml` and `signoff/core.toml` ended in
-SIGNOFF PASS. Later commits share one input check between the noise estimate and the loop margin
-(`klondike/sweep.py`; the noise and `loop_core` post-processing, rerun with it on that run's folders at the five corners, print the same figures) and change the
-documents. The OTA phase margin has two rows: the amplification loop and the auto-zero loop, both read
-by the loop bench's probe on the schematic, and the auto-zero loop of the drawn core read from its
+SIGNOFF PASS. Later commits change only the documents and the script that writes these tables.
+The OTA phase margin has two rows: the amplification loop and the auto-zero loop, both read by the loop bench's probe on the schematic, and the auto-zero loop of the drawn core read from its
 closed-loop response (`loop_core`), which on the schematic reads 3.2 to 4.3 deg above the probe. In that run the core is simulated from its extraction
 (`build/extracted/core_pinned.spice`, Magic's netlist with the transfer gates' photodiode side taken as
 the pinned well, `doc/layout.md`) and every other block from its schematic. signoff's own table labels
@@ -96,6 +94,9 @@ its plots, and `signoff/pending` lists what is still open.
 | dark output after trim, 0 and 100 mV targets (mV) | extracted core | 0.27, 1.17 | 2.48, 0.19 | -0.60, -0.51 | 0.16, -0.64 | 0.69, -0.23 | within 12 (project row) |
 | dark output after trim, 20 seeds at tt (mV) | extracted core | -1.67 to +1.35 |  |  |  |  | within 12 |
 | dark output before trim, 20 seeds at tt (mV) | extracted core | -60.1 to -58.6 |  |  |  |  | recorded |
+| calibration time at the worst phase of CAL_EN, logic alone, CDS and CMS timing (`logic.cal_worst_cds_us`, `logic.cal_worst_cms_us`, us) | RTL in Icarus | 37.85, 38.95 |  |  |  |  | at most 40 (project rows) |
+| CMS: calibration time, CAL_EN at its worst phase (`trim.cal_us` at cms = 1 and cal_en_at as in `signoff/column.toml`) | extracted core | 38.95 |  |  |  |  | at most 40 (project row) |
+| CMS: dark output after trim, 60 mV target, CAL_EN at its worst phase (`trim.dark_err_mv` at cms = 1 and cal_en_at as in `signoff/column.toml`) | extracted core | 1.49 |  |  |  |  | within 12 (project row) |
 | comparator trip against target, 9 cases (`comparator.trip_mv`, mV) | schematic | -0.71 to -0.02 | -0.07 to +2.12 | -0.08 to +0.28 | -1.11 to -0.06 | -2.13 to -0.08 | within 3 (project row) |
 | conversion gain at FD, core alone (`core_fd.fd_gain_uv_per_e`, uV/e-) | extracted core, `signoff/core.toml` | 43.5 | 43.7 |  |  | 43.6 | at least 25 (project row) |
 <!-- end of results table -->
@@ -111,7 +112,7 @@ its plots, and `signoff/pending` lists what is still open.
 | pin ranges | every row met at both ends of every stated range | the rows' limits | `make pin-ranges`, `doc/pin_ranges.md`, run before the CMS banks |
 | extreme seeds 13 and 17 at 0 and 100 mV targets | +0.2 to +1.9 mV, and -2.2 to +2.8 mV over seeds 1 to 17 | within 12 mV | `make trim-seeds`, `doc/trim_seeds.md`, run before the CMS banks |
 | comparator trip over 20 seeds at tt | 5.65 mV sigma with swap low, 5.63 mV with swap high, 0.03 mV for their mean, which the search sees | none | the comparator bench in both states, `make comparator-seeds`, `doc/comparator_seeds.md`, run before the CMS banks |
-| CI time on 8 cores | 45 min 4 s wall, 278.0 CPU-minutes (user and system) on af1715b; the CPU time is over the budget | 120 min, about 200 CPU-minutes | `.ci/run` on a clean clone with an empty HOME |
+| CI time on 8 cores | 48 min 5 s wall, 294.2 CPU-minutes (user and system) on 884d9f6; the CPU time is over the budget | 120 min, about 200 CPU-minutes | `.ci/run` on a clean clone with an empty HOME |
 
 ## Pins and timing
 

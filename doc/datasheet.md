@@ -211,6 +211,9 @@ at every corner.
 | dark output after trim, 0 and 100 mV targets (mV) | extracted core | 0.27, 1.17 | 2.48, 0.19 | -0.60, -0.51 | 0.16, -0.64 | 0.69, -0.23 | within 12 (project row) |
 | dark output after trim, 20 seeds at tt (mV) | extracted core | -1.67 to +1.35 |  |  |  |  | within 12 |
 | dark output before trim, 20 seeds at tt (mV) | extracted core | -60.1 to -58.6 |  |  |  |  | recorded |
+| calibration time at the worst phase of CAL_EN, logic alone, CDS and CMS timing (`logic.cal_worst_cds_us`, `logic.cal_worst_cms_us`, us) | RTL in Icarus | 37.85, 38.95 |  |  |  |  | at most 40 (project rows) |
+| CMS: calibration time, CAL_EN at its worst phase (`trim.cal_us` at cms = 1 and cal_en_at as in `signoff/column.toml`) | extracted core | 38.95 |  |  |  |  | at most 40 (project row) |
+| CMS: dark output after trim, 60 mV target, CAL_EN at its worst phase (`trim.dark_err_mv` at cms = 1 and cal_en_at as in `signoff/column.toml`) | extracted core | 1.49 |  |  |  |  | within 12 (project row) |
 | comparator trip against target, 9 cases (`comparator.trip_mv`, mV) | schematic | -0.71 to -0.02 | -0.07 to +2.12 | -0.08 to +0.28 | -1.11 to -0.06 | -2.13 to -0.08 | within 3 (project row) |
 | conversion gain at FD, core alone (`core_fd.fd_gain_uv_per_e`, uV/e-) | extracted core, `signoff/core.toml` | 43.5 | 43.7 |  |  | 43.6 | at least 25 (project row) |
 <!-- end of results table -->
@@ -337,7 +340,7 @@ read 80 ns after the join and moves by a few microvolts in the 25 ns after that.
 ### Read and trim
 
 The read bench in CMS mode (`cms_read`, `cms_lag`) counts N_out with the CMS gain of 1. In the sign-off
-run on commit af1715b (extracted core) it reads 3.38 to 4.79 % low over the corners, ss_hot the worst,
+run on commit 884d9f6 (extracted core) it reads 3.38 to 4.79 % low over the corners, ss_hot the worst,
 with a lag of 1.48 to 2.38 %, against 2.97 to 4.53 % and 1.50 to 2.55 % in CDS mode. At tt the CMS read
 is 0.32 % lower than the CDS read. The CMS gain of 0.9986 makes 0.14 % of that, and most of the rest comes
 from the first reset sample. OUT is still about 1.5 mV below its settled level 0.2 us after AZ opens, and
@@ -359,7 +362,7 @@ The bank-weight bench (`benches/banks.sp`) drives the hold block, with the DAC a
 comparator idle, from VCM through 500 ohm. From the second line on the input steps up by 50 mV once
 unit k - 1 of each bank has held, so each line reads the summed weights of units k to 4, and the
 differences give each unit's weight. These are the weights of the OUTS bank (OUTR's agree within
-0.3 %), from the bank-weight bench of the sign-off run on commit af1715b (schematic hold block):
+0.3 %), from the bank-weight bench of the sign-off run on commit 884d9f6 (schematic hold block):
 
 | corner | unit 1 | unit 2 | unit 3 | unit 4 | CMS gain | spread |
 |---|---|---|---|---|---|---|
@@ -393,7 +396,7 @@ samples evenly over the same windows, with M = 1 at the CDS instants.
 | ff_cold | 3.053 e- | 1.974 e- | 0.647 | 1.994 e- | 1.0 % |
 | ff_hot | 3.483 e- | 2.396 e- | 0.688 | 2.416 e- | 0.8 % |
 
-These are from the model bench of the sign-off run on commit af1715b (`.ci/run` on a clean clone,
+These are from the model bench of the sign-off run on commit 884d9f6 (`.ci/run` on a clean clone,
 extracted core, other blocks as schematic). The project's limit on the ratio is 0.75, so ss_hot meets it
 with little to spare. With the first timing, samples 0.25 us apart from 1.625 us and from 4.5 us, ss_hot
 read 0.766 and missed (`doc/failures.md`). The model's noise at tt falls from 3.02 e- at M = 1 (the CDS
@@ -408,7 +411,7 @@ is slowest, so the samples correlate most, and FD's leakage adds most.
 ### Power and area
 
 CMS adds no bias current. The eight strobes and JOIN switch once a line each, and the read bench of the
-sign-off run on af1715b gives 75.9 uW at tt in both modes. The hold capacitance is the same in both
+sign-off run on 884d9f6 gives 75.9 uW at tt in both modes. The hold capacitance is the same in both
 modes, 59 hold units and 63.5 DAC units of 2 x 2 um on each of the four nodes (1,960 um2 of cap_mim_m3_1 in
 all). The sampling switches are split into quarters with the same total gate area, and the 12 join
 switches add about 2.3 um2 of gate. The hold block has 9 more logic cells (eight strobe inverters in
@@ -508,6 +511,10 @@ stock OpenROAD flow places and routes it on sky130hd (`flow/run_flow.sh`). The t
 model has a threshold of either sign in each case and answers with the held pair turned over while swap
 is high, and the bench checks that the two passes land within half an LSB of the target, that swap waits
 four clocks after a strobe before it rises and six clocks before the next strobe, and that every strobe
-lasts two clocks. In the sign-off run the testbench ran 462 cases with no failure and no unknown output,
-and the flow closed with +0.126 ns of worst slack at the slow and fast corners with a 5 % derate and no
+lasts two clocks. It also sweeps CAL_EN's phase over a line in CDS and in CMS timing, with the line at
+five phases against the clock: in 100 ns steps, then in 2.5 ns steps across the end of INJ and across each
+step where the time to done jumps up, and prints the longest time from CAL_EN to done in each timing. In
+the sign-off run the testbench ran 2,662 cases (2,200 of them in the phase sweep) with no failure and no
+unknown output, the longest time to done was 37.85 us in CDS timing and 38.95 us in CMS timing, with
+CAL_EN 822.5 ns into the line, and the flow closed with +0.121 ns of worst slack at the slow and fast corners with a 5 % derate and no
 routing violation.
