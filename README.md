@@ -103,9 +103,9 @@ its plots, and `signoff/pending` lists what is still open.
 
 | figure | value | limit | run |
 |---|---|---|---|
-| logic bench failures (462 cases, 44 drawn by the model), unknown outputs after reset | 0, 0 | 0, 0 | `logic` bench in the same sign-off run |
-| flow slack at slow and fast with 5% derate, routing violations | +0.126 ns, 0 | at least 0, 0 | `flow` bench in the same sign-off run |
-| planted faults | cin_four_units (charge error 50.6%), cmp_polarity (2,612 logic bench failures), cms_unit_unjoined (weight spread 99.7 to 99.9% against 2.0 to 4.5%) and dac_msb_swap (model_trim 62.1 to 63.5 mV at the five corners) caught | caught | faults of the same sign-off run |
+| logic bench failures (2,662 cases, 44 drawn by the model and 2,200 in the phase sweep of CAL_EN), unknown outputs after reset | 0, 0 | 0, 0 | `logic` bench in the same sign-off run |
+| flow slack at slow and fast with 5% derate, routing violations | +0.121 ns, 0 | at least 0, 0 | `flow` bench in the same sign-off run |
+| planted faults | cin_four_units (charge error 50.6%), cmp_polarity (18,012 logic bench failures), cms_unit_unjoined (weight spread 99.7 to 99.9% against 2.0 to 4.5%) and dac_msb_swap (model_trim 62.1 to 63.5 mV at the five corners) caught | caught | faults of the same sign-off run |
 | core DRC errors, LVS, planted layout fault | 0, match, cin_row_open caught by LVS | 0, match, caught | `signoff run signoff/core.toml` in the same CI run (SIGNOFF PASS) |
 | core area | 10,171 um2 (73 x 140 um) | none | same |
 | crossings | all 32 rows met, settling at ff, 1.62 V, 70 C 0.008 mV; auto-zero loop 75.3 to 77.4 deg (schematic) and 70.1 to 72.5 deg (closed-loop estimate, extracted core) | the rows' limits | `make crossings`, `doc/crossings.md`, run before the CMS banks; the auto-zero loop by `signoff sim verif/crossings.toml` with the auto-zero load |

@@ -74,6 +74,11 @@ The column powers up in this order, which is the order the trim and read benches
 2. The line timing starts with VDD and keeps running from then on. Row 1 stays unselected with RST high.
 3. RST_N and CAL_EN rise once VDD is up (1 us in the benches). CLK must run from then on.
 4. CAL_DONE rises 37.7 us after CAL_EN at every corner in the benches, where CAL_EN rises 1 us into a line (`trim.cal_us` in the results below), and 38.8 us after it in CMS mode.
+5. Discard each row's first read after power-up. Until one transfer has left TG's returned channel charge in
+   the row's well, that read comes out far below the dark level. Row 0, which the line timing reads in every
+   line from power-up, has been read many times before CAL_DONE rises; a row that is first read after
+   CAL_DONE gives one such read. The benches read row 0 alone, so the size of that first read's error is
+   not a bench figure.
 
 The calibration needs a dark pixel in the row that is read, so that the held difference it trims is the
 dark level, and the line timing must run through it, because the search counts and uses INJ windows. After
@@ -106,7 +111,7 @@ CDS timing and 38.95 us in CMS timing (search logic alone, `logic.cal_worst_cds_
 | CMS | 0 or VDD | | high for correlated multiple sampling, low for CDS |
 | JOIN | 0 or VDD | | joins each node's four units in CMS mode, ignored in CDS mode |
 | CLK, RST_N | 20 MHz, active-low reset | | search logic |
-| CAL_EN | 0 or VDD | | A rising CAL_EN starts one calibration, which ends 37.7 us later with CAL_DONE high and the code held. Taking CAL_EN low clears CAL_DONE within three clocks and returns the plates to their rest code 16 without the half unit, so the trim is lost while TRIM[5:0] still shows the last code. CAL_EN must stay high while the sensor reads. |
+| CAL_EN | 0 or VDD | | A rising CAL_EN starts one calibration, which ends with CAL_DONE high and the code held, 37.7 us later (38.8 us in CMS mode) for a CAL_EN that rises 1 us into a line, as in the benches. At other phases in the line the time falls as CAL_EN rises later and steps up by one line (10 us) where a window's end stops counting, so it lies within one line below its worst case: 37.85 us in CDS timing and 38.95 us in CMS timing (the logic bench's sweep over the phase, under Power-up and calibration). Taking CAL_EN low clears CAL_DONE within three clocks and returns the plates to their rest code 16 without the half unit, so the trim is lost while TRIM[5:0] still shows the last code. CAL_EN must stay high while the sensor reads. |
 | PD[1:0] | bench photodiodes | | pinned wells with V_PIN = 0 V |
 | COL | column line, 2 pF added by the bench | | pixel output |
 | FD[1:0] | sense nodes | | brought out for probing |
