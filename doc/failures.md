@@ -708,4 +708,4 @@ end reached the logic at most 20 clocks before CAL_EN did count as the first of 
 1 us off the longest wait: 38.9475 us in CMS timing and 37.8475 us in CDS timing (logic bench), and
 38.95 us in the whole column with CAL_EN at the new worst phase, 10.805 us into the run (trim bench,
 extracted core, tt). No window ends before CAL_EN at power-up, so the benches' calibration at 1 us runs as
-before (38.7576 us and +1.45 mV in CMS mode at tt, rerun by hand on the new logic).
+before (38.7576 us and +1.45 mV in CMS mode at tt, sign-off run on 884d9f6).
