@@ -28,12 +28,12 @@ Rtg1 tg1_src tg1 500
 
 .include line_timing.spice
 
-* logic: 20 MHz clock, reset released at 1 us, and CAL_EN rising at cal_en_at (1 us, 1 us into line 0,
-* unless the bench moves it)
-.param cal_en_at=1u
+* logic: 20 MHz clock, RST_N rising at rst_n_at and CAL_EN at cal_en_at (both 1 us, 1 us into line 0,
+* unless the bench moves them)
+.param cal_en_at=1u rst_n_at=1u
 Vclk clk_src 0 PULSE(0 {vdd} 0 5n 5n 20n 50n)
 Rclk clk_src clk 500
-Vrstn rstn_src 0 PWL(0 0 1u 0 1.005u {vdd})
+Vrstn rstn_src 0 PWL(0 0 {rst_n_at} 0 {rst_n_at + 5n} {vdd})
 Rrstn rstn_src rst_n 500
 Ven en_src 0 PWL(0 0 {cal_en_at} 0 {cal_en_at + 5n} {vdd})
 Ren en_src cal_en 500

@@ -5,10 +5,10 @@ klondike-column trim: start-up, calibration in line search_line (3), trimmed dar
 .include levels.spice
 
 .param target_mv=60
-* CAL_EN rises cal_en_at into the run (column_pins.spice; the default is repeated here so that a row can
-* set it), and the search is expected in line search_line: the figures are printed only when CAL_DONE rises
-* in that line
-.param cal_en_at=1u search_line=3
+* CAL_EN rises cal_en_at and RST_N rst_n_at into the run (column_pins.spice; the defaults are repeated here
+* so that a row can set them), and the search is expected in line search_line: the trim's figures are
+* printed only when CAL_DONE rises in that line
+.param cal_en_at=1u rst_n_at=1u search_line=3
 * KLU in place of the default sparse solver cuts the run by a sixth. FD and the well hold a few fF
 * for whole lines, so gmin stays far below the default.
 .options klu gmin=1e-15
@@ -34,9 +34,9 @@ meas tran enable_at when v(cal_en)=0.9 rise=1
 meas tran done_at when v(cal_done)=0.9 rise=1
 let done_line = floor(done_at/line)
 echo "CAL_DONE rose in line $&done_line, the bench reads line $&search_line"
+let cal_us = 1e6*(done_at - enable_at)
+echo "cal_us = $&cal_us"
 if done_line eq search_line
-  let cal_us = 1e6*(done_at - enable_at)
-  echo "cal_us = $&cal_us"
 
   * Held CDS of the calibration line before its first decision, and the trimmed dark line once INJ has
   * applied the code and the half unit

@@ -362,7 +362,7 @@ module cal_sar_tb;
   // One calibration. trip and trip_swapped are the thresholds of the two passes as the search sees them.
   task automatic calibrate(input real offset, input real lsb, input real target, input real trip,
                            input real trip_swapped, input logic from_model, input real enable_at, input real origin,
-                           input logic reset_first);
+                           input logic reset_first, input logic reset_with_enable);
     real position, wait_ns, deadline, ideal, centre;
 
     case_index++;
@@ -387,9 +387,16 @@ module cal_sar_tb;
 
     reference_search(expected_code, expected_half);
 
-    // Move the line, then enable at the chosen point of it
+    // Move the line, then enable at the chosen point of it. With reset_with_enable, RST_N is held low from
+    // here and rises with CAL_EN, as in the datasheet's power-up.
     line_origin = origin;
     -> line_moved;
+    if (reset_with_enable) begin
+      @(negedge clk);
+      rst_n = 1'b0;
+      held_code = REST;
+      held_half = 1'b0;
+    end
     repeat (4) @(negedge clk);
     position = line_position($realtime);
     wait_ns = enable_at - position;
@@ -404,6 +411,7 @@ module cal_sar_tb;
     seen_trials.delete();
     enable_time = $realtime;
     case_live = 1'b1;
+    rst_n = 1'b1;
     cal_en = 1'b1;
 
     // Done must come inside the window after the third that ends
@@ -608,7 +616,7 @@ module cal_sar_tb;
         continue;
       end
       calibrate(dark, lsb, target, trip, trip_swapped, 1'b1, 300.0 + 37.0 * (model_cases_run % 200), 3.0,
-                model_cases_run % 4 == 0);
+                model_cases_run % 4 == 0, 1'b0);
       if (trim !== code || expected_half !== half_enabled[0]) begin
         $display("FAIL model case %0d: code %0d half %b, the model's search gives %0d %0d", model_cases_run, trim,
                  expected_half, code, half_enabled);
@@ -631,30 +639,32 @@ module cal_sar_tb;
   real drawn_lsb, drawn_offset, drawn_theta, drawn_enable;
   int pick;
 
-  // Enable to done over the phase of CAL_EN in one line timing, with the line at five phases of the clock
-  real worst_to_done[2] = '{0.0, 0.0};
-  real worst_phase[2] = '{0.0, 0.0};
+  // Enable to done over the phase of CAL_EN in one line timing, with the line at five phases of the clock:
+  // CDS and CMS timing with RST_N released long before, then the same with RST_N rising with CAL_EN
+  real worst_to_done[4] = '{0.0, 0.0, 0.0, 0.0};
+  real worst_phase[4] = '{0.0, 0.0, 0.0, 0.0};
   real sweep_origins[5] = '{5.0, 15.0, 25.0, 35.0, 45.0};
   real coarse_to_done[COARSE_STEPS];
   int sweep_cases = 0;
 
-  task automatic sweep_case(input int mode, input real position, input real origin);
+  task automatic sweep_case(input int mode, input logic with_reset, input real position, input real origin);
+    int slot = mode + (with_reset ? 2 : 0);
     if (position < 0.0) position += LINE_NS;
-    calibrate(-7.5, 2.5, 0.0, 3.0, -3.0, 1'b0, position, origin, 1'b0);
+    calibrate(-7.5, 2.5, 0.0, 3.0, -3.0, 1'b0, position, origin, 1'b0, with_reset);
     sweep_cases++;
-    if (last_to_done > worst_to_done[mode]) begin
-      worst_to_done[mode] = last_to_done;
-      worst_phase[mode] = position;
+    if (last_to_done > worst_to_done[slot]) begin
+      worst_to_done[slot] = last_to_done;
+      worst_phase[slot] = position;
     end
   endtask
 
-  task automatic phase_sweep(input int mode);
+  task automatic phase_sweep(input int mode, input logic with_reset);
     real previous;
     inj_rise_ns = mode ? INJ_RISE_CMS_NS : INJ_RISE_CDS_NS;
     -> line_moved;
     foreach (sweep_origins[o]) begin
       for (int step = 0; step < COARSE_STEPS; step++) begin
-        sweep_case(mode, COARSE_NS * (step + 0.5), sweep_origins[o]);
+        sweep_case(mode, with_reset, COARSE_NS * (step + 0.5), sweep_origins[o]);
         coarse_to_done[step] = last_to_done;
       end
       // A jump up from the step before (cyclically) is a window counted one line later: fill it in
@@ -663,11 +673,11 @@ module cal_sar_tb;
         if (coarse_to_done[step] > previous + COARSE_NS)
           for (real position = COARSE_NS * (step - 0.5) + FINE_NS; position < COARSE_NS * (step + 0.5);
                position += FINE_NS)
-            sweep_case(mode, position, sweep_origins[o]);
+            sweep_case(mode, with_reset, position, sweep_origins[o]);
       end
       for (real position = INJ_FALL_NS - ACROSS_END_NS; position <= INJ_FALL_NS + ACROSS_END_NS;
            position += FINE_NS)
-        sweep_case(mode, position, sweep_origins[o]);
+        sweep_case(mode, with_reset, position, sweep_origins[o]);
     end
     inj_rise_ns = INJ_RISE_CDS_NS;
     -> line_moved;
@@ -690,7 +700,7 @@ module cal_sar_tb;
         foreach (steps[s]) begin
           pick = (t * 4 + l) * 14 + s;
           calibrate(steps[s] * lsbs[l] + ((l % 2) ? 100.0 : 0.0), lsbs[l], (l % 2) ? 100.0 : 0.0, thetas[t],
-                    -thetas[t], 1'b0, enables[pick % 6], 7.0 + 3.0 * (pick % 8), (pick % 5) == 0);
+                    -thetas[t], 1'b0, enables[pick % 6], 7.0 + 3.0 * (pick % 8), (pick % 5) == 0, 1'b0);
         end
 
     // Drawn offsets and thresholds. Enable keeps 250 ns clear of a window's end; the phase sweep below
@@ -702,26 +712,32 @@ module cal_sar_tb;
       drawn_enable = 300.0 + draw(9200);
       if (drawn_enable > INJ_FALL_NS - 250.0) drawn_enable += 500.0;
       calibrate(drawn_offset, drawn_lsb, 0.0, drawn_theta, -drawn_theta, 1'b0, drawn_enable, 1.0 + draw(24),
-                drawn % 3 == 0);
+                drawn % 3 == 0, 1'b0);
     end
 
     model_cases();
 
     // Enable during a window, back to back without reset
-    calibrate(7.5, 2.5, 0.0, 4.0, -4.0, 1'b0, 5200.0, 11.0, 1'b0);
-    calibrate(-7.5, 2.5, 0.0, -9.0, 9.0, 1'b0, 9700.0, 11.0, 1'b0);
+    calibrate(7.5, 2.5, 0.0, 4.0, -4.0, 1'b0, 5200.0, 11.0, 1'b0, 1'b0);
+    calibrate(-7.5, 2.5, 0.0, -9.0, 9.0, 1'b0, 9700.0, 11.0, 1'b0, 1'b0);
 
-    // CAL_EN's phase in the CDS and the CMS line timing
-    phase_sweep(0);
-    phase_sweep(1);
+    // CAL_EN's phase in the CDS and the CMS line timing, alone and with RST_N rising with it
+    phase_sweep(0, 1'b0);
+    phase_sweep(1, 1'b0);
+    phase_sweep(0, 1'b1);
+    phase_sweep(1, 1'b1);
 
     checking = 1'b0;
     $display("cases run: %0d (%0d drawn by the model, %0d in the phase sweep), longest enable to done: %0.4f us",
              case_index, model_cases_run, sweep_cases, longest_to_done / 1000.0);
     $display("worst enable to done over the phase of CAL_EN: CDS %0.4f us at %0.1f ns into a line, CMS %0.4f us at %0.1f ns",
              worst_to_done[0] / 1000.0, worst_phase[0], worst_to_done[1] / 1000.0, worst_phase[1]);
+    $display("the same with RST_N rising with CAL_EN: CDS %0.4f us at %0.1f ns into a line, CMS %0.4f us at %0.1f ns",
+             worst_to_done[2] / 1000.0, worst_phase[2], worst_to_done[3] / 1000.0, worst_phase[3]);
     $display("cal_worst_cds_us = %0.4f", worst_to_done[0] / 1000.0);
     $display("cal_worst_cms_us = %0.4f", worst_to_done[1] / 1000.0);
+    $display("cal_worst_cds_reset_us = %0.4f", worst_to_done[2] / 1000.0);
+    $display("cal_worst_cms_reset_us = %0.4f", worst_to_done[3] / 1000.0);
     $display("failures = %0d", failures);
     $display("unknown_outputs = %0d", unknown_outputs);
     $display("bench complete");

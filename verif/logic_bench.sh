@@ -23,8 +23,9 @@ if ! grep -q "^bench complete$" "$work/cal_sar_tb.log"; then
   exit 1
 fi
 grep "^FAIL\|^UNKNOWN" "$work/cal_sar_tb.log" >&2 || true
-# counts, then the worst enable-to-done times (us) of the phase sweep in each line timing
-for figure in failures unknown_outputs cal_worst_cds_us cal_worst_cms_us; do
+# counts, then the worst enable-to-done times (us) of the phase sweep in each line timing, with RST_N
+# released long before CAL_EN and with RST_N rising with it
+for figure in failures unknown_outputs cal_worst_cds_us cal_worst_cms_us cal_worst_cds_reset_us cal_worst_cms_reset_us; do
   line=$(grep -E "^$figure = [0-9]+(\.[0-9]+)?$" "$work/cal_sar_tb.log" || true)
   if [ "$(printf '%s\n' "$line" | grep -c .)" -ne 1 ]; then
     echo "logic_bench: no single $figure figure in the log" >&2
