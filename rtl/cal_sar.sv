@@ -1,9 +1,10 @@
 // Start-up trim search for the dark CDS level.
 // After cal_en we let three injection windows end while the biases and the pixel's dark level settle, then
-// run two six-bit successive approximations inside the next window. A window whose synchronised end comes
-// at most 20 clocks (1 us) before the synchronised cal_en counts as the first of the three, so the longest
-// wait, for an enable just after that, is four lines less the window and 1 us before the search: 38.95 us
-// from enable to done in CMS timing, whose 4.13 us window is the shorter.
+// run two six-bit successive approximations inside the next window. The line lasts 200 clocks (10 us at
+// 20 MHz), so a first window end that comes 180 clocks or more after the synchronised cal_en follows one
+// that ended at most 20 clocks (1 us) before it, and counts for that window too, as the first of the three.
+// The count needs nothing seen before cal_en, so it holds when rst_n rises with cal_en at power-up. The
+// longest wait, for an enable just after that, is four lines less the window and 1 us before the search.
 // Each trial is driven onto the DAC, strobed for two clocks from two clocks later and read one clock after
 // the strobe. The first pass clears a bit on a high cmp (dark output above the target), and the second, with
 // swap turning the held pair over at the comparator's inputs, clears it on a low cmp, so the comparator's own
@@ -29,7 +30,7 @@ module cal_sar (
 
   localparam logic [2:0] IDLE = 3'd0, SETTLE = 3'd1, ARM = 3'd2, SEARCH = 3'd3, TURN = 3'd4, DONE = 3'd5;
   localparam logic [1:0] SETTLE_WINDOWS = 2'd3;
-  localparam logic [4:0] RECENT_END_CLOCKS = 5'd20;
+  localparam logic [7:0] LATE_FIRST_END_CLOCKS = 8'd180;
   localparam logic [2:0] RECOVER_CLOCKS = 3'd3;
   localparam logic [2:0] TURN_CLOCKS = 3'd4;
   localparam logic [5:0] REST = 6'b010000;
@@ -52,7 +53,7 @@ module cal_sar (
   logic [2:0] state;
   logic [1:0] windows;
   logic       inj_last;
-  logic [4:0] since_end;
+  logic [7:0] since_enable;
   logic [5:0] code;
   logic [5:0] first_code;
   logic       half_enable;
@@ -68,43 +69,45 @@ module cal_sar (
 
   wire [6:0] sum = {1'b0, first_code} + {1'b0, decided};
 
-  // A window ends now, or ended at most RECENT_END_CLOCKS before a cal_en that IDLE sees now
+  // A window ends now. The first end after enable counts twice when it comes LATE_FIRST_END_CLOCKS or more
+  // after it, once for its own window and once for the window before.
   wire window_end = !inj_now && inj_last;
-  wire recent_end = window_end || since_end != RECENT_END_CLOCKS;
-
-  always_ff @(posedge clk or negedge rst_n)
-    if (!rst_n) since_end <= RECENT_END_CLOCKS;
-    else if (window_end) since_end <= 5'd0;
-    else if (since_end != RECENT_END_CLOCKS) since_end <= since_end + 5'd1;
+  wire [1:0] counted = (windows == 2'd0 && since_enable == LATE_FIRST_END_CLOCKS) ? 2'd2 : 2'd1;
+  wire [1:0] windows_next = windows + counted;
 
   always_ff @(posedge clk or negedge rst_n)
     if (!rst_n) begin
-      state       <= IDLE;
-      windows     <= 2'd0;
-      inj_last    <= 1'b0;
-      code        <= REST;
-      first_code  <= REST;
-      half_enable <= 1'b0;
-      bit_index   <= 3'd5;
-      step        <= 3'd0;
-      cmp_clk     <= 1'b0;
-      swap        <= 1'b0;
+      state        <= IDLE;
+      windows      <= 2'd0;
+      since_enable <= 8'd0;
+      inj_last     <= 1'b0;
+      code         <= REST;
+      first_code   <= REST;
+      half_enable  <= 1'b0;
+      bit_index    <= 3'd5;
+      step         <= 3'd0;
+      cmp_clk      <= 1'b0;
+      swap         <= 1'b0;
     end else begin
       inj_last <= inj_now;
 
       case (state)
+        // since_enable counts the clocks from here, the edge that leaves IDLE being the first
         IDLE:
           if (enabled) begin
-            state   <= SETTLE;
-            windows <= recent_end ? 2'd1 : 2'd0;
+            state        <= SETTLE;
+            windows      <= window_end ? 2'd1 : 2'd0;
+            since_enable <= 8'd1;
           end
 
         // A window open at enable counts once it ends
-        SETTLE:
+        SETTLE: begin
+          if (since_enable != LATE_FIRST_END_CLOCKS) since_enable <= since_enable + 8'd1;
           if (window_end) begin
-            windows <= windows + 2'd1;
-            if (windows == SETTLE_WINDOWS - 2'd1) state <= ARM;
+            windows <= windows_next;
+            if (windows_next == SETTLE_WINDOWS) state <= ARM;
           end
+        end
 
         ARM:
           if (inj_now && !inj_last) begin

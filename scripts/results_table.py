@@ -180,16 +180,23 @@ def table():
     lines.append(f"| dark output before trim, {len(untrimmed)} seeds at tt (mV) | extracted core | "
                  f"{spread(untrimmed, 1)} | {blank} | recorded |")
     logic = extracted / "spec" / "logic" / "tt"
-    worst = [figure(logic, name) if logic.is_dir() else None for name in ("cal_worst_cds_us", "cal_worst_cms_us")]
-    lines.append("| calibration time at the worst phase of CAL_EN, logic alone, CDS and CMS timing "
-                 "(`logic.cal_worst_cds_us`, `logic.cal_worst_cms_us`, us) | RTL in Icarus | "
-                 f"{', '.join(text(v, 2) for v in worst)} | {blank} | at most 40 (project rows) |")
-    phase = folders(extracted, "trim", "tt_cal_en_at_*")
-    for label, name, limit in (("calibration time", "cal_us", "at most 40"),
-                               ("dark output after trim, 60 mV target", "dark_err_mv", "within 12")):
-        value = text(figure(phase[0], name), 2) if phase else "not run"
-        lines.append(f"| CMS: {label}, CAL_EN at its worst phase (`trim.{name}` at cms = 1 and cal_en_at as in "
-                     f"`signoff/column.toml`) | extracted core | {value} | {blank} | {limit} (project row) |")
+    for sequence, suffix in (("", ""), (", RST_N rising with CAL_EN", "_reset")):
+        names = [f"cal_worst_cds{suffix}_us", f"cal_worst_cms{suffix}_us"]
+        worst = [figure(logic, name) if logic.is_dir() else None for name in names]
+        lines.append(f"| calibration time at the worst phase of CAL_EN{sequence}, logic alone, CDS and CMS timing "
+                     f"(`logic.{names[0]}`, `logic.{names[1]}`, us) | RTL in Icarus | "
+                     f"{', '.join(text(v, 2) for v in worst)} | {blank} | at most 40 (project rows) |")
+    # the worst phase of CAL_EN alone, and RST_N rising with CAL_EN just before INJ falls
+    cases = [folder for folder in folders(extracted, "trim", "tt_cal_en_at_*") if "_rst_n_at_" not in folder.name]
+    reset = folders(extracted, "trim", "tt_cal_en_at_*_rst_n_at_*")
+    for case, where_in_line, keys in ((cases, "CAL_EN at its worst phase", "cal_en_at"),
+                                      (reset, "RST_N and CAL_EN rising together just before INJ falls",
+                                       "cal_en_at and rst_n_at")):
+        for label, name, limit in (("calibration time", "cal_us", "at most 40"),
+                                   ("dark output after trim, 60 mV target", "dark_err_mv", "within 12")):
+            value = text(figure(case[0], name), 2) if case else "not run"
+            lines.append(f"| CMS: {label}, {where_in_line} (`trim.{name}` at cms = 1 and {keys} as in "
+                         f"`signoff/column.toml`) | extracted core | {value} | {blank} | {limit} (project row) |")
     trips = []
     for corner in CORNERS:
         trips.append(spread([figure(folder, "trip_mv")

@@ -15,9 +15,9 @@ module cal_sar_tb;
   localparam int TRIALS = 6;
   localparam int PASSES = 2;
   localparam int SETTLE_WINDOWS = 3;
-  // A window's end counts from 20 clocks before CAL_EN on. Within a clock of that instant the two
-  // synchronisers may count it either way, so a window is a candidate for the search when either count
-  // allows it.
+  // A window's end counts from 20 clocks before CAL_EN on, whether or not RST_N was high to let the logic
+  // see it. Within a clock of that instant the two synchronisers may count it either way, so a window is a
+  // candidate for the search when either count allows it.
   localparam real COUNTED_BEFORE_ENABLE_NS = 20.0 * CLOCK_NS;
   localparam real SYNC_NS = CLOCK_NS + 1.0;
   // Enable-to-done sweep over the phase of CAL_EN: a whole line in coarse steps, then steps finer than a
