@@ -366,3 +366,9 @@ specification was eased for any of them.
      - medium
      - An end up to 20 clocks before CAL_EN counts.
      - ``cal_time_phase_cds``, ``cal_time_phase_cms``, ``cms_cal_time_phase``
+   * - G12
+     - RST_N rising with CAL_EN cleared the record of a window's end, so the search waited nearly four
+       lines: 39.998 us in CMS mode.
+     - low
+     - A first end 180 clocks or more after CAL_EN counts the window before it too.
+     - ``cal_time_phase_reset_cds``, ``cal_time_phase_reset_cms``, ``cms_cal_time_reset``

@@ -36,7 +36,7 @@ amplifier with its capacitor array) is drawn by a Magic script and simulated fro
 ## Results
 
 The extracted figures come from the `signoff run signoff/column.toml` that `.ci/run` made on a clean clone
-of commit 884d9f6, with an empty HOME. Every row of `signoff/column.toml` was met there (35 of 35 items),
+of commit 84cafdd, with an empty HOME. Every row of `signoff/column.toml` was met there (39 of 39 items),
 all four planted faults were caught, and both `signoff/column.toml` and `signoff/core.toml` ended in
 SIGNOFF PASS. Later commits change only the documents and the script that writes these tables.
 The OTA phase margin has two rows: the amplification loop and the auto-zero loop, both read by the loop bench's probe on the schematic, and the auto-zero loop of the drawn core read from its
@@ -95,24 +95,27 @@ its plots, and `signoff/pending` lists what is still open.
 | dark output after trim, 20 seeds at tt (mV) | extracted core | -1.67 to +1.35 |  |  |  |  | within 12 |
 | dark output before trim, 20 seeds at tt (mV) | extracted core | -60.1 to -58.6 |  |  |  |  | recorded |
 | calibration time at the worst phase of CAL_EN, logic alone, CDS and CMS timing (`logic.cal_worst_cds_us`, `logic.cal_worst_cms_us`, us) | RTL in Icarus | 37.85, 38.95 |  |  |  |  | at most 40 (project rows) |
+| calibration time at the worst phase of CAL_EN, RST_N rising with CAL_EN, logic alone, CDS and CMS timing (`logic.cal_worst_cds_reset_us`, `logic.cal_worst_cms_reset_us`, us) | RTL in Icarus | 37.85, 38.95 |  |  |  |  | at most 40 (project rows) |
 | CMS: calibration time, CAL_EN at its worst phase (`trim.cal_us` at cms = 1 and cal_en_at as in `signoff/column.toml`) | extracted core | 38.95 |  |  |  |  | at most 40 (project row) |
 | CMS: dark output after trim, 60 mV target, CAL_EN at its worst phase (`trim.dark_err_mv` at cms = 1 and cal_en_at as in `signoff/column.toml`) | extracted core | 1.49 |  |  |  |  | within 12 (project row) |
+| CMS: calibration time, RST_N and CAL_EN rising together just before INJ falls (`trim.cal_us` at cms = 1 and cal_en_at and rst_n_at as in `signoff/column.toml`) | extracted core | 30.00 |  |  |  |  | at most 40 (project row) |
+| CMS: dark output after trim, 60 mV target, RST_N and CAL_EN rising together just before INJ falls (`trim.dark_err_mv` at cms = 1 and cal_en_at and rst_n_at as in `signoff/column.toml`) | extracted core | 1.48 |  |  |  |  | within 12 (project row) |
 | comparator trip against target, 9 cases (`comparator.trip_mv`, mV) | schematic | -0.71 to -0.02 | -0.07 to +2.12 | -0.08 to +0.28 | -1.11 to -0.06 | -2.13 to -0.08 | within 3 (project row) |
 | conversion gain at FD, core alone (`core_fd.fd_gain_uv_per_e`, uV/e-) | extracted core, `signoff/core.toml` | 43.5 | 43.7 |  |  | 43.6 | at least 25 (project row) |
 <!-- end of results table -->
 
 | figure | value | limit | run |
 |---|---|---|---|
-| logic bench failures (2,662 cases, 44 drawn by the model and 2,200 in the phase sweep of CAL_EN), unknown outputs after reset | 0, 0 | 0, 0 | `logic` bench in the same sign-off run |
-| flow slack at slow and fast with 5% derate, routing violations | +0.121 ns, 0 | at least 0, 0 | `flow` bench in the same sign-off run |
-| planted faults | cin_four_units (charge error 50.6%), cmp_polarity (18,012 logic bench failures), cms_unit_unjoined (weight spread 99.7 to 99.9% against 2.0 to 4.5%) and dac_msb_swap (model_trim 62.1 to 63.5 mV at the five corners) caught | caught | faults of the same sign-off run |
+| logic bench failures (4,862 cases, 44 drawn by the model and 4,400 in the phase sweeps of CAL_EN, with RST_N high before CAL_EN and rising with it), unknown outputs after reset | 0, 0 | 0, 0 | `logic` bench in the same sign-off run |
+| flow slack at slow and fast with 5% derate, routing violations | +0.162 ns, 0 | at least 0, 0 | `flow` bench in the same sign-off run |
+| planted faults | cin_four_units (charge error 50.6%), cmp_polarity (33,412 logic bench failures), cms_unit_unjoined (weight spread 99.7 to 99.9% against 2.0 to 4.5%) and dac_msb_swap (model_trim 62.1 to 63.5 mV at the five corners) caught | caught | faults of the same sign-off run |
 | core DRC errors, LVS, planted layout fault | 0, match, cin_row_open caught by LVS | 0, match, caught | `signoff run signoff/core.toml` in the same CI run (SIGNOFF PASS) |
 | core area | 10,171 um2 (73 x 140 um) | none | same |
 | crossings | all 32 rows met, settling at ff, 1.62 V, 70 C 0.008 mV; auto-zero loop 75.3 to 77.4 deg (schematic) and 70.1 to 72.5 deg (closed-loop estimate, extracted core) | the rows' limits | `make crossings`, `doc/crossings.md`, run before the CMS banks; the auto-zero loop by `signoff sim verif/crossings.toml` with the auto-zero load |
 | pin ranges | every row met at both ends of every stated range | the rows' limits | `make pin-ranges`, `doc/pin_ranges.md`, run before the CMS banks |
 | extreme seeds 13 and 17 at 0 and 100 mV targets | +0.2 to +1.9 mV, and -2.2 to +2.8 mV over seeds 1 to 17 | within 12 mV | `make trim-seeds`, `doc/trim_seeds.md`, run before the CMS banks |
 | comparator trip over 20 seeds at tt | 5.65 mV sigma with swap low, 5.63 mV with swap high, 0.03 mV for their mean, which the search sees | none | the comparator bench in both states, `make comparator-seeds`, `doc/comparator_seeds.md`, run before the CMS banks |
-| CI time on 8 cores | 48 min 5 s wall, 294.2 CPU-minutes (user and system) on 884d9f6; the CPU time is over the budget | 120 min, about 200 CPU-minutes | `.ci/run` on a clean clone with an empty HOME |
+| CI time on 8 cores | 54 min 31 s wall, 355.0 CPU-minutes (user and system) on 84cafdd; the CPU time is over the budget | 120 min, about 200 CPU-minutes | `.ci/run` on a clean clone with an empty HOME |
 
 ## Pins and timing
 

@@ -72,7 +72,8 @@ The column powers up in this order, which is the order the trim and read benches
 
 1. VDD ramps up (1 us in the benches) with every reference pin already at its level and IBIAS drawn.
 2. The line timing starts with VDD and keeps running from then on. Row 1 stays unselected with RST high.
-3. RST_N and CAL_EN rise once VDD is up (1 us in the benches). CLK must run from then on.
+3. RST_N and CAL_EN rise once VDD is up, together or RST_N first, and CAL_EN at least 1 us after the line
+   timing starts (both at 1 us in the benches). CLK must run from then on.
 4. CAL_DONE rises 37.7 us after CAL_EN at every corner in the benches, where CAL_EN rises 1 us into a line (`trim.cal_us` in the results below), and 38.8 us after it in CMS mode.
 5. Discard each row's first read after power-up. Until one transfer has left TG's returned channel charge in
    the row's well, that read comes out far below the dark level. Row 0, which the line timing reads in every
@@ -83,15 +84,24 @@ The column powers up in this order, which is the order the trim and read benches
 The calibration needs a dark pixel in the row that is read, so that the held difference it trims is the
 dark level, and the line timing must run through it, because the search counts and uses INJ windows. After
 CAL_EN rises the search lets three INJ windows end, and searches in the window after the third. A window
-that is open when CAL_EN rises counts once it ends, and so does one whose end reached the logic at most
-20 clocks (1 us) before CAL_EN did. At power-up no window has ended before CAL_EN, so the search runs in
-line 3 or later. In its window the two passes take 4.06 us of INJ, which lasts 5.2 us in CDS mode and
-4.13 us in CMS mode. The three windows it lets pass give the biases, the auto-zero level and the well's dark
-level time to settle after power-up. The longest time from CAL_EN to CAL_DONE over the phase of CAL_EN in
-the line is four lines less the window and 1 us, plus the search: the logic bench's sweep gives 37.85 us in
-CDS timing and 38.95 us in CMS timing (search logic alone, `logic.cal_worst_cds_us` and
-`logic.cal_worst_cms_us`), and the whole column in CMS mode at tt, with CAL_EN at that phase, 38.95 us
-(trim bench, extracted core, `cms_cal_time_phase`).
+that is open when CAL_EN rises counts once it ends. The logic counts clocks from CAL_EN, and a line lasts
+200 clocks, so when the first end comes 180 clocks (9 us) or more after CAL_EN, the window before it ended
+at most 20 clocks (1 us) before CAL_EN, and it counts for that window too, as the first of the three. That
+needs nothing that the logic saw before CAL_EN, so it holds whether RST_N rose long before CAL_EN or rises
+with it at power-up, when the logic cannot have seen the last window end. It does take the line timing as
+running: a CAL_EN in the first 0.8 us of the line timing's first line would count a window that never
+ran, and the search would come one line early, which is why CAL_EN waits 1 us at power-up. The search then
+runs in line 3 or later. In its window the two passes take 4.06 us of INJ, which lasts 5.2 us in CDS mode
+and 4.13 us in CMS mode. The three windows it lets pass, at least two of them whole after CAL_EN, give the
+biases, the auto-zero level and the well's dark level time to settle after power-up. The longest time from
+CAL_EN to CAL_DONE over the phase of CAL_EN in the line is four lines less the window and 1 us, plus the
+search. The logic bench's sweep gives 37.85 us in CDS timing and 38.95 us in CMS timing, both with RST_N
+high long before CAL_EN and with RST_N rising with it (search logic alone, `logic.cal_worst_cds_us`,
+`logic.cal_worst_cms_us`, `logic.cal_worst_cds_reset_us` and `logic.cal_worst_cms_reset_us`). The whole
+column in CMS mode at tt gives 38.95 us with CAL_EN at that phase (trim bench, extracted core,
+`cms_cal_time_phase`), and 30.00 us with RST_N and CAL_EN rising together 9.76 us into the run, 40 ns
+before INJ falls, where the logic leaves reset too late to see that window open and counts it through the
+late first end (`cms_cal_time_reset`).
 
 ## Pins and levels
 
@@ -111,7 +121,7 @@ CDS timing and 38.95 us in CMS timing (search logic alone, `logic.cal_worst_cds_
 | CMS | 0 or VDD | | high for correlated multiple sampling, low for CDS |
 | JOIN | 0 or VDD | | joins each node's four units in CMS mode, ignored in CDS mode |
 | CLK, RST_N | 20 MHz, active-low reset | | search logic |
-| CAL_EN | 0 or VDD | | A rising CAL_EN starts one calibration, which ends with CAL_DONE high and the code held, 37.7 us later (38.8 us in CMS mode) for a CAL_EN that rises 1 us into a line, as in the benches. At other phases in the line the time falls as CAL_EN rises later and steps up by one line (10 us) where a window's end stops counting, so it lies within one line below its worst case: 37.85 us in CDS timing and 38.95 us in CMS timing (the logic bench's sweep over the phase, under Power-up and calibration). Taking CAL_EN low clears CAL_DONE within three clocks and returns the plates to their rest code 16 without the half unit, so the trim is lost while TRIM[5:0] still shows the last code. CAL_EN must stay high while the sensor reads. |
+| CAL_EN | 0 or VDD | | A rising CAL_EN starts one calibration, which ends with CAL_DONE high and the code held, 37.7 us later (38.8 us in CMS mode) for a CAL_EN that rises 1 us into a line, as in the benches. At other phases in the line the time falls as CAL_EN rises later and steps up by one line (10 us) where a window's end stops counting, so it lies within one line below its worst case: 37.85 us in CDS timing and 38.95 us in CMS timing, whether RST_N rose long before CAL_EN or rises with it (the logic bench's sweeps over the phase, under Power-up and calibration). Taking CAL_EN low clears CAL_DONE within three clocks and returns the plates to their rest code 16 without the half unit, so the trim is lost while TRIM[5:0] still shows the last code. CAL_EN must stay high while the sensor reads. |
 | PD[1:0] | bench photodiodes | | pinned wells with V_PIN = 0 V |
 | COL | column line, 2 pF added by the bench | | pixel output |
 | FD[1:0] | sense nodes | | brought out for probing |
@@ -217,8 +227,11 @@ at every corner.
 | dark output after trim, 20 seeds at tt (mV) | extracted core | -1.67 to +1.35 |  |  |  |  | within 12 |
 | dark output before trim, 20 seeds at tt (mV) | extracted core | -60.1 to -58.6 |  |  |  |  | recorded |
 | calibration time at the worst phase of CAL_EN, logic alone, CDS and CMS timing (`logic.cal_worst_cds_us`, `logic.cal_worst_cms_us`, us) | RTL in Icarus | 37.85, 38.95 |  |  |  |  | at most 40 (project rows) |
+| calibration time at the worst phase of CAL_EN, RST_N rising with CAL_EN, logic alone, CDS and CMS timing (`logic.cal_worst_cds_reset_us`, `logic.cal_worst_cms_reset_us`, us) | RTL in Icarus | 37.85, 38.95 |  |  |  |  | at most 40 (project rows) |
 | CMS: calibration time, CAL_EN at its worst phase (`trim.cal_us` at cms = 1 and cal_en_at as in `signoff/column.toml`) | extracted core | 38.95 |  |  |  |  | at most 40 (project row) |
 | CMS: dark output after trim, 60 mV target, CAL_EN at its worst phase (`trim.dark_err_mv` at cms = 1 and cal_en_at as in `signoff/column.toml`) | extracted core | 1.49 |  |  |  |  | within 12 (project row) |
+| CMS: calibration time, RST_N and CAL_EN rising together just before INJ falls (`trim.cal_us` at cms = 1 and cal_en_at and rst_n_at as in `signoff/column.toml`) | extracted core | 30.00 |  |  |  |  | at most 40 (project row) |
+| CMS: dark output after trim, 60 mV target, RST_N and CAL_EN rising together just before INJ falls (`trim.dark_err_mv` at cms = 1 and cal_en_at and rst_n_at as in `signoff/column.toml`) | extracted core | 1.48 |  |  |  |  | within 12 (project row) |
 | comparator trip against target, 9 cases (`comparator.trip_mv`, mV) | schematic | -0.71 to -0.02 | -0.07 to +2.12 | -0.08 to +0.28 | -1.11 to -0.06 | -2.13 to -0.08 | within 3 (project row) |
 | conversion gain at FD, core alone (`core_fd.fd_gain_uv_per_e`, uV/e-) | extracted core, `signoff/core.toml` | 43.5 | 43.7 |  |  | 43.6 | at least 25 (project row) |
 <!-- end of results table -->
@@ -516,10 +529,11 @@ stock OpenROAD flow places and routes it on sky130hd (`flow/run_flow.sh`). The t
 model has a threshold of either sign in each case and answers with the held pair turned over while swap
 is high, and the bench checks that the two passes land within half an LSB of the target, that swap waits
 four clocks after a strobe before it rises and six clocks before the next strobe, and that every strobe
-lasts two clocks. It also sweeps CAL_EN's phase over a line in CDS and in CMS timing, with the line at
-five phases against the clock: in 100 ns steps, then in 2.5 ns steps across the end of INJ and across each
-step where the time to done jumps up, and prints the longest time from CAL_EN to done in each timing. In
-the sign-off run the testbench ran 2,662 cases (2,200 of them in the phase sweep) with no failure and no
-unknown output, the longest time to done was 37.85 us in CDS timing and 38.95 us in CMS timing, with
-CAL_EN 822.5 ns into the line, and the flow closed with +0.121 ns of worst slack at the slow and fast corners with a 5 % derate and no
-routing violation.
+lasts two clocks. It also sweeps CAL_EN's phase over a line in CDS and in CMS timing, once with RST_N
+high long before CAL_EN and once with RST_N held low until it rises with CAL_EN, with the line at five
+phases against the clock: in 100 ns steps, then in 2.5 ns steps across the end of INJ and across each
+step where the time to done jumps up, and prints the longest time from CAL_EN to done in each timing and
+sequence. In the sign-off run on commit 84cafdd the testbench ran 4,862 cases (4,400 of them in the phase
+sweeps) with no failure and no unknown output, the longest time to done was 37.85 us in CDS timing and
+38.95 us in CMS timing in both sequences, with CAL_EN 822.5 ns into the line, and the flow closed with
++0.162 ns of worst slack at the slow and fast corners with a 5 % derate and no routing violation.
