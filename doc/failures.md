@@ -714,20 +714,19 @@ before (38.7576 us and +1.45 mV in CMS mode at tt, sign-off run on 884d9f6).
 
 The search counted a window whose end reached the logic at most 20 clocks before CAL_EN as the first of
 the three settling windows, from a record of ends that the synchronisers, inj_last and the since-end
-counter kept. RST_N reset all of them, so when RST_N rose with CAL_EN, as the datasheet's power-up
-allows, that record was empty: an end just before CAL_EN, or one 40 ns after it that the synchroniser
-never saw open, did not count, and the search waited for three more ends. The logic bench released RST_N
-before it moved the line and the trim bench raised RST_N at 1 us, so neither ran this sequence at the
-phase that shows it. With the phase sweep run again with RST_N rising with CAL_EN (logic bench on
-afc25df), the longest time to done was 39.9975 us in CMS timing and 38.8975 us in CDS timing, with 4,200
-check failures where the search came a line later than the count allows, and the trim bench in CMS mode
-with RST_N and CAL_EN at 9.76 us took 39.998 us, the search in line 4, 2 ns inside the limit (signoff sim
-of the trim bench on afc25df, extracted core, tt). Keeping the
-line's record out of reset was not taken, because it needs CLK and INJ seen before RST_N rises, which the
-power-up sequence does not give. The fix counts forward from CAL_EN: a line lasts 200 clocks, so a first
-end 180 clocks or more after CAL_EN follows one that ended at most 20 clocks before it, and counts for
-that window too. Both sweeps then give 37.8475 us in CDS timing and 38.9475 us in CMS timing with no
-failure, and the trim case at 9.76 us 29.998 us with the search in line 3 and +1.48 mV at the 60 mV
-target (extracted core, tt, sign-off run on 84cafdd), and the flow's slack went from +0.121 to
-+0.162 ns. The count takes the line timing as running, so at power-up CAL_EN rises at least 1 us into the
-first line.
+counter kept. RST_N reset all of them, so when RST_N rose with CAL_EN, as the datasheet's power-up allows,
+that record was empty: an end just before CAL_EN, or one 40 ns after it that the synchroniser never saw
+open, did not count, and the search waited for three more ends. The logic bench released RST_N before it
+moved the line and the trim bench raised RST_N at 1 us, so neither ran this sequence at the phase that
+shows it. With the phase sweep run again with RST_N rising with CAL_EN (logic bench on afc25df), the
+longest time to done was 39.9975 us in CMS timing and 38.8975 us in CDS timing, with 4,200 check failures
+where the search came a line later than the count allows, and the trim bench in CMS mode with RST_N and
+CAL_EN at 9.76 us took 39.998 us, the search in line 4, 2 ns inside the limit (signoff sim of the trim
+bench on afc25df, extracted core, tt). Keeping the line's record out of reset was not taken, because it
+needs CLK and INJ seen before RST_N rises, which the power-up sequence does not give. The fix counts
+forward from CAL_EN: a line lasts 200 clocks, so a first end 180 clocks or more after CAL_EN follows one
+that ended at most 20 clocks before it, and counts for that window too. Both sweeps then give 37.8475 us
+in CDS timing and 38.9475 us in CMS timing with no failure, and the trim case at 9.76 us 29.998 us with
+the search in line 3 and +1.48 mV at the 60 mV target (extracted core, tt, sign-off run on 84cafdd), and
+the flow's slack went from +0.121 to +0.162 ns. The count takes the line timing as running, so at power-up
+CAL_EN rises at least 1 us into the first line.
